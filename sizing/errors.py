@@ -1,0 +1,2 @@
+class SizingError(Exception):
+    pass
