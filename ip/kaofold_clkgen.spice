@@ -1,0 +1,113 @@
+.subckt kaofold_clkgen vdd vss clk rst_n p1 p1b p1e p1eb p2 p2b fa fab fb fbb fax fbx xr ra rab rb rbb
+
+* clock input and reset synchroniser
+xclk_in clk vss vss vdd vdd clk_b sky130_fd_sc_hd__inv_1
+xclk_sync clk_b vss vss vdd vdd clk_d sky130_fd_sc_hd__inv_1
+xtie vss vss vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1
+xsync1 clk_d tie_high rst_n vss vss vdd vdd sync1 sky130_fd_sc_hd__dfrtp_1
+xsync2 clk_d sync1 rst_n vss vss vdd vdd run sky130_fd_sc_hd__dfrtp_1
+xsample clk_b run vss vss vdd vdd sample sky130_fd_sc_hd__nand2_1
+xsample_b sample vss vss vdd vdd sample_b sky130_fd_sc_hd__inv_1
+
+* phase 1
+xp1_start sample_b p2 vss vss vdd vdd p1_start_b sky130_fd_sc_hd__or2_1
+xp1_d1 p1_start_b vss vss vdd vdd p1_d1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp1_d2 p1_d1 vss vss vdd vdd p1_d2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp1_d3 p1_d2 vss vss vdd vdd p1_d3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp1_d4 p1_d3 vss vss vdd vdd p1_d4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp1_d5 p1_d4 vss vss vdd vdd p1_d5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp1_d6 p1_d5 vss vss vdd vdd p1_d6 sky130_fd_sc_hd__clkdlybuf4s25_1
+xp1_d7 p1_d6 vss vss vdd vdd p1_delayed_b sky130_fd_sc_hd__clkdlybuf4s25_1
+xp1_tap p1_start_b p1_delayed_b vss vss vdd vdd p1_tap sky130_fd_sc_hd__nor2_1
+xp1_l1 p1_tap vss vss vdd vdd p1_l1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp1_l2 p1_l1 vss vss vdd vdd p1_l2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp1_l3 p1_l2 vss vss vdd vdd p1_l3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp1_l4 p1_l3 vss vss vdd vdd p1_late sky130_fd_sc_hd__clkdlybuf4s50_1
+xp1_pre p1_tap p1_late vss vss vdd vdd p1_pre sky130_fd_sc_hd__or2_2
+xp1b p1_pre vss vss vdd vdd p1b sky130_fd_sc_hd__inv_4
+xp1 p1b vss vss vdd vdd p1 sky130_fd_sc_hd__inv_4
+xp1e p1_tap p1 vss vss vdd vdd p1e sky130_fd_sc_hd__and2_2
+xp1eb p1e vss vss vdd vdd p1eb sky130_fd_sc_hd__inv_2
+
+* phase 2
+xp2_start sample p1 vss vss vdd vdd p2_start_b sky130_fd_sc_hd__or2_1
+xp2_d1 p2_start_b vss vss vdd vdd p2_d1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp2_d2 p2_d1 vss vss vdd vdd p2_d2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp2_d3 p2_d2 vss vss vdd vdd p2_d3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp2_d4 p2_d3 vss vss vdd vdd p2_d4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp2_d5 p2_d4 vss vss vdd vdd p2_d5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp2_d6 p2_d5 vss vss vdd vdd p2_d6 sky130_fd_sc_hd__clkdlybuf4s50_1
+xp2_d7 p2_d6 vss vss vdd vdd p2_delayed_b sky130_fd_sc_hd__clkdlybuf4s25_1
+xp2_pre p2_start_b p2_delayed_b vss vss vdd vdd p2_pre sky130_fd_sc_hd__nor2_1
+xp2b p2_pre vss vss vdd vdd p2b sky130_fd_sc_hd__inv_4
+xp2 p2b vss vss vdd vdd p2 sky130_fd_sc_hd__inv_4
+
+* feedback select
+xhold p1_pre p2_pre sample vss vss vdd vdd hold sky130_fd_sc_hd__or3_1
+xselect p2_d1 q_b tie_high run vss vss vdd vdd q q_b sky130_fd_sc_hd__dfbbn_1
+xfab q hold fbb vss vss vdd vdd fab sky130_fd_sc_hd__nand3_4
+xfa fab vss vss vdd vdd fa sky130_fd_sc_hd__inv_4
+xfbb q_b hold fab vss vss vdd vdd fbb sky130_fd_sc_hd__nand3_4
+xfb fbb vss vss vdd vdd fb sky130_fd_sc_hd__inv_4
+
+* virtual-ground side of the held capacitor, opened with p1e
+* hold_x is hold with the early tap in place of p1_pre, so the output-side gate opens
+* about 2 ns later and the charge it dumps, which follows the held output, cannot reach
+* x through the capacitor.
+xhold_x p1_tap p2_pre sample vss vss vdd vdd hold_x sky130_fd_sc_hd__or3_1
+xfaxb fa hold_x vss vss vdd vdd faxb sky130_fd_sc_hd__nand2_1
+xfax faxb vss vss vdd vdd fax sky130_fd_sc_hd__inv_2
+xfbxb fb hold_x vss vss vdd vdd fbxb sky130_fd_sc_hd__nand2_1
+xfbx fbxb vss vss vdd vdd fbx sky130_fd_sc_hd__inv_2
+
+* amplifier inputs to vicm between the held capacitor leaving and phase 2
+* Clears the charge that the converter's kick at the falling clk edge leaves on the input
+* gates, which would otherwise carry part of the last result into the next one.
+xxr p1b p1_tap vss vss vdd vdd xr sky130_fd_sc_hd__nor2_1
+
+* reset selects
+xrab p1 q_b vss vss vdd vdd rab sky130_fd_sc_hd__nand2_4
+xra rab vss vss vdd vdd ra sky130_fd_sc_hd__inv_4
+xrbb p1 q vss vss vdd vdd rbb sky130_fd_sc_hd__nand2_4
+xrb rbb vss vss vdd vdd rb sky130_fd_sc_hd__inv_4
+
+* wire loads
+cw_clk_b clk_b vss 5f
+cw_clk_d clk_d vss 5f
+cw_tie_high tie_high vss 5f
+cw_tie_low tie_low vss 5f
+cw_sync1 sync1 vss 5f
+cw_run run vss 5f
+cw_sample sample vss 5f
+cw_sample_b sample_b vss 5f
+cw_p1_start_b p1_start_b vss 5f
+cw_p1_d1 p1_d1 vss 5f
+cw_p1_d2 p1_d2 vss 5f
+cw_p1_d3 p1_d3 vss 5f
+cw_p1_d4 p1_d4 vss 5f
+cw_p1_d5 p1_d5 vss 5f
+cw_p1_d6 p1_d6 vss 5f
+cw_p1_delayed_b p1_delayed_b vss 5f
+cw_p1_tap p1_tap vss 5f
+cw_p1_l1 p1_l1 vss 5f
+cw_p1_l2 p1_l2 vss 5f
+cw_p1_l3 p1_l3 vss 5f
+cw_p1_late p1_late vss 5f
+cw_p1_pre p1_pre vss 5f
+cw_p2_start_b p2_start_b vss 5f
+cw_p2_d1 p2_d1 vss 5f
+cw_p2_d2 p2_d2 vss 5f
+cw_p2_d3 p2_d3 vss 5f
+cw_p2_d4 p2_d4 vss 5f
+cw_p2_d5 p2_d5 vss 5f
+cw_p2_d6 p2_d6 vss 5f
+cw_p2_delayed_b p2_delayed_b vss 5f
+cw_p2_pre p2_pre vss 5f
+cw_hold hold vss 5f
+cw_q q vss 5f
+cw_q_b q_b vss 5f
+cw_hold_x hold_x vss 5f
+cw_faxb faxb vss 5f
+cw_fbxb fbxb vss 5f
+
+.ends kaofold_clkgen

@@ -1,0 +1,95 @@
+.subckt kaofold_switches vdd vss inp inn xp xn outp outn vcm vicm p1 p1b p1e p1eb p2 p2b fa fab fb fbb fax fbx xr ra rab rb rbb
+
+* sampling capacitors
+xcs_p1 top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xcs_p2 top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xcs_n1 top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xcs_n2 top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+
+* feedback capacitors
+xcfa_p cfa_x_p cfa_out_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xcfb_p cfb_x_p cfb_out_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xcfa_n cfa_x_n cfa_out_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xcfb_n cfb_x_n cfb_out_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+
+* reference decoupling
+xdcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xdcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xdcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xdcm4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xdicm1 vicm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xdicm2 vicm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xdicm3 vicm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xdicm4 vicm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+
+* input sampling
+xmn_in_p inp p1 bottom_p vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
+xmp_in_p inp p1b bottom_p vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_in_n inn p1 bottom_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
+xmp_in_n inn p1b bottom_n vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+
+* top plates to vicm, opened early
+xmn_top_p top_p p1e vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_top_n top_n p1e vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_dummy_p top_p p1eb top_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the top switch
+xmn_dummy_n top_n p1eb top_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the top switch
+
+* top plates to the amplifier
+xmn_amp_p top_p p2 xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_amp_n top_n p2 xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+
+* amplifier inputs cleared before phase 2
+xmn_clear_p xp xr vicm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.3 kohm into 0.45 pf, 2 ns window
+xmn_clear_n xn xr vicm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.3 kohm into 0.45 pf, 2 ns window
+
+* bottom plate short
+xmn_short bottom_p p2 bottom_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
+xmp_short bottom_p p2b bottom_n vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+
+* feedback a, p half
+xmn_fa_out_p cfa_out_p fa outp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
+xmp_fa_out_p cfa_out_p fab outp vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_fa_x_p cfa_x_p fax xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_ra_out_p cfa_out_p ra vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
+xmp_ra_out_p cfa_out_p rab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_ra_x_p cfa_x_p ra vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+
+* feedback b, p half
+xmn_fb_out_p cfb_out_p fb outp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
+xmp_fb_out_p cfb_out_p fbb outp vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_fb_x_p cfb_x_p fbx xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_rb_out_p cfb_out_p rb vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
+xmp_rb_out_p cfb_out_p rbb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_rb_x_p cfb_x_p rb vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+
+* feedback a, n half
+xmn_fa_out_n cfa_out_n fa outn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
+xmp_fa_out_n cfa_out_n fab outn vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_fa_x_n cfa_x_n fax xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_ra_out_n cfa_out_n ra vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
+xmp_ra_out_n cfa_out_n rab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_ra_x_n cfa_x_n ra vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+
+* feedback b, n half
+xmn_fb_out_n cfb_out_n fb outn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
+xmp_fb_out_n cfb_out_n fbb outn vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_fb_x_n cfb_x_n fbx xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_rb_out_n cfb_out_n rb vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
+xmp_rb_out_n cfb_out_n rbb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_rb_x_n cfb_x_n rb vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+
+* wire loads
+cw_bottom_p bottom_p vss 5f
+cw_bottom_n bottom_n vss 5f
+cw_top_p top_p vss 5f
+cw_top_n top_n vss 5f
+cw_cfa_x_p cfa_x_p vss 5f
+cw_cfa_out_p cfa_out_p vss 5f
+cw_cfb_x_p cfb_x_p vss 5f
+cw_cfb_out_p cfb_out_p vss 5f
+cw_cfa_x_n cfa_x_n vss 5f
+cw_cfa_out_n cfa_out_n vss 5f
+cw_cfb_x_n cfb_x_n vss 5f
+cw_cfb_out_n cfb_out_n vss 5f
+
+.ends kaofold_switches

@@ -1,0 +1,281 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def two_pole(frequency, gain=100.0, first=318.31e3, second=20e6):
+    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def exact_crossover(gain, first, second):
+    magnitude = lambda f: abs(two_pole(f, gain, first, second)) - 1
+    ugf = brentq(magnitude, first, 1e12)
+    return ugf, 180 + np.degrees(np.angle(two_pole(ugf, gain, first, second)))
+
+
+# loop gain
+
+def probe_runs(forward, source, load):
+    """Probe readings of a loop whose driver gives -forward * v(b) through source into load."""
+    v1 = 1 / (source / load + 1 + forward)
+    i1 = -v1 / load
+    v2 = 1 / (1 / load + (1 + forward) / source)
+    i2 = (1 + forward) * v2 / source
+    return v1, i1, v2, i2
+
+
+def test_tian_single_ended_known_loop():
+    frequency = np.logspace(3, 9, 61)
+    forward = 300 / (1 + 1j * frequency / 5e6)
+    source = 2e3 + 0 * frequency
+    load = 1 / (1 / 10e3 + 2j * np.pi * frequency * 2e-12)
+    expected = forward * load / (load + source)
+    measured = measure.tian_loop_gain(*probe_runs(forward, source, load))
+    assert np.allclose(measured, expected, rtol=1e-9)
+
+
+def test_tian_rejects_swapped_runs():
+    frequency = np.logspace(3, 9, 61)
+    forward = 300 / (1 + 1j * frequency / 5e6)
+    load = 1 / (1 / 10e3 + 2j * np.pi * frequency * 2e-12)
+    v1, i1, v2, i2 = probe_runs(forward, 2e3, load)
+    expected = forward * load / (load + 2e3)
+    assert not np.allclose(measure.tian_loop_gain(v2, i2, v1, i1), expected, rtol=0.1)
+
+
+@pytest.mark.parametrize("first,second", [(318.31e3, 20e6), (1e3, 3e6), (10e3, 400e6)])
+def test_crossover_two_pole(first, second):
+    frequency = np.logspace(2, 10, 801)
+    ugf, margin = measure.crossover(frequency, two_pole(frequency, 100, first, second))
+    exact_ugf, exact_margin = exact_crossover(100, first, second)
+    assert ugf == pytest.approx(exact_ugf, rel=0.002)
+    assert margin == pytest.approx(exact_margin, abs=0.3)
+
+
+def test_crossover_rejects_bad_loops():
+    frequency = np.logspace(3, 9, 61)
+    with pytest.raises(MeasureError, match="below one"):
+        measure.crossover(frequency, 0.5 / (1 + 1j * frequency / 1e6))
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.crossover(frequency, 1e6 / (1 + 1j * frequency / 1e3) + 0 * frequency + 10)
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        measure.crossover(frequency, -two_pole(frequency))
+
+
+def test_differential_probe_in_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed for this test"
+    deck = os.path.join(ROOT, "tests", "cases", "tian_loop.sp")
+    subprocess.run([ngspice, "-b", deck], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    frequency, gain = measure.probe_gain(str(tmp_path), "loop_amplify", differential=True)
+    load = 1 / (1 / 1e3 + 2j * np.pi * frequency * 1e-9)
+    expected = 100 / (1 + 1j * frequency / 20e6) * load / (load + 1e3)
+    assert np.allclose(gain, expected, rtol=1e-3)
+    ugf, margin = measure.crossover(frequency, gain)
+    exact_ugf = brentq(lambda f: abs(100 / (1 + 1j * f / 20e6) / (2 + 2j * np.pi * f * 1e-6)) - 1, 1e5, 1e10)
+    assert ugf == pytest.approx(exact_ugf, rel=0.005)
+    assert 30 < margin < 70
+
+
+# tables
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_read_table_real_and_complex(tmp_path):
+    real = write(tmp_path / "r.txt", " time v(a) \n 0 1\n 1e-9 2\n 2e-9 3\n")
+    table = measure.read_table(real, ["v(a)"])
+    assert list(table["v(a)"]) == [1, 2, 3]
+    complex_table = write(tmp_path / "c.txt", " frequency v(b) v(b) \n 1 1 2\n 10 3 -4\n")
+    table = measure.read_table(complex_table, ["v(b)"])
+    assert table["v(b)"][1] == 3 - 4j
+
+
+@pytest.mark.parametrize("text,message", [
+    (" time v(a)\n 0 1\n 1e-9 x\n", "unreadable"),
+    (" time v(a)\n 0 1\n 1e-9 2 3\n", "unequal"),
+    (" time v(a) v(c)\n 0 1\n 1e-9 2\n", "columns for"),
+    (" time v(b)\n 0 1\n 1e-9 2\n", "no column"),
+    (" time v(a)\n 0 1\n", "fewer than two"),
+    (" time v(a)\n 0 1\n 0 2\n", "does not rise"),
+    (" time v(a)\n 0 1\n 1e-9 nan\n", "not finite"),
+    ("", "empty"),
+])
+def test_read_table_garbled(tmp_path, text, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.read_table(write(tmp_path / "g.txt", text), ["v(a)"])
+
+
+def test_read_table_missing(tmp_path):
+    with pytest.raises(MeasureError, match="no such table"):
+        measure.read_table(str(tmp_path / "none.txt"), [])
+
+
+# settling
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_settle_time_exponential(direction):
+    tau = 12e-9
+    start = 100e-9
+    end = start + 195e-9
+    time = np.linspace(0, 400e-9, 40001)
+    value = direction * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    band = 250e-6
+    final = 1 - np.exp(-(end - start) / tau)
+    exact = -tau * np.log(band + np.exp(-(end - start) / tau))
+    assert final > 0.99
+    assert measure.settle_time(time, value, start, end, band) == pytest.approx(exact, abs=0.05e-9)
+
+
+def test_settle_time_ringing_to_the_end():
+    time = np.linspace(0, 100e-9, 1001)
+    ringing = np.sin(time * 2e9) * (1 - time / 200e-9)
+    assert measure.settle_time(time, ringing, 0, 99.95e-9, 1e-6) > 95e-9
+
+
+def test_worst_both_orders():
+    assert measure.worst([3.0, 7.0]) == 7.0
+    assert measure.worst([7.0, 3.0]) == 7.0
+    assert measure.worst([3.0, 7.0], larger_is_worse=False) == 3.0
+    assert measure.worst([7.0, 3.0], larger_is_worse=False) == 3.0
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+# stage
+
+def stage_table(taus, commons, gain=2 * (1 - 0.003), vdd=1.8, periods=5, current=-512e-6):
+    """Five periods of an ideal stage: clk high first, inputs alternating each period."""
+    step = 0.05e-9
+    time = np.arange(0, periods * 400e-9, step)
+    phase = np.mod(time, 400e-9)
+    clk = np.where(phase < 200e-9, vdd, 0.0)
+    period = np.floor(time / 400e-9).astype(int)
+    sign = np.where(period % 2 == 0, 1.0, -1.0)
+    into = 0.25 * sign
+    out = np.zeros_like(time)
+    common = np.full_like(time, vdd / 2)
+    level = -gain * 0.25
+    for index in range(periods):
+        start = index * 400e-9 + 200e-9
+        target = gain * 0.25 * (1 if index % 2 == 0 else -1)
+        tau = taus[index % len(taus)]
+        mask = (time >= start) & (time < start + 200e-9)
+        out[mask] = target + (level - target) * np.exp(-(time[mask] - start) / tau)
+        after = time >= start + 200e-9
+        out[after] = out[mask][-1]
+        level = out[mask][-1]
+        common[mask | after] = vdd / 2 + commons[index % len(commons)]
+    return {
+        "time": time, "v(clk)": clk, "v(vdd)": np.full_like(time, vdd), "i(vdd)": np.full_like(time, current),
+        "v(inp)": vdd / 2 + into / 2, "v(inn)": vdd / 2 - into / 2,
+        "v(outp)": common + out / 2, "v(outn)": common - out / 2,
+    }
+
+
+def exact_settle(tau, step=2 * (1 - 0.003) * 0.5):
+    band = 0.00025 * step
+    return -tau * np.log(band / step + np.exp(-200e-9 / tau))
+
+
+@pytest.mark.parametrize("taus", [(10e-9, 14e-9), (14e-9, 10e-9)])
+def test_stage_figures(taus):
+    figures = measure.stage_figures(stage_table(taus, (0.012, -0.020)))
+    assert figures["t_settle_ns"] == pytest.approx(exact_settle(14e-9) * 1e9, abs=0.1)
+    assert figures["gain_error_pct"] == pytest.approx(0.3, abs=0.01)
+    assert figures["vocm_error_mv"] == pytest.approx(20, abs=0.1)
+    assert figures["idd_ua"] == pytest.approx(512, rel=1e-3)
+
+
+def test_stage_ignores_kick_after_sampling():
+    table = stage_table((10e-9, 14e-9), (0.012, -0.020))
+    time = table["time"]
+    clk = table["v(clk)"]
+    rising = np.nonzero((clk[:-1] == 0) & (clk[1:] > 0))[0] + 1
+    for index in rising:
+        clk[index:index + 20] = np.linspace(0, 1.8, 20)
+        table["v(outp)"][index + 2:index + 40] += 0.01
+    figures = measure.stage_figures(table)
+    assert figures["t_settle_ns"] == pytest.approx(exact_settle(14e-9) * 1e9, abs=0.1)
+    assert figures["gain_error_pct"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_stage_common_mode_both_orders():
+    assert measure.stage_figures(stage_table((10e-9,), (-0.020, 0.012)))["vocm_error_mv"] == pytest.approx(20, abs=0.1)
+
+
+def test_stage_gain_sign():
+    figures = measure.stage_figures(stage_table((10e-9,), (0.0,), gain=-2))
+    assert figures["gain_error_pct"] == pytest.approx(200, abs=0.1)
+
+
+def test_stage_dead_output():
+    table = stage_table((10e-9,), (0.0,))
+    table["v(outp)"] = table["v(outn)"] = np.full_like(table["time"], 0.9)
+    with pytest.raises(MeasureError, match="no 1 V step"):
+        measure.stage_figures(table)
+
+
+def test_stage_too_short():
+    with pytest.raises(MeasureError, match="amplify phases"):
+        measure.stage_figures(stage_table((10e-9,), (0.0,), periods=2))
+
+
+def phase_table(gap12, gap21, lead, lag, vdd=1.8, periods=3):
+    time = np.arange(0, periods * 400e-9, 0.05e-9)
+    phase = np.mod(time, 400e-9)
+    p1_fall = 200e-9 + 1e-9
+    p2_fall = 400e-9 - 0.5e-9
+    p1 = (phase < p1_fall) & (phase >= np.mod(p2_fall + gap21, 400e-9))
+    p2 = (phase >= p1_fall + gap12) & (phase < p2_fall)
+    p1e = (phase < p1_fall - lead) & (phase >= np.mod(p2_fall + lag, 400e-9))
+    as_volts = lambda logic: np.where(logic, vdd, 0.0)
+    return {"time": time, "v(xdut.p1)": as_volts(p1), "v(xdut.p2)": as_volts(p2), "v(xdut.p1e)": as_volts(p1e)}
+
+
+def test_phase_gaps():
+    gaps = measure.phase_gaps(phase_table(3e-9, 4e-9, 1.5e-9, 5e-9), 1.8)
+    assert gaps["gap12_ns"] == pytest.approx(3, abs=0.06)
+    assert gaps["gap21_ns"] == pytest.approx(4, abs=0.06)
+    assert gaps["p1e_lead_ns"] == pytest.approx(1.5, abs=0.06)
+    assert gaps["p1e_lag_ns"] == pytest.approx(5, abs=0.06)
+
+
+# start-up
+
+def test_startup_time():
+    table = stage_table((10e-9,), (0.0,), periods=12)
+    time = table["time"]
+    bad = time < 2.1e-6
+    table["v(outp)"] = np.where(bad, 0.3, table["v(outp)"])
+    table["v(outn)"] = np.where(bad, 0.3, table["v(outn)"])
+    assert measure.startup_time(table) == pytest.approx(2.4e-6, abs=1e-9)
+
+
+def test_startup_never():
+    table = stage_table((10e-9,), (0.0,), periods=6)
+    table["v(outp)"] = table["v(outp)"] + 0.1
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.startup_time(table)
+
+
+# command line
+
+def test_main_missing_tables(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for bench in measure.BENCHES:
+        assert measure.main([bench]) == 1
+    assert measure.main(["nobench"]) == 2
