@@ -36,9 +36,8 @@ vp2b p2b 0 {vdd}
 * these nodes, which at 1e12 ohm would pull the gates 0.1 to 0.3 V low.
 bsense sense_level 0 v = v(vcb) + (v(outp) + v(outn))/2 - v(vcm)
 rsensea sense_level xcmfb.sa 1meg
-rsenseb sense_level xcmfb.sb 1meg
 
-.save v(outp) v(outn) v(xcmfb.sa) v(xcmfb.sb) v(sense_level) v(vcb) v(vcm) v(cmo)
+.save v(outp) v(outn) v(xcmfb.sa) v(sense_level) v(vcb) v(vcm) v(cmo)
 + @m.xcmfb.xmas.msky130_fd_pr__nfet_01v8[vgs] @m.xcmfb.xmas.msky130_fd_pr__nfet_01v8[vth] @m.xcmfb.xmas.msky130_fd_pr__nfet_01v8[vds]
 + @m.xcmfb.xmas.msky130_fd_pr__nfet_01v8[vdsat] @m.xcmfb.xmas.msky130_fd_pr__nfet_01v8[id]
 + @m.xcmfb.xmar.msky130_fd_pr__nfet_01v8[vgs] @m.xcmfb.xmar.msky130_fd_pr__nfet_01v8[vth] @m.xcmfb.xmar.msky130_fd_pr__nfet_01v8[vds]

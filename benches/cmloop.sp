@@ -40,7 +40,6 @@ xswitches vdd 0 inp inn xp xn outp outn vcm vicm p1 p1b p1e p1eb p2 p2b fa fab f
 * level plus the output common-mode error.
 bsense sense_level 0 v=v(xcore.vcb)+(v(outp)+v(outn))/2-v(vcm)
 rsensea sense_level xcore.xcmfb.sa 1e9
-rsenseb sense_level xcore.xcmfb.sb 1e9
 rdcp xp vicm 1e9
 rdcn xn vicm 1e9
 

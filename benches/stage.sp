@@ -26,7 +26,6 @@ xdut vdd 0 ibias clk rst_n inp inn outp outn kaofold_stage
 * the run; start-up from a dead supply is the startup bench's job.
 bsense sense_level 0 v=v(xdut.xcore.vcb)+(v(outp)+v(outn))/2-v(xdut.vcm)
 rsensea sense_level xdut.xcore.xcmfb.sa 1e9
-rsenseb sense_level xdut.xcore.xcmfb.sb 1e9
 
 * converter array on each output, tracking while clk is low
 vsar sar_clk 0 pulse(0 {vdd} 0 1n 1n 199n 400n)

@@ -19,55 +19,47 @@ xr8 vicm vss vss sky130_fd_pr__res_high_po w=0.35 l=15.3
 * vicm at vdd/8 keeps 0.2 V across the tail at 1.62 V and -40 C
 
 * averaging capacitors
-xcap outp sa sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcan outn sa sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcbp outp sb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcbn outn sb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-* 0.1 pF a side, so the sense gates see two thirds of the common mode in phase 2
+xcap outp sa sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xcan outn sa sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+* 0.15 pF a side, one sense node for both pairs, so each output carries only 0.15 pF of
+* it in the amplify phase
 
 * level shift, refreshed in phase 2
-* The refresh capacitors sit on the outputs in phase 1 only, as a dummy for the converter
-* array that leaves then (1 pF a side). Five times the averaging capacitance, so a wrong
-* charge decays to a quarter or less in one period.
+* With 3.3 times the averaging capacitance, a wrong charge decays to about a third in one
+* period.
 xsap oap sap sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xsan oan san sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xsbp obp sbp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xsbn obn sbn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* level shift onto the outputs and the sense gates in phase 1
 xt1 oap outp p1 p1b vdd vss kaofold_cmfb_tg
 xt2 oan outn p1 p1b vdd vss kaofold_cmfb_tg
-xt3 obp outp p1 p1b vdd vss kaofold_cmfb_tg
-xt4 obn outn p1 p1b vdd vss kaofold_cmfb_tg
 xt5 sap sa p1 p1b vdd vss kaofold_cmfb_tg
 xt6 san sa p1 p1b vdd vss kaofold_cmfb_tg
-xt7 sbp sb p1 p1b vdd vss kaofold_cmfb_tg
-xt8 sbn sb p1 p1b vdd vss kaofold_cmfb_tg
+
+* refresh gates
 xt9 oap vcm p2 p2b vdd vss kaofold_cmfb_tg
 xt10 oan vcm p2 p2b vdd vss kaofold_cmfb_tg
-xt11 obp vcm p2 p2b vdd vss kaofold_cmfb_tg
-xt12 obn vcm p2 p2b vdd vss kaofold_cmfb_tg
 xt13 sap vcb p2 p2b vdd vss kaofold_cmfb_tg
 xt14 san vcb p2 p2b vdd vss kaofold_cmfb_tg
-xt15 sbp vcb p2 p2b vdd vss kaofold_cmfb_tg
-xt16 sbn vcb p2 p2b vdd vss kaofold_cmfb_tg
 
 * pairs, 10 uA a device
 xmas sense sa ca vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmar cmo vcb ca vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmbs sense sb cb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmbs sense sa cb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmbr cmo vcb cb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * gm/id 20 for loop gain, sources near the sinks' drain voltage
 
 * tails, 20 uA
-xmat ca vbn vss vss sky130_fd_pr__nfet_01v8 w=14.6 l=2 nf=2 ad=2.12 as=4.24 pd=15.18 ps=30.36
-xmbt cb vbn vss vss sky130_fd_pr__nfet_01v8 w=14.6 l=2 nf=2 ad=2.12 as=4.24 pd=15.18 ps=30.36
-* two fingers of a sink
+xmat ca vbn vss vss sky130_fd_pr__nfet_01v8 w=7.92 l=4.35 nf=2 ad=1.15 as=2.3 pd=8.5 ps=17.0
+xmbt cb vbn vss vss sky130_fd_pr__nfet_01v8 w=7.92 l=4.35 nf=2 ad=1.15 as=2.3 pd=8.5 ps=17.0
+* twice the bias reference, sink density
 
 * loads
-xmpc cq cmo vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-* 1/3 of mb1b
+xmpc cq cmo vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=0.35 nf=2 ad=2.84 as=5.68 pd=20.18 ps=40.36
+* 1/6 of mb1b
 xmpcr cmo vicm cq vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 * replica of m1, so that xmpc and mb1b see the same drain voltage
-xmps sq sense vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xmps sq sense vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=0.35 nf=2 ad=2.84 as=5.68 pd=20.18 ps=40.36
 xmpsr sense vicm sq vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 cw_d1 d1 vss 5f
@@ -76,7 +68,6 @@ cw_d3 d3 vss 5f
 cw_d4 d4 vss 5f
 cw_d5 d5 vss 5f
 cw_sa sa vss 5f
-cw_sb sb vss 5f
 cw_ca ca vss 5f
 cw_cb cb vss 5f
 cw_sense sense vss 5f
@@ -84,12 +75,8 @@ cw_cq cq vss 5f
 cw_sq sq vss 5f
 cw_oap oap vss 5f
 cw_oan oan vss 5f
-cw_obp obp vss 5f
-cw_obn obn vss 5f
 cw_sap sap vss 5f
 cw_san san vss 5f
-cw_sbp sbp vss 5f
-cw_sbn sbn vss 5f
 
 * reference decoupling
 xcvcb vcb vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
