@@ -30,9 +30,15 @@ xcan outn sa sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xsap oap sap sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xsan oan san sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* level shift onto the outputs and the sense gates in phase 1
-xt1 oap outp p1 p1b vdd vss kaofold_cmfb_tg
-xt2 oan outn p1 p1b vdd vss kaofold_cmfb_tg
+* output-side gates
+* Wide. With minimum-size gates here the output common mode at the sampling instant came
+* out 18 mV low at tt, against 5.5 mV with these.
+xmt1n oap p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt1p oap p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt2n oan p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt2p oan p1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* sense-side gates, minimum size, since their charge lands on the sense gates
 xt5 sap sa p1 p1b vdd vss kaofold_cmfb_tg
 xt6 san sa p1 p1b vdd vss kaofold_cmfb_tg
 

@@ -1,0 +1,96 @@
+Design failures
+===============
+
+Each failure met while the stage was brought up on the schematic, with its cause and its fix.
+Figures come from ``signoff sim signoff/kaofold.toml BENCH --corner CORNER`` or from
+``make cmfb-range``, on the circuit as it stood at the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``stage`` at tt: outputs at 1.68 V for the first periods, and the common mode still
+       353 mV off VDD/2 after six periods.
+     - The CMFB sense gates meet the rest of the circuit through capacitors alone, so the
+       operating point gave them a meaningless level. With 96 fF of refresh capacitance
+       against 47 fF of averaging capacitance, each period removed only about half of a wrong
+       charge.
+     - The refresh capacitors were raised to 0.5 pF against 0.15 pF of averaging capacitance
+       a side. Testbenches that need a valid operating point set the sense gates through
+       1 Gohm to the level the refresh reaches in steady state.
+   * - ``stage`` at tt: settling read as 200 ns although the output had settled in 40 ns.
+     - The converter's sampling switch couples the rising clock edge into the output at once,
+       and the final value was read at the edge's midpoint, after the kick.
+     - The amplify phase ends at the onset of the rising ``clk`` edge. A test with a kick
+       after that point holds the measurement to it.
+   * - ``stage`` at tt: gain 0.6% high.
+     - The held feedback capacitor's two gates opened together. Charge from the output-side
+       transmission gate, which depends on the held output, reached the amplifier input
+       through the capacitor, so part of the last result leaked into the next one.
+       Alternating inputs turn such a memory into a gain error.
+     - The input-side gates have their own selects (``fax``, ``fbx``) that open with the early
+       tap of phase 1, about 2 ns before the output side.
+   * - ``phases`` at tt: ``fax`` closed again for 0.45 ns while ``fa`` opened.
+     - The first ``fax`` gating used ``p1b``, which rises before ``fa`` falls.
+     - ``fax`` and ``fbx`` are gated by ``hold_x``, the ``hold`` term with the early tap in place
+       of ``p1_pre``.
+   * - ``stage`` at tt: gain 11% low once the input side opened early.
+     - The converter's array, reset to VDD/2, joins the outputs at the falling ``clk`` edge
+       while the stage still holds. The kick reached the amplifier inputs through the held
+       capacitor, and the input side opened 1.8 ns later, before the hold loop had
+       recovered, leaving about 60 mV on the input gates for the next result.
+     - Both amplifier inputs are tied to ``vicm`` between the early tap and the end of phase 1
+       (select ``xr``), so the input gates start every amplify phase from the same charge.
+   * - ``loop`` at ss_cold: hold-phase phase margin 54 to 59 degrees against 60.
+     - With the converter's array gone, the hold loop (feedback factor near 0.55) crossed
+       over above 250 MHz, close to the folding-node pole. Using the CMFB refresh capacitors
+       as the missing load did not work, because the minimum-size gates on the sense side
+       isolate them at that frequency, and wide gates there move the common mode (next row).
+     - A separate 0.5 pF a side is switched onto the outputs in phase 1 and returned to
+       ``vcm`` in phase 2. The hold-phase margin at ss_cold is above 70 degrees.
+   * - ``stage`` at tt: output common mode 35 mV off VDD/2.
+     - Widened sense-side CMFB gates dumped their channel charge on the sense node at the end
+       of phase 1.
+     - The sense-side gates are back to minimum size.
+   * - ``ota_ac`` at ss_hot: 62.9 dB once the sinks were moved to strong inversion (IF 10).
+     - With 0.37 V across them, the sinks sat 50 mV above their saturation voltage, and with
+       0.6 um cascodes the down side of the output resistance fell to about 0.7 Mohm.
+     - Sinks at L 4.35, NMOS cascodes at L 0.9 and 0.4 V across the sinks. The gain at
+       ss_hot is 67 dB.
+   * - ``make cmfb-range``: CMFB sense devices 34 mV into triode at +100 mV of output
+       common mode, ss_cold.
+     - The CMFB tails became strong-inversion copies of the sink finger and took more of the
+       headroom under the pairs.
+     - ``vcb`` was lowered by 60 mV through the divider under it, with the total drop that sets
+       the sink voltage unchanged. The smallest margins are now 23 mV (pair) and 31 mV (tail).
+   * - ``stage`` at tt: output common mode 17 mV off VDD/2, and hardly better with twice the
+       CMFB share of the tail.
+     - The loads and the fixed tail were mirrored from references of another finger width,
+       and both came out 2% low, so the CMFB had to supply about 9 uA of tail current beyond
+       its nominal share.
+     - Loads and fixed tail are now built from fingers the size of their references. The
+       tail needed at balance is within 2 uA of nominal at every corner, and the stage's
+       common-mode error is 5.5 mV at tt.
+   * - ``loop`` at ss_hot: 35 MHz against 40 once the converter's array was driven through a
+       proper switch.
+     - The first converter model used standard-threshold devices, which are nearly off at
+       mid-rail at 1.62 V and -40 C, so its array was hidden behind a high resistance. With
+       the full 1 pF visible, the output load was about 2.2 pF against 1.7 pF in the budget.
+     - The tail went from 300 to 320 uA and the branches from 180 to 190 uA, both CMFB pairs
+       share one sense node (0.15 pF on each output instead of 0.3 pF), and the feedback
+       gates on the outputs were narrowed. The loop reaches 41.5 MHz at ss_hot.
+   * - ``stage`` at tt: output common mode 18 mV off VDD/2 after the output-side CMFB gates
+       were cut to minimum size to lighten the outputs.
+     - Not isolated. The converter's array kicks the outputs at the falling ``clk`` edge, a
+       few nanoseconds before those gates open, and the likely path is that the narrow gates
+       left the level shift behind the outputs at that moment.
+     - The output-side gates are wide again (4/0.15 nfet_01v8_lvt, 8/0.35 pfet_01v8_lvt),
+       which gives 5.5 mV at tt.
+   * - ``make cmfb-range``: sense gates 84 to 269 mV below their intended level.
+     - The fixture fed the sense gates through 1e12 ohm, against which gmin and junction
+       leakage of a few picoamperes are not negligible.
+     - The DC run feeds them through 1 Mohm, and the AC and transient testbenches through
+       1 Gohm.
