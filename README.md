@@ -37,10 +37,10 @@ keep each output within 0.25 V of VDD/2. The converter samples the output on the
 
 ## Results
 
-All figures are from the schematic, with junction areas and estimated wire loads, from
-`signoff sim signoff/kaofold.toml BENCH --corner CORNER` runs of the testbenches in
-`benches/` on the committed netlists. The core is not drawn yet, so no figure is from an
-extracted layout, and the error model does not exist yet.
+All figures are from the schematic, with junction areas and estimated wire loads, and come
+from `signoff run signoff/kaofold.toml` as `.ci/run` ran it on a clean clone (SIGNOFF OPEN,
+with the rows of parts not built yet on the pending list). The core is not drawn yet, so no
+figure is from an extracted layout, and the error model does not exist yet.
 
 | Row | Limit | tt | Worst corner | Testbench |
 | --- | --- | --- | --- | --- |
@@ -60,7 +60,9 @@ extracted layout, and the error model does not exist yet.
 | SFDR at 1.6 Vpp (stretch, model) | 70 dB min | not built | not built | `model` |
 
 The non-overlap gaps printed by `stage` are 2.3 ns or more at every corner, and `p1e` falls
-1.5 ns or more ahead of `p1`. One `stage` run at tt took 198 s of CPU time on this machine.
+1.5 ns or more ahead of `p1`. One `stage` run at tt takes 198 s of CPU time and one
+`startup` run 50 s, from which the whole CI run is estimated at 22 CPU minutes against a
+budget of 120. It took 5.2 minutes of wall time on this machine.
 The noise figure comes from `.noise` of the core alone and is an estimate, since ngspice has
 no periodic noise analysis.
 
