@@ -22,7 +22,7 @@ xmntc vbt vcn rt vss sky130_fd_pr__nfet_01v8 w=4.11 l=0.9 ad=1.19 as=1.19 pd=8.8
 xmpt pt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 * 1/20 of mb1a
 xmptp vbt vicm pt vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 1/15 of m1, same current density
+* 1/15 of m1
 
 * start-up mirror, 2 uA
 * This branch has no cascode, so the generator has no zero-current state.
@@ -32,13 +32,13 @@ xmpa sa sa vdd vdd sky130_fd_pr__pfet_01v8 w=4.67 l=1 ad=1.35 as=1.35 pd=9.92 ps
 * nmos cascode and cmfb pair gates, 4 uA
 xmpn vcn sa vdd vdd sky130_fd_pr__pfet_01v8 w=12.8 l=1 ad=3.71 as=3.71 pd=26.18 ps=26.18
 xra vcn vcb vss sky130_fd_pr__res_high_po w=0.35 l=41.4
-* vcb about 0.16 V below vcn, splitting the headroom between the cmfb pairs and their tails
+* vcb about 0.17 V below vcn, splitting the headroom between the cmfb pairs and their tails
 xmnd vcb vcb rd vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.9 ad=0.48 as=0.48 pd=3.86 ps=3.86
 * m5 at its current density
 xrd1 rd rm vss sky130_fd_pr__res_high_po w=0.35 l=29.33
 xrd2 rm vss vss sky130_fd_pr__res_high_po w=0.35 l=29.33
-* the two resistors put 0.37 V (tt) to 0.41 V (ss_hot) across the sinks, which a diode's vgs
-* would not hold over temperature
+* with xra, the two resistors put 0.36 V (tt) to 0.40 V (ss_hot) across the sinks, which a
+* diode's vgs would not hold over temperature
 
 * pmos cascode gate, 4 uA
 xmnc vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=4.35 ad=0.46 as=0.46 pd=3.74 ps=3.74
