@@ -86,7 +86,7 @@ built yet says so. Rows 12 and 13 come from the second review.
        the inputs while the OTA still amplifies.
      - minor
      - Only the falling edge of ``p1e`` is early, and it rises 2 ns or more after ``p2`` falls.
-     - phase gaps printed by ``stage`` and ``phases`` at every corner
+     - phase gaps printed by ``stage`` at every corner, and by ``make phases``
    * - 12
      - The converter disconnects its 1 pF in the sample phase, so each output carries about
        0.55 pF. The differential loop's crossover rises near 385 MHz and the common-mode loop's

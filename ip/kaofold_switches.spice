@@ -29,18 +29,18 @@ xmn_in_n inn p1 bottom_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=
 xmp_in_n inn p1b bottom_n vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
 
 * top plates to vicm, opened early
-xmn_top_p top_p p1e vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
-xmn_top_n top_n p1e vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_top_p top_p p1e vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
+xmn_top_n top_n p1e vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 xmn_dummy_p top_p p1eb top_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the top switch
 xmn_dummy_n top_n p1eb top_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the top switch
 
 * top plates to the amplifier
-xmn_amp_p top_p p2 xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
-xmn_amp_n top_n p2 xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_amp_p top_p p2 xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
+xmn_amp_n top_n p2 xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 
 * amplifier inputs cleared before phase 2
-xmn_clear_p xp xr vicm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.3 kohm into 0.45 pf, 2 ns window
-xmn_clear_n xn xr vicm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.3 kohm into 0.45 pf, 2 ns window
+xmn_clear_p xp xr vicm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 kohm into 0.45 pf, six time constants in the 1.5 ns window at ff_cold
+xmn_clear_n xn xr vicm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 kohm into 0.45 pf, six time constants in the 1.5 ns window at ff_cold
 
 * bottom plate short
 xmn_short bottom_p p2 bottom_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
@@ -49,34 +49,34 @@ xmp_short bottom_p p2b bottom_n vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=1
 * feedback a, p half
 xmn_fa_out_p cfa_out_p fa outp vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ mid-rail gate at ss_cold
 xmp_fa_out_p cfa_out_p fab outp vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ mid-rail gate at ss_cold
-xmn_fa_x_p cfa_x_p fax xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_fa_x_p cfa_x_p fax xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 xmn_ra_out_p cfa_out_p ra vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
 xmp_ra_out_p cfa_out_p rab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
-xmn_ra_x_p cfa_x_p ra vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_ra_x_p cfa_x_p ra vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 
 * feedback b, p half
 xmn_fb_out_p cfb_out_p fb outp vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ mid-rail gate at ss_cold
 xmp_fb_out_p cfb_out_p fbb outp vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ mid-rail gate at ss_cold
-xmn_fb_x_p cfb_x_p fbx xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_fb_x_p cfb_x_p fbx xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 xmn_rb_out_p cfb_out_p rb vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
 xmp_rb_out_p cfb_out_p rbb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
-xmn_rb_x_p cfb_x_p rb vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_rb_x_p cfb_x_p rb vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 
 * feedback a, n half
 xmn_fa_out_n cfa_out_n fa outn vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ mid-rail gate at ss_cold
 xmp_fa_out_n cfa_out_n fab outn vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ mid-rail gate at ss_cold
-xmn_fa_x_n cfa_x_n fax xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_fa_x_n cfa_x_n fax xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 xmn_ra_out_n cfa_out_n ra vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
 xmp_ra_out_n cfa_out_n rab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
-xmn_ra_x_n cfa_x_n ra vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_ra_x_n cfa_x_n ra vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 
 * feedback b, n half
 xmn_fb_out_n cfb_out_n fb outn vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ mid-rail gate at ss_cold
 xmp_fb_out_n cfb_out_n fbb outn vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ mid-rail gate at ss_cold
-xmn_fb_x_n cfb_x_n fbx xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_fb_x_n cfb_x_n fbx xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 xmn_rb_out_n cfb_out_n rb vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
 xmp_rb_out_n cfb_out_n rbb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
-xmn_rb_x_n cfb_x_n rb vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 650 ohm at 0.5 v, ss_cold
+xmn_rb_x_n cfb_x_n rb vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 
 * hold-phase load
 * The converter's array leaves the outputs in phase 1, so 0.5 pF a side is switched on in its
