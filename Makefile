@@ -1,7 +1,9 @@
-ifneq ($(wildcard .venv/bin/python),)
-export PATH := $(CURDIR)/.venv/bin:$(PATH)
-endif
-PYTHON ?= python3
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# the project's own environment is made on first use, unless PYTHON names another
+ENVIRONMENT := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 CONFIG := signoff/kaofold.toml
 CORNER ?= tt
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
@@ -11,14 +13,17 @@ BENCHES := stage ota_ac loop cmloop offset startup noise phases switch_ron
 
 all: check
 
-venv:
-	python3 -m venv .venv
-	.venv/bin/pip install -q -r requirements.txt
+venv: $(VENV)/installed
 
-sizing:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+sizing: $(ENVIRONMENT)
 	$(PYTHON) -m sizing
 
-test:
+test: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -30,10 +35,10 @@ signoff:
 
 check: test signoff
 
-$(BENCHES):
+$(BENCHES): $(ENVIRONMENT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-cmfb-range:
+cmfb-range: $(ENVIRONMENT)
 	rm -rf build/cmfb_range
 	mkdir -p build/cmfb_range
 	cp $(KIT)/spinit build/cmfb_range/.spiceinit

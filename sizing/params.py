@@ -46,6 +46,48 @@ SCHEMA = {
 }
 
 
+# physical range of each number, inclusive; keys not listed need only be positive
+RANGES = {
+    "slew_rate_v_per_us": (0.01, 1e4),
+    "slew_load_pf": (1e-3, 1e3),
+    "gain_db": (20.0, 120.0),
+    "fold_ratio": (1.0, 10.0),
+    "unity_gain_mhz": (1e-3, 1e4),
+    "load_pf": (1e-3, 1e3),
+    "sinks": (1e-3, 1e3),
+    "nmos_cascodes": (1e-3, 1e3),
+    "pmos_cascodes": (1e-3, 1e3),
+    "loads": (1e-3, 1e3),
+    "sink_to_cascode": (0.05, 20.0),
+    "load_to_cascode": (0.05, 20.0),
+    "minimum_um": (0.01, 10.0),
+    "up_to_down_resistance": (0.01, 100.0),
+    "pair_to_sink_conductance": (0.01, 100.0),
+    "ut_mv": (15.0, 40.0),
+    "kp_ua_per_v2": (1.0, 2000.0),
+    "n": (1.0, 3.0),
+    "ua_v_per_um": (0.01, 100.0),
+    "cox_ff_per_um2": (0.5, 50.0),
+    "temperature_c": (-55.0, 150.0),
+    "width_um": (0.1, 1000.0),
+    "kp_length_um": (0.1, 100.0),
+    "drain_v": (0.05, 5.0),
+    "pair_drain_v": (0.05, 5.0),
+    "sweep_step_mv": (0.1, 100.0),
+    "pair_mv": (0.01, 1e3),
+    "sinks_mv": (0.01, 1e3),
+    "loads_mv": (0.01, 1e3),
+    "avt_nmos_mv_um": (0.1, 100.0),
+    "avt_pmos_mv_um": (0.1, 100.0),
+    "abeta_pct_um": (0.01, 100.0),
+    "fixed_inversion": (1e-3, 1e3),
+    "fixed_length_um": (0.01, 100.0),
+    "cmfb_inversion": (1e-3, 1e3),
+    "cmfb_length_um": (0.01, 100.0),
+    "cin_pf": (1e-3, 100.0),
+}
+
+
 def _is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
@@ -73,6 +115,10 @@ def _check_value(where, key, kind, value):
         problem = f"must be positive, not {value!r}"
     elif kind == FRACTION and not 0 < value <= 1:
         problem = f"must lie in (0, 1], not {value!r}"
+    if not problem and key in RANGES and _is_number(value):
+        low, high = RANGES[key]
+        if not low <= value <= high:
+            problem = f"must lie between {low:g} and {high:g}, not {value!r}"
     if problem:
         raise SizingError(f"{where}: {key} {problem}")
 

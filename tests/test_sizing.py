@@ -59,10 +59,19 @@ def test_example_folded_ratios(example):
     ("zero_value", r"\[amplifier\]: slew_load_pf must be positive"),
     ("unknown_key", r"\[amplifier\]: unknown key fold_ration"),
     ("gm_id_too_high", r"M1/M2: gm/ID of .* at or above 1/\(n UT\)"),
+    ("slope_below_one", r"\[process.pmos\]: n must lie between 1 and 3, not 0.8"),
+    ("absurd_gain", r"\[amplifier\]: gain_db must lie between 20 and 120, not 400"),
 ])
 def test_bad_parameters_fail(case, message):
     with pytest.raises(SizingError, match=message):
         core.size_from_file(CASES / f"{case}.toml")
+
+
+@pytest.mark.parametrize("case", ["slope_below_one", "absurd_gain"])
+def test_command_reports_out_of_range_in_one_line(case, capsys):
+    assert command.main([str(CASES / f"{case}.toml")]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("sizing: error: ") and error.count("\n") == 1
 
 
 def test_command_reports_bad_file(capsys):
