@@ -9,7 +9,9 @@ CORNER ?= tt
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
 BENCHES := stage ota_ac loop cmloop offset startup noise phases switch_ron
 
-.PHONY: all sizing check test signoff venv cmfb-range $(BENCHES)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all sizing check test signoff layout venv cmfb-range $(BENCHES)
 
 all: check
 
@@ -33,7 +35,16 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test layout signoff
+
+# Magic goes on after a script error, so the GDS, written last, is the proof of a clean run.
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kaofold_core.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	@if grep -q "^Error" build/layout/magic.log || [ ! -s build/layout/kaofold_core.gds ]; then \
+	  grep -A3 "^Error" build/layout/magic.log; echo "layout: no GDS written" >&2; exit 1; fi
 
 $(BENCHES): $(ENVIRONMENT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -8,7 +8,7 @@ PAIRS = ("xmas", "xmar", "xmbs", "xmbr")
 TAILS = ("xmat", "xmbt")
 DEVICES = PAIRS + TAILS
 QUANTITIES = ("vgs", "vth", "vds", "vdsat", "id")
-NODES = ("outp", "outn", "xcmfb.sa", "sense_level")
+NODES = ("outp", "outn", "sa", "sense_level")
 SWING_MV = tuple(range(0, 401, 50))
 COMMON_MV = (-100, -30, 30, 100)
 SENSE_TOLERANCE = 1e-3
@@ -82,7 +82,7 @@ def evaluate(rows):
     """One result per output condition, with each device's region and margins in volts."""
     results = []
     for row in rows:
-        for gate in ("xcmfb.sa",):
+        for gate in ("sa",):
             if abs(row[gate] - row["sense_level"]) > SENSE_TOLERANCE:
                 raise RangeError(f"{gate} sits {1e3 * (row[gate] - row['sense_level']):.1f} mV off "
                                  f"its level at outp {row['outp']:.3f} V, outn {row['outn']:.3f} V")
@@ -95,7 +95,7 @@ def evaluate(rows):
                 "gate_overdrive": vgs - vth,
                 "current": current,
             }
-        results.append({"outp": row["outp"], "outn": row["outn"], "sense": row["xcmfb.sa"],
+        results.append({"outp": row["outp"], "outn": row["outn"], "sense": row["sa"],
                         "devices": devices})
     return results
 

@@ -13,7 +13,7 @@ kaofold cmfb pair and tail regions over the output swing, ss_cold
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 xbias vdd 0 ibias vicm vcn vcb vbp vcp vbt kaofold_bias
-xcmfb vdd 0 outp outn vcm vicm cmo vcb ibias p1 p1b p2 p2b kaofold_cmfb
+xcmfb vdd 0 outp outn vcm vicm cmo vcb ibias p1 p1b p2 p2b sa kaofold_cmfb
 
 * outputs through 100 ohm, bench fixtures
 vswing swing 0 0
@@ -35,9 +35,9 @@ vp2b p2b 0 {vdd}
 * The feed is 1 Mohm, not 1e12 ohm, because gmin and the switches' junctions draw some pA from
 * these nodes, which at 1e12 ohm would pull the gates 0.1 to 0.3 V low.
 bsense sense_level 0 v = v(vcb) + (v(outp) + v(outn))/2 - v(vcm)
-rsensea sense_level xcmfb.sa 1meg
+rsensea sense_level sa 1meg
 
-.save v(outp) v(outn) v(xcmfb.sa) v(sense_level) v(vcb) v(vcm) v(cmo)
+.save v(outp) v(outn) v(sa) v(sense_level) v(vcb) v(vcm) v(cmo)
 + @m.xcmfb.xmas.msky130_fd_pr__nfet_01v8[vgs] @m.xcmfb.xmas.msky130_fd_pr__nfet_01v8[vth] @m.xcmfb.xmas.msky130_fd_pr__nfet_01v8[vds]
 + @m.xcmfb.xmas.msky130_fd_pr__nfet_01v8[vdsat] @m.xcmfb.xmas.msky130_fd_pr__nfet_01v8[id]
 + @m.xcmfb.xmar.msky130_fd_pr__nfet_01v8[vgs] @m.xcmfb.xmar.msky130_fd_pr__nfet_01v8[vth] @m.xcmfb.xmar.msky130_fd_pr__nfet_01v8[vds]

@@ -39,7 +39,7 @@ xswitches vdd 0 inp inn xp xn bp bn vcm vicm p1 p1b p1e p1eb p2 p2b fa fab fb fb
 * The sense gates sit where the refresh leaves them in steady state, the reference gate
 * level plus the output common-mode error.
 bsense sense_level 0 v=v(xcore.vcb)+(v(ap)+v(an))/2-v(vcm)
-rsensea sense_level xcore.xcmfb.sa 1e9
+rsensea sense_level xcore.sa 1e9
 rdcp xp vicm 1e9
 rdcn xn vicm 1e9
 

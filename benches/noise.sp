@@ -42,11 +42,12 @@ xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 set num_threads=1
 op
 let vocm_error_mv = ((v(outp) + v(outn))/2 - v(vcm))*1000
-let itail_ua = (20*@m.xdut.xota.xmb1a_1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xota.xmb1b.msky130_fd_pr__pfet_01v8[id])*1e6
-print vocm_error_mv itail_ua
+let tail_headroom_mv = (v(vdd) - v(xdut.xota.tail))*1000
+print vocm_error_mv tail_headroom_mv
 
-* 320 uA tail by design
-let bias_ok = (abs(vocm_error_mv) lt 30) and (abs(itail_ua - 320) lt 60)
+* The tail is judged by the voltage across it, because the extracted core keeps no device
+* names to read a current from. Below 150 mV its fingers leave saturation.
+let bias_ok = (abs(vocm_error_mv) lt 30) and (tail_headroom_mv gt 150)
 
 if bias_ok
   noise v(outp, outn) vin dec 10 1e4 1e8

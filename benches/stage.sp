@@ -7,14 +7,16 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 
 * clock at the pin through 50 ohm, sample phase first
-vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 199n 400n)
+* Reset is released before the first rising edge, so the synchroniser lets the phases run
+* from the second edge on and the first amplify phase starts at 610 ns.
+vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 199n 400n)
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 20n 0 21n {vdd})
+vrst rst_source 0 pwl(0 0 5n 0 6n {vdd})
 rrst rst_source rst_n 50
 
 * inputs of +-0.25 V differential, changed 20 ns into each amplify phase
-vinp inp_source 0 pulse({vdd/2-0.125} {vdd/2+0.125} 220n 5n 5n 395n 800n)
-vinn inn_source 0 pulse({vdd/2+0.125} {vdd/2-0.125} 220n 5n 5n 395n 800n)
+vinp inp_source 0 pulse({vdd/2-0.125} {vdd/2+0.125} 230n 5n 5n 395n 800n)
+vinn inn_source 0 pulse({vdd/2+0.125} {vdd/2-0.125} 230n 5n 5n 395n 800n)
 rinp inp_source inp 100
 rinn inn_source inn 100
 
@@ -25,18 +27,19 @@ xdut vdd 0 ibias clk rst_n inp inn outp outn kaofold_stage
 * several periods to refresh away. Through 1 Gohm the fixture moves less than 0.1 fC in
 * the run; start-up from a dead supply is the startup bench's job.
 bsense sense_level 0 v=v(xdut.xcore.vcb)+(v(outp)+v(outn))/2-v(xdut.vcm)
-rsensea sense_level xdut.xcore.xcmfb.sa 1e9
+rsensea sense_level xdut.xcore.sa 1e9
 
 * converter array on each output, tracking while clk is low
-vsar sar_clk 0 pulse(0 {vdd} 0 1n 1n 199n 400n)
-vsarb sar_clkb 0 pulse({vdd} 0 0 1n 1n 199n 400n)
+vsar sar_clk 0 pulse(0 {vdd} 10n 1n 1n 199n 400n)
+vsarb sar_clkb 0 pulse({vdd} 0 10n 1n 1n 199n 400n)
 vref sar_ref 0 {vdd/2}
 xloadp vdd 0 outp sar_clk sar_clkb sar_ref sar_load
 xloadn vdd 0 outn sar_clk sar_clkb sar_ref sar_load
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 .save v(clk) v(vdd) i(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.p1) v(xdut.p2) v(xdut.p1e)
-.tran 0.1n 3.2u 0 0.1n
+* five amplify phases, the last ending at the rising edge at 2410 ns
+.tran 0.1n 2.42u 0 0.1n
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42
 * -40 C. Minimum size keeps the charge dumped on the sense gates small.
 .ends kaofold_cmfb_tg
 
-.subckt kaofold_cmfb vdd vss outp outn vcm vicm cmo vcb vbn p1 p1b p2 p2b
+.subckt kaofold_cmfb vdd vss outp outn vcm vicm cmo vcb vbn p1 p1b p2 p2b sa
 
 * divider, 8 x 16 kohm
 xr1 vdd d1 vss sky130_fd_pr__res_high_po w=0.35 l=15.3

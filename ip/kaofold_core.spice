@@ -5,7 +5,7 @@
 .subckt kaofold_core vdd vss ibias xp xn outp outn vcm vicm cmo cmi p1 p1b p2 p2b
 xbias vdd vss ibias vicm vcn vcb vbp vcp vbt kaofold_bias
 xota vdd vss xp xn outp outn ibias vcn vcp vbp vbt cmi kaofold_ota
-xcmfb vdd vss outp outn vcm vicm cmo vcb ibias p1 p1b p2 p2b kaofold_cmfb
+xcmfb vdd vss outp outn vcm vicm cmo vcb ibias p1 p1b p2 p2b sa kaofold_cmfb
 
 cw_vcn vcn vss 5f
 cw_vbp vbp vss 5f

@@ -16,7 +16,7 @@ TAIL = {"vgs": 0.85, "vth": 0.75, "vds": 0.24, "vdsat": 0.11, "id": 20e-6}
 def row(sweep, outp, outn, changes=None):
     values = {"v-sweep": sweep, "outp": outp, "outn": outn, "vcb": 1.0, "vcm": 0.81}
     sense = 1.0 + (outp + outn) / 2 - 0.81
-    values.update({"xcmfb.sa": sense, "sense_level": sense})
+    values.update({"sa": sense, "sense_level": sense})
     for device in cmfb_range.DEVICES:
         base = TAIL if device in cmfb_range.TAILS else PAIR
         for quantity, value in base.items():
@@ -83,8 +83,8 @@ def test_missing_condition_fails(tmp_path):
 
 
 def test_sense_gate_off_level_fails(tmp_path):
-    write_run(tmp_path, common_changes={"xcmfb.sa": 0.5})
-    with pytest.raises(RangeError, match="xcmfb.sa"):
+    write_run(tmp_path, common_changes={"sa": 0.5})
+    with pytest.raises(RangeError, match=r"^sa sits .* mV off its level"):
         cmfb_range.run(tmp_path)
 
 
