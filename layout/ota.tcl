@@ -1,28 +1,28 @@
-# device sizes, w and l in um per finger
+# device sizes in um, w summed over the fingers
 set ota_pair_w 30
 set ota_pair_l 0.35
 set ota_tail_w 23.33
 set ota_tail_l 1
-set ota_tailcm_w 117.6
-set ota_tailcm_l 0.35
-set ota_tailcm_nf 4
+set ota_tail_cmfb_w 117.6
+set ota_tail_cmfb_l 0.35
+set ota_tail_cmfb_nf 4
 set ota_sink_w 3.96
 set ota_sink_l 4.35
-set ota_ncas_w 78.1
-set ota_ncas_l 0.9
-set ota_ncas_nf 2
-set ota_pcas_w 158.3
-set ota_pcas_l 0.5
-set ota_pcas_nf 4
+set ota_ncascode_w 78.1
+set ota_ncascode_l 0.9
+set ota_ncascode_nf 2
+set ota_pcascode_w 158.3
+set ota_pcascode_l 0.5
+set ota_pcascode_nf 4
 set ota_load_w 23.33
 set ota_load_l 1
-set ota_nref_w 3.96
-set ota_nref_l 4.35
-set ota_cmtail_w 7.92
-set ota_cmtail_l 4.35
-set ota_cmtail_nf 2
-set ota_pref_w 23.33
-set ota_pref_l 1
+set ota_nmos_reference_w 3.96
+set ota_nmos_reference_l 4.35
+set ota_cmfb_tail_w 7.92
+set ota_cmfb_tail_l 4.35
+set ota_cmfb_tail_nf 2
+set ota_pmos_reference_w 23.33
+set ota_pmos_reference_l 1
 
 # row pitches and pin places
 set ota_sink_pitch 5.2
@@ -129,22 +129,19 @@ proc draw_ota {} {
     set pair_tap [expr {$row1_bottom - 0.7}]
     set row2_top [expr {$row1_bottom - 1.4}]
     set row2_bottom [expr {$row2_top - $ota_pair_w}]
-    set pair_bottom [expr {min($row2_bottom, $row2_top - $ota_tailcm_w / $ota_tailcm_nf)}]
+    set pair_bottom [expr {min($row2_bottom, $row2_top - $ota_tail_cmfb_w / $ota_tail_cmfb_nf)}]
     set sink_top [expr {$pair_bottom - 6.15}]
     set sink_bottom [expr {$sink_top - $ota_sink_w}]
     set sink_tap [expr {$sink_top + 0.7}]
     set bottom [expr {floor(($sink_bottom - 2.5) * 20) / 20.0}]
-    set xc $ota_cascode_x
-    set vcn_x [expr {$xc + 2.6}]
-    set wire {xp -11.5 xn 11.5 fn -3.4 fp 3.4 cmi 14.5}
+    set cascode_x $ota_cascode_x
+    set vcn_x [expr {$cascode_x + 2.6}]
+    set riser {xp -11.5 xn 11.5 fn -3.4 fp 3.4 cmi 14.5}
     set pins [dict create]
     foreach {net x} $ota_top_pins {dict lappend pins $net $x}
 
     # load row, references in the middle, halves mirrored
-    set half {}
-    for {set k 0} {$k < 29} {incr k} {
-        lappend half [lindex {own other tail own other tail tail own} [expr {$k < 27 ? $k % 3 : $k - 21}]]
-    }
+    set half [concat [lrepeat 9 own other tail] tail own]
     set nets dummy
     foreach kind [lreverse $half] {lappend nets [dict get {own pn other pp tail tail} $kind]}
     lappend nets pa pt
@@ -152,8 +149,8 @@ proc draw_ota {} {
     lappend nets dummy
     set gate_net {pn vbp pp vbp pa vbp tail vbt pt vbt}
     set size [list pn [list $ota_load_w $ota_load_l] pp [list $ota_load_w $ota_load_l] \
-        tail [list $ota_tail_w $ota_tail_l] pa [list $ota_pref_w $ota_pref_l] \
-        pt [list $ota_pref_w $ota_pref_l] dummy [list $ota_load_w $ota_load_l]]
+        tail [list $ota_tail_w $ota_tail_l] pa [list $ota_pmos_reference_w $ota_pmos_reference_l] \
+        pt [list $ota_pmos_reference_w $ota_pmos_reference_l] dummy [list $ota_load_w $ota_load_l]]
     set rail {pa {-1.4 -0.8} pt {-2.5 -1.9} pn {-4.4 -3.2} pp {-5.9 -4.7} tail {-15.5 -9.5}}
     set count [llength $nets]
     set span [dict create]
@@ -186,20 +183,20 @@ proc draw_ota {} {
     ota_tap n [expr {-$load_edge}] [expr {$load_tap - 0.25}] $load_edge [expr {$load_tap + 0.25}] 1
 
     # pmos cascodes beside the load row
-    set pcas_edge [expr {$ota_pcas_nf * ($ota_pcas_l + 0.29) / 2.0 + 0.145}]
+    set pcascode_edge [expr {$ota_pcascode_nf * ($ota_pcascode_l + 0.29) / 2.0 + 0.145}]
     foreach side {-1 1} name {xm7 xm8} source_net {pn pp} {
-        set x [expr {$side * $xc}]
-        lassign [ota_fet $name pfet $ota_pcas_w $ota_pcas_l $ota_pcas_nf top $x $load_top] w low high
-        set pcas_bottom [expr {$load_top - $w}]
-        set out_y [expr {$pcas_bottom + 2.5}]
-        set first [ota_column $x $ota_pcas_l $ota_pcas_nf 0]
-        set last [ota_column $x $ota_pcas_l $ota_pcas_nf $ota_pcas_nf]
+        set x [expr {$side * $cascode_x}]
+        lassign [ota_fet $name pfet $ota_pcascode_w $ota_pcascode_l $ota_pcascode_nf top $x $load_top] w low high
+        set pcascode_bottom [expr {$load_top - $w}]
+        set out_y [expr {$pcascode_bottom + 2.5}]
+        set first [ota_column $x $ota_pcascode_l $ota_pcascode_nf 0]
+        set last [ota_column $x $ota_pcascode_l $ota_pcascode_nf $ota_pcascode_nf]
         ota_paint metal1 [expr {$first + 0.2}] $low [expr {$last - 0.2}] $high
         ota_paint metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [dict get $track vcp]
         ota_via $x [dict get $track vcp] 1 2 0.46 0.46
         lassign [dict get $rail $source_net] y1 y2
-        for {set k 0} {$k <= $ota_pcas_nf} {incr k} {
-            set column [ota_column $x $ota_pcas_l $ota_pcas_nf $k]
+        for {set k 0} {$k <= $ota_pcascode_nf} {incr k} {
+            set column [ota_column $x $ota_pcascode_l $ota_pcascode_nf $k]
             if {$k % 2 == 0} {
                 ota_via $column [expr {$load_top + ($y1 + $y2) / 2.0}] 1 2 0.46 [expr {$y2 - $y1}]
                 dict lappend span $source_net $column
@@ -207,18 +204,18 @@ proc draw_ota {} {
                 ota_via $column $out_y 1 2 0.46 1.0
             }
         }
-        ota_paint metal2 [expr {$x - $pcas_edge + 0.5}] [expr {$out_y - 0.5}] \
-            [expr {$x + $pcas_edge - 0.5}] [expr {$out_y + 0.5}]
+        ota_paint metal2 [expr {$x - $pcascode_edge + 0.5}] [expr {$out_y - 0.5}] \
+            [expr {$x + $pcascode_edge - 0.5}] [expr {$out_y + 0.5}]
         ota_via $x $out_y 2 3
 
         # well ties beside it, joined in local interconnect to the strip above the load row
-        set tap_x [expr {$x + $side * ($pcas_edge + 0.6)}]
-        ota_tap n [expr {$tap_x - 0.25}] [expr {$pcas_bottom - 0.3}] [expr {$tap_x + 0.25}] [expr {$load_top + 0.75}]
+        set tap_x [expr {$x + $side * ($pcascode_edge + 0.6)}]
+        ota_tap n [expr {$tap_x - 0.25}] [expr {$pcascode_bottom - 0.3}] [expr {$tap_x + 0.25}] [expr {$load_top + 0.75}]
         ota_paint locali [expr {$tap_x - 0.165}] [expr {$load_top + 0.5}] [expr {$tap_x + 0.165}] [expr {$load_top + 1.0}]
-        ota_paint nwell [expr {$x - $side * ($pcas_edge + 0.36)}] [expr {$pcas_bottom - 0.5}] \
+        ota_paint nwell [expr {$x - $side * ($pcascode_edge + 0.36)}] [expr {$pcascode_bottom - 0.5}] \
             [expr {$tap_x + $side * 0.45}] [expr {$load_top + 1.45}]
     }
-    set well_edge [expr {$xc + $pcas_edge + 1.3}]
+    set well_edge [expr {$cascode_x + $pcascode_edge + 1.3}]
     ota_tap n [expr {0.45 - $well_edge}] [expr {$load_top + 0.75}] [expr {$well_edge - 0.45}] [expr {$load_top + 1.25}]
     ota_paint nwell [expr {-$well_edge}] [expr {$load_tap - 0.45}] $well_edge [expr {$load_top + 1.45}]
 
@@ -237,7 +234,7 @@ proc draw_ota {} {
             ota_paint metal2 [expr {-$x2}] [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
         }
     }
-    foreach net {vcn vcp} reach [list [expr {$vcn_x + 0.3}] [expr {$xc + 0.3}]] {
+    foreach net {vcn vcp} reach [list [expr {$vcn_x + 0.3}] [expr {$cascode_x + 0.3}]] {
         set y [dict get $track $net]
         ota_paint metal2 [expr {-$reach}] [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
     }
@@ -252,9 +249,9 @@ proc draw_ota {} {
     # input pair in two rows, common centroid, gates on the outer side of each row
     set pair_edge [expr {4.5 * $ota_pair_pitch + $ota_pair_l / 2.0 + 0.29}]
     set pair_span [expr {$pair_edge + 0.1}]
-    set tailcm_half [expr {($ota_tailcm_nf * ($ota_tailcm_l + 0.29) + 0.29) / 2.0}]
-    set tailcm_x [expr {$pair_edge + 0.3 + $tailcm_half}]
-    set tailcm_edge [expr {$tailcm_x + $tailcm_half}]
+    set tail_cmfb_half [expr {($ota_tail_cmfb_nf * ($ota_tail_cmfb_l + 0.29) + 0.29) / 2.0}]
+    set tail_cmfb_x [expr {$pair_edge + 0.3 + $tail_cmfb_half}]
+    set tail_cmfb_edge [expr {$tail_cmfb_x + $tail_cmfb_half}]
     foreach row {1 2} pattern {{A A B B A A B B} {B B A A B B A A}} {
         set top [set row${row}_top]
         if {$row == 1} {
@@ -294,32 +291,32 @@ proc draw_ota {} {
             lassign $range y1 y2
             set y [expr {$middle + ($y1 + $y2) / 2.0}]
             if {$net eq "tail"} {
-                set x2 [expr {$row == 2 ? $tailcm_edge - 0.3 : $pair_span}]
+                set x2 [expr {$row == 2 ? $tail_cmfb_edge - 0.3 : $pair_span}]
                 ota_paint metal2 [expr {-$pair_span}] [expr {$middle + $y1}] $x2 [expr {$middle + $y2}]
                 foreach x {-5.0 0 5.0} width {1.4 3.0 1.4} {
                     ota_via $x $y 2 3 $width [expr {$y2 - $y1 - 0.4}]
                 }
             } else {
                 ota_paint metal2 [expr {-$pair_span}] [expr {$middle + $y1}] $pair_span [expr {$middle + $y2}]
-                ota_via [dict get $wire $net] $y 2 3 0.6 [expr {$y2 - $y1}]
+                ota_via [dict get $riser $net] $y 2 3 0.6 [expr {$y2 - $y1}]
             }
         }
         dict for {net y} $tracks {
             ota_paint metal2 -11.8 [expr {$y - 0.2}] 11.8 [expr {$y + 0.2}]
-            ota_via [dict get $wire $net] $y 2 3 0.6 0.4
+            ota_via [dict get $riser $net] $y 2 3 0.6 0.4
         }
     }
 
     # cmfb share of the tail, beside the lower row
-    lassign [ota_fet xmb1b pfet $ota_tailcm_w $ota_tailcm_l $ota_tailcm_nf bottom $tailcm_x $row2_top] w low high
-    set first [ota_column $tailcm_x $ota_tailcm_l $ota_tailcm_nf 0]
-    set cmi_x [dict get $wire cmi]
+    lassign [ota_fet xmb1b pfet $ota_tail_cmfb_w $ota_tail_cmfb_l $ota_tail_cmfb_nf bottom $tail_cmfb_x $row2_top] w low high
+    set first [ota_column $tail_cmfb_x $ota_tail_cmfb_l $ota_tail_cmfb_nf 0]
+    set cmi_x [dict get $riser cmi]
     set cmi_y [expr {($low + $high) / 2.0}]
     ota_paint metal1 [expr {$first + 0.2}] $low [expr {$cmi_x + 0.3}] $high
     ota_via $cmi_x $cmi_y 1 3
     set middle [expr {$row2_top - $ota_pair_w / 2.0}]
-    for {set k 0} {$k <= $ota_tailcm_nf} {incr k} {
-        set column [ota_column $tailcm_x $ota_tailcm_l $ota_tailcm_nf $k]
+    for {set k 0} {$k <= $ota_tail_cmfb_nf} {incr k} {
+        set column [ota_column $tail_cmfb_x $ota_tail_cmfb_l $ota_tail_cmfb_nf $k]
         if {$k % 2 == 0} {
             ota_paint metal1 [expr {$column - 0.115}] $row2_top [expr {$column + 0.115}] $pair_tap
         } else {
@@ -329,7 +326,7 @@ proc draw_ota {} {
 
     # pair well and its ties
     set tie_left [expr {-$pair_edge - 0.35}]
-    set tie_right [expr {$tailcm_edge + 0.35}]
+    set tie_right [expr {$tail_cmfb_edge + 0.35}]
     ota_tap n [expr {$tie_left - 0.5}] [expr {$pair_bottom - 0.3}] $tie_left [expr {$row1_top + 0.3}]
     ota_tap n $tie_right [expr {$pair_bottom - 0.3}] [expr {$tie_right + 0.5}] [expr {$row1_top + 0.3}]
     ota_tap n $tie_left [expr {$pair_tap - 0.25}] $tie_right [expr {$pair_tap + 0.25}] 1
@@ -337,37 +334,36 @@ proc draw_ota {} {
     ota_paint nwell [expr {$tie_left - 0.7}] [expr {$pair_bottom - 0.5}] [expr {$tie_right + 0.7}] [expr {$row1_top + 0.5}]
 
     # nmos cascodes under the pmos cascodes
-    set ncas_bottom [expr {$sink_tap + 1.25}]
-    set ncas_edge [expr {$ota_ncas_nf * ($ota_ncas_l + 0.29) / 2.0 + 0.145}]
+    set ncascode_bottom [expr {$sink_tap + 1.25}]
+    set ncascode_edge [expr {$ota_ncascode_nf * ($ota_ncascode_l + 0.29) / 2.0 + 0.145}]
     foreach side {-1 1} name {xm5 xm6} {
-        set x [expr {$side * $xc}]
-        set ncas_top [expr {$ncas_bottom + $ota_ncas_w / $ota_ncas_nf}]
-        lassign [ota_fet $name nfet $ota_ncas_w $ota_ncas_l $ota_ncas_nf top $x $ncas_top] w low high
-        set first [ota_column $x $ota_ncas_l $ota_ncas_nf 0]
-        set last [ota_column $x $ota_ncas_l $ota_ncas_nf $ota_ncas_nf]
+        set x [expr {$side * $cascode_x}]
+        set ncascode_top [expr {$ncascode_bottom + $ota_ncascode_w / $ota_ncascode_nf}]
+        lassign [ota_fet $name nfet $ota_ncascode_w $ota_ncascode_l $ota_ncascode_nf top $x $ncascode_top] w low high
+        set first [ota_column $x $ota_ncascode_l $ota_ncascode_nf 0]
+        set last [ota_column $x $ota_ncascode_l $ota_ncascode_nf $ota_ncascode_nf]
         set gate_x [expr {$side * $vcn_x}]
         set gate_y [expr {($low + $high) / 2.0}]
         ota_paint metal1 [expr {$side < 0 ? $gate_x : $first + 0.2}] $low [expr {$side < 0 ? $last - 0.2 : $gate_x}] $high
         ota_via $gate_x $gate_y 1 4
         ota_paint metal4 [expr {$gate_x - 0.3}] $gate_y [expr {$gate_x + 0.3}] [dict get $track vcn]
         ota_via $gate_x [dict get $track vcn] 2 4
-        for {set k 0} {$k <= $ota_ncas_nf} {incr k} {
-            set column [ota_column $x $ota_ncas_l $ota_ncas_nf $k]
-            set y [expr {$k % 2 ? $ncas_top - 1.0 : $ncas_bottom + 1.0}]
+        for {set k 0} {$k <= $ota_ncascode_nf} {incr k} {
+            set column [ota_column $x $ota_ncascode_l $ota_ncascode_nf $k]
+            set y [expr {$k % 2 ? $ncascode_top - 1.0 : $ncascode_bottom + 1.0}]
             ota_via $column $y 1 2 0.46 1.0
         }
-        ota_paint metal2 [expr {$first - 0.23}] [expr {$ncas_bottom + 0.5}] [expr {$last + 0.23}] [expr {$ncas_bottom + 1.5}]
-        ota_via $x [expr {$ncas_bottom + 1.0}] 2 3
-        ota_via $x [expr {$ncas_top - 1.0}] 2 3
-        ota_paint metal3 [expr {$x - 0.25}] [expr {$ncas_top - 1.0}] [expr {$x + 0.25}] 0
-        set tap_x [expr {$x + $side * ($ncas_edge + 0.6)}]
-        ota_tap p [expr {$tap_x - 0.25}] [expr {$sink_tap + 0.25}] [expr {$tap_x + 0.25}] $ncas_top
+        ota_paint metal2 [expr {$first - 0.23}] [expr {$ncascode_bottom + 0.5}] [expr {$last + 0.23}] [expr {$ncascode_bottom + 1.5}]
+        ota_via $x [expr {$ncascode_bottom + 1.0}] 2 3
+        ota_via $x [expr {$ncascode_top - 1.0}] 2 3
+        ota_paint metal3 [expr {$x - 0.25}] [expr {$ncascode_top - 1.0}] [expr {$x + 0.25}] 0
+        set tap_x [expr {$x + $side * ($ncascode_edge + 0.6)}]
+        ota_tap p [expr {$tap_x - 0.25}] [expr {$sink_tap + 0.25}] [expr {$tap_x + 0.25}] $ncascode_top
         ota_paint locali [expr {$tap_x - 0.165}] $sink_tap [expr {$tap_x + 0.165}] [expr {$sink_tap + 0.5}]
     }
 
     # sink row, references in the middle, halves mirrored
-    set half {}
-    for {set k 0} {$k < 35} {incr k} {lappend half [expr {$k % 2 ? "other" : "own"}]}
+    set half [concat [lrepeat 17 own other] own]
     set nets dummy
     foreach kind [lreverse $half] {lappend nets [dict get {own fn other fp} $kind]}
     lappend nets ca cb ra rb rt cb ca
@@ -375,9 +371,9 @@ proc draw_ota {} {
     lappend nets dummy
     set count [llength $nets]
     set size [list fn [list $ota_sink_w $ota_sink_l 1] fp [list $ota_sink_w $ota_sink_l 1] \
-        ra [list $ota_nref_w $ota_nref_l 1] rb [list $ota_nref_w $ota_nref_l 1] \
-        rt [list $ota_nref_w $ota_nref_l 1] ca [list $ota_cmtail_w $ota_cmtail_l $ota_cmtail_nf] \
-        cb [list $ota_cmtail_w $ota_cmtail_l $ota_cmtail_nf] dummy [list $ota_sink_w $ota_sink_l 1]]
+        ra [list $ota_nmos_reference_w $ota_nmos_reference_l 1] rb [list $ota_nmos_reference_w $ota_nmos_reference_l 1] \
+        rt [list $ota_nmos_reference_w $ota_nmos_reference_l 1] ca [list $ota_cmfb_tail_w $ota_cmfb_tail_l $ota_cmfb_tail_nf] \
+        cb [list $ota_cmfb_tail_w $ota_cmfb_tail_l $ota_cmfb_tail_nf] dummy [list $ota_sink_w $ota_sink_l 1]]
     set middle [expr {$sink_top - $ota_sink_w / 2.0}]
     set rails [list fn [expr {$middle - 0.88}] fp [expr {$middle + 0.88}]]
     set strap [list ca [expr {$sink_top + 1.7}] cb [expr {$sink_top + 2.5}]]
@@ -452,9 +448,9 @@ proc draw_ota {} {
     foreach net {fn fp} side {-1 1} {
         set y [dict get $rails $net]
         ota_paint metal2 [expr {0.1 - $row_edge}] [expr {$y - 0.3}] [expr {$row_edge - 0.1}] [expr {$y + 0.3}]
-        ota_via [expr {$side * $xc}] $y 2 3 0.6 0.6
-        ota_paint metal3 [expr {$side * $xc - 0.3}] $y [expr {$side * $xc + 0.3}] [expr {$ncas_bottom + 1.0}]
-        set x [dict get $wire $net]
+        ota_via [expr {$side * $cascode_x}] $y 2 3 0.6 0.6
+        ota_paint metal3 [expr {$side * $cascode_x - 0.3}] $y [expr {$side * $cascode_x + 0.3}] [expr {$ncascode_bottom + 1.0}]
+        set x [dict get $riser $net]
         ota_via $x $y 2 3 0.6 0.6
         ota_paint metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$row1_top - $ota_pair_w / 2.0 + 4.5}]
     }
@@ -467,7 +463,7 @@ proc draw_ota {} {
         ota_paint metal3 [expr {$x - $width / 2.0}] $tail_low [expr {$x + $width / 2.0}] $tail_top
     }
     foreach net {xp xn} {
-        set x [dict get $wire $net]
+        set x [dict get $riser $net]
         ota_paint metal3 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$row1_top + 1.9}]
     }
     ota_paint metal3 [expr {$cmi_x - 0.3}] $bottom [expr {$cmi_x + 0.3}] $cmi_y
@@ -500,7 +496,7 @@ proc draw_ota {} {
         }
     }
     foreach net {xp xn cmi} {
-        set x [dict get $wire $net]
+        set x [dict get $riser $net]
         ota_paint metal3 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] [expr {$bottom + 1}]
         label $net c metal3
     }
