@@ -181,6 +181,7 @@ proc draw_ota {} {
     }
     set load_edge [expr {($count - 1) / 2.0 * $ota_load_pitch + $ota_load_l / 2.0 + 0.29}]
     ota_tap n [expr {-$load_edge}] [expr {$load_tap - 0.25}] $load_edge [expr {$load_tap + 0.25}] 1
+    ota_via 0 $load_tap 1 2 [expr {2 * $load_edge}] 0.5
 
     # pmos cascodes beside the load row
     set pcascode_edge [expr {$ota_pcascode_nf * ($ota_pcascode_l + 0.29) / 2.0 + 0.145}]
@@ -437,6 +438,21 @@ proc draw_ota {} {
         ota_paint metal1 $x1 [expr {$sink_tap - 0.25}] [expr {$x - 0.4}] [expr {$sink_tap + 0.25}]
         ota_paint viali [expr {$x1 + 0.165}] [expr {$sink_tap - 0.085}] [expr {$x - 0.565}] [expr {$sink_tap + 0.085}]
         set x1 [expr {$x + 0.4}]
+    }
+
+    # The sink currents reach the supply pins through a metal4 strap over the ties, because
+    # metal1 alone drops several millivolts at the ends of the row. It is split where ibias rises.
+    set ibias_x [dict get $pins ibias]
+    set risers [concat [dict values $riser] $cascode_x -$cascode_x]
+    ota_paint metal4 [expr {-$row_edge}] [expr {$sink_top + 0.1}] [expr {$ibias_x - 0.8}] [expr {$sink_tap + 0.4}]
+    ota_paint metal4 [expr {$ibias_x + 0.8}] [expr {$sink_top + 0.1}] $row_edge [expr {$sink_tap + 0.4}]
+    for {set index 0} {$index < $count} {incr index} {
+        set x [expr {($index - ($count - 1) / 2.0) * $ota_sink_pitch}]
+        set clear 1
+        foreach other $risers {
+            if {abs($x - $other) < 1.0} {set clear 0}
+        }
+        if {$clear} {ota_via $x $sink_tap 1 4 1.0 0.5}
     }
 
     # sink gates, folding node rails and their risers
