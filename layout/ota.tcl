@@ -30,7 +30,7 @@ set ota_load_pitch 2.0
 set ota_pair_pitch 1.4
 set ota_cascode_x 64.5
 set ota_top_pins {
-    outn -64.5 vss -48 vcp -40 vbp -34 vdd -24 ca -18.2 ibias -13 pa -9.1
+    outn -64.5 vss -48 vcp -40 vbp -34 ibias -29 vdd -24 ca -18.2 pa -9.1
     ra -5.2 rb 0 rt 5.2 pt 9.1 vcn 13 cb 18.2 vdd 24 vbt 34 vss 48 outp 64.5
 }
 
