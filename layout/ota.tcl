@@ -440,8 +440,9 @@ proc draw_ota {} {
         set x1 [expr {$x + 0.4}]
     }
 
-    # The sink currents reach the supply pins through a metal4 strap over the ties, because
-    # metal1 alone drops several millivolts at the ends of the row. It is split where ibias rises.
+    # Metal1 alone would leave the outer sink sources millivolts above the references, so a
+    # metal4 strap over the ties carries the sink currents to the supply risers. It is split
+    # where ibias rises.
     set ibias_x [dict get $pins ibias]
     set risers [concat [dict values $riser] $cascode_x -$cascode_x]
     ota_paint metal4 [expr {-$row_edge}] [expr {$sink_top + 0.1}] [expr {$ibias_x - 0.8}] [expr {$sink_tap + 0.4}]
@@ -458,9 +459,8 @@ proc draw_ota {} {
     # sink gates, folding node rails and their risers
     set xs [dict get $span gate]
     ota_paint metal1 [tcl::mathfunc::min {*}$xs] [expr {$sink_bottom - 0.9}] [tcl::mathfunc::max {*}$xs] [expr {$gate_low + 0.23}]
-    set x [dict get $pins ibias]
-    ota_via $x [expr {$sink_bottom - 0.55}] 1 4
-    ota_paint metal4 [expr {$x - 0.3}] [expr {$sink_bottom - 0.55}] [expr {$x + 0.3}] -1.5
+    ota_via $ibias_x [expr {$sink_bottom - 0.55}] 1 4
+    ota_paint metal4 [expr {$ibias_x - 0.3}] [expr {$sink_bottom - 0.55}] [expr {$ibias_x + 0.3}] -1.5
     foreach net {fn fp} side {-1 1} {
         set y [dict get $rails $net]
         ota_paint metal2 [expr {0.1 - $row_edge}] [expr {$y - 0.3}] [expr {$row_edge - 0.1}] [expr {$y + 0.3}]
