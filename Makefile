@@ -11,7 +11,7 @@ BENCHES := stage ota_ac loop cmloop offset startup noise phases switch_ron
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sizing check test signoff layout venv cmfb-range $(BENCHES)
+.PHONY: all sizing check test signoff layout picture venv cmfb-range $(BENCHES)
 
 all: check
 
@@ -28,25 +28,31 @@ sizing: $(ENVIRONMENT)
 test: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: build/layout/kaofold_core.gds
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-check: test layout signoff
+check: test signoff
+
+layout: build/layout/kaofold_core.gds
 
 # Magic goes on after a script error, so the GDS, written last, is the proof of a clean run.
-layout:
+build/layout/kaofold_core.gds: $(wildcard layout/*.tcl)
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kaofold_core.tcl \
 	  < /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
-	@if grep -q "^Error" build/layout/magic.log || [ ! -s build/layout/kaofold_core.gds ]; then \
-	  grep -A3 "^Error" build/layout/magic.log; echo "layout: no GDS written" >&2; exit 1; fi
+	@if grep -q "^Error" build/layout/magic.log || [ ! -s $@ ]; then \
+	  grep -A3 "^Error" build/layout/magic.log; echo "layout: no GDS written" >&2; rm -f $@; exit 1; fi
 
-$(BENCHES): $(ENVIRONMENT)
+# committed picture of the drawn core, made from the GDS by layout/picture.py
+picture: build/layout/kaofold_core.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/kaofold_core_layout.png
+
+$(BENCHES): $(ENVIRONMENT) build/layout/kaofold_core.gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 cmfb-range: $(ENVIRONMENT)
