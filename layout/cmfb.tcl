@@ -11,6 +11,19 @@ array set cmfb_size {
     shift      {w 15.66 l 15.66}
     decouple   {w 15.66 l 15.66}
     divider    {l 15.3}
+    xmnrc      {w 4.11 l 0.9}
+    xmnpc      {w 4.11 l 0.9}
+    xmntc      {w 4.11 l 0.9}
+    xmnc       {w 1.58 l 4.35}
+    xmna       {w 0.79 l 4.35}
+    xmnd       {w 1.64 l 0.9}
+    xmprc      {w 4.165 l 0.5 nf 2}
+    xmptp      {w 4 l 0.35 nf 4}
+    xmpd       {w 2 l 3}
+    xmpn       {w 3.2 l 1 nf 4}
+    xmpa       {w 4.67 l 1}
+    xra        {l 41.4}
+    xrd        {l 29.33}
 }
 
 # row bottoms and track pitch
@@ -191,6 +204,7 @@ proc draw_cmfb {} {
 
     # one n-well for each pmos row
     cmfb_rect nwell -17.8 13.6 17.8 20.6
+    cmfb_rect nwell 29.2 13.6 57.2 20.6
     cmfb_rect nwell -11.6 29.6 11.6 32.1
 
     # capacitors, bottom-plate contacts facing the axis
@@ -217,13 +231,13 @@ proc draw_cmfb {} {
     }
 
     # supply rails along the guard rings and trunks at the right
-    set vdd1 49.5
-    set vdd2 54.0
-    set vss 59.0
+    set vdd1 59.0
+    set vdd2 63.5
+    set vss 68.0
     set ytop 56.5
     foreach {row net} {n1 vss p1 vdd n2 vss p2 vdd} {
         if {$net eq "vss"} {
-            cmfb_path metal1 0.3 -20.6 $cmfb_row($row) $vss $cmfb_row($row)
+            cmfb_path metal1 0.3 -20.6 $cmfb_row($row) [expr {$row eq "n1" ? 75.0 : $vss}] $cmfb_row($row)
             cmfb_via 12 $vss $cmfb_row($row)
         } else {
             cmfb_path metal1 0.3 -17.6 $cmfb_row($row) $vdd2 $cmfb_row($row)
@@ -405,5 +419,125 @@ proc draw_cmfb {} {
         cmfb_path metal3 0.4 $xpin $yjog $xpin 57.5
         cmfb_pin $net $xpin 57.5
     }
+    draw_bias $track(n1,1) $track(n1,4) $track(n1,5) $track(p1,0) $track(p1,1) $track(p1,3)
     return
+}
+
+# bias cascodes, start-up and resistors, right of the cmfb
+proc draw_bias {vcb ibias vcn vcp vicm start} {
+    global cmfb_size cmfb_row cmfb_at
+
+    # nmos row
+    foreach {name x ygate tie} [list xmnrc 21.5 $vcn 0 xmnpc 30.5 $vcn 0 xmntc 36.5 $vcn 0 \
+        xmnc 42.5 $ibias 1 xmna 49.0 $ibias 1 xmnd 54.0 $vcb 0] {
+        cmfb_mos $name nfet_01v8 $cmfb_size($name) $x $cmfb_row(n1) $ygate $tie
+    }
+
+    # pmos row
+    foreach {name x ygate tie} [list xmprc 31.0 $vcp 0 xmptp 37.5 $vicm 0 xmpd 43.5 $vcp 1 \
+        xmpn 50.5 $start 1 xmpa 55.5 $start 1] {
+        cmfb_mos $name pfet_01v8 $cmfb_size($name) $x $cmfb_row(p1) $ygate $tie
+    }
+
+    # resistors, bottom ends on the vss rail
+    set bra [cmfb_place xra res_high_po_0p35 [concat $cmfb_size(xra) {viagb 100}] 71.0 $cmfb_row(n1) bottom]
+    set brd [cmfb_place xrd res_high_po_0p35 [concat $cmfb_size(xrd) {nx 2 viagb 100}] 74.0 $cmfb_row(n1) bottom]
+    set la [dict get $cmfb_size(xra) l]
+    set ld [dict get $cmfb_size(xrd) l]
+    set ya [expr {$cmfb_row(n1) - [lindex $bra 1]}]
+    set yd [expr {$cmfb_row(n1) - [lindex $brd 1]}]
+    set ralow [expr {$ya - $la / 2.0 - 1.0}]
+    set rahigh [expr {$ya + $la / 2.0 + 1.0}]
+
+    # nmos drains and sources to their pins
+    foreach {name side net xpin} {
+        xmnrc left ra 20.0 xmnrc right ibias 23.0 xmnpc left rb 29.0 xmnpc right vbp 32.0
+        xmntc left rt 35.0 xmntc right vbt 38.0
+    } {
+        lassign [dict get $cmfb_at($name) $side] x1 x2 y
+        cmfb_path metal2 0.37 $x1 $y $xpin $y
+        cmfb_via 2 $xpin $y
+        cmfb_path metal3 0.4 $xpin $y $xpin 0.5
+        cmfb_pin $net $xpin 0.5
+    }
+
+    # pmos drains and sources to their pins
+    lassign [dict get $cmfb_at(xmprc) left] x1 x2 ypa
+    cmfb_path metal2 0.37 26.0 $ypa $x2 $ypa
+    cmfb_via 2 26.0 $ypa
+    cmfb_path metal3 0.4 26.0 $ypa 26.0 0.5
+    cmfb_pin pa 26.0 0.5
+    lassign [dict get $cmfb_at(xmprc) right] x1 x2 ybp
+    cmfb_path metal2 0.37 $x1 $ybp 32.0 $ybp
+    cmfb_via 2 32.0 $ybp
+    cmfb_path metal3 0.4 32.0 $ybp 32.0 0.5
+    lassign [dict get $cmfb_at(xmptp) left] x1 x2 ypt
+    cmfb_path metal2 0.37 $x1 $ypt 41.0 $ypt
+    cmfb_via 2 41.0 $ypt
+    cmfb_path metal3 0.4 41.0 $ypt 41.0 0.5
+    cmfb_pin pt 41.0 0.5
+    lassign [dict get $cmfb_at(xmptp) right] x1 x2 ybt
+    cmfb_via 2 38.0 $ybt
+    cmfb_path metal3 0.4 38.0 $ybt 38.0 0.5
+
+    # ibias to the start-up and pmos cascode mirrors
+    cmfb_path metal3 0.4 23.0 0.5 23.0 $ibias
+    cmfb_via 2 23.0 $ibias
+    cmfb_path metal2 0.37 23.0 $ibias 49.0 $ibias
+
+    # vcn to the nmos cascode gates, the start-up pmos and xra
+    lassign [dict get $cmfb_at(xmpn) right] x1 x2 ycn
+    cmfb_path metal2 0.37 44.0 $ycn $x2 $ycn
+    cmfb_via 2 44.0 $ycn
+    cmfb_path metal3 0.4 44.0 0.5 44.0 $ycn
+    cmfb_via 2 44.0 $vcn
+    cmfb_path metal2 0.37 21.5 $vcn 71.0 $vcn
+    cmfb_via 2 71.0 $vcn
+    cmfb_path metal3 0.4 71.0 $vcn 71.0 $ralow
+    cmfb_via 21 71.0 $ralow
+    cmfb_pin vcn 44.0 0.5
+
+    # vcp
+    lassign [dict get $cmfb_at(xmnc) right] x1 x2 ycp
+    cmfb_path metal2 0.37 $x1 $ycp 47.0 $ycp
+    cmfb_via 2 47.0 $ycp
+    lassign [dict get $cmfb_at(xmpd) right] x1 x2 ycp
+    cmfb_path metal2 0.37 $x1 $ycp 47.0 $ycp
+    cmfb_via 2 47.0 $ycp
+    cmfb_path metal2 0.37 31.0 $vcp 47.0 $vcp
+    cmfb_via 2 47.0 $vcp
+    cmfb_path metal3 0.4 47.0 0.5 47.0 $vcp
+    cmfb_pin vcp 47.0 0.5
+
+    # start-up node
+    lassign [dict get $cmfb_at(xmna) right] x1 x2 yst
+    cmfb_path metal2 0.37 $x1 $yst 52.3 $yst
+    cmfb_via 2 52.3 $yst
+    cmfb_path metal3 0.4 52.3 $yst 52.3 $start
+    cmfb_via 2 52.3 $start
+    lassign [dict get $cmfb_at(xmpa) right] x1 x2 ypd
+    cmfb_via 2 $x1 $ypd
+    cmfb_path metal3 0.4 $x1 $ypd $x1 $start
+    cmfb_via 2 $x1 $start
+    cmfb_path metal2 0.37 50.5 $start $x1 $start
+
+    # vcb from xmnd to xra
+    lassign [dict get $cmfb_at(xmnd) right] x1 x2 ycb
+    cmfb_via 2 $x1 $ycb
+    cmfb_path metal3 0.4 $x1 $ycb $x1 $rahigh
+    cmfb_via 2 $x1 $vcb
+    cmfb_path metal2 0.37 12.0 $vcb $x1 $vcb
+    cmfb_via 2 $x1 $rahigh
+    cmfb_path metal2 0.37 $x1 $rahigh 71.0 $rahigh
+    cmfb_via 1 71.0 $rahigh
+
+    # xmnd source through xrd1 and xrd2 to vss
+    lassign [dict get $cmfb_at(xmnd) left] x1 x2 yrd
+    set rd1 [expr {74.0 - 0.415}]
+    set rd2 [expr {74.0 + 0.415}]
+    cmfb_path metal2 0.37 $x1 $yrd $rd1 $yrd
+    cmfb_via 1 $rd1 $yrd
+    set rdhigh [expr {$yd + $ld / 2.0 + 1.0}]
+    cmfb_path metal1 0.25 $rd1 $rdhigh $rd2 $rdhigh
+    cmfb_path metal1 0.25 $rd2 [expr {$yd - $ld / 2.0 - 1.0}] $rd2 $cmfb_row(n1)
 }
