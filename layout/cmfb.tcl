@@ -34,16 +34,10 @@ set cmfb_row(p2) 30.0
 set cmfb_row(cap) 36.0
 set cmfb_pitch 0.65
 
-proc cmfb_snap {v} {
-    return [expr {round($v * 200.0) / 200.0}]
-}
-
+# rectangle in um, drawn in internal units of 5 nm
 proc cmfb_rect {layer x1 y1 x2 y2} {
-    set xa [cmfb_snap [expr {min($x1, $x2)}]]
-    set xb [cmfb_snap [expr {max($x1, $x2)}]]
-    set ya [cmfb_snap [expr {min($y1, $y2)}]]
-    set yb [cmfb_snap [expr {max($y1, $y2)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
+    box {*}[lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {format %di [expr {round($v * 200.0)}]}]
     paint $layer
 }
 
@@ -84,27 +78,23 @@ proc cmfb_via {level x y} {
 # place a gencell with its origin at x y (or its lower edge on y), optionally
 # flipped left to right
 proc cmfb_place {name device params x y {anchor origin} {flip 0}} {
-    box 0um 0um 0um 0um
+    box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
     set bbox [lmap v [cellname property [instance list celldef $name] FIXED_BBOX] {expr {$v * 0.005}}]
     select cell $name
     if {$flip} {sideways}
-    set dx [cmfb_snap [expr {$x + [lindex $bbox 0]}]]
-    if {$anchor eq "bottom"} {
-        set dy [cmfb_snap $y]
-    } else {
-        set dy [cmfb_snap [expr {$y + [lindex $bbox 1]}]]
-    }
-    if {$dx != 0} {move [expr {$dx < 0 ? "w" : "e"}] [expr {abs($dx)}]um}
-    if {$dy != 0} {move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]um}
+    set dx [expr {round(($x + [lindex $bbox 0]) * 200.0)}]
+    set dy [expr {round(($anchor eq "bottom" ? $y : $y + [lindex $bbox 1]) * 200.0)}]
+    if {$dx != 0} {move [expr {$dx < 0 ? "w" : "e"}] [expr {abs($dx)}]i}
+    if {$dy != 0} {move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]i}
     select clear
     return $bbox
 }
 
-# transistor centred at x with its guard ring's lower side on ybottom; gate
-# strapped up to the track at ygate, fingers strapped on metal2 (left set of
-# diffusions at the lower bar, right set at the upper bar); tie puts the
-# left set on the guard ring, mirror counts the fingers from the right
+# transistor centred at x with its guard ring's lower side on ybottom, gate
+# strapped up to the track at ygate, even diffusions strapped on a lower
+# metal2 bar and odd ones on an upper bar; tie puts the even ones on the
+# guard ring, mirror counts the diffusions from the right
 proc cmfb_mos {name model size x ybottom ygate {tie 0} {mirror 0}} {
     global cmfb_at
     set size [dict merge {nf 1} $size]
@@ -113,6 +103,9 @@ proc cmfb_mos {name model size x ybottom ygate {tie 0} {mirror 0}} {
     set nf [dict get $size nf]
     set bbox [cmfb_place $name $model [concat $size {topc 1 botc 0 viagb 100}] $x $ybottom bottom]
     set y [expr {$ybottom - [lindex $bbox 1]}]
+
+    # finger pitch and contact offsets as the kit's generator draws them with
+    # only the top gate contact
     set nmos [string match n* $model]
     set pitch [expr {$l + 0.29}]
     set ydiff [expr {$y + ($nmos ? -0.155 : -0.18)}]
@@ -153,17 +146,14 @@ proc cmfb_mos {name model size x ybottom ygate {tie 0} {mirror 0}} {
     cmfb_path metal2 0.37 [lindex $right 0] $yhigh [lindex $right end] $yhigh
     set left [lsort -real $left]
     set right [lsort -real $right]
-    set cmfb_at($name) [dict create x $x y $y gate [list $x $ygate] \
+    set cmfb_at($name) [dict create \
         left [list [lindex $left 0] [lindex $left end] $ylow] \
-        right [list [lindex $right 0] [lindex $right end] $yhigh] \
-        top [expr {$y + [lindex $bbox 3]}] bottom $ybottom \
-        xl [expr {$x + [lindex $bbox 0]}] xr [expr {$x + [lindex $bbox 2]}]]
+        right [list [lindex $right 0] [lindex $right end] $yhigh]]
 }
 
 proc cmfb_pin {net x y {width 1.0}} {
     set h [expr {$width / 2.0}]
     cmfb_rect metal3 [expr {$x - $h}] [expr {$y - 0.5}] [expr {$x + $h}] [expr {$y + 0.5}]
-    box [cmfb_snap [expr {$x - $h}]]um [cmfb_snap [expr {$y - 0.5}]]um [cmfb_snap [expr {$x + $h}]]um [cmfb_snap [expr {$y + 0.5}]]um
     label $net c metal3
 }
 
@@ -171,8 +161,6 @@ proc draw_cmfb {} {
     global cmfb_size cmfb_row cmfb_pitch cmfb_at
     load kaofold_core_cmfb
     edit
-    select top cell
-    snap internal
 
     # track heights above each row
     foreach {row top} {n1 9.26 p1 20.21 n2 26.68 p2 31.73} {
@@ -270,7 +258,7 @@ proc draw_cmfb {} {
     cmfb_path metal2 0.37 -5.58 $ysa 5.58 $ysa
     cmfb_path metal2 0.37 -5.48 $ysb 5.48 $ysb
     foreach y [list $track(n1,0) $ysa $ysb] {cmfb_via 2 0 $y}
-    cmfb_path metal3 0.4 0 $track(n1,0) 0 57.5
+    cmfb_path metal3 0.3 0 $track(n1,0) 0 57.5
     cmfb_via 3 0 $yavg
     cmfb_path metal4 0.4 -5.075 $yavg 5.075 $yavg
     cmfb_pin sa 0 57.5
@@ -406,11 +394,11 @@ proc draw_cmfb {} {
     cmfb_path metal2 0.37 -5.8 $track(p2,0) 5.8 $track(p2,0)
     cmfb_path metal2 0.37 -10.4 $track(p2,1) 10.4 $track(p2,1)
     foreach {net x ylist yjog xpin} [list \
-        p1 -1.0 [list $track(n1,3) $track(n2,0)] 46.4 -4.0 \
-        p1b 1.0 [list $track(p1,2) $track(p2,0)] 46.4 4.0 \
-        p2 -2.0 [list $track(n2,1)] 47.1 -8.0 \
-        p2b 2.0 [list $track(p2,1)] 47.1 8.0 \
-        cmo -3.0 [list $track(n1,2)] 47.8 -12.0] {
+        p1 -2.0 [list $track(n1,3) $track(n2,0)] 46.4 -5.0 \
+        p1b 2.0 [list $track(p1,2) $track(p2,0)] 46.4 5.0 \
+        p2 -3.0 [list $track(n2,1)] 47.1 -9.0 \
+        p2b 3.0 [list $track(p2,1)] 47.1 9.0 \
+        cmo -4.0 [list $track(n1,2)] 47.8 -13.0] {
         foreach y $ylist {cmfb_via 2 $x $y}
         cmfb_path metal3 0.4 $x [lindex $ylist 0] $x $yjog
         cmfb_via 2 $x $yjog
@@ -419,21 +407,21 @@ proc draw_cmfb {} {
         cmfb_path metal3 0.4 $xpin $yjog $xpin 57.5
         cmfb_pin $net $xpin 57.5
     }
-    draw_bias $track(n1,1) $track(n1,4) $track(n1,5) $track(p1,0) $track(p1,1) $track(p1,3)
-    return
-}
 
-# bias cascodes, start-up and resistors, right of the cmfb
-proc draw_bias {vcb ibias vcn vcp vicm start} {
-    global cmfb_size cmfb_row cmfb_at
+    set vcb $track(n1,1)
+    set ibias $track(n1,4)
+    set vcn $track(n1,5)
+    set vcp $track(p1,0)
+    set vicm $track(p1,1)
+    set start $track(p1,3)
 
-    # nmos row
+    # bias nmos row
     foreach {name x ygate tie} [list xmnrc 21.5 $vcn 0 xmnpc 30.5 $vcn 0 xmntc 36.5 $vcn 0 \
         xmnc 42.5 $ibias 1 xmna 49.0 $ibias 1 xmnd 54.0 $vcb 0] {
         cmfb_mos $name nfet_01v8 $cmfb_size($name) $x $cmfb_row(n1) $ygate $tie
     }
 
-    # pmos row
+    # bias pmos row
     foreach {name x ygate tie} [list xmprc 31.0 $vcp 0 xmptp 37.5 $vicm 0 xmpd 43.5 $vcp 1 \
         xmpn 50.5 $start 1 xmpa 55.5 $start 1] {
         cmfb_mos $name pfet_01v8 $cmfb_size($name) $x $cmfb_row(p1) $ygate $tie
@@ -540,4 +528,5 @@ proc draw_bias {vcb ibias vcn vcp vicm start} {
     set rdhigh [expr {$yd + $ld / 2.0 + 1.0}]
     cmfb_path metal1 0.25 $rd1 $rdhigh $rd2 $rdhigh
     cmfb_path metal1 0.25 $rd2 [expr {$yd - $ld / 2.0 - 1.0}] $rd2 $cmfb_row(n1)
+    return
 }
