@@ -26,12 +26,8 @@ array set cmfb_size {
     xrd        {l 29.33}
 }
 
-# row bottoms and track pitch
-set cmfb_row(n1) 3.0
-set cmfb_row(p1) 14.0
-set cmfb_row(n2) 25.0
-set cmfb_row(p2) 30.0
-set cmfb_row(cap) 36.0
+# lowest row and gate track pitch
+set cmfb_bottom 3.0
 set cmfb_pitch 0.65
 
 # rectangle in um, drawn in internal units of 5 nm
@@ -146,9 +142,8 @@ proc cmfb_mos {name model size x ybottom ygate {tie 0} {mirror 0}} {
     cmfb_path metal2 0.37 [lindex $right 0] $yhigh [lindex $right end] $yhigh
     set left [lsort -real $left]
     set right [lsort -real $right]
-    set cmfb_at($name) [dict create \
-        left [list [lindex $left 0] [lindex $left end] $ylow] \
-        right [list [lindex $right 0] [lindex $right end] $yhigh]]
+    array set cmfb_at [list $name,g $x $name,l0 [lindex $left 0] $name,l1 [lindex $left end] $name,ly $ylow \
+        $name,r0 [lindex $right 0] $name,r1 [lindex $right end] $name,ry $yhigh]
 }
 
 proc cmfb_pin {net x y {width 1.0}} {
@@ -158,56 +153,73 @@ proc cmfb_pin {net x y {width 1.0}} {
 }
 
 proc draw_cmfb {} {
-    global cmfb_size cmfb_row cmfb_pitch cmfb_at
+    global cmfb_size cmfb_bottom cmfb_pitch cmfb_at
     load kaofold_core_cmfb
     edit
 
-    # track heights above each row
-    foreach {row top} {n1 9.26 p1 20.21 n2 26.68 p2 31.73} {
+    # rows, each as tall as its widest finger and followed by its gate tracks
+    set bottom $cmfb_bottom
+    foreach {row keys margin used gap} {
+        n1 {pair switch_n xmnrc xmnpc xmntc xmnc xmna xmnd} 1.26 6 0.89
+        p1 {load load_casc switch_p xmprc xmptp xmpd xmpn xmpa} 1.31 6 0.94
+        n2 {gate_n} 1.26 2 2.07
+        p2 {gate_p} 1.31 4 1.72
+    } {
+        set base($row) $bottom
+        set top($row) [expr {$bottom + $margin + [tcl::mathfunc::max {*}[lmap key $keys {dict get $cmfb_size($key) w}]]}]
         for {set k 0} {$k < 6} {incr k} {
-            set track($row,$k) [expr {$top + 0.6 + $k * $cmfb_pitch}]
+            set track($row,$k) [expr {$top($row) + 0.6 + $k * $cmfb_pitch}]
         }
+        set bottom [expr {$track($row,[expr {$used - 1}]) + $gap}]
     }
+    set base(cap) $bottom
+    set wavg [dict get $cmfb_size(average) w]
+    set wshift [dict get $cmfb_size(shift) w]
+    set ldiv [dict get $cmfb_size(divider) l]
+    set avgtop [expr {$base(cap) + $wavg + 0.4}]
+    set edge [expr {ceil(10.0 * (max($wshift + 0.4, $ldiv + 5.39) + $base(cap) + 1.3)) / 10.0}]
+    set ypin [expr {$edge - 0.5}]
 
     # pairs, output-side gates and loads, mirrored about x = 0
     foreach {side sense ref switch load cascode switchp} {
         1 xmbs xmbr xmt1n xmps xmpsr xmt1p
         -1 xmas xmar xmt2n xmpc xmpcr xmt2p
     } {
-        cmfb_mos $sense nfet_01v8 $cmfb_size(pair) [expr {$side * 3.35}] $cmfb_row(n1) $track(n1,0)
-        cmfb_mos $ref nfet_01v8 $cmfb_size(pair) [expr {$side * 9.15}] $cmfb_row(n1) $track(n1,1)
-        cmfb_mos $switch nfet_01v8_lvt $cmfb_size(switch_n) [expr {$side * 15.0}] $cmfb_row(n1) $track(n1,3) 0 [expr {$side < 0}]
-        cmfb_mos $load pfet_01v8 $cmfb_size(load) [expr {$side * 3.05}] $cmfb_row(p1) $track(p1,0) 1
-        cmfb_mos $cascode pfet_01v8 $cmfb_size(load_casc) [expr {$side * 10.13}] $cmfb_row(p1) $track(p1,1)
-        cmfb_mos $switchp pfet_01v8_lvt $cmfb_size(switch_p) [expr {$side * 16.21}] $cmfb_row(p1) $track(p1,2)
+        set flip [expr {$side < 0}]
+        cmfb_mos $sense nfet_01v8 $cmfb_size(pair) [expr {$side * 3.35}] $base(n1) $track(n1,0)
+        cmfb_mos $ref nfet_01v8 $cmfb_size(pair) [expr {$side * 9.15}] $base(n1) $track(n1,1)
+        cmfb_mos $switch nfet_01v8_lvt $cmfb_size(switch_n) [expr {$side * 15.0}] $base(n1) $track(n1,3) 0 $flip
+        cmfb_mos $load pfet_01v8 $cmfb_size(load) [expr {$side * 3.05}] $base(p1) $track(p1,0) 1
+        cmfb_mos $cascode pfet_01v8 $cmfb_size(load_casc) [expr {$side * 10.13}] $base(p1) $track(p1,1)
+        cmfb_mos $switchp pfet_01v8_lvt $cmfb_size(switch_p) [expr {$side * 16.21}] $base(p1) $track(p1,2) 0 $flip
     }
 
     # transmission gates, from the axis out: sense, refresh to vcb, refresh to vcm
     foreach {side names} {1 {xt5 xt13 xt9} -1 {xt6 xt14 xt10}} {
+        set flip [expr {$side < 0}]
         foreach name $names x {5.8 8.1 10.4} t {0 1 1} {
-            cmfb_mos ${name}n nfet_01v8_lvt $cmfb_size(gate_n) [expr {$side * $x}] $cmfb_row(n2) $track(n2,$t) 0 [expr {$side < 0}]
-            cmfb_mos ${name}p pfet_01v8_lvt $cmfb_size(gate_p) [expr {$side * $x}] $cmfb_row(p2) $track(p2,$t) 0 [expr {$side < 0}]
+            cmfb_mos ${name}n nfet_01v8_lvt $cmfb_size(gate_n) [expr {$side * $x}] $base(n2) $track(n2,$t) 0 $flip
+            cmfb_mos ${name}p pfet_01v8_lvt $cmfb_size(gate_p) [expr {$side * $x}] $base(p2) $track(p2,$t) 0 $flip
         }
     }
 
     # one n-well for each pmos row
-    cmfb_rect nwell -17.8 13.6 17.8 20.6
-    cmfb_rect nwell 29.2 13.6 57.2 20.6
-    cmfb_rect nwell -11.6 29.6 11.6 32.1
+    cmfb_rect nwell -17.8 [expr {$base(p1) - 0.4}] 17.8 [expr {$top(p1) + 0.39}]
+    cmfb_rect nwell 29.2 [expr {$base(p1) - 0.4}] 57.2 [expr {$top(p1) + 0.39}]
+    cmfb_rect nwell -11.6 [expr {$base(p2) - 0.4}] 11.6 [expr {$top(p2) + 0.37}]
 
     # capacitors, bottom-plate contacts facing the axis
-    cmfb_place xcap cap_mim_m3_1 $cmfb_size(average) 10.0 $cmfb_row(cap) bottom 1
-    cmfb_place xcan cap_mim_m3_1 $cmfb_size(average) -10.0 $cmfb_row(cap) bottom 0
-    cmfb_place xsap cap_mim_m3_1 $cmfb_size(shift) 26.0 $cmfb_row(cap) bottom 0
-    cmfb_place xsan cap_mim_m3_1 $cmfb_size(shift) -26.0 $cmfb_row(cap) bottom 1
+    cmfb_place xcap cap_mim_m3_1 $cmfb_size(average) 10.0 $base(cap) bottom 1
+    cmfb_place xcan cap_mim_m3_1 $cmfb_size(average) -10.0 $base(cap) bottom 0
+    cmfb_place xsap cap_mim_m3_1 $cmfb_size(shift) 26.0 $base(cap) bottom 0
+    cmfb_place xsan cap_mim_m3_1 $cmfb_size(shift) -26.0 $base(cap) bottom 1
     cmfb_place xcvcb cap_mim_m3_1 $cmfb_size(decouple) -30.0 2.5 bottom 1
 
     # divider, eight segments and a dummy at each end
-    set bbox [cmfb_place xr res_high_po_0p35 [concat $cmfb_size(divider) {nx 10 viagb 100}] 41.0 $cmfb_row(cap) bottom]
-    set dy [expr {$cmfb_row(cap) - [lindex $bbox 1]}]
-    set length [dict get $cmfb_size(divider) l]
-    set ptop [expr {$dy + $length / 2.0 + 1.0}]
-    set pbottom [expr {$dy - $length / 2.0 - 1.0}]
+    set bbox [cmfb_place xr res_high_po_0p35 [concat $cmfb_size(divider) {nx 10 viagb 100}] 41.0 $base(cap) bottom]
+    set dy [expr {$base(cap) - [lindex $bbox 1]}]
+    set ptop [expr {$dy + $ldiv / 2.0 + 1.0}]
+    set pbottom [expr {$dy - $ldiv / 2.0 - 1.0}]
     for {set k 0} {$k < 10} {incr k} {
         set seg($k) [expr {41.0 + ($k - 4.5) * 0.83}]
     }
@@ -215,35 +227,34 @@ proc draw_cmfb {} {
         cmfb_path metal1 0.25 $seg($k) $y $seg([expr {$k + 1}]) $y
     }
     foreach k {0 9} {
-        cmfb_path metal1 0.25 $seg($k) $ptop $seg($k) $cmfb_row(cap)
+        cmfb_path metal1 0.25 $seg($k) $ptop $seg($k) $base(cap)
     }
 
     # supply rails along the guard rings and trunks at the right
     set vdd1 59.0
     set vdd2 63.5
     set vss 68.0
-    set ytop 56.5
     foreach {row net} {n1 vss p1 vdd n2 vss p2 vdd} {
         if {$net eq "vss"} {
-            cmfb_path metal1 0.3 -20.6 $cmfb_row($row) [expr {$row eq "n1" ? 75.0 : $vss}] $cmfb_row($row)
-            cmfb_via 12 $vss $cmfb_row($row)
+            cmfb_path metal1 0.3 -20.6 $base($row) [expr {$row eq "n1" ? 75.0 : $vss}] $base($row)
+            cmfb_via 12 $vss $base($row)
         } else {
-            cmfb_path metal1 0.3 -17.6 $cmfb_row($row) $vdd2 $cmfb_row($row)
-            cmfb_via 12 $vdd1 $cmfb_row($row)
-            cmfb_via 12 $vdd2 $cmfb_row($row)
+            cmfb_path metal1 0.3 -17.6 $base($row) $vdd2 $base($row)
+            cmfb_via 12 $vdd1 $base($row)
+            cmfb_via 12 $vdd2 $base($row)
         }
     }
-    cmfb_path metal1 0.3 36.6 $cmfb_row(cap) $vss $cmfb_row(cap)
-    cmfb_via 12 $vss $cmfb_row(cap)
+    cmfb_path metal1 0.3 36.6 $base(cap) $vss $base(cap)
+    cmfb_via 12 $vss $base(cap)
     cmfb_via 1 $seg(1) [expr {$ptop + 0.6}]
     cmfb_path metal2 0.37 $seg(1) [expr {$ptop + 0.6}] $vdd2 [expr {$ptop + 0.6}]
     cmfb_via 2 $vdd1 [expr {$ptop + 0.6}]
     cmfb_via 2 $vdd2 [expr {$ptop + 0.6}]
-    cmfb_rect metal3 [expr {$vdd1 - 0.5}] 0 [expr {$vdd1 + 0.5}] $ytop
-    cmfb_rect metal3 [expr {$vdd2 - 0.5}] 0 [expr {$vdd2 + 0.5}] $ytop
-    cmfb_rect metal3 [expr {$vss - 0.5}] 0 [expr {$vss + 0.5}] $ytop
+    foreach x [list $vdd1 $vdd2 $vss] {
+        cmfb_rect metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$edge - 1.5}]
+    }
     cmfb_rect metal3 -21.24 2.5 -20.2 18.0
-    cmfb_via 12 -20.6 $cmfb_row(n1)
+    cmfb_via 12 -20.6 $base(n1)
     cmfb_rect metal3 -32.0 0 -28.0 2.6
     cmfb_pin vss -30.0 0.5 4.0
     cmfb_pin vss $vss 0.5 4.0
@@ -251,282 +262,253 @@ proc draw_cmfb {} {
     cmfb_pin vdd $vdd2 0.5 4.0
 
     # sense node
-    set ysa [lindex [dict get $cmfb_at(xt5n) left] 2]
-    set ysb [lindex [dict get $cmfb_at(xt5p) left] 2]
-    set yavg [expr {$cmfb_row(cap) + [dict get $cmfb_size(average) w] / 2.0 + 0.2}]
-    cmfb_path metal2 0.37 -3.35 $track(n1,0) 3.35 $track(n1,0)
-    cmfb_path metal2 0.37 -5.58 $ysa 5.58 $ysa
-    cmfb_path metal2 0.37 -5.48 $ysb 5.48 $ysb
-    foreach y [list $track(n1,0) $ysa $ysb] {cmfb_via 2 0 $y}
-    cmfb_path metal3 0.3 0 $track(n1,0) 0 57.5
+    set yn $cmfb_at(xt5n,ly)
+    set yp $cmfb_at(xt5p,ly)
+    cmfb_path metal2 0.37 $cmfb_at(xmas,g) $track(n1,0) $cmfb_at(xmbs,g) $track(n1,0)
+    cmfb_path metal2 0.37 $cmfb_at(xt6n,l1) $yn $cmfb_at(xt5n,l0) $yn
+    cmfb_path metal2 0.37 $cmfb_at(xt6p,l1) $yp $cmfb_at(xt5p,l0) $yp
+    foreach y [list $track(n1,0) $yn $yp] {cmfb_via 2 0 $y}
+    cmfb_path metal3 0.3 0 $track(n1,0) 0 $ypin
+    set yavg [expr {$base(cap) + $wavg / 2.0 + 0.2}]
+    set xplate [expr {10.0 - $wavg / 2.0 - 0.67}]
     cmfb_via 3 0 $yavg
-    cmfb_path metal4 0.4 -5.075 $yavg 5.075 $yavg
-    cmfb_pin sa 0 57.5
+    cmfb_path metal4 0.4 -$xplate $yavg $xplate $yavg
+    cmfb_pin sa 0 $ypin
 
     # sense and cmo branches
-    set ydrain [lindex [dict get $cmfb_at(xmbs) right] 2]
-    set ysource [lindex [dict get $cmfb_at(xmbs) left] 2]
-    set ycasc [lindex [dict get $cmfb_at(xmpsr) right] 2]
-    set ycascs [lindex [dict get $cmfb_at(xmpsr) left] 2]
-    set yload [lindex [dict get $cmfb_at(xmps) right] 2]
-    cmfb_path metal2 0.37 -4.14 $ydrain 6.0 $ydrain
+    set ydrain $cmfb_at(xmbs,ry)
+    set ycasc $cmfb_at(xmpsr,ry)
+    cmfb_path metal2 0.37 $cmfb_at(xmas,r0) $ydrain 6.0 $ydrain
     cmfb_via 2 6.0 $ydrain
     cmfb_path metal3 0.4 6.0 $ydrain 6.0 $track(p1,0)
-    cmfb_path metal2 0.37 6.0 $ycasc 8.21 $ycasc
+    cmfb_path metal2 0.37 6.0 $ycasc $cmfb_at(xmpsr,r0) $ycasc
     cmfb_via 2 6.0 $ycasc
-    cmfb_path metal2 0.37 3.05 $track(p1,0) 6.0 $track(p1,0)
+    cmfb_path metal2 0.37 $cmfb_at(xmps,g) $track(p1,0) 6.0 $track(p1,0)
     cmfb_via 2 6.0 $track(p1,0)
-    foreach side {1 -1} {
-        cmfb_path metal2 0.37 [expr {$side * 3.37}] $yload [expr {$side * 5.2}] $yload
-        cmfb_via 2 [expr {$side * 5.2}] $yload
-        cmfb_path metal3 0.4 [expr {$side * 5.2}] $yload [expr {$side * 5.2}] $ycascs
-        cmfb_via 2 [expr {$side * 5.2}] $ycascs
-        cmfb_path metal2 0.37 [expr {$side * 5.2}] $ycascs [expr {$side * 7.57}] $ycascs
-        cmfb_via 2 [expr {$side * 9.15}] $ydrain
-        cmfb_path metal3 0.4 [expr {$side * 9.15}] $ydrain [expr {$side * 9.15}] $track(n1,2)
-        cmfb_via 2 [expr {$side * 9.15}] $track(n1,2)
+    foreach {side load cascode ref} {1 xmps xmpsr xmbr -1 xmpc xmpcr xmar} {
+        set x [expr {$side * 5.2}]
+        set y $cmfb_at($load,ry)
+        set ys $cmfb_at($cascode,ly)
+        cmfb_path metal2 0.37 $cmfb_at($load,r[expr {$side > 0}]) $y $x $y
+        cmfb_via 2 $x $y
+        cmfb_path metal3 0.4 $x $y $x $ys
+        cmfb_via 2 $x $ys
+        cmfb_path metal2 0.37 $x $ys $cmfb_at($cascode,l[expr {$side < 0}]) $ys
+        set x $cmfb_at($ref,g)
+        cmfb_via 2 $x $ydrain
+        cmfb_path metal3 0.4 $x $ydrain $x $track(n1,2)
+        cmfb_via 2 $x $track(n1,2)
     }
-    cmfb_path metal2 0.37 -9.15 $track(n1,2) 9.15 $track(n1,2)
-    cmfb_path metal3 0.4 -9.15 $track(n1,2) -9.15 $track(p1,0)
-    cmfb_via 2 -9.15 $ycasc
-    cmfb_path metal2 0.37 -3.05 $track(p1,0) -9.15 $track(p1,0)
-    cmfb_via 2 -9.15 $track(p1,0)
+    set x $cmfb_at(xmar,g)
+    cmfb_path metal2 0.37 $x $track(n1,2) $cmfb_at(xmbr,g) $track(n1,2)
+    cmfb_path metal3 0.4 $x $track(n1,2) $x $track(p1,0)
+    cmfb_via 2 $x $ycasc
+    cmfb_path metal2 0.37 $cmfb_at(xmpc,g) $track(p1,0) $x $track(p1,0)
+    cmfb_via 2 $x $track(p1,0)
 
     # pair sources
-    foreach {side net} {1 cb -1 ca} {
-        cmfb_path metal2 0.37 [expr {$side * 1.77}] $ysource [expr {$side * 10.73}] $ysource
-        cmfb_via 2 [expr {$side * 6.0}] $ysource
-        cmfb_path metal3 0.4 [expr {$side * 6.0}] $ysource [expr {$side * 6.0}] 0.5
-        cmfb_pin $net [expr {$side * 6.0}] 0.5
+    foreach {side net sense ref} {1 cb xmbs xmbr -1 ca xmas xmar} {
+        set x [expr {$side * 6.0}]
+        set y $cmfb_at($sense,ly)
+        cmfb_path metal2 0.37 [expr {min($cmfb_at($sense,l0), $cmfb_at($ref,l0))}] $y \
+            [expr {max($cmfb_at($sense,l1), $cmfb_at($ref,l1))}] $y
+        cmfb_via 2 $x $y
+        cmfb_path metal3 0.4 $x $y $x 0.5
+        cmfb_pin $net $x 0.5
     }
 
     # vcb to the reference gates, the refresh gates and the decoupling capacitor
-    set ynb [lindex [dict get $cmfb_at(xt13n) right] 2]
-    set ypb [lindex [dict get $cmfb_at(xt13p) right] 2]
     cmfb_path metal2 0.37 -16.5 $track(n1,1) 12.0 $track(n1,1)
-    foreach side {1 -1} {
-        cmfb_via 2 [expr {$side * 12.0}] $track(n1,1)
-        cmfb_path metal3 0.4 [expr {$side * 12.0}] $track(n1,1) [expr {$side * 12.0}] $track(p1,3)
-        cmfb_via 2 [expr {$side * 12.0}] $track(p1,3)
-        cmfb_path metal2 0.37 [expr {$side * 12.0}] $track(p1,3) [expr {$side * 8.82}] $track(p1,3)
-        cmfb_via 2 [expr {$side * 8.82}] $track(p1,3)
-        cmfb_path metal3 0.4 [expr {$side * 8.82}] $track(p1,3) [expr {$side * 8.82}] $ypb
-        cmfb_path metal2 0.37 [expr {$side * 8.32}] $ynb [expr {$side * 8.82}] $ynb
-        cmfb_path metal2 0.37 [expr {$side * 8.42}] $ypb [expr {$side * 8.82}] $ypb
-        cmfb_via 2 [expr {$side * 8.82}] $ynb
-        cmfb_via 2 [expr {$side * 8.82}] $ypb
+    foreach {side name} {1 xt13 -1 xt14} {
+        set x [expr {$side * 8.82}]
+        set xp [expr {$side * 12.0}]
+        cmfb_via 2 $xp $track(n1,1)
+        cmfb_path metal3 0.4 $xp $track(n1,1) $xp $track(p1,3)
+        cmfb_via 2 $xp $track(p1,3)
+        cmfb_path metal2 0.37 $xp $track(p1,3) $x $track(p1,3)
+        cmfb_via 2 $x $track(p1,3)
+        cmfb_path metal3 0.4 $x $track(p1,3) $x $cmfb_at(${name}p,ry)
+        foreach device [list ${name}n ${name}p] {
+            cmfb_path metal2 0.37 $cmfb_at($device,r0) $cmfb_at($device,ry) $x $cmfb_at($device,ry)
+            cmfb_via 2 $x $cmfb_at($device,ry)
+        }
     }
     cmfb_via 23 -16.5 $track(n1,1)
     cmfb_path metal4 0.4 -16.5 $track(n1,1) -22.0 $track(n1,1)
 
     # outputs and output-side gates
-    set yswl [lindex [dict get $cmfb_at(xmt1n) left] 2]
-    set yswh [lindex [dict get $cmfb_at(xmt1n) right] 2]
-    set ypl [lindex [dict get $cmfb_at(xmt1p) left] 2]
-    set yph [lindex [dict get $cmfb_at(xmt1p) right] 2]
-    set yshift [expr {$cmfb_row(cap) - 1.5}]
-    foreach {side out shifted} {1 outp oap -1 outn oan} {
+    set yshift [expr {$base(cap) - 1.5}]
+    foreach {side out switch switchp refresh} {1 outp xmt1n xmt1p xt9 -1 outn xmt2n xmt2p xt10} {
+        set inner [expr {$side > 0 ? 0 : 1}]
         set xo [expr {$side * 13.6}]
         set xa [expr {$side * 18.6}]
-        cmfb_path metal2 0.37 [expr {$side * 14.78}] $yswl $xo $yswl
-        cmfb_path metal2 0.37 [expr {$side * 15.57}] $ypl $xo $ypl
-        cmfb_via 2 $xo $yswl
-        cmfb_via 2 $xo $ypl
+        foreach device [list $switch $switchp] {
+            cmfb_path metal2 0.37 $cmfb_at($device,l$inner) $cmfb_at($device,ly) $xo $cmfb_at($device,ly)
+            cmfb_via 2 $xo $cmfb_at($device,ly)
+        }
         cmfb_path metal3 0.4 $xo 0.5 $xo $yshift
         cmfb_via 3 $xo $yshift
-        cmfb_path metal4 0.4 $xo $yshift $xo [expr {$cmfb_row(cap) + 1.2}]
+        cmfb_path metal4 0.4 $xo $yshift $xo [expr {$base(cap) + 1.2}]
         cmfb_pin $out $xo 0.5
-        cmfb_path metal2 0.37 [expr {$side * 15.22}] $yswh $xa $yswh
-        cmfb_path metal2 0.37 [expr {$side * 16.21}] $yph $xa $yph
-        cmfb_path metal2 0.37 [expr {$side * 10.62}] $ysa $xa $ysa
-        cmfb_path metal2 0.37 [expr {$side * 10.72}] $ysb $xa $ysb
-        foreach y [list $yswh $yph $ysa $ysb] {cmfb_via 2 $xa $y}
-        cmfb_path metal3 0.4 $xa $yswh $xa $yshift
+        foreach device [list $switch $switchp ${refresh}n ${refresh}p] {
+            cmfb_path metal2 0.37 $cmfb_at($device,r$inner) $cmfb_at($device,ry) $xa $cmfb_at($device,ry)
+            cmfb_via 2 $xa $cmfb_at($device,ry)
+        }
+        cmfb_path metal3 0.4 $xa $cmfb_at($switch,ry) $xa $yshift
         cmfb_via 3 $xa $yshift
-        cmfb_path metal4 0.4 $xa $yshift $xa [expr {$cmfb_row(cap) + 1.2}]
+        cmfb_path metal4 0.4 $xa $yshift $xa [expr {$base(cap) + 1.2}]
     }
 
     # level-shift bottom plates
-    foreach side {1 -1} {
-        set xs [expr {$side * 7.0}]
-        cmfb_path metal2 0.37 [expr {$side * 6.02}] $ysa [expr {$side * 7.88}] $ysa
-        cmfb_path metal2 0.37 [expr {$side * 6.12}] $ysb [expr {$side * 7.78}] $ysb
-        cmfb_via 2 $xs $ysa
-        cmfb_via 2 $xs $ysb
-        cmfb_path metal3 0.4 $xs $ysa $xs $track(p2,2)
+    foreach {side sense refresh} {1 xt5 xt13 -1 xt6 xt14} {
+        set x [expr {$side * 7.0}]
+        set xs [expr {$side * 20.5}]
+        foreach type {n p} {
+            set y $cmfb_at($sense$type,ry)
+            cmfb_path metal2 0.37 $cmfb_at($sense$type,r0) $y $cmfb_at($refresh$type,l0) $y
+            cmfb_via 2 $x $y
+        }
+        cmfb_path metal3 0.4 $x $cmfb_at(${sense}n,ry) $x $track(p2,2)
+        cmfb_via 2 $x $track(p2,2)
+        cmfb_path metal2 0.37 $x $track(p2,2) $xs $track(p2,2)
         cmfb_via 2 $xs $track(p2,2)
-        cmfb_path metal2 0.37 $xs $track(p2,2) [expr {$side * 20.5}] $track(p2,2)
-        cmfb_via 2 [expr {$side * 20.5}] $track(p2,2)
-        cmfb_path metal3 0.4 [expr {$side * 20.5}] $track(p2,2) [expr {$side * 20.5}] [expr {$cmfb_row(cap) + 0.8}]
+        cmfb_path metal3 0.4 $xs $track(p2,2) $xs [expr {$base(cap) + 0.8}]
     }
 
     # vcm from the divider to the refresh gates
-    foreach side {1 -1} {
-        set xv [expr {$side * 9.68}]
-        cmfb_path metal2 0.37 [expr {$side * 10.18}] $ysa $xv $ysa
-        cmfb_path metal2 0.37 [expr {$side * 10.08}] $ysb $xv $ysb
-        cmfb_via 2 $xv $ysa
-        cmfb_via 2 $xv $ysb
-        cmfb_path metal3 0.4 $xv $ysa $xv $track(p2,3)
-        cmfb_via 2 $xv $track(p2,3)
+    foreach {side name} {1 xt9 -1 xt10} {
+        set x [expr {$side * 9.68}]
+        foreach type {n p} {
+            set y $cmfb_at($name$type,ly)
+            cmfb_path metal2 0.37 $cmfb_at($name$type,l0) $y $x $y
+            cmfb_via 2 $x $y
+        }
+        cmfb_path metal3 0.4 $x $cmfb_at(${name}n,ly) $x $track(p2,3)
+        cmfb_via 2 $x $track(p2,3)
     }
     cmfb_path metal2 0.37 -9.68 $track(p2,3) 39.0 $track(p2,3)
     cmfb_via 2 39.0 $track(p2,3)
-    cmfb_path metal3 0.4 39.0 $track(p2,3) 39.0 57.5
+    cmfb_path metal3 0.4 39.0 $track(p2,3) 39.0 $ypin
     cmfb_via 1 41.0 $ptop
     cmfb_path metal2 0.37 41.0 $ptop 39.0 $ptop
     cmfb_via 2 39.0 $ptop
-    cmfb_pin vcm 39.0 57.5
+    cmfb_pin vcm 39.0 $ypin
 
     # vicm from the divider to the load cascodes
-    set xi 43.5
-    cmfb_via 12 $xi $pbottom
-    cmfb_path metal3 0.4 $xi $track(p1,1) $xi 57.5
-    cmfb_path metal2 0.37 -10.13 $track(p1,1) $xi $track(p1,1)
-    cmfb_via 2 $xi $track(p1,1)
-    cmfb_pin vicm $xi 57.5
+    set x 43.5
+    cmfb_via 12 $x $pbottom
+    cmfb_path metal3 0.4 $x $track(p1,1) $x $ypin
+    cmfb_path metal2 0.37 $cmfb_at(xmpcr,g) $track(p1,1) $x $track(p1,1)
+    cmfb_via 2 $x $track(p1,1)
+    cmfb_pin vicm $x $ypin
 
-    # clocks
-    cmfb_path metal2 0.37 -15.0 $track(n1,3) 15.0 $track(n1,3)
-    cmfb_path metal2 0.37 -16.21 $track(p1,2) 16.21 $track(p1,2)
-    cmfb_path metal2 0.37 -5.8 $track(n2,0) 5.8 $track(n2,0)
-    cmfb_path metal2 0.37 -10.4 $track(n2,1) 10.4 $track(n2,1)
-    cmfb_path metal2 0.37 -5.8 $track(p2,0) 5.8 $track(p2,0)
-    cmfb_path metal2 0.37 -10.4 $track(p2,1) 10.4 $track(p2,1)
-    foreach {net x ylist yjog xpin} [list \
-        p1 -2.0 [list $track(n1,3) $track(n2,0)] 46.4 -5.0 \
-        p1b 2.0 [list $track(p1,2) $track(p2,0)] 46.4 5.0 \
-        p2 -3.0 [list $track(n2,1)] 47.1 -9.0 \
-        p2b 3.0 [list $track(p2,1)] 47.1 9.0 \
-        cmo -4.0 [list $track(n1,2)] 47.8 -13.0] {
+    # clocks, fanned out above the averaging capacitors
+    foreach {row k left right} {
+        n1 3 xmt2n xmt1n p1 2 xmt2p xmt1p n2 0 xt6n xt5n n2 1 xt10n xt9n p2 0 xt6p xt5p p2 1 xt10p xt9p
+    } {
+        cmfb_path metal2 0.37 $cmfb_at($left,g) $track($row,$k) $cmfb_at($right,g) $track($row,$k)
+    }
+    foreach {net x ylist jog xpin} [list \
+        p1 -2.0 [list $track(n1,3) $track(n2,0)] 1.49 -5.0 \
+        p1b 2.0 [list $track(p1,2) $track(p2,0)] 1.49 5.0 \
+        p2 -3.0 [list $track(n2,1)] 2.19 -9.0 \
+        p2b 3.0 [list $track(p2,1)] 2.19 9.0 \
+        cmo -4.0 [list $track(n1,2)] 2.89 -13.0] {
+        set yjog [expr {$avgtop + $jog}]
         foreach y $ylist {cmfb_via 2 $x $y}
         cmfb_path metal3 0.4 $x [lindex $ylist 0] $x $yjog
         cmfb_via 2 $x $yjog
         cmfb_path metal2 0.37 $x $yjog $xpin $yjog
         cmfb_via 2 $xpin $yjog
-        cmfb_path metal3 0.4 $xpin $yjog $xpin 57.5
-        cmfb_pin $net $xpin 57.5
+        cmfb_path metal3 0.4 $xpin $yjog $xpin $ypin
+        cmfb_pin $net $xpin $ypin
     }
 
+    # bias nmos row
     set vcb $track(n1,1)
     set ibias $track(n1,4)
     set vcn $track(n1,5)
-    set vcp $track(p1,0)
-    set vicm $track(p1,1)
-    set start $track(p1,3)
-
-    # bias nmos row
     foreach {name x ygate tie} [list xmnrc 21.5 $vcn 0 xmnpc 30.5 $vcn 0 xmntc 36.5 $vcn 0 \
         xmnc 42.5 $ibias 1 xmna 49.0 $ibias 1 xmnd 54.0 $vcb 0] {
-        cmfb_mos $name nfet_01v8 $cmfb_size($name) $x $cmfb_row(n1) $ygate $tie
+        cmfb_mos $name nfet_01v8 $cmfb_size($name) $x $base(n1) $ygate $tie
     }
 
     # bias pmos row
+    set vcp $track(p1,0)
+    set vicm $track(p1,1)
+    set start $track(p1,3)
     foreach {name x ygate tie} [list xmprc 31.0 $vcp 0 xmptp 37.5 $vicm 0 xmpd 43.5 $vcp 1 \
         xmpn 50.5 $start 1 xmpa 55.5 $start 1] {
-        cmfb_mos $name pfet_01v8 $cmfb_size($name) $x $cmfb_row(p1) $ygate $tie
+        cmfb_mos $name pfet_01v8 $cmfb_size($name) $x $base(p1) $ygate $tie
     }
 
-    # resistors, bottom ends on the vss rail
-    set bra [cmfb_place xra res_high_po_0p35 [concat $cmfb_size(xra) {viagb 100}] 71.0 $cmfb_row(n1) bottom]
-    set brd [cmfb_place xrd res_high_po_0p35 [concat $cmfb_size(xrd) {nx 2 viagb 100}] 74.0 $cmfb_row(n1) bottom]
-    set la [dict get $cmfb_size(xra) l]
-    set ld [dict get $cmfb_size(xrd) l]
-    set ya [expr {$cmfb_row(n1) - [lindex $bra 1]}]
-    set yd [expr {$cmfb_row(n1) - [lindex $brd 1]}]
-    set ralow [expr {$ya - $la / 2.0 - 1.0}]
-    set rahigh [expr {$ya + $la / 2.0 + 1.0}]
+    # bias resistors, lower ends on the vss rail
+    set bbox [cmfb_place xra res_high_po_0p35 [concat $cmfb_size(xra) {viagb 100}] 71.0 $base(n1) bottom]
+    set length [dict get $cmfb_size(xra) l]
+    set ralow [expr {$base(n1) - [lindex $bbox 1] - $length / 2.0 - 1.0}]
+    set rahigh [expr {$base(n1) - [lindex $bbox 1] + $length / 2.0 + 1.0}]
+    set bbox [cmfb_place xrd res_high_po_0p35 [concat $cmfb_size(xrd) {nx 2 viagb 100}] 74.0 $base(n1) bottom]
+    set length [dict get $cmfb_size(xrd) l]
+    set rdlow [expr {$base(n1) - [lindex $bbox 1] - $length / 2.0 - 1.0}]
+    set rdhigh [expr {$base(n1) - [lindex $bbox 1] + $length / 2.0 + 1.0}]
 
-    # nmos drains and sources to their pins
-    foreach {name side net xpin} {
-        xmnrc left ra 20.0 xmnrc right ibias 23.0 xmnpc left rb 29.0 xmnpc right vbp 32.0
-        xmntc left rt 35.0 xmntc right vbt 38.0
+    # bias drains and sources to their pins
+    foreach {net name end xpin} {
+        ra xmnrc l 20.0 ibias xmnrc r 23.0 pa xmprc l 26.0 rb xmnpc l 29.0 vbp xmnpc r 32.0
+        vbp xmprc r 32.0 rt xmntc l 35.0 vbt xmntc r 38.0 vbt xmptp r 38.0 pt xmptp l 41.0
+        vcn xmpn r 44.0 vcp xmnc r 47.0 vcp xmpd r 47.0
     } {
-        lassign [dict get $cmfb_at($name) $side] x1 x2 y
-        cmfb_path metal2 0.37 $x1 $y $xpin $y
+        set y $cmfb_at($name,${end}y)
+        cmfb_path metal2 0.37 $cmfb_at($name,${end}0) $y $xpin $y
+        cmfb_path metal2 0.37 $cmfb_at($name,${end}1) $y $xpin $y
         cmfb_via 2 $xpin $y
         cmfb_path metal3 0.4 $xpin $y $xpin 0.5
         cmfb_pin $net $xpin 0.5
     }
 
-    # pmos drains and sources to their pins
-    lassign [dict get $cmfb_at(xmprc) left] x1 x2 ypa
-    cmfb_path metal2 0.37 26.0 $ypa $x2 $ypa
-    cmfb_via 2 26.0 $ypa
-    cmfb_path metal3 0.4 26.0 $ypa 26.0 0.5
-    cmfb_pin pa 26.0 0.5
-    lassign [dict get $cmfb_at(xmprc) right] x1 x2 ybp
-    cmfb_path metal2 0.37 $x1 $ybp 32.0 $ybp
-    cmfb_via 2 32.0 $ybp
-    cmfb_path metal3 0.4 32.0 $ybp 32.0 0.5
-    lassign [dict get $cmfb_at(xmptp) left] x1 x2 ypt
-    cmfb_path metal2 0.37 $x1 $ypt 41.0 $ypt
-    cmfb_via 2 41.0 $ypt
-    cmfb_path metal3 0.4 41.0 $ypt 41.0 0.5
-    cmfb_pin pt 41.0 0.5
-    lassign [dict get $cmfb_at(xmptp) right] x1 x2 ybt
-    cmfb_via 2 38.0 $ybt
-    cmfb_path metal3 0.4 38.0 $ybt 38.0 0.5
-
-    # ibias to the start-up and pmos cascode mirrors
-    cmfb_path metal3 0.4 23.0 0.5 23.0 $ibias
+    # bias gates
+    foreach {y x1 x2} [list $ibias 23.0 49.0 $vcn 21.5 71.0 $vcp 31.0 47.0] {
+        cmfb_path metal2 0.37 $x1 $y $x2 $y
+    }
     cmfb_via 2 23.0 $ibias
-    cmfb_path metal2 0.37 23.0 $ibias 49.0 $ibias
-
-    # vcn to the nmos cascode gates, the start-up pmos and xra
-    lassign [dict get $cmfb_at(xmpn) right] x1 x2 ycn
-    cmfb_path metal2 0.37 44.0 $ycn $x2 $ycn
-    cmfb_via 2 44.0 $ycn
-    cmfb_path metal3 0.4 44.0 0.5 44.0 $ycn
+    cmfb_path metal3 0.4 23.0 0.5 23.0 $ibias
     cmfb_via 2 44.0 $vcn
-    cmfb_path metal2 0.37 21.5 $vcn 71.0 $vcn
+    cmfb_path metal3 0.4 44.0 0.5 44.0 $vcn
+    cmfb_via 2 47.0 $vcp
+    cmfb_path metal3 0.4 47.0 0.5 47.0 $vcp
+
+    # xra from vcn to vcb
     cmfb_via 2 71.0 $vcn
     cmfb_path metal3 0.4 71.0 $vcn 71.0 $ralow
     cmfb_via 21 71.0 $ralow
-    cmfb_pin vcn 44.0 0.5
-
-    # vcp
-    lassign [dict get $cmfb_at(xmnc) right] x1 x2 ycp
-    cmfb_path metal2 0.37 $x1 $ycp 47.0 $ycp
-    cmfb_via 2 47.0 $ycp
-    lassign [dict get $cmfb_at(xmpd) right] x1 x2 ycp
-    cmfb_path metal2 0.37 $x1 $ycp 47.0 $ycp
-    cmfb_via 2 47.0 $ycp
-    cmfb_path metal2 0.37 31.0 $vcp 47.0 $vcp
-    cmfb_via 2 47.0 $vcp
-    cmfb_path metal3 0.4 47.0 0.5 47.0 $vcp
-    cmfb_pin vcp 47.0 0.5
-
-    # start-up node
-    lassign [dict get $cmfb_at(xmna) right] x1 x2 yst
-    cmfb_path metal2 0.37 $x1 $yst 52.3 $yst
-    cmfb_via 2 52.3 $yst
-    cmfb_path metal3 0.4 52.3 $yst 52.3 $start
-    cmfb_via 2 52.3 $start
-    lassign [dict get $cmfb_at(xmpa) right] x1 x2 ypd
-    cmfb_via 2 $x1 $ypd
-    cmfb_path metal3 0.4 $x1 $ypd $x1 $start
-    cmfb_via 2 $x1 $start
-    cmfb_path metal2 0.37 50.5 $start $x1 $start
-
-    # vcb from xmnd to xra
-    lassign [dict get $cmfb_at(xmnd) right] x1 x2 ycb
-    cmfb_via 2 $x1 $ycb
-    cmfb_path metal3 0.4 $x1 $ycb $x1 $rahigh
-    cmfb_via 2 $x1 $vcb
-    cmfb_path metal2 0.37 12.0 $vcb $x1 $vcb
-    cmfb_via 2 $x1 $rahigh
-    cmfb_path metal2 0.37 $x1 $rahigh 71.0 $rahigh
+    set x $cmfb_at(xmnd,r0)
+    cmfb_via 2 $x $cmfb_at(xmnd,ry)
+    cmfb_path metal3 0.4 $x $cmfb_at(xmnd,ry) $x $rahigh
+    cmfb_via 2 $x $vcb
+    cmfb_path metal2 0.37 12.0 $vcb $x $vcb
+    cmfb_via 2 $x $rahigh
+    cmfb_path metal2 0.37 $x $rahigh 71.0 $rahigh
     cmfb_via 1 71.0 $rahigh
 
+    # start-up node
+    set y $cmfb_at(xmna,ry)
+    cmfb_path metal2 0.37 $cmfb_at(xmna,r0) $y 52.3 $y
+    cmfb_via 2 52.3 $y
+    cmfb_path metal3 0.4 52.3 $y 52.3 $start
+    cmfb_via 2 52.3 $start
+    set x $cmfb_at(xmpa,r0)
+    cmfb_via 2 $x $cmfb_at(xmpa,ry)
+    cmfb_path metal3 0.4 $x $cmfb_at(xmpa,ry) $x $start
+    cmfb_via 2 $x $start
+    cmfb_path metal2 0.37 $cmfb_at(xmpn,g) $start $x $start
+
     # xmnd source through xrd1 and xrd2 to vss
-    lassign [dict get $cmfb_at(xmnd) left] x1 x2 yrd
     set rd1 [expr {74.0 - 0.415}]
     set rd2 [expr {74.0 + 0.415}]
-    cmfb_path metal2 0.37 $x1 $yrd $rd1 $yrd
-    cmfb_via 1 $rd1 $yrd
-    set rdhigh [expr {$yd + $ld / 2.0 + 1.0}]
+    set y $cmfb_at(xmnd,ly)
+    cmfb_path metal2 0.37 $cmfb_at(xmnd,l0) $y $rd1 $y
+    cmfb_via 1 $rd1 $y
     cmfb_path metal1 0.25 $rd1 $rdhigh $rd2 $rdhigh
-    cmfb_path metal1 0.25 $rd2 [expr {$yd - $ld / 2.0 - 1.0}] $rd2 $cmfb_row(n1)
+    cmfb_path metal1 0.25 $rd2 $rdlow $rd2 $base(n1)
     return
 }
