@@ -185,21 +185,21 @@ proc draw_cmfb {} {
         1 xmbs xmbr xmt1n xmps xmpsr xmt1p
         -1 xmas xmar xmt2n xmpc xmpcr xmt2p
     } {
-        set flip [expr {$side < 0}]
+        set mirror [expr {$side < 0}]
         cmfb_mos $sense nfet_01v8 $cmfb_size(pair) [expr {$side * 3.35}] $base(n1) $track(n1,0)
         cmfb_mos $ref nfet_01v8 $cmfb_size(pair) [expr {$side * 9.15}] $base(n1) $track(n1,1)
-        cmfb_mos $switch nfet_01v8_lvt $cmfb_size(switch_n) [expr {$side * 15.0}] $base(n1) $track(n1,3) 0 $flip
+        cmfb_mos $switch nfet_01v8_lvt $cmfb_size(switch_n) [expr {$side * 15.0}] $base(n1) $track(n1,3) 0 $mirror
         cmfb_mos $load pfet_01v8 $cmfb_size(load) [expr {$side * 3.05}] $base(p1) $track(p1,0) 1
         cmfb_mos $cascode pfet_01v8 $cmfb_size(load_casc) [expr {$side * 10.13}] $base(p1) $track(p1,1)
-        cmfb_mos $switchp pfet_01v8_lvt $cmfb_size(switch_p) [expr {$side * 16.21}] $base(p1) $track(p1,2) 0 $flip
+        cmfb_mos $switchp pfet_01v8_lvt $cmfb_size(switch_p) [expr {$side * 16.21}] $base(p1) $track(p1,2) 0 $mirror
     }
 
     # transmission gates, from the axis out: sense, refresh to vcb, refresh to vcm
     foreach {side names} {1 {xt5 xt13 xt9} -1 {xt6 xt14 xt10}} {
-        set flip [expr {$side < 0}]
+        set mirror [expr {$side < 0}]
         foreach name $names x {5.8 8.1 10.4} t {0 1 1} {
-            cmfb_mos ${name}n nfet_01v8_lvt $cmfb_size(gate_n) [expr {$side * $x}] $base(n2) $track(n2,$t) 0 $flip
-            cmfb_mos ${name}p pfet_01v8_lvt $cmfb_size(gate_p) [expr {$side * $x}] $base(p2) $track(p2,$t) 0 $flip
+            cmfb_mos ${name}n nfet_01v8_lvt $cmfb_size(gate_n) [expr {$side * $x}] $base(n2) $track(n2,$t) 0 $mirror
+            cmfb_mos ${name}p pfet_01v8_lvt $cmfb_size(gate_p) [expr {$side * $x}] $base(p2) $track(p2,$t) 0 $mirror
         }
     }
 
