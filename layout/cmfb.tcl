@@ -22,8 +22,9 @@ array set cmfb_size {
     xmpd       {w 2 l 3}
     xmpn       {w 3.2 l 1 nf 4}
     xmpa       {w 4.67 l 1}
-    xra        {l 41.4}
-    xrd        {l 29.33}
+    xmbd       {w 5 l 0.5 nf 2}
+    xmt        {w 0.7 l 4.35}
+    xmpb       {w 4.67 l 1}
 }
 
 # lowest row and gate track pitch
@@ -160,8 +161,8 @@ proc draw_cmfb {} {
     # rows, each as tall as its widest finger and followed by its gate tracks
     set bottom $cmfb_bottom
     foreach {row keys margin used gap} {
-        n1 {pair switch_n xmnrc xmnpc xmntc xmnc xmna xmnd} 1.26 6 0.89
-        p1 {load load_casc switch_p xmprc xmptp xmpd xmpn xmpa} 1.31 6 0.94
+        n1 {pair switch_n xmnrc xmnpc xmntc xmnc xmna xmnd xmbd xmt} 1.26 6 0.89
+        p1 {load load_casc switch_p xmprc xmptp xmpd xmpn xmpa xmpb} 1.31 6 0.94
         n2 {gate_n} 1.26 2 2.07
         p2 {gate_p} 1.31 4 1.72
     } {
@@ -205,7 +206,7 @@ proc draw_cmfb {} {
 
     # one n-well for each pmos row
     cmfb_rect nwell -17.8 [expr {$base(p1) - 0.4}] 17.8 [expr {$top(p1) + 0.39}]
-    cmfb_rect nwell 29.2 [expr {$base(p1) - 0.4}] 57.2 [expr {$top(p1) + 0.39}]
+    cmfb_rect nwell 29.2 [expr {$base(p1) - 0.4}] 61.2 [expr {$top(p1) + 0.39}]
     cmfb_rect nwell -11.6 [expr {$base(p2) - 0.4}] 11.6 [expr {$top(p2) + 0.37}]
 
     # capacitors, bottom-plate contacts facing the axis
@@ -231,12 +232,12 @@ proc draw_cmfb {} {
     }
 
     # supply rails along the guard rings and trunks at the right
-    set vdd1 59.0
-    set vdd2 63.5
-    set vss 68.0
+    set vdd1 69.5
+    set vdd2 74.0
+    set vss 78.5
     foreach {row net} {n1 vss p1 vdd n2 vss p2 vdd} {
         if {$net eq "vss"} {
-            cmfb_path metal1 0.3 -20.6 $base($row) [expr {$row eq "n1" ? 75.0 : $vss}] $base($row)
+            cmfb_path metal1 0.3 -20.6 $base($row) $vss $base($row)
             cmfb_via 12 $vss $base($row)
         } else {
             cmfb_path metal1 0.3 -17.6 $base($row) $vdd2 $base($row)
@@ -429,7 +430,7 @@ proc draw_cmfb {} {
     set ibias $track(n1,4)
     set vcn $track(n1,5)
     foreach {name x ygate tie} [list xmnrc 21.5 $vcn 0 xmnpc 30.5 $vcn 0 xmntc 36.5 $vcn 0 \
-        xmnc 42.5 $ibias 1 xmna 49.0 $ibias 1 xmnd 54.0 $vcb 0] {
+        xmnc 42.5 $ibias 1 xmna 49.0 $ibias 1 xmnd 54.0 $vcn 0 xmbd 58.5 $vcb 0 xmt 64.0 $vcn 1] {
         cmfb_mos $name nfet_01v8 $cmfb_size($name) $x $base(n1) $ygate $tie
     }
 
@@ -438,19 +439,9 @@ proc draw_cmfb {} {
     set vicm $track(p1,1)
     set start $track(p1,3)
     foreach {name x ygate tie} [list xmprc 31.0 $vcp 0 xmptp 37.5 $vicm 0 xmpd 43.5 $vcp 1 \
-        xmpn 50.5 $start 1 xmpa 55.5 $start 1] {
+        xmpn 50.5 $start 1 xmpa 55.5 $start 1 xmpb 59.5 $start 1] {
         cmfb_mos $name pfet_01v8 $cmfb_size($name) $x $base(p1) $ygate $tie
     }
-
-    # bias resistors, lower ends on the vss rail
-    set bbox [cmfb_place xra res_high_po_0p35 [concat $cmfb_size(xra) {viagb 100}] 71.0 $base(n1) bottom]
-    set length [dict get $cmfb_size(xra) l]
-    set ralow [expr {$base(n1) - [lindex $bbox 1] - $length / 2.0 - 1.0}]
-    set rahigh [expr {$base(n1) - [lindex $bbox 1] + $length / 2.0 + 1.0}]
-    set bbox [cmfb_place xrd res_high_po_0p35 [concat $cmfb_size(xrd) {nx 2 viagb 100}] 74.0 $base(n1) bottom]
-    set length [dict get $cmfb_size(xrd) l]
-    set rdlow [expr {$base(n1) - [lindex $bbox 1] - $length / 2.0 - 1.0}]
-    set rdhigh [expr {$base(n1) - [lindex $bbox 1] + $length / 2.0 + 1.0}]
 
     # bias drains and sources to their pins
     foreach {net name end xpin} {
@@ -467,7 +458,7 @@ proc draw_cmfb {} {
     }
 
     # bias gates
-    foreach {y x1 x2} [list $ibias 23.0 49.0 $vcn 21.5 71.0 $vcp 31.0 47.0] {
+    foreach {y x1 x2} [list $ibias 23.0 49.0 $vcn 21.5 64.0 $vcp 31.0 47.0] {
         cmfb_path metal2 0.37 $x1 $y $x2 $y
     }
     cmfb_via 2 23.0 $ibias
@@ -477,18 +468,29 @@ proc draw_cmfb {} {
     cmfb_via 2 47.0 $vcp
     cmfb_path metal3 0.4 47.0 0.5 47.0 $vcp
 
-    # xra from vcn to vcb
-    cmfb_via 2 71.0 $vcn
-    cmfb_path metal3 0.4 71.0 $vcn 71.0 $ralow
-    cmfb_via 21 71.0 $ralow
-    set x $cmfb_at(xmnd,r0)
-    cmfb_via 2 $x $cmfb_at(xmnd,ry)
-    cmfb_path metal3 0.4 $x $cmfb_at(xmnd,ry) $x $rahigh
+    # diode-connected xmnd on vcn and xmbd on vcb
+    foreach {name y} [list xmnd $vcn xmbd $vcb] {
+        set x $cmfb_at($name,g)
+        if {$name eq "xmnd"} {set x $cmfb_at($name,r0)}
+        cmfb_via 2 $x $cmfb_at($name,ry)
+        cmfb_path metal3 0.4 $x $cmfb_at($name,ry) $x $y
+        cmfb_via 2 $x $y
+    }
+    set x $cmfb_at(xmpb,r0)
+    cmfb_via 2 $x $cmfb_at(xmpb,ry)
+    cmfb_path metal3 0.4 $x $cmfb_at(xmpb,ry) $x $vcb
     cmfb_via 2 $x $vcb
     cmfb_path metal2 0.37 12.0 $vcb $x $vcb
-    cmfb_via 2 $x $rahigh
-    cmfb_path metal2 0.37 $x $rahigh 71.0 $rahigh
-    cmfb_via 1 71.0 $rahigh
+
+    # common source of xmnd and xmbd, through xmt to vss
+    set y $cmfb_at(xmbd,ly)
+    foreach {x ydevice} [list 56.6 $cmfb_at(xmnd,ly) $cmfb_at(xmt,r0) $cmfb_at(xmt,ry)] {
+        cmfb_via 2 $x $ydevice
+        cmfb_path metal3 0.4 $x $ydevice $x $y
+        cmfb_via 2 $x $y
+    }
+    cmfb_path metal2 0.37 $cmfb_at(xmnd,l0) $cmfb_at(xmnd,ly) 56.6 $cmfb_at(xmnd,ly)
+    cmfb_path metal2 0.37 56.6 $y $cmfb_at(xmt,r0) $y
 
     # start-up node
     set y $cmfb_at(xmna,ry)
@@ -500,15 +502,6 @@ proc draw_cmfb {} {
     cmfb_via 2 $x $cmfb_at(xmpa,ry)
     cmfb_path metal3 0.4 $x $cmfb_at(xmpa,ry) $x $start
     cmfb_via 2 $x $start
-    cmfb_path metal2 0.37 $cmfb_at(xmpn,g) $start $x $start
-
-    # xmnd source through xrd1 and xrd2 to vss
-    set rd1 [expr {74.0 - 0.415}]
-    set rd2 [expr {74.0 + 0.415}]
-    set y $cmfb_at(xmnd,ly)
-    cmfb_path metal2 0.37 $cmfb_at(xmnd,l0) $y $rd1 $y
-    cmfb_via 1 $rd1 $y
-    cmfb_path metal1 0.25 $rd1 $rdhigh $rd2 $rdhigh
-    cmfb_path metal1 0.25 $rd2 $rdlow $rd2 $base(n1)
+    cmfb_path metal2 0.37 $cmfb_at(xmpn,g) $start $cmfb_at(xmpb,g) $start
     return
 }
