@@ -470,8 +470,7 @@ proc draw_cmfb {} {
 
     # diode-connected xmnd on vcn and xmbd on vcb
     foreach {name y} [list xmnd $vcn xmbd $vcb] {
-        set x $cmfb_at($name,g)
-        if {$name eq "xmnd"} {set x $cmfb_at($name,r0)}
+        set x $cmfb_at($name,r0)
         cmfb_via 2 $x $cmfb_at($name,ry)
         cmfb_path metal3 0.4 $x $cmfb_at($name,ry) $x $y
         cmfb_via 2 $x $y
