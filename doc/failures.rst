@@ -94,3 +94,14 @@ Figures come from ``signoff sim signoff/kaofold.toml BENCH --corner CORNER`` or 
        leakage of a few picoamperes are not negligible.
      - The DC run feeds them through 1 Mohm, and the AC and transient testbenches through
        1 Gohm.
+   * - ``ota_ac`` at ss, 1.62 V, 85 C with resistors and capacitors low: 61.2 dB (66.0 dB
+       at ff, 1.62 V, 85 C and 66.4 dB at ss, 1.62 V, -40 C, both low).
+     - The sinks' drain voltage was 4 uA through res_high_po (``xra``, ``xrd1``, ``xrd2``),
+       which follows the resistor corner, while the sinks' saturation voltage follows the
+       transistors. At that corner the sinks sat 2 mV below saturation.
+     - The resistors are replaced by a sink-length NMOS in triode (``xmt``, 0.7/4.35), gated
+       by ``vcn`` under the cascode-gate diode. ``vcb`` comes from a diode of its own (``xmbd``,
+       10/0.5, 2 uA from ``xmpb``) on the same node. The sinks sit 0.09 to 0.15 V above
+       saturation at the five corners and the twelve crossings, and ``ota_ac`` gives 67.7 dB
+       or more at every one. The gain at 1.62 V and 85 C is capped near 67.8 dB by the
+       cascodes' headroom, so ``xmt`` is sized for the peak.

@@ -29,16 +29,21 @@ xmptp vbt vicm pt vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.
 xmna sa ibias vss vss sky130_fd_pr__nfet_01v8 w=0.79 l=4.35 ad=0.23 as=0.23 pd=2.16 ps=2.16
 xmpa sa sa vdd vdd sky130_fd_pr__pfet_01v8 w=4.67 l=1 ad=1.35 as=1.35 pd=9.92 ps=9.92
 
-* nmos cascode and cmfb pair gates, 4 uA
+* nmos cascode gate, 4 uA
 xmpn vcn sa vdd vdd sky130_fd_pr__pfet_01v8 w=12.8 l=1 ad=3.71 as=3.71 pd=26.18 ps=26.18
-xra vcn vcb vss sky130_fd_pr__res_high_po w=0.35 l=41.4
-* vcb about 0.17 V below vcn, splitting the headroom between the cmfb pairs and their tails
-xmnd vcb vcb rd vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.9 ad=0.48 as=0.48 pd=3.86 ps=3.86
+xmnd vcn vcn rn vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.9 ad=0.48 as=0.48 pd=3.86 ps=3.86
 * m5 at its current density
-xrd1 rd rm vss sky130_fd_pr__res_high_po w=0.35 l=29.33
-xrd2 rm vss vss sky130_fd_pr__res_high_po w=0.35 l=29.33
-* with xra, the two resistors put 0.36 V (tt) to 0.40 V (ss_hot) across the sinks, which a
-* diode's vgs would not hold over temperature
+
+* cmfb reference gate, 2 uA
+xmpb vcb sa vdd vdd sky130_fd_pr__pfet_01v8 w=4.67 l=1 ad=1.35 as=1.35 pd=9.92 ps=9.92
+xmbd vcb vcb rn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* below the cmfb pairs' density, so their common source sits about 30 mV under the sinks' drains
+
+* sinks' drain voltage
+* A sink-length device in triode, gated by vcn, carries both branches. Its drop follows the
+* sinks' saturation voltage over process and temperature (0.09 to 0.15 V above it), where a
+* resistor followed the resistor corner.
+xmt rn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4.35 ad=0.2 as=0.2 pd=1.98 ps=1.98
 
 * pmos cascode gate, 4 uA
 xmnc vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=4.35 ad=0.46 as=0.46 pd=3.74 ps=3.74
@@ -51,6 +56,5 @@ cw_rt rt vss 5f
 cw_pa pa vss 5f
 cw_pt pt vss 5f
 cw_sa sa vss 5f
-cw_rd rd vss 5f
-cw_rm rm vss 5f
+cw_rn rn vss 5f
 .ends kaofold_bias
