@@ -49,12 +49,4 @@ xmt rn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4.35 ad=0.2 as=0.2 pd=1.98 ps
 xmnc vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=4.35 ad=0.46 as=0.46 pd=3.74 ps=3.74
 xmpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vsg of m7 plus about 0.25 v across the loads
-
-cw_ra ra vss 5f
-cw_rb rb vss 5f
-cw_rt rt vss 5f
-cw_pa pa vss 5f
-cw_pt pt vss 5f
-cw_sa sa vss 5f
-cw_rn rn vss 5f
 .ends kaofold_bias

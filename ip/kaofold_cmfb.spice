@@ -68,22 +68,6 @@ xmpcr cmo vicm cq vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=2 ad=4.64 as=9.28 p
 xmps sq sense vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=0.35 nf=2 ad=2.84 as=5.68 pd=20.18 ps=40.36
 xmpsr sense vicm sq vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
-cw_d1 d1 vss 5f
-cw_d2 d2 vss 5f
-cw_d3 d3 vss 5f
-cw_d4 d4 vss 5f
-cw_d5 d5 vss 5f
-cw_sa sa vss 5f
-cw_ca ca vss 5f
-cw_cb cb vss 5f
-cw_sense sense vss 5f
-cw_cq cq vss 5f
-cw_sq sq vss 5f
-cw_oap oap vss 5f
-cw_oan oan vss 5f
-cw_sap sap vss 5f
-cw_san san vss 5f
-
 * reference decoupling
 xcvcb vcb vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * 0.5 pF absorbs the refresh kicks, which the 4 uA gate bias cannot

@@ -6,10 +6,4 @@
 xbias vdd vss ibias vicm vcn vcb vbp vcp vbt kaofold_bias
 xota vdd vss xp xn outp outn ibias vcn vcp vbp vbt cmi kaofold_ota
 xcmfb vdd vss outp outn vcm vicm cmo vcb ibias p1 p1b p2 p2b sa kaofold_cmfb
-
-cw_vcn vcn vss 5f
-cw_vbp vbp vss 5f
-cw_vcp vcp vss 5f
-cw_vbt vbt vss 5f
-cw_vcb vcb vss 5f
 .ends kaofold_core

@@ -174,10 +174,4 @@ xm10_16 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47
 xm10_17 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 xm10_18 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 xm10_19 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
-
-cw_tail tail vss 5f
-cw_fn fn vss 5f
-cw_fp fp vss 5f
-cw_pn pn vss 5f
-cw_pp pp vss 5f
 .ends kaofold_ota

@@ -133,7 +133,7 @@ foreach row $order {
         set spans {}
         foreach span [edge_pins $ota_pins $net 0] {
             lassign $span x1 x2
-            paint_box metal3 $x1 0 $x2 [expr {$t2 + 0.1}]
+            paint_box metal3 $x1 0 $x2 $t2
             paint_box via3 [expr {$x1 + 0.1}] [expr {$t1 + 0.1}] [expr {$x2 - 0.1}] [expr {$t2 - 0.1}]
             lappend spans $x1 $x2
         }
@@ -141,7 +141,7 @@ foreach row $order {
             lassign $span x1 x2
             set x1 [expr {$x1 + $shift}]
             set x2 [expr {$x2 + $shift}]
-            paint_box metal3 $x1 [expr {$t1 - 0.1}] $x2 $channel
+            paint_box metal3 $x1 $t1 $x2 $channel
             paint_box via3 [expr {$x1 + 0.1}] [expr {$t1 + 0.1}] [expr {$x2 - 0.1}] [expr {$t2 - 0.1}]
             lappend spans $x1 $x2
         }
