@@ -61,12 +61,12 @@ xmbt cb vbn vss vss sky130_fd_pr__nfet_01v8 w=7.92 l=4.35 nf=2 ad=1.15 as=2.3 pd
 * twice the bias reference, sink density
 
 * loads
-xmpc cq cmo vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=0.35 nf=2 ad=2.84 as=5.68 pd=20.18 ps=40.36
-* 1/6 of mb1b
-xmpcr cmo vicm cq vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmpc cq cmo vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=0.35 ad=5.68 as=5.68 pd=39.78 ps=39.78
+* 1/6 of mb1b, one finger of it
+xmpcr cmo vicm cq vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * replica of m1, so that xmpc and mb1b see the same drain voltage
-xmps sq sense vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=0.35 nf=2 ad=2.84 as=5.68 pd=20.18 ps=40.36
-xmpsr sense vicm sq vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmps sq sense vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=0.35 ad=5.68 as=5.68 pd=39.78 ps=39.78
+xmpsr sense vicm sq vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * reference decoupling
 xcvcb vcb vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

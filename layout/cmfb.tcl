@@ -1,7 +1,7 @@
 # sizes, w per finger
 array set cmfb_size {
     pair       {w 5 l 0.5 nf 4}
-    load       {w 4.9 l 0.35 nf 4}
+    load       {w 19.6 l 0.35 nf 1}
     load_casc  {w 4 l 0.35 nf 8}
     switch_n   {w 4 l 0.15 nf 1}
     switch_p   {w 4 l 0.35 nf 2}

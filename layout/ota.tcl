@@ -5,7 +5,7 @@ set ota_tail_w 23.33
 set ota_tail_l 1
 set ota_tail_cmfb_w 117.6
 set ota_tail_cmfb_l 0.35
-set ota_tail_cmfb_nf 4
+set ota_tail_cmfb_nf 6
 set ota_sink_w 3.96
 set ota_sink_l 4.35
 set ota_ncascode_w 78.1
