@@ -19,13 +19,13 @@ xr8 vicm vss vss sky130_fd_pr__res_high_po w=0.35 l=15.3
 * vicm at vdd/8 keeps 0.2 V across the tail at 1.62 V and -40 C
 
 * averaging capacitors
-xcap outp sa sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcan outn sa sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-* 0.15 pF a side, one sense node for both pairs, so each output carries only 0.15 pF of
+xcap outp sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcan outn sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 0.1 pF a side, one sense node for both pairs, so each output carries only 0.1 pF of
 * it in the amplify phase
 
 * level shift, refreshed in phase 2
-* With 3.3 times the averaging capacitance, a wrong charge decays to about a third in one
+* With five times the averaging capacitance, a wrong charge decays to under a third in one
 * period.
 xsap oap sap sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xsan oan san sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

@@ -47,43 +47,45 @@ xmn_short bottom_p p2 bottom_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.
 xmp_short bottom_p p2b bottom_n vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
 
 * feedback a, p half
+* The output-side pfets are half as wide as the nfets. At mid-rail the nfets carry most of
+* the conductance, and at 27 um the pfets put most of these gates' capacitance on the outputs.
 xmn_fa_out_p cfa_out_p fa outp vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ mid-rail gate at ss_cold
-xmp_fa_out_p cfa_out_p fab outp vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ mid-rail gate at ss_cold
+xmp_fa_out_p cfa_out_p fab outp vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ mid-rail gate at ss_cold
 xmn_fa_x_p cfa_x_p fax xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
-xmn_ra_out_p cfa_out_p ra vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
-xmp_ra_out_p cfa_out_p rab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_ra_out_p cfa_out_p ra vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mid-rail gate at ss_cold
+xmp_ra_out_p cfa_out_p rab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mid-rail gate at ss_cold
 xmn_ra_x_p cfa_x_p ra vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 
 * feedback b, p half
 xmn_fb_out_p cfb_out_p fb outp vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ mid-rail gate at ss_cold
-xmp_fb_out_p cfb_out_p fbb outp vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ mid-rail gate at ss_cold
+xmp_fb_out_p cfb_out_p fbb outp vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ mid-rail gate at ss_cold
 xmn_fb_x_p cfb_x_p fbx xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
-xmn_rb_out_p cfb_out_p rb vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
-xmp_rb_out_p cfb_out_p rbb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_rb_out_p cfb_out_p rb vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mid-rail gate at ss_cold
+xmp_rb_out_p cfb_out_p rbb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mid-rail gate at ss_cold
 xmn_rb_x_p cfb_x_p rb vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 
 * feedback a, n half
 xmn_fa_out_n cfa_out_n fa outn vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ mid-rail gate at ss_cold
-xmp_fa_out_n cfa_out_n fab outn vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ mid-rail gate at ss_cold
+xmp_fa_out_n cfa_out_n fab outn vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ mid-rail gate at ss_cold
 xmn_fa_x_n cfa_x_n fax xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
-xmn_ra_out_n cfa_out_n ra vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
-xmp_ra_out_n cfa_out_n rab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_ra_out_n cfa_out_n ra vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mid-rail gate at ss_cold
+xmp_ra_out_n cfa_out_n rab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mid-rail gate at ss_cold
 xmn_ra_x_n cfa_x_n ra vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 
 * feedback b, n half
 xmn_fb_out_n cfb_out_n fb outn vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ mid-rail gate at ss_cold
-xmp_fb_out_n cfb_out_n fbb outn vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ mid-rail gate at ss_cold
+xmp_fb_out_n cfb_out_n fbb outn vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ mid-rail gate at ss_cold
 xmn_fb_x_n cfb_x_n fbx xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
-xmn_rb_out_n cfb_out_n rb vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
-xmp_rb_out_n cfb_out_n rbb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_rb_out_n cfb_out_n rb vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mid-rail gate at ss_cold
+xmp_rb_out_n cfb_out_n rbb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mid-rail gate at ss_cold
 xmn_rb_x_n cfb_x_n rb vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 
 * hold-phase load
-* The converter's array leaves the outputs in phase 1, so 0.5 pF a side is switched on in its
+* The converter's array leaves the outputs in phase 1, so 0.75 pF a side is switched on in its
 * place to keep the hold loop's crossover below the folding pole. It is returned to vcm in
 * phase 2, where its kick on vcm cancels between the two sides.
-xcd_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
-xcd_n hold_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
+xcd_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w=19.18 l=19.18 $ 0.75 pf
+xcd_n hold_n vss sky130_fd_pr__cap_mim_m3_1 w=19.18 l=19.18 $ 0.75 pf
 xmn_hold_p hold_p p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mid-rail gate at ss_cold
 xmp_hold_p hold_p p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mid-rail gate at ss_cold
 xmn_hold_n hold_n p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mid-rail gate at ss_cold
