@@ -4,10 +4,11 @@ endif
 PYTHON ?= python3
 CONFIG := signoff/kaofold.toml
 CORNER ?= tt
+JOBS ?= 3
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
 BENCHES := stage ota_ac loop cmloop offset startup noise phases switch_ron
 
-.PHONY: all sizing check test signoff venv cmfb-range $(BENCHES)
+.PHONY: all sizing check test signoff venv cmfb-range crossings $(BENCHES)
 
 all: check
 
@@ -47,3 +48,7 @@ cmfb-range:
 	cd build/cmfb_range && ngspice -b ../../benches/cmfb_range.sp > ngspice.log 2>&1 \
 	  || { tail -n 20 ngspice.log; exit 1; }
 	$(PYTHON) benches/cmfb_range.py build/cmfb_range
+
+# outside CI, which runs every configuration under signoff/
+crossings:
+	signoff run benches/crossings.toml -j $(JOBS)

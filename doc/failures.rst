@@ -105,3 +105,19 @@ Figures come from ``signoff sim signoff/kaofold.toml BENCH --corner CORNER`` or 
        saturation at the five corners and the twelve crossings, and ``ota_ac`` gives 67.7 dB
        or more at every one. The gain at 1.62 V and 85 C is capped near 67.8 dB by the
        cascodes' headroom, so ``xmt`` is sized for the peak.
+   * - ``loop`` at ss_hot: 41.7 MHz, too little margin over 40 MHz for the wiring that
+       extraction adds to the outputs and folding nodes (41.4 MHz at fs, 1.62 V, 85 C).
+     - Each output carried 422 fF of gates and CMFB coupling besides the converter's array.
+       The output-side feedback pfets (27/0.35) alone put 79 fF on it while on, and the
+       averaging capacitor 150 fF.
+     - The output-side feedback pfets went to 9/0.35, their reset gates to 8/0.15 and
+       12/0.35, and the averaging capacitors to 0.1 pF, which leaves 299 fF. The loop reaches
+       44.9 MHz at ss_hot and 44.7 MHz at fs, 1.62 V, 85 C.
+   * - ``loop`` at ss_cold: hold-phase margin 67.3 degrees with both devices of the
+       output-side feedback gates halved.
+     - The held capacitor's gate sits inside the hold loop, whose crossover is near 200 MHz,
+       and halving its nfet doubled most of its resistance. Lightening the outputs also
+       sped up the hold loop more than the amplify loop.
+     - The nfets stay at 18/0.15 and only the pfets were narrowed. The hold load went from
+       0.5 to 0.75 pF a side, which puts the hold phase's margin at 80 degrees at ss_cold
+       without touching the amplify phase.
