@@ -6,12 +6,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 ENVIRONMENT := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 CONFIG := signoff/kaofold.toml
 CORNER ?= tt
+JOBS ?= 3
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
 BENCHES := stage ota_ac loop cmloop offset startup noise phases switch_ron
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sizing check test signoff layout picture venv cmfb-range $(BENCHES)
+.PHONY: all sizing check test signoff layout picture venv cmfb-range crossings $(BENCHES)
 
 all: check
 
@@ -69,3 +70,7 @@ cmfb-range: $(ENVIRONMENT)
 	cd build/cmfb_range && ngspice -b ../../benches/cmfb_range.sp > ngspice.log 2>&1 \
 	  || { tail -n 20 ngspice.log; exit 1; }
 	$(PYTHON) benches/cmfb_range.py build/cmfb_range
+
+# outside CI, which runs every configuration under signoff/
+crossings:
+	signoff run benches/crossings.toml -j $(JOBS)

@@ -7,7 +7,7 @@ array set cmfb_size {
     switch_p   {w 4 l 0.35 nf 2}
     gate_n     {w 0.42 l 0.15 nf 1}
     gate_p     {w 0.42 l 0.35 nf 1}
-    average    {w 8.51 l 8.51}
+    average    {w 7 l 7}
     shift      {w 15.66 l 15.66}
     decouple   {w 15.66 l 15.66}
     divider    {l 15.3}
