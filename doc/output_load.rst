@@ -80,3 +80,9 @@ not in the table. The 123 fF taken off each output raised the loop's unity-gain 
 ss_hot from 41.7 to 44.9 MHz (``loop`` on the schematic). The hold load grew to 0.75 pF a
 side so that the hold phase, which speeds up about twice as much, keeps its phase margin
 (80.1 degrees at ss_cold, against 73.4 before).
+
+The narrower pfets raise the feedback gate's worst on-resistance over the output range at
+ss_cold from 847 ohm to 2.07 kohm (``switch_ron``), at the top of the range where the pfet
+conducts alone. With both outputs moved 0.35 V up in a scratch copy of the ``loop`` testbench
+at ss_cold, the hold phase's margin is 73.5 degrees, against 73.8 with the first switches
+and the 0.5 pF hold load.

@@ -1,0 +1,176 @@
+Crossings
+=========
+
+The locked corners put the passives at their slow corner with slow transistors and at their
+fast corner with fast ones, and pair low supply with slow and high supply with fast. The
+crossings are the other combinations that the specification's ranges allow: slow
+transistors at 1.98 V, fast transistors at 1.62 V, sf and fs at 1.62 V, and the passives
+against the transistors (ss with resistors and capacitors low, ff with them high). Each is
+run at -40 C and 85 C. They are kept out of CI, in their own configuration
+(``benches/crossings.toml``), whose rows are the specification's limits.
+
+``make crossings`` runs ``signoff run benches/crossings.toml -j 3``. It runs ``ota_ac``,
+``loop``, ``cmloop`` and ``startup`` at every crossing, and the ``stage`` transient at the
+four crossings where the short testbenches come nearest their rows: the slowest loop
+(``fs_hot``), the lowest OTA gain (``sf_hot``) and the least CMFB headroom (``sf_cold`` and
+``ff_cold_1v62``).
+
+Results
+-------
+
+The figures below are from the schematic, with junction areas and estimated wire loads, and
+come from one run of ``make crossings`` on the circuit as it stands (SIGNOFF PASS, every row
+met). The core is not drawn yet, so no figure is from an extracted layout. The phase margins
+are the worse of the hold and amplify phases, and in every case the hold phase sets them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 9 9 9 9 8 9 9 8
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - ``ota_ac`` gain (dB)
+     - ``loop`` ugf (MHz)
+     - ``loop`` phase margin (deg)
+     - ``cmloop`` phase margin (deg)
+     - ``startup`` (us)
+     - ``stage`` settling (ns)
+     - ``stage`` gain error (%)
+     - ``stage`` common mode (mV)
+   * - Limit
+     -
+     - 66 min
+     - 40 min
+     - 60 min
+     - 55 min
+     - 5 max
+     - 150 max
+     - 1 max
+     - 30 max
+   * - ``ss_cold_1v98``
+     - ss, 1.98 V, -40 C, high
+     - 73.1
+     - 61.6
+     - 80.2
+     - 67.2
+     - 2.0
+     - not run
+     - not run
+     - not run
+   * - ``ss_hot_1v98``
+     - ss, 1.98 V, 85 C, high
+     - 71.7
+     - 45.1
+     - 82.3
+     - 66.9
+     - 2.4
+     - not run
+     - not run
+     - not run
+   * - ``ff_cold_1v62``
+     - ff, 1.62 V, -40 C, low
+     - 71.0
+     - 70.6
+     - 78.2
+     - 67.6
+     - 2.0
+     - 25.8
+     - 0.22
+     - 11.8
+   * - ``ff_hot_1v62``
+     - ff, 1.62 V, 85 C, low
+     - 67.8
+     - 52.1
+     - 81.2
+     - 66.7
+     - 2.4
+     - not run
+     - not run
+     - not run
+   * - ``sf_cold``
+     - sf, 1.62 V, -40 C, high
+     - 70.4
+     - 63.3
+     - 81.0
+     - 75.8
+     - 2.4
+     - 31.3
+     - 0.23
+     - 9.5
+   * - ``sf_hot``
+     - sf, 1.62 V, 85 C, high
+     - 67.7
+     - 45.3
+     - 83.2
+     - 70.7
+     - 2.8
+     - 40.3
+     - 0.70
+     - 7.4
+   * - ``fs_cold``
+     - fs, 1.62 V, -40 C, high
+     - 70.9
+     - 61.5
+     - 79.9
+     - 71.6
+     - 2.4
+     - not run
+     - not run
+     - not run
+   * - ``fs_hot``
+     - fs, 1.62 V, 85 C, high
+     - 67.8
+     - 44.7
+     - 82.4
+     - 69.6
+     - 2.8
+     - 41.2
+     - 0.65
+     - 13.0
+   * - ``ss_cold_low``
+     - ss, 1.62 V, -40 C, low
+     - 70.6
+     - 76.5
+     - 79.4
+     - 73.6
+     - 2.0
+     - not run
+     - not run
+     - not run
+   * - ``ss_hot_low``
+     - ss, 1.62 V, 85 C, low
+     - 67.7
+     - 51.7
+     - 81.4
+     - 66.7
+     - 2.4
+     - not run
+     - not run
+     - not run
+   * - ``ff_cold_high``
+     - ff, 1.98 V, -40 C, high
+     - 73.2
+     - 62.1
+     - 84.9
+     - 70.3
+     - 2.0
+     - not run
+     - not run
+     - not run
+   * - ``ff_hot_high``
+     - ff, 1.98 V, 85 C, high
+     - 71.6
+     - 45.8
+     - 86.7
+     - 69.8
+     - 2.4
+     - not run
+     - not run
+     - not run
+
+The amplify phase's own margins are 86.9 to 95.9 degrees in ``loop`` and 76.4 to 86.8
+degrees in ``cmloop``. Before the sinks' drain voltage was set by a device that tracks them,
+``ota_ac`` gave 61.2 dB at ``ss_hot_low``, 66.0 dB at ``ff_hot_1v62`` and 66.4 dB at
+``ss_cold_low``, and ``loop`` gave 41.4 MHz at ``fs_hot`` (see the design failures). At 1.62 V
+and 85 C the OTA gain stays between 67.7 and 67.8 dB whatever the process, because the
+cascodes' headroom caps it there.
