@@ -11,7 +11,7 @@ xmnp rb ibias vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8
 xmnpc vbp vcn rb vss sky130_fd_pr__nfet_01v8 w=4.11 l=0.9 ad=1.19 as=1.19 pd=8.8 ps=8.8
 xmpr pa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 * 1/19 of m9
-xmprc vbp vcp pa vdd sky130_fd_pr__pfet_01v8 w=8.33 l=0.5 ad=2.42 as=2.42 pd=17.24 ps=17.24
+xmprc vbp vcp pa vdd sky130_fd_pr__pfet_01v8 w=8.33 l=0.5 nf=2 ad=1.21 as=2.42 pd=8.91 ps=17.82
 * 1/19 of m7, same current density
 
 * tail reference, 10 uA
@@ -21,7 +21,7 @@ xmnt rt ibias vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8
 xmntc vbt vcn rt vss sky130_fd_pr__nfet_01v8 w=4.11 l=0.9 ad=1.19 as=1.19 pd=8.8 ps=8.8
 xmpt pt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 * 1/20 of mb1a
-xmptp vbt vicm pt vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmptp vbt vicm pt vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * 1/15 of m1
 
 * start-up mirror, 2 uA
@@ -36,7 +36,7 @@ xmnd vcn vcn rn vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.9 ad=0.48 as=0.48 pd=3.86
 
 * cmfb reference gate, 2 uA
 xmpb vcb sa vdd vdd sky130_fd_pr__pfet_01v8 w=4.67 l=1 ad=1.35 as=1.35 pd=9.92 ps=9.92
-xmbd vcb vcb rn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmbd vcb vcb rn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * below the cmfb pairs' density, so their common source sits about 30 mV under the sinks' drains
 
 * sinks' drain voltage

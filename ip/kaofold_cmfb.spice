@@ -34,9 +34,9 @@ xsan oan san sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * Wide. With minimum-size gates here the output common mode at the sampling instant came
 * out 18 mV low at tt, against 5.5 mV with these.
 xmt1n oap p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt1p oap p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt1p oap p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmt2n oan p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt2p oan p1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt2p oan p1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * sense-side gates, minimum size, since their charge lands on the sense gates
 xt5 sap sa p1 p1b vdd vss kaofold_cmfb_tg
@@ -49,10 +49,10 @@ xt13 sap vcb p2 p2b vdd vss kaofold_cmfb_tg
 xt14 san vcb p2 p2b vdd vss kaofold_cmfb_tg
 
 * pairs, 10 uA a device
-xmas sense sa ca vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmar cmo vcb ca vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmbs sense sa cb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmbr cmo vcb cb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmas sense sa ca vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmar cmo vcb ca vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmbs sense sa cb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmbr cmo vcb cb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * gm/id 20 for loop gain, sources near the sinks' drain voltage
 
 * tails, 20 uA

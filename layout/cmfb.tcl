@@ -20,7 +20,7 @@ array set cmfb_size {
     xmprc      {w 4.165 l 0.5 nf 2}
     xmptp      {w 4 l 0.35 nf 4}
     xmpd       {w 2 l 3}
-    xmpn       {w 3.2 l 1 nf 4}
+    xmpn       {w 12.8 l 1 nf 1}
     xmpa       {w 4.67 l 1}
     xmbd       {w 5 l 0.5 nf 2}
     xmt        {w 0.7 l 4.35}
