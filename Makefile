@@ -72,5 +72,5 @@ cmfb-range: $(ENVIRONMENT)
 	$(PYTHON) benches/cmfb_range.py build/cmfb_range
 
 # outside CI, which runs every configuration under signoff/
-crossings:
+crossings: build/layout/kaofold_core.gds
 	signoff run benches/crossings.toml -j $(JOBS)

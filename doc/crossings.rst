@@ -15,13 +15,170 @@ four crossings where the short testbenches come nearest their rows: the slowest 
 (``fs_hot``), the lowest OTA gain (``sf_hot``) and the least CMFB headroom (``sf_cold`` and
 ``ff_cold_1v62``).
 
-Results
--------
+On the extracted core
+---------------------
+
+The figures below come from one run of ``make crossings JOBS=4`` with the core drawn, so
+every testbench simulates its extracted layout (capacitance only) with the switch network and
+the clock generator on the schematic. The run ended in SIGNOFF PASS, every row met, after
+22.5 minutes of wall time on four cores. The phase margins are the worse of the hold and
+amplify phases, and in every case the hold phase sets them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 9 9 9 9 8 9 9 8
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - ``ota_ac`` gain (dB)
+     - ``loop`` ugf (MHz)
+     - ``loop`` phase margin (deg)
+     - ``cmloop`` phase margin (deg)
+     - ``startup`` (us)
+     - ``stage`` settling (ns)
+     - ``stage`` gain error (%)
+     - ``stage`` common mode (mV)
+   * - Limit
+     -
+     - 66 min
+     - 40 min
+     - 60 min
+     - 55 min
+     - 5 max
+     - 150 max
+     - 1 max
+     - 30 max
+   * - ``ss_cold_1v98``
+     - ss, 1.98 V, -40 C, high
+     - 73.1
+     - 58.6
+     - 77.4
+     - 70.4
+     - 2.0
+     - not run
+     - not run
+     - not run
+   * - ``ss_hot_1v98``
+     - ss, 1.98 V, 85 C, high
+     - 71.7
+     - 42.9
+     - 79.3
+     - 69.4
+     - 2.4
+     - not run
+     - not run
+     - not run
+   * - ``ff_cold_1v62``
+     - ff, 1.62 V, -40 C, low
+     - 71.1
+     - 66.5
+     - 75.7
+     - 70.4
+     - 2.4
+     - 26.4
+     - 0.26
+     - 1.6
+   * - ``ff_hot_1v62``
+     - ff, 1.62 V, 85 C, low
+     - 67.9
+     - 49.0
+     - 78.5
+     - 68.7
+     - 2.8
+     - not run
+     - not run
+     - not run
+   * - ``sf_cold``
+     - sf, 1.62 V, -40 C, high
+     - 70.4
+     - 60.1
+     - 77.6
+     - 78.7
+     - 2.4
+     - 32.0
+     - 0.24
+     - 1.7
+   * - ``sf_hot``
+     - sf, 1.62 V, 85 C, high
+     - 67.7
+     - 43.0
+     - 79.9
+     - 72.6
+     - 2.8
+     - 41.3
+     - 0.71
+     - 1.1
+   * - ``fs_cold``
+     - fs, 1.62 V, -40 C, high
+     - 70.9
+     - 58.5
+     - 76.7
+     - 74.2
+     - 2.8
+     - not run
+     - not run
+     - not run
+   * - ``fs_hot``
+     - fs, 1.62 V, 85 C, high
+     - 67.8
+     - 42.5
+     - 79.3
+     - 71.5
+     - 2.8
+     - 41.4
+     - 0.65
+     - 3.9
+   * - ``ss_cold_low``
+     - ss, 1.62 V, -40 C, low
+     - 70.6
+     - 71.5
+     - 76.3
+     - 76.2
+     - 2.0
+     - not run
+     - not run
+     - not run
+   * - ``ss_hot_low``
+     - ss, 1.62 V, 85 C, low
+     - 67.7
+     - 48.5
+     - 78.2
+     - 69.1
+     - 2.8
+     - not run
+     - not run
+     - not run
+   * - ``ff_cold_high``
+     - ff, 1.98 V, -40 C, high
+     - 73.3
+     - 59.1
+     - 82.6
+     - 72.9
+     - 2.0
+     - not run
+     - not run
+     - not run
+   * - ``ff_hot_high``
+     - ff, 1.98 V, 85 C, high
+     - 71.6
+     - 43.6
+     - 84.1
+     - 71.7
+     - 2.8
+     - not run
+     - not run
+     - not run
+
+The lowest margins are the gain at ``sf_hot`` (1.7 dB), which the core's own configuration
+keeps as a corner, and the unity-gain frequency at ``fs_hot`` (2.5 MHz).
+
+On the schematic, before drawing
+--------------------------------
 
 The figures below are from the schematic, with junction areas and estimated wire loads, and
-come from one run of ``make crossings`` on the circuit as it stands (SIGNOFF PASS, every row
-met). The core is not drawn yet, so no figure is from an extracted layout. The phase margins
-are the worse of the hold and amplify phases, and in every case the hold phase sets them.
+come from one run of ``make crossings`` made before the core was drawn (SIGNOFF PASS, every
+row met). The phase margins are the worse of the hold and amplify phases, and in every case
+the hold phase sets them.
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,8 @@ Design review
 The plan of the stage was reviewed before any circuit was designed, and a second time from the
 specification and the plan alone. Each finding below was worked as a concrete case, the plan or
 the circuit was changed for it, and a testbench or test covers it. A row whose cover is not
-built yet says so. Rows 12 and 13 come from the second review.
+built yet says so. Rows 12 and 13 come from the second review, and rows 14 to 27 from the
+review of the first cut and of the plan for the remaining work.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +94,7 @@ built yet says so. Rows 12 and 13 come from the second review.
        by 2.8 times, which costs both loops their phase margin.
      - serious
      - ``loop`` and ``cmloop`` run the hold phase with the converter's array disconnected. The
-       switch network puts 0.5 pF a side onto the outputs in phase 1 in the array's place,
+       switch network puts 0.75 pF a side onto the outputs in phase 1 in the array's place,
        and the CMFB's refresh capacitors sit on the outputs then too. The NMOS cascodes are
        kept short (L 0.9) so the folding-node pole stays above the hold-phase crossover.
      - ``loop`` and ``cmloop`` (hold phase) at every corner
@@ -107,6 +108,108 @@ built yet says so. Rows 12 and 13 come from the second review.
        their references, so the tail needed at balance is within 2 uA of nominal at every
        corner (``ota_ac``).
      - ``stage`` (``output_cm``) at every corner, ``cmloop`` for the faster common-mode loop
+   * - 14
+     - ``ota_ac`` gave 61.2 dB at ss, 1.62 V, 85 C with the resistors and capacitors low, against
+       66 dB. The sinks' drain voltage was 4 uA through res_high_po, which follows the resistor
+       corner, while the sinks' saturation voltage follows the transistors.
+     - serious
+     - The sinks' drain voltage is set by a sink-length NMOS in triode (``xmt``) gated by the
+       cascode gate, whose drop follows the sinks' saturation voltage. The resistors are gone,
+       and the core's own configuration keeps those corners.
+     - ``ota_ac`` in ``signoff/kaofold_core.toml`` at those corners on the extracted core, and
+       ``make crossings``
+   * - 15
+     - ``loop`` gave 41.5 MHz at ss_hot on the schematic, 3.5% above 40 MHz before extraction
+       adds wiring to the outputs and folding nodes, and the supply current (799 of 840 uA)
+       could not buy the margin back.
+     - serious
+     - The outputs were made lighter: the output-side feedback pfets went from 27 to 9 um, the
+       reset gates of the feedback capacitors shrank, and the averaging capacitors went from
+       0.15 to 0.1 pF, which took 123 fF off each output. The loop reached 44.9 MHz at ss_hot
+       on the schematic before the core was drawn.
+     - ``loop`` at every corner on the extracted core, ``make crossings``, and the output load
+       record (``doc/output_load.rst``)
+   * - 16
+     - ``ota_ac``, ``offset`` and ``noise`` read the tail current from device names, and
+       ``stage``, ``loop`` and ``cmloop`` drove the CMFB sense node by its name inside the CMFB.
+       The extracted core is flat and renumbers its devices.
+     - serious
+     - The sense node is a net of the core (``sa``), labelled in the top cell, and the benches
+       judge the tail by the voltage across it (``tail_headroom_mv``), so no bench reads a
+       device of the core.
+     - every bench on the extracted core in ``signoff run``
+   * - 17
+     - ``stage`` spent its first microsecond in reset, and at ss_cold it was the longest run
+       in CI.
+     - minor
+     - Reset is released before the first clock edge, so the first amplify phase starts at
+       610 ns, and the run ends at 2.42 us with the same five amplify phases and the same
+       two measured steps.
+     - CI run time, recorded in the README
+   * - 18
+     - On a clean clone ``make check`` stopped with ``No module named pytest`` until
+       ``make venv`` had run.
+     - minor
+     - ``make check``, ``make test``, ``make sizing`` and the bench targets make the Python
+       environment on first use.
+     - a clean-clone run of ``make check``
+   * - 19
+     - The hold phase sets ``pm_deg``, and each capacitance taken off the outputs or the summing
+       nodes to speed the amplify phase speeds the hold loop about twice as much.
+     - serious
+     - Both loops print both phases. The hold load grew from 0.5 to 0.75 pF a side, which
+       keeps the hold phase's margin near 80 degrees at ss_cold and leaves the amplify phase
+       untouched.
+     - ``loop`` and ``cmloop``, which print both phases, at every corner
+   * - 20
+     - ``pm_deg`` is the hold phase's margin, so a model fed with it gets the amplify phase's
+       settling wrong.
+     - serious
+     - The model bench will measure the amplify phase's own loop gain.
+     - not built yet (the error model)
+   * - 21
+     - Once the core is drawn, a slip planted in its SPICE alone moves no simulated figure and
+       only fails LVS.
+     - serious
+     - The circuit fault is planted in ``kaofold_switches``, and each fault names the item
+       that must fail.
+     - the ``[[fault]]`` entries of both configurations
+   * - 22
+     - ``Cfa`` and ``Cfb`` alternate, so a difference between them puts a tone at
+       ``fs/2 - fin``, which a model with nominal capacitors cannot show.
+     - serious
+     - The model will take the difference from a seeded mismatch run of the capacitors.
+     - not built yet (the error model)
+   * - 23
+     - The kit's cell models switch in zero time in Icarus, so gap widths are zero there.
+     - minor
+     - The logic bench will check order only. Gap widths stay with ``stage`` and ``phases``.
+     - ``stage`` (gaps printed); the logic bench is not built yet
+   * - 24
+     - An ABBA over BAAB pair maps A onto A about the vertical axis, so ``xp`` and ``xn`` cannot
+       get mirrored wiring.
+     - minor
+     - The pair is drawn AABBAABB over BBAABBAA.
+     - ``lvs`` and ``offset`` on the extracted core
+   * - 25
+     - Dummies at the row ends are extracted as devices and fail LVS unless they can be
+       dropped.
+     - minor
+     - Every dummy has gate, source and drain on one rail.
+     - ``lvs`` of ``signoff/kaofold_core.toml``
+   * - 26
+     - If the SystemVerilog were typed out of the SPICE, a slip planted in the RTL would never
+       reach the logic bench.
+     - minor
+     - The SystemVerilog will be the source and the SPICE typed out of it.
+     - not built yet (the clock generator's logic views)
+   * - 27
+     - A slope factor below one was sized, and an absurd gain target ended in a Python
+       traceback.
+     - minor
+     - Every number of the sizing file is checked against a physical range and stops the
+       script with one line that names the key.
+     - ``tests/test_sizing.py`` (``slope_below_one``, ``absurd_gain``)
 
 CMFB range at ss_cold
 ---------------------

@@ -121,3 +121,26 @@ Figures come from ``signoff sim signoff/kaofold.toml BENCH --corner CORNER`` or 
      - The nfets stay at 18/0.15 and only the pfets were narrowed. The hold load went from
        0.5 to 0.75 pF a side, which puts the hold phase's margin at 80 degrees at ss_cold
        without touching the amplify phase.
+   * - DRC of the drawn core: metal3 closer than 0.4 um to a wide metal3 line in the channel
+       (KLayout m3.3cd, Magic met3.3d).
+     - The verticals of the channel ran 0.1 um past their tracks, so a 4 um supply vertical
+       ended 0.3 um from the vertical of the net on the next track.
+     - Each vertical ends at the edge of its own track, which leaves the 0.5 um track space
+       between the verticals of two nets.
+   * - ``stage`` at tt on the extracted core: output common mode 16.4 mV off VDD/2, against
+       4.4 mV on the schematic. Removing every extracted capacitor left it there.
+     - The CMFB loads were drawn in fingers of 4.9 um, while the CMFB share of the tail
+       (``xmb1b``) had fingers of 29.4 um. At L 0.35 the models bin by finger width, so the
+       1:6 mirror was off and the CMFB had to hold the difference with its pairs.
+     - Both are drawn in fingers of 19.6 um (one finger a load, six in ``xmb1b``). A DC run
+       with the sense node held by the ideal level shift gives -1.8 mV at tt on both the
+       schematic and the extracted core. Fingers of 4.9 um in ``xmb1b`` were tried first, but
+       they could not reach the tail strap beside the 30 um pair row.
+   * - ``ota_ac`` at ss_hot on the extracted core: 66.5 dB, against 67.7 dB on the schematic.
+     - The source of the NMOS cascode gate (``xmpn``, 12.8/1) was drawn as four fingers of
+       3.2 um, which carry less current than one of 12.8 um at the same gate, so the sinks'
+       drain voltage fell.
+     - ``xmpn`` is drawn as one finger. The schematic now carries the finger counts of every
+       other device that is drawn split (``xmptp``, ``xmprc``, ``xmbd``, the CMFB pairs and the
+       output-side CMFB pfets), and the extracted core gives 67.7 dB at ss_hot, as the
+       schematic does.

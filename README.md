@@ -37,52 +37,71 @@ keep each output within 0.25 V of VDD/2. The converter samples the output on the
 
 ## Results
 
-All figures are from the schematic, with junction areas and estimated wire loads, and come
-from `signoff run signoff/kaofold.toml` as `.ci/run` ran it on a clean clone (SIGNOFF OPEN,
-with the rows of parts not built yet on the pending list). The core is not drawn yet, so no
-figure is from an extracted layout, and the error model does not exist yet.
+The core (bias, OTA and CMFB) is drawn, and every testbench simulates its extracted layout
+(capacitance only) with the switch network and the clock generator on the schematic, which
+are not drawn. The extracted figures come from `signoff run signoff/kaofold.toml` as `.ci/run`
+ran it on a clean clone (SIGNOFF OPEN, with the rows of parts not built yet on the pending
+list). The schematic figures come from one `signoff run` of the same configuration without the
+core's layout, on the same netlists (junction areas, no estimated wire loads in the core). The
+error model does not exist yet.
 
-| Row | Limit | tt | Worst corner | Testbench |
-| --- | --- | --- | --- | --- |
-| OTA DC gain | 66 dB min | 70.9 dB | 67.0 dB (ss_hot) | `ota_ac` |
-| Loop unity-gain frequency, amplify phase | 40 MHz min | 50.6 MHz | 41.5 MHz (ss_hot) | `loop` |
-| Loop phase margin, worst phase | 60 deg min | 76.9 deg | 74.1 deg (ss_cold) | `loop` |
-| Settling of a 1 V step to 0.025% | 150 ns max | 33.2 ns | 43.3 ns (ss_hot) | `stage` |
-| Offset sigma, 30 samples | 1.5 mV max | 0.88 mV | tt only | `offset` |
-| Output common mode against VDD/2 | 30 mV max | 5.5 mV | 11.3 mV (ss_cold) | `stage` |
-| Common-mode loop phase margin | 55 deg min | 65.6 deg | 65.6 deg (tt) | `cmloop` |
-| Supply current | 840 uA max | 799 uA | tt only | `stage` |
-| Gain error, typical | 0.5% max | 0.22% | tt only | `stage` |
-| Gain error | 1% max | 0.22% | 0.44% (ss_hot) | `stage` |
-| Start-up after a 1 us supply ramp | 5 us max | 2.0 us | 2.4 us (ss_hot) | `startup` |
-| Input noise at 1 MHz (stretch) | 12 nV/rtHz max | 7.6 nV/rtHz | tt only | `noise` |
-| Model against transistors, settling | 15% max | not built | not built | `model` |
-| SFDR at 1.6 Vpp (stretch, model) | 70 dB min | not built | not built | `model` |
+| Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Testbench |
+| --- | --- | --- | --- | --- | --- | --- |
+| OTA DC gain | 66 dB min | 71.7 dB | 67.7 dB (ss_hot) | 71.7 dB | 67.7 dB (ss_hot) | `ota_ac` |
+| Loop unity-gain frequency, amplify phase | 40 MHz min | 55.0 MHz | 45.0 MHz (ss_hot) | 52.0 MHz | 42.7 MHz (ss_hot) | `loop` |
+| Loop phase margin, worst phase | 60 deg min | 80.6 deg | 79.2 deg (ss_cold) | 77.8 deg | 77.0 deg (ss_cold) | `loop` |
+| Settling of a 1 V step to 0.025% | 150 ns max | 30.7 ns | 41.6 ns (ss_hot) | 31.4 ns | 41.9 ns (ss_hot) | `stage` |
+| Offset sigma, 30 samples | 1.5 mV max | 1.01 mV | tt only | 1.04 mV | tt only | `offset` |
+| Output common mode against VDD/2 | 30 mV max | 1.1 mV | 8.7 mV (ff_hot) | 4.7 mV | 4.9 mV (ss_cold) | `stage` |
+| Common-mode loop phase margin | 55 deg min | 65.1 deg | 65.1 deg (tt) | 68.2 deg | 68.2 deg (tt) | `cmloop` |
+| Supply current | 840 uA max | 801 uA | tt only | 801 uA | tt only | `stage` |
+| Gain error, typical | 0.5% max | 0.21% | tt only | 0.25% | tt only | `stage` |
+| Gain error | 1% max | 0.21% | 0.67% (ss_hot) | 0.25% | 0.73% (ss_hot) | `stage` |
+| Start-up after a 1 us supply ramp | 5 us max | 2.4 us | 2.8 us (ss_hot) | 2.8 us | 2.8 us (tt, ss_hot) | `startup` |
+| Input noise at 1 MHz (stretch) | 12 nV/rtHz max | 7.66 nV/rtHz | tt only | 7.66 nV/rtHz | tt only | `noise` |
+| Model against transistors, settling | 15% max | not built | not built | not built | not built | `model` |
+| SFDR at 1.6 Vpp (stretch, model) | 70 dB min | not built | not built | not built | not built | `model` |
 
-The non-overlap gaps printed by `stage` are 2.3 ns or more at every corner, and `p1e` falls
-1.5 ns or more ahead of `p1`. One `stage` run at tt takes 198 s of CPU time and one
-`startup` run 50 s, from which the whole CI run is estimated at 22 CPU minutes against a
-budget of 120. It took 5.2 minutes of wall time on this machine.
-The noise figure comes from `.noise` of the core alone and is an estimate, since ngspice has
-no periodic noise analysis.
+The drawn core alone (`signoff/kaofold_core.toml`) passes DRC and LVS (SIGNOFF PASS), and its
+`ota_ac` gain is 67.68 dB at worst (sf_hot) over tt, ss_hot, ff_cold and the four crossings
+that it keeps. The short
+testbenches meet every row at the twelve crossings on the extracted core too
+(`doc/crossings.rst`). The phase margins are those of the hold phase, which is the worse one
+at every corner. The non-overlap gaps printed by `stage` are 2.3 ns or more at every corner,
+and `p1e` falls 1.5 ns or more ahead of `p1`. The noise figure comes from `.noise` of the
+core alone and is an estimate, since ngspice has no periodic noise analysis.
+
+One `stage` run at ss_cold on the extracted core took 531 s of CPU time (8.9 minutes), against
+5.5 minutes for the schematic's longer run before the phases started at the second clock
+edge. The whole `signoff run signoff/kaofold.toml` took 12.9 minutes of wall time and
+82 CPU minutes on the 8 cores of this machine, and `signoff/kaofold_core.toml` 30 s.
 
 ## Use
 
-The stage is simulated with ngspice on the PDK under `$PDK_ROOT` (sky130A). `make venv`
-makes a Python environment with the packages of `requirements.txt`. Then:
+The stage is simulated with ngspice on the PDK under `$PDK_ROOT` (sky130A), and the core is
+drawn with Magic. On a fresh clone each of these works alone, and makes the Python
+environment (`.venv`, from `requirements.txt`) and the core's GDS that it needs:
 
     make stage      # the whole stage at typical, five periods of alternating half-scale inputs
     make check      # the tests, then signoff run on every configuration in signoff/
 
-`make BENCH CORNER=ss_hot` runs one testbench at one corner, `make sizing` prints the ported
-sizing table, and `make cmfb-range` runs the CMFB over the output swing at ss_cold.
+`make BENCH CORNER=ss_hot` runs one testbench at one corner, `make layout` draws the core into
+`build/layout/kaofold_core.gds`, `make picture` draws `doc/kaofold_core_layout.png` from it,
+`make sizing` prints the ported sizing table, `make cmfb-range` runs the CMFB over the output
+swing at ss_cold, and `make crossings` runs the short testbenches at the corners outside the
+locked five (`benches/crossings.toml`, outside CI, about 25 minutes on four cores).
 
 The project needs `signoff`, the sign-off command of this design flow, which runs the
 testbenches in `benches/` at the corners of `signoff/kaofold.limits.toml` and holds every
-figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the list in `signoff/pending`, which CI prints.
+figure to its row. For the drawn core (`signoff/kaofold_core.toml`) it also runs DRC, LVS and
+the extraction. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the list in `signoff/pending`, which CI prints.
 
 ## Documents
 
+- `doc/layout.rst`: the drawn core, its checks and its extracted wiring capacitance.
+- `doc/crossings.rst`: the short testbenches at the corners outside the locked five.
+- `doc/output_load.rst`: what each device puts on the outputs, before and after they were
+  made lighter.
 - `doc/design_review.rst`: faults found in the plan, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met while the stage was brought up, with cause and fix.
