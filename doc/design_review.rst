@@ -217,7 +217,8 @@ CMFB range at ss_cold
 ``make cmfb-range`` holds the CMFB at ss_cold (1.62 V, -40 C, resistors and capacitors high)
 with the outputs driven from sources, and the sense node at the level that the refresh
 leaves it. The pairs run below threshold by design (gm/ID near 20). Every pair and tail
-device has its drain-source voltage above its saturation voltage over the whole range.
+device has its drain-source voltage above its saturation voltage over the whole range. The
+figures are from the schematic as it stands, with the sinks' drain voltage set by ``xmt``.
 
 .. list-table::
    :header-rows: 1
@@ -227,15 +228,15 @@ device has its drain-source voltage above its saturation voltage over the whole 
      - Smallest pair margin (vds - vdsat)
      - Smallest tail margin (vds - vdsat)
    * - 0.41 to 1.21 V per side, common mode VDD/2
-     - 1.001 V
-     - 136 mV
-     - 53 mV
+     - 1.005 V
+     - 134 mV
+     - 52 mV
    * - common mode VDD/2 - 100 mV
-     - 0.901 V
-     - 107 mV
-     - 31 mV
+     - 0.905 V
+     - 105 mV
+     - 30 mV
    * - common mode VDD/2 + 100 mV
-     - 1.101 V
-     - 23 mV
-     - 111 mV
+     - 1.105 V
+     - 22 mV
+     - 110 mV
 

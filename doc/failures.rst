@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each failure met while the stage was brought up on the schematic, with its cause and its fix.
-Figures come from ``signoff sim signoff/kaofold.toml BENCH --corner CORNER`` or from
-``make cmfb-range``, on the circuit as it stood at the time.
+Each failure met while the stage was brought up, with its cause and its fix. Figures come from
+``signoff sim signoff/kaofold.toml BENCH --corner CORNER``, ``make cmfb-range`` or
+``signoff run signoff/kaofold_core.toml``, on the circuit as it stood at the time. They are
+from the schematic unless a row names the extracted core.
 
 .. list-table::
    :header-rows: 1

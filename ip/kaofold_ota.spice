@@ -23,7 +23,7 @@ xmb1a_19 tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd
 xmb1a_20 tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 * fixed 200 uA, 20 fingers the size of the tail reference, IF 0.66 against the table's 1
 * at L 0.5
-xmb1b tail cmi vdd vdd sky130_fd_pr__pfet_01v8 w=117.6 l=0.35 nf=6 ad=17.05 as=22.74 pd=119.67 ps=159.56
+xmb1b tail cmi vdd vdd sky130_fd_pr__pfet_01v8 w=117.6 l=0.35 nf=6 ad=17.05 as=22.74 pd=119.34 ps=159.12
 * cmfb part, 120 uA, 1:6 from the cmfb loads, L 0.35 for a fast gate
 * Six fingers the size of a cmfb load. At L 0.35 the models bin by finger width, and loads
 * drawn in 4.9 um fingers against 29.4 um here put the output common mode 15 mV low.

@@ -73,8 +73,8 @@ core alone and is an estimate, since ngspice has no periodic noise analysis.
 
 One `stage` run at ss_cold on the extracted core took 531 s of CPU time (8.9 minutes), against
 5.5 minutes for the schematic's longer run before the phases started at the second clock
-edge. The whole `signoff run signoff/kaofold.toml` took 12.9 minutes of wall time and
-82 CPU minutes on the 8 cores of this machine, and `signoff/kaofold_core.toml` 30 s.
+edge. The whole `.ci/run` on a clean clone took 12.1 minutes of wall time and 73 CPU minutes
+on the 8 cores of this machine, of which `signoff/kaofold_core.toml` took under a minute.
 
 ## Use
 
