@@ -64,14 +64,13 @@ error model does not exist yet.
 
 The drawn core alone (`signoff/kaofold_core.toml`) passes DRC and LVS (SIGNOFF PASS), and its
 `ota_ac` gain is 67.68 dB at worst (sf_hot) over tt, ss_hot, ff_cold and the four crossings
-that it keeps. The short
-testbenches meet every row at the twelve crossings on the extracted core too
-(`doc/crossings.rst`). The phase margins are those of the hold phase, which is the worse one
-at every corner. The non-overlap gaps printed by `stage` are 2.3 ns or more at every corner,
-and `p1e` falls 1.5 ns or more ahead of `p1`. The noise figure comes from `.noise` of the
-core alone and is an estimate, since ngspice has no periodic noise analysis.
+that it keeps. The short testbenches meet every row at the twelve crossings on the extracted
+core too (`doc/crossings.rst`). The phase margins are those of the hold phase, which is the
+worse one at every corner. The non-overlap gaps printed by `stage` are 2.3 ns or more at every
+corner, and `p1e` falls 1.5 ns or more ahead of `p1`. The noise figure comes from `.noise` of
+the core alone and is an estimate, since ngspice has no periodic noise analysis.
 
-One `stage` run at ss_cold on the extracted core took 531 s of CPU time (8.9 minutes), against
+The first `stage` run on the extracted core, at ss_cold, took 531 s of CPU time, against
 5.5 minutes for the schematic's longer run before the phases started at the second clock
 edge. The whole `.ci/run` on a clean clone took 12.1 minutes of wall time and 73 CPU minutes
 on the 8 cores of this machine, of which `signoff/kaofold_core.toml` took under a minute.
