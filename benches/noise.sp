@@ -46,7 +46,7 @@ let tail_headroom_mv = (v(vdd) - v(xdut.xota.tail))*1000
 print vocm_error_mv tail_headroom_mv
 
 * The tail is judged by the voltage across it, because the extracted core keeps no device
-* names to read a current from. Below 150 mV its fingers leave saturation.
+* names to read a current from. Its fingers saturate at 100 to 130 mV over the corners.
 let bias_ok = (abs(vocm_error_mv) lt 30) and (tail_headroom_mv gt 150)
 
 if bias_ok

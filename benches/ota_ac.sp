@@ -52,7 +52,7 @@ let idd_ua = -i(vdd)*1e6
 print vocm_v vocm_error_mv vicm_v tail_headroom_mv idd_ua
 
 * The tail is judged by the voltage across it, because the extracted core keeps no device
-* names to read a current from. Below 150 mV its fingers leave saturation.
+* names to read a current from. Its fingers saturate at 100 to 130 mV over the corners.
 let bias_ok = (abs(vocm_error_mv) lt 30) and (tail_headroom_mv gt 150)
 
 if bias_ok

@@ -106,5 +106,5 @@ between the core, the switches and the clock generator, which are not drawn.
      - sense-side gates, 7 fF to each output in parallel with the averaging capacitors
 
 The folding nodes carry the largest new load. The loop's unity-gain frequency at ss_hot fell
-from 41.5 MHz on the schematic to 39.6 MHz on the first extraction, before the outputs were
+from 41.7 MHz on the schematic to 39.6 MHz on the first extraction, before the outputs were
 made lighter, and the phase margin of both phases stayed above 74 degrees.
