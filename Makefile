@@ -12,7 +12,11 @@ BENCHES := stage ota_ac loop cmloop offset startup noise phases switch_ron
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sizing check test signoff layout picture venv cmfb-range crossings $(BENCHES)
+RUN ?= build/signoff/kaofold
+RUN_LABEL ?= $(RUN)
+PLOTS ?=
+
+.PHONY: all sizing check test signoff layout picture plots venv cmfb-range crossings $(BENCHES)
 
 all: check
 
@@ -52,6 +56,10 @@ build/layout/kaofold_core.gds: $(wildcard layout/*.tcl)
 # committed picture of the drawn core, made from the GDS by layout/picture.py
 picture: build/layout/kaofold_core.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/kaofold_core_layout.png
+
+# datasheet curves in doc/ from the folders of a signoff run, every plot unless PLOTS names some
+plots: $(ENVIRONMENT)
+	$(PYTHON) doc/plots.py --run $(RUN) --label "$(RUN_LABEL)" $(PLOTS)
 
 $(BENCHES): $(ENVIRONMENT) build/layout/kaofold_core.gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -56,6 +56,9 @@ if bias_ok
   let vn_nv_rthz = vn[20]*1e9
   let f_hz = frequency[20]
   print f_hz vn_nv_rthz
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise_density.txt inoise_spectrum
 
 * the divider tap alone, to show that the poly resistors are noisy
   noise v(vicm) vin dec 10 1e5 1e7
