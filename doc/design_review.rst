@@ -47,8 +47,10 @@ review of the first cut and of the plan for the remaining work.
        DC gain (row 13).
      - ``cmloop`` at every corner, both phases
    * - 5
-     - The procedure's formulas as extracted miss the worked example by a factor of 4 in IF and
-       of 2 in I0, and a Kp fitted in that convention puts every ported W/L off by n.
+     - The procedure's formulas as extracted miss the worked example by a factor of 4 in IF,
+       its bias formula doubles I0 when it is given the 100 V/us differential slew rate (its own
+       table is consistent at 50 V/us a side), and a Kp fitted in that convention puts every
+       ported W/L off by n.
      - serious
      - The conventions that reproduce the worked example are used for the example and for the
        fit, and a gm/ID at or above 1/(n UT) is refused.
