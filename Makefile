@@ -12,7 +12,8 @@ BENCHES := stage ota_ac loop cmloop offset startup noise phases switch_ron
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sizing check test signoff layout picture venv cmfb-range crossings $(BENCHES)
+.PHONY: all sizing check test signoff layout picture venv cmfb-range crossings rtl clkgen-sim \
+  clkgen-flow $(BENCHES)
 
 all: check
 
@@ -29,7 +30,7 @@ sizing: $(ENVIRONMENT)
 test: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/layout/kaofold_core.gds
+signoff: build/layout/kaofold_core.gds rtl
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -37,6 +38,16 @@ signoff: build/layout/kaofold_core.gds
 	done
 
 check: test signoff
+
+# the clock generator's netlist, typed out of its RTL and held equal to ip/ by signoff
+rtl:
+	python3 rtl/spice.py rtl/kaofold_clkgen.sv -o build/rtl/kaofold_clkgen.spice
+
+clkgen-sim:
+	bash tests/clkgen/run.sh
+
+clkgen-flow:
+	bash flow/clkgen.sh
 
 layout: build/layout/kaofold_core.gds
 

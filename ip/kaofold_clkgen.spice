@@ -1,3 +1,4 @@
+* generated from rtl/kaofold_clkgen.sv by rtl/spice.py, do not edit
 .subckt kaofold_clkgen vdd vss clk rst_n p1 p1b p1e p1eb p2 p2b fa fab fb fbb fax fbx xr ra rab rb rbb
 
 * clock input and reset synchroniser
@@ -18,6 +19,9 @@ xp1_d4 p1_d3 vss vss vdd vdd p1_d4 sky130_fd_sc_hd__clkdlybuf4s50_1
 xp1_d5 p1_d4 vss vss vdd vdd p1_d5 sky130_fd_sc_hd__clkdlybuf4s50_1
 xp1_d6 p1_d5 vss vss vdd vdd p1_d6 sky130_fd_sc_hd__clkdlybuf4s25_1
 xp1_d7 p1_d6 vss vss vdd vdd p1_delayed_b sky130_fd_sc_hd__clkdlybuf4s25_1
+
+* The early tap (p1_tap) rises after the whole chain but falls at once. p1 is stretched
+* past it by four more stages, so p1e, xr and hold_x can act between the two falls.
 xp1_tap p1_start_b p1_delayed_b vss vss vdd vdd p1_tap sky130_fd_sc_hd__nor2_1
 xp1_l1 p1_tap vss vss vdd vdd p1_l1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xp1_l2 p1_l1 vss vss vdd vdd p1_l2 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -26,6 +30,8 @@ xp1_l4 p1_l3 vss vss vdd vdd p1_late sky130_fd_sc_hd__clkdlybuf4s50_1
 xp1_pre p1_tap p1_late vss vss vdd vdd p1_pre sky130_fd_sc_hd__or2_2
 xp1b p1_pre vss vss vdd vdd p1b sky130_fd_sc_hd__inv_4
 xp1 p1b vss vss vdd vdd p1 sky130_fd_sc_hd__inv_4
+
+* p1e rises with p1, so it never rises before p2 falls, and falls with the early tap
 xp1e p1_tap p1 vss vss vdd vdd p1e sky130_fd_sc_hd__and2_2
 xp1eb p1e vss vss vdd vdd p1eb sky130_fd_sc_hd__inv_2
 
@@ -43,6 +49,8 @@ xp2b p2_pre vss vss vdd vdd p2b sky130_fd_sc_hd__inv_4
 xp2 p2b vss vss vdd vdd p2 sky130_fd_sc_hd__inv_4
 
 * feedback select
+* The select toggles on the first tap of the phase 2 chain, inside the gap where hold is
+* low, and run low presets it so that reset keeps Cfa connected.
 xhold p1_pre p2_pre sample vss vss vdd vdd hold sky130_fd_sc_hd__or3_1
 xselect p2_d1 q_b tie_high run vss vss vdd vdd q q_b sky130_fd_sc_hd__dfbbn_1
 xfab q hold fbb vss vss vdd vdd fab sky130_fd_sc_hd__nand3_4
@@ -61,11 +69,11 @@ xfbxb fb hold_x vss vss vdd vdd fbxb sky130_fd_sc_hd__nand2_1
 xfbx fbxb vss vss vdd vdd fbx sky130_fd_sc_hd__inv_2
 
 * amplifier inputs to vicm between the held capacitor leaving and phase 2
-* Clears the charge that the converter's kick at the falling clk edge leaves on the input
-* gates, which would otherwise carry part of the last result into the next one.
+* xr clears the charge that the converter's kick at the falling clk edge leaves on the
+* input gates, which would otherwise carry part of the last result into the next one.
 xxr p1b p1_tap vss vss vdd vdd xr sky130_fd_sc_hd__nor2_1
 
-* reset selects
+* reset selects, on the capacitor that is not held
 xrab p1 q_b vss vss vdd vdd rab sky130_fd_sc_hd__nand2_4
 xra rab vss vss vdd vdd ra sky130_fd_sc_hd__inv_4
 xrbb p1 q vss vss vdd vdd rbb sky130_fd_sc_hd__nand2_4
