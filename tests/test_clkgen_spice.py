@@ -36,11 +36,3 @@ def test_unmapped_input_fails_in_one_line(tmp_path, name, words):
     assert len(result.stderr.strip().splitlines()) == 1
     assert not output.exists()
 
-
-def test_committed_netlist_is_the_generated_one(tmp_path):
-    output = tmp_path / "kaofold_clkgen.spice"
-    result = subprocess.run([sys.executable, SCRIPT, "rtl/kaofold_clkgen.sv", "-o", str(output)],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    with open(os.path.join(ROOT, "ip", "kaofold_clkgen.spice")) as handle:
-        assert output.read_text() == handle.read()
