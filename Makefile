@@ -16,7 +16,8 @@ RUN ?= build/signoff/kaofold
 RUN_LABEL ?= $(RUN)
 PLOTS ?=
 
-.PHONY: all sizing check test signoff layout picture plots venv cmfb-range crossings $(BENCHES)
+.PHONY: all sizing check test signoff layout picture plots venv cmfb-range crossings rtl \
+  clkgen-sim clkgen-flow $(BENCHES)
 
 all: check
 
@@ -33,7 +34,7 @@ sizing: $(ENVIRONMENT)
 test: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/layout/kaofold_core.gds
+signoff: build/layout/kaofold_core.gds rtl
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -41,6 +42,16 @@ signoff: build/layout/kaofold_core.gds
 	done
 
 check: test signoff
+
+# the clock generator's netlist, typed out of its RTL and held equal to ip/ by signoff
+rtl:
+	python3 rtl/spice.py rtl/kaofold_clkgen.sv -o build/rtl/kaofold_clkgen.spice
+
+clkgen-sim:
+	bash tests/clkgen/run.sh
+
+clkgen-flow:
+	bash flow/clkgen.sh
 
 layout: build/layout/kaofold_core.gds
 
