@@ -185,8 +185,10 @@ review of the first cut and of the plan for the remaining work.
    * - 23
      - The kit's cell models switch in zero time in Icarus, so gap widths are zero there.
      - minor
-     - The logic bench will check order only. Gap widths stay with ``stage`` and ``phases``.
-     - ``stage`` (gaps printed); the logic bench is not built yet
+     - The logic bench checks order at phase granularity. Gap widths stay with ``stage`` and
+       ``phases``. Because order within one time step follows gate depth there, ``xr`` taken
+       from ``p1_pre`` is not caught by the logic bench.
+     - ``clkgen_sim``, and ``stage`` (gaps printed)
    * - 24
      - An ABBA over BAAB pair maps A onto A about the vertical axis, so ``xp`` and ``xn`` cannot
        get mirrored wiring.
@@ -203,8 +205,8 @@ review of the first cut and of the plan for the remaining work.
      - If the SystemVerilog were typed out of the SPICE, a slip planted in the RTL would never
        reach the logic bench.
      - minor
-     - The SystemVerilog will be the source and the SPICE typed out of it.
-     - not built yet (the clock generator's logic views)
+     - ``rtl/kaofold_clkgen.sv`` is the source, and ``rtl/spice.py`` types the SPICE out of it.
+     - the ``[[rebuilt]]`` entry and the logic fault of ``signoff/kaofold.toml``
    * - 27
      - A slope factor below one was sized, and an absurd gain target ended in a Python
        traceback.
