@@ -1,0 +1,358 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from model import bench, decks, gain, ngspice, noise, offset, settling, spectrum
+from model.errors import ModelError
+from model.project import Corner
+
+CASES = Path(__file__).parent / "cases"
+
+
+# finite gain
+
+def test_gain_error_of_finite_loop_gain():
+    assert gain.gain_error(1000, 0.25) == pytest.approx(1 / 251)
+    assert gain.closed_loop_gain(2.0, 1000, 0.25) == pytest.approx(2 * 250 / 251)
+
+
+def test_feedback_factor_and_its_bad_inputs():
+    assert gain.feedback_factor(0.5e-12, 2e-12) == pytest.approx(0.25)
+    with pytest.raises(ModelError):
+        gain.feedback_factor(0.5e-12, 0.4e-12)
+    with pytest.raises(ModelError):
+        gain.feedback_factor(0.0, 2e-12)
+
+
+def test_capacitor_ratio_error_adds_to_the_gain_error():
+    # one half 1% high, the other nominal, loop gain near infinite: half of 1% in the mean
+    error = gain.differential_gain_error([(2.02, 0.25), (2.0, 0.25)], 1e12)
+    assert error == pytest.approx(0.005, rel=1e-6)
+
+
+def test_worst_gain_error_either_order():
+    assert bench.worst_gain_error({"a": 0.004, "b": 0.001}) == 0.004
+    assert bench.worst_gain_error({"a": 0.001, "b": 0.004}) == 0.004
+
+
+# compression
+
+def cubic_transfer(a0=1000.0, cubic=1e-3, offset_v=20e-6):
+    vod = np.linspace(-1.0, 1.0, 201)
+    return vod / a0 + cubic * vod ** 3 + offset_v, vod
+
+
+def test_odd_fit_recovers_a_cubic_and_its_offset():
+    vid, vod = cubic_transfer()
+    coefficients, offset_v = gain.fit_odd_polynomial(vid, vod, span=0.9, order=5)
+    assert offset_v == pytest.approx(20e-6, rel=1e-6)
+    assert coefficients[0] == pytest.approx(1e-3, rel=1e-6)
+    assert coefficients[1] == pytest.approx(1e-3, rel=1e-6)
+    assert gain.open_loop_gain(vid, vod) == pytest.approx(1000, rel=1e-3)
+
+
+def test_static_output_of_a_linear_transfer():
+    coefficients = np.array([1e-3])
+    output = gain.static_output(0.25, 2.0, 0.25, coefficients, limit=1.0)
+    assert output == pytest.approx(0.5 * 250 / 251, rel=1e-9)
+    assert gain.static_output(-0.25, 2.0, 0.25, coefficients, limit=1.0) == pytest.approx(-output)
+
+
+def test_cubic_compression_gives_its_third_harmonic():
+    # vid = vod/A + a3 vod^3 in a loop of beta: HD3 = a3 Y^2 / (4 beta), about -63.9 dB here
+    a3, beta, amplitude = 1e-3, 0.25, 0.8
+    coefficients = np.array([1e-6, a3])
+    _, ideal, _ = spectrum.coherent_sine(1024, 409, amplitude / 2, 2.5e6)
+    record = gain.static_output(ideal, 2.0, beta, coefficients, limit=1.5)
+    expected = 20 * math.log10(4 * beta / (a3 * amplitude ** 2))
+    assert spectrum.sfdr_db(record, 409) == pytest.approx(expected, abs=0.3)
+
+
+def test_transfer_that_does_not_rise_or_is_not_finite_fails():
+    vid, vod = cubic_transfer()
+    with pytest.raises(ModelError):
+        gain.fit_odd_polynomial(vid[::-1] * np.sign(vod), vod, span=0.9)
+    broken = vid.copy()
+    broken[50] = np.nan
+    with pytest.raises(ModelError):
+        gain.fit_odd_polynomial(broken, vod, span=0.9)
+    with pytest.raises(ModelError):
+        gain.fit_odd_polynomial(vid[vod > 0.1], vod[vod > 0.1], span=0.5)
+
+
+def test_averaged_passes_cancel_the_lag_of_a_slow_ramp():
+    # a ramp down then up, the output lagging by the same 2% of the slope each way
+    time = np.linspace(0, 1, 2001)
+    sweep = np.where(time < 0.5, 1 - 4 * time, -1 + 4 * (time - 0.5))
+    lag = 0.02 * np.gradient(sweep, time)
+    value = sweep ** 3 + lag
+    grid = np.linspace(-0.9, 0.9, 19)
+    assert gain.average_passes(sweep, value, grid) == pytest.approx(grid ** 3, abs=1e-4)
+    with pytest.raises(ModelError):
+        gain.average_passes(sweep[time < 0.5], value[time < 0.5], grid)
+    with pytest.raises(ModelError):
+        gain.average_passes(sweep, np.where(time > 0.7, np.nan, value), grid)
+
+
+def test_fit_beyond_the_swept_output_fails():
+    vid, vod = cubic_transfer()
+    with pytest.raises(ModelError):
+        gain.fit_odd_polynomial(vid, vod, span=1.5)
+
+
+# spectrum
+
+def test_alternating_gain_tone_is_half_the_difference():
+    # 0.1% between the two feedback capacitors: a tone at fs/2 - fin 66 dB down
+    _, ideal, _ = spectrum.coherent_sine(1024, 409, 0.4, 2.5e6)
+    record = spectrum.alternate(ideal * 1.0005, ideal * 0.9995)
+    assert spectrum.sfdr_db(record, 409) == pytest.approx(20 * math.log10(2 / 0.001), abs=0.05)
+    power = np.abs(np.fft.rfft(record)) ** 2
+    assert np.argmax(np.delete(power, 409)) == 512 - 409
+
+
+def test_sfdr_takes_the_larger_spur_either_order():
+    time = np.arange(1024)
+    carrier = np.sin(2 * np.pi * 409 * time / 1024)
+    small = 1e-4 * np.sin(2 * np.pi * 100 * time / 1024)
+    large = 1e-3 * np.sin(2 * np.pi * 200 * time / 1024)
+    assert spectrum.sfdr_db(carrier + small + large, 409) == pytest.approx(60, abs=0.01)
+    swapped = carrier + 1e-3 * np.sin(2 * np.pi * 100 * time / 1024) + \
+        1e-4 * np.sin(2 * np.pi * 200 * time / 1024)
+    assert spectrum.sfdr_db(swapped, 409) == pytest.approx(60, abs=0.01)
+
+
+def test_incoherent_or_broken_records_fail():
+    with pytest.raises(ModelError):
+        spectrum.coherent_sine(1024, 410, 1.0, 2.5e6)
+    with pytest.raises(ModelError):
+        spectrum.sfdr_db(np.full(1024, np.nan), 409)
+    with pytest.raises(ModelError):
+        spectrum.alternate(np.zeros(8), np.zeros(9))
+
+
+def test_tracking_lags_by_r_c():
+    assert spectrum.tracked(1.0, 1e6, 100.0, 1e-12) == pytest.approx(1.0 - 1e-4)
+
+
+# settling
+
+def linear_current(gm=1e-3, limit=1.0):
+    vid = np.linspace(-1.0, 1.0, 2001)
+    return settling.OutputCurrent(vid, np.clip(gm * vid, -limit, limit))
+
+
+def test_single_pole_settling_time():
+    # no slewing, far second pole: 0.025% of the step takes ln(4000) time constants
+    omega0 = 2 * math.pi * 50e6
+    time, value = settling.step_response(linear_current(), 0.25, 2.0, np.array([1e-9]), omega0,
+                                         omega0 * 1e4, 0.25, -0.5, 5e-9, 200e-9, points=40001)
+    step = value[-1] - (-0.5)
+    expected = 5e-9 + math.log(1 / 0.00025) / omega0
+    assert settling.settling_time(time, value, step) == pytest.approx(expected, rel=0.01)
+
+
+def test_slewing_then_linear_settling():
+    gm, limit, beta, omega0 = 1e-3, 20e-6, 0.25, 2 * math.pi * 50e6
+    # linear once the error is below limit / (gm beta) = 80 mV, slewing at omega0 times that
+    time, value = settling.step_response(linear_current(gm, limit), beta, 2.0, np.array([1e-9]),
+                                         omega0, omega0 * 1e4, 0.25, -0.5, 0.0, 200e-9,
+                                         points=40001)
+    linear_error = limit / (gm * beta)
+    step = value[-1] + 0.5
+    slew_time = (step - linear_error) / (omega0 * linear_error)
+    expected = slew_time + math.log(linear_error / (0.00025 * step)) / omega0
+    assert settling.settling_time(time, value, step) == pytest.approx(expected, rel=0.02)
+
+
+def test_critically_damped_settling_time():
+    # second pole at four times omega0: (1 + wn t) exp(-wn t) with wn = 2 omega0
+    omega0 = 2 * math.pi * 50e6
+    time, value = settling.step_response(linear_current(), 0.25, 2.0, np.array([1e-9]), omega0,
+                                         4 * omega0, 0.25, -0.5, 0.0, 200e-9, points=40001)
+    step = value[-1] + 0.5
+    expected = brentq(lambda t: (1 + 2 * omega0 * t) * math.exp(-2 * omega0 * t) - 0.00025,
+                      1e-10, 1e-7)
+    assert settling.settling_time(time, value, step) == pytest.approx(expected, rel=0.01)
+
+
+def test_underdamped_second_pole_slows_the_tail():
+    omega0 = 2 * math.pi * 50e6
+    arguments = (linear_current(), 0.25, 2.0, np.array([1e-9]), omega0)
+    time, fast = settling.step_response(*arguments, omega0 * 1e4, 0.25, -0.5, 0.0, 200e-9)
+    _, slow = settling.step_response(*arguments, omega0, 0.25, -0.5, 0.0, 200e-9)
+    assert settling.settling_time(time, slow, 1.0) > 1.5 * settling.settling_time(time, fast, 1.0)
+
+
+def test_two_pole_fit_recovers_its_poles():
+    frequency = np.logspace(3, 10, 281)
+    loop_gain = settling.two_pole(frequency, 800.0, 70e3, 300e6)
+    fit = settling.fit_two_pole(frequency, loop_gain)
+    assert fit["fa"] == pytest.approx(70e3, rel=0.01)
+    assert fit["f2"] == pytest.approx(300e6, rel=0.01)
+    assert settling.unity_gain(800.0, 70e3, 300e6) == pytest.approx(fit["ugf"], rel=0.01)
+
+
+def test_loop_gain_that_starts_out_of_phase_fails():
+    frequency = np.logspace(3, 10, 281)
+    with pytest.raises(ModelError):
+        settling.fit_two_pole(frequency, -settling.two_pole(frequency, 800.0, 70e3, 300e6))
+
+
+def test_output_current_of_a_tanh_pair():
+    vid = np.linspace(-0.5, 0.5, 501)
+    current = settling.OutputCurrent(vid, 160e-6 * np.tanh(vid * 1.2e-3 / 160e-6))
+    assert current.gm == pytest.approx(1.2e-3, rel=0.01)
+    assert current.slewing == pytest.approx(160e-6 * math.tanh(0.5 * 1.2e-3 / 160e-6), rel=1e-6)
+    assert current(-0.01) == pytest.approx(-current(0.01))
+
+
+def test_output_current_that_falls_fails():
+    vid = np.linspace(-0.5, 0.5, 501)
+    with pytest.raises(ModelError):
+        settling.OutputCurrent(vid, -1e-3 * vid)
+
+
+def test_amplify_phase_starts_at_the_later_edge_either_order():
+    assert bench.amplify_start({"p2": 6.4e-9, "xr": 3.1e-9}) == 6.4e-9
+    assert bench.amplify_start({"p2": 3.1e-9, "xr": 6.4e-9}) == 6.4e-9
+
+
+def test_clock_delay_from_the_last_falling_edge():
+    time = np.linspace(0, 800e-9, 80001)
+    clk = np.where((time % 400e-9) < 200e-9, 1.8, 0.0)
+    p2 = np.where(((time - 6e-9) % 400e-9) >= 200e-9, 1.8, 0.0)
+    xr = np.where(((time - 3e-9) % 400e-9) < 200e-9, 1.8, 0.0)
+    delays = bench.clock_delay({"time": time, "v(clk)": clk, "v(p2)": p2, "v(xr)": xr}, 1.8)
+    assert delays["p2"] == pytest.approx(6e-9, abs=2e-11)
+    assert delays["xr"] == pytest.approx(3e-9, abs=2e-11)
+
+
+# offset
+
+def test_pair_deviations_separate_threshold_and_current_factor():
+    slope = np.linspace(0.04, 0.3, 21)
+    gate_b = 0.6 + slope
+    gate_a = gate_b + 2e-3 - 0.01 * slope
+    vt, beta = offset.pair_deviations(None, gate_a, gate_b, slope)
+    assert vt == pytest.approx(2e-3)
+    assert beta == pytest.approx(0.01)
+
+
+def test_nominal_slope_of_an_exponential_device():
+    current = np.logspace(-7, -5, 21)
+    gates = np.array([0.035 * np.log(current / 1e-9)] * 4)
+    assert offset.nominal_slope(current, gates) == pytest.approx(np.full(21, 0.035))
+
+
+def test_offset_expression_terms():
+    total, parts = offset.offset_sigma(2e-3, 160e-6, 1e-3, 0.0, 1e-3, 350e-6, 0.4e-3, 0.0,
+                                       1e-3, 190e-6, 0.0, 0.01)
+    assert parts["pair"] == pytest.approx(1e-3)
+    assert parts["sinks"] == pytest.approx(0.2e-3)
+    assert parts["loads"] == pytest.approx(190e-6 / 2e-3 * 0.01)
+    assert total == pytest.approx(math.sqrt(1e-6 + 0.04e-6 + (0.95e-3) ** 2))
+
+
+def test_pelgrom_coefficient_and_pair_sigma():
+    deviations = np.array([1e-3, -1e-3] * 20)
+    coefficient = offset.pelgrom(deviations, 4.0, 1.0)
+    assert coefficient == pytest.approx(np.std(deviations, ddof=1) * 2)
+    assert offset.pair_sigma(coefficient, 4.0, 1.0, 4) == pytest.approx(coefficient / 4)
+    with pytest.raises(ModelError):
+        offset.pelgrom(deviations[:5], 4.0, 1.0)
+
+
+# noise
+
+def test_sampled_noise_of_both_capacitors():
+    kt = noise.BOLTZMANN * 300.15
+    assert noise.sampled_noise(27.0, 1e-12, 0.5e-12) == pytest.approx(3 * kt / 1e-12)
+
+
+def test_white_amplifier_noise_over_one_pole():
+    frequency = np.logspace(3, 12, 9001)
+    density = np.full(frequency.size, 8e-9)
+    power = noise.amplifier_noise(frequency, density, 0.25, 50e6, 2.0)
+    assert power == pytest.approx((8e-9 / 0.25) ** 2 * math.pi / 2 * 50e6 / 4, rel=0.01)
+    with pytest.raises(ModelError):
+        noise.amplifier_noise(frequency[:100], density[:100], 0.25, 50e6, 2.0)
+
+
+# inputs
+
+def test_printed_values_and_their_failures():
+    text = (CASES / "model_ngspice_clean.log").read_text()
+    values = ngspice.printed(text, ["c_cs_p", "vocm_error_mv"])
+    assert values["c_cs_p"] == pytest.approx(9.9982e-13)
+    with pytest.raises(ModelError):
+        ngspice.printed(text, ["c_cs_n"])
+    for case in ("model_print_nan.log", "model_print_garbled.log"):
+        with pytest.raises(ModelError):
+            ngspice.printed((CASES / case).read_text(), ["c_cs_p", "vocm_error_mv"])
+    with pytest.raises(ModelError):
+        ngspice.printed("x = 1\nx = 2\n", ["x"])
+
+
+def test_simulator_log_with_an_error_fails():
+    with pytest.raises(ModelError):
+        ngspice.check_log(CASES / "model_ngspice_error.log")
+    ngspice.check_log(CASES / "model_ngspice_clean.log")
+    with pytest.raises(ModelError):
+        ngspice.check_log(CASES / "model_ngspice_clean.log", status=1)
+
+
+def test_missing_or_garbled_tables_fail():
+    with pytest.raises(ModelError):
+        ngspice.table(CASES / "model_no_such_table.txt", ["vod"])
+    with pytest.raises(ModelError):
+        ngspice.table(CASES / "model_transfer_garbled.txt", ["v(vid)", "vod"])
+
+
+def test_mismatch_header_turns_mismatch_on_with_its_own_seed():
+    text = decks.mismatch_header((CASES / "model_header.spice").read_text(), 20)
+    assert ".param MC_MM_SWITCH=1" in text
+    assert ".option seed=20" in text
+    assert "MC_MM_SWITCH=0" not in text and "seed=1\n" not in text
+    with pytest.raises(ModelError):
+        decks.mismatch_header((CASES / "model_header_no_switch.spice").read_text(), 20)
+
+
+def test_ota_devices_of_the_schematic_and_a_mixed_group():
+    groups = bench.ota_devices()
+    assert groups["pair"]["fingers"] == 8
+    assert groups["sinks"]["fingers"] == 35
+    assert groups["loads"]["fingers"] == 19
+    with pytest.raises(ModelError):
+        bench.ota_devices((CASES / "model_ota_mixed.spice").read_text())
+
+
+def test_feedback_unit_and_a_netlist_without_it():
+    text = (bench.ROOT / "ip" / "kaofold_switches.spice").read_text()
+    assert bench.feedback_unit(text) == (15.66, 15.66)
+    with pytest.raises(ModelError):
+        bench.feedback_unit((CASES / "model_switches_no_feedback.spice").read_text())
+
+
+def test_stage_deck_takes_the_cells_from_the_netlist():
+    deck = decks.stage(Path("/run/header.spice"), Path("/run/cells.spice"))
+    assert deck.splitlines()[0].startswith("kaofold")
+    assert ".include /run/header.spice" in deck and ".include /run/cells.spice" in deck
+    assert "../ip/" not in deck
+    assert deck.count(".subckt kaofold_stage") == 1
+
+
+def test_corner_needs_signoff_environment(tmp_path):
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                   "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(CASES / "model_header.spice"),
+                   "SIGNOFF_NETLIST": str(CASES / "model_switches_no_feedback.spice")}
+    assert Corner(environment).vdd == 1.8
+    with pytest.raises(ModelError):
+        Corner({**environment, "SIGNOFF_HEADER": ""})
+    with pytest.raises(ModelError):
+        Corner({**environment, "SIGNOFF_TEMP": "warm"})
+    with pytest.raises(ModelError):
+        Corner({**environment, "SIGNOFF_NETLIST": str(tmp_path / "missing.spice")})
