@@ -145,3 +145,35 @@ from the schematic unless a row names the extracted core.
        other device that is drawn split (``xmptp``, ``xmprc``, ``xmbd``, the CMFB pairs and the
        output-side CMFB pfets), and the extracted core gives 67.7 dB at ss_hot, as the
        schematic does.
+
+Error model
+-----------
+
+Failures met while the error model (``python3 -m model``) was brought up, from
+``signoff sim signoff/kaofold.toml model --corner CORNER`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``model`` at tt: the OTA's DC transfer had not finished after five minutes, although
+       the same deck took 9 s when ngspice was run by hand.
+     - signoff runs ngspice in its HSPICE-compatible mode (``ngbehavior=hsa``). In that mode
+       every point of a DC sweep of the core fell back to gmin stepping, about 2 s a point,
+       and a transient through a servo without a pole of its own did not advance past its
+       first step.
+     - The transfer and the output current are slow transient ramps, down and then up, whose
+       two passes are averaged at each output (or input) level, so that the lag of the ramp
+       cancels. The servo onto the input difference has a pole at 1 GHz.
+   * - ``model`` at ss_hot: the output of the transfer reached only +-0.85 V, short of the
+       fitted span, and wider servo targets or a stiffer servo stalled the transient near
+       full output.
+     - The cascodes leave saturation early at 1.62 V and 85 C (5.4 mV of input for 0.85 V
+       of output, where the small-signal gain would need 0.35 mV), and the transient's step
+       control collapsed there under reltol 1e-6 and abstol 1e-14.
+     - The servo has a loop gain near 400 and a target of +-0.97 V, and the deck runs at
+       reltol 1e-5, vntol 10 nV and abstol 1 pA. The transfer reaches +-0.90 V at ss_hot,
+       and its gain at zero output is 67.7 dB, as ``ota_ac`` gives.

@@ -20,9 +20,9 @@ CAPACITOR_SETS = 200
 CURRENT_SCALES = (0.1, 4.1)
 
 FIT_SPAN = 0.85
-OUTPUT_GRID = np.linspace(-0.95, 0.95, 191)
+OUTPUT_GRID = np.linspace(-0.88, 0.88, 177)
 INPUT_GRID = np.linspace(-0.45, 0.45, 451)
-FIT_ORDER = 9
+FIT_ORDER = 11
 COMMON_MODE_LIMIT_MV = 30
 
 # coherent record at about 1 MHz, 0.8 V of differential output amplitude
@@ -123,6 +123,20 @@ def half_circuits(switches, ota):
 def gain_errors(halves, a0):
     return {feedback: gain.differential_gain_error(pairs, a0, NOMINAL_GAIN)
             for feedback, pairs in halves.items()}
+
+
+def halfscale_gain_error(coefficients, halves, step=0.5):
+    """Gain error of the static closed-loop transfer between inputs of +-step/2, as the stage
+    testbench applies them, worse of the two feedback capacitors."""
+    errors = {}
+    for feedback, pairs in halves.items():
+        gains = []
+        for ratio, beta in pairs:
+            high = gain.static_output(step / 2, ratio, beta, coefficients, FIT_SPAN)
+            low = gain.static_output(-step / 2, ratio, beta, coefficients, FIT_SPAN)
+            gains.append((high - low) / step)
+        errors[feedback] = abs(np.mean(gains) / NOMINAL_GAIN - 1)
+    return worst_gain_error(errors)
 
 
 def worst_gain_error(errors):
@@ -350,6 +364,7 @@ def bench_figures(corner, stage_run):
     errors = gain_errors(halves, a0)
     beta = np.mean([beta for pairs_ in halves.values() for _, beta in pairs_])
     figures["gain_error_model_pct"] = worst_gain_error(errors) * 100
+    figures["gain_error_model_halfscale_pct"] = halfscale_gain_error(coefficients, halves) * 100
     figures["a0_db"] = 20 * math.log10(a0)
     figures["beta"] = beta
     figures["cin_ff"] = (ota["cin_p"] + ota["cin_n"]) / 2 * 1e15

@@ -42,7 +42,7 @@ def includes(header, netlist, *more):
     return "\n".join(lines) + "\n"
 
 
-def ota(header, netlist, sweep_v=1.4, force_v=0.5, ramp_us=RAMP_US, frequency=1e6):
+def ota(header, netlist, sweep_v=0.97, force_v=0.5, ramp_us=RAMP_US, frequency=1e6):
     """The core alone in the amplify phase: dc transfer, output current and input capacitance.
 
     The transfer is swept on the output through a servo onto the input difference. Then the
@@ -60,12 +60,13 @@ iref vdd ibias 10u
 
 {AMPLIFY_GATES}
 * input difference from a servo on the output, or forced
-* The servo has a loop gain near 40 and a pole at 100 MHz, so it crosses over near 10 MHz,
-* well below its own pole and well above the ramps.
+* The servo has a loop gain near 400 and a pole at 1 GHz, so it crosses over near 100 MHz,
+* well below its own pole and well above the ramps. Its target stops just past the fitted
+* span.
 vtarget target 0 pwl(0 0 {ramp}u {sweep_v} {3 * ramp}u -{sweep_v} {5 * ramp}u {sweep_v})
-bservo servo 0 v=0.01*(v(target)-v(outp)+v(outn))
+bservo servo 0 v=0.1*(v(target)-v(outp)+v(outn))
 rservo servo vid 1k
-cservo vid 0 1.6p
+cservo vid 0 0.16p
 vforce force 0 dc 0 ac 0 pwl(0 0 {ramp}u {force_v} {3 * ramp}u -{force_v} {5 * ramp}u {force_v})
 rforce force vid 1e12
 exp xp vicm vid 0 0.5
@@ -85,7 +86,8 @@ rholdn holdn outn 1e12
 
 xdut vdd 0 ibias xp xn outp outn vcm vicm cmo cmi p1 p1b p2 p2b kaofold_core
 
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+* tighter tolerances than these stall the ramp near full output at ss_hot
+.options reltol=1e-5 vntol=1e-8 abstol=1e-12
 {CONTROL_START}
 {operating_point()}
 let cmi_level = v(cmi)

@@ -356,3 +356,12 @@ def test_corner_needs_signoff_environment(tmp_path):
         Corner({**environment, "SIGNOFF_TEMP": "warm"})
     with pytest.raises(ModelError):
         Corner({**environment, "SIGNOFF_NETLIST": str(tmp_path / "missing.spice")})
+
+
+def test_halfscale_gain_error_of_a_linear_transfer_either_order():
+    coefficients = np.array([1e-3])
+    nominal = {"a": [(2.0, 0.25), (2.0, 0.25)], "b": [(2.02, 0.25), (2.02, 0.25)]}
+    swapped = {"a": nominal["b"], "b": nominal["a"]}
+    expected = abs(1.01 * 250 / 251 - 1)
+    assert bench.halfscale_gain_error(coefficients, nominal) == pytest.approx(expected, rel=1e-6)
+    assert bench.halfscale_gain_error(coefficients, swapped) == pytest.approx(expected, rel=1e-6)
