@@ -3,6 +3,7 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import least_squares
 
 from .errors import ModelError
+from .gain import input_of
 from .project import measure
 
 
@@ -95,8 +96,6 @@ def step_response(current, beta, ratio, coefficients, omega0, omega2, vin, v_sta
     State: the output difference vod and the OTA's output current i behind the second pole.
     The load C = 2 Gm beta / omega0 follows from the loop's gain-bandwidth.
     """
-    from .gain import input_of
-
     if not 0 <= delay < t_end:
         raise ModelError(f"clock delay {delay:.3g} s outside the amplify phase")
     load = 2 * current.gm * beta / omega0
