@@ -286,24 +286,26 @@ def draw_noise(data, label, out):
 
 
 def load_dc(spec, corner):
-    table = read_table(os.path.join(spec, "model", corner, "ota_dc.txt"), "vid", ["vod"])
-    slope, _, deviation = straight_line(table["vid"], table["vod"])
-    return {"corner": corner, "vid": table["vid"], "vod": table["vod"], "slope": slope,
-            "deviation": deviation}
+    folder = os.path.join(spec, "model", corner)
+    table = read_table(os.path.join(folder, "ota_dc.txt"), "vid", ["vod"])
+    slope, _, _ = straight_line(table["vid"], table["vod"])
+    return {"corner": corner, "source": core_netlist(folder), "vid": table["vid"],
+            "vod": table["vod"], "slope": slope,
+            "gain_db": 20 * np.log10(np.abs(np.gradient(table["vod"], table["vid"])))}
 
 
 def draw_dc(data, label, out):
     figure, axes = pyplot.subplots(2, 1, figsize=FIGURE_SIZE, dpi=DPI)
     axes[0].plot(data["vid"] * 1e3, data["vod"], color="black", linewidth=1,
-                 label=f"slope {data['slope']:.0f} V/V at zero")
+                 label=f"{20 * np.log10(abs(data['slope'])):.1f} dB at zero")
     axes[0].set_xlabel("vid (mV)", fontsize=8)
     axes[0].set_ylabel("vod (V)", fontsize=8)
     axes[0].legend(fontsize=7, loc="upper left")
-    axes[1].plot(data["vod"], data["deviation"] * 1e3, color="black", linewidth=1)
+    axes[1].plot(data["vod"], data["gain_db"], color="black", linewidth=1)
     axes[1].set_xlabel("vod (V)", fontsize=8)
-    axes[1].set_ylabel("off the line (mV)", fontsize=8)
-    return save(figure, axes, f"OTA DC transfer and compression (model bench at {data['corner']})",
-                "model", label, os.path.join(out, "kaofold_dc_transfer.png"))
+    axes[1].set_ylabel("incremental gain (dB)", fontsize=8)
+    return save(figure, axes, f"OTA DC transfer (model bench at {data['corner']})",
+                data["source"], label, os.path.join(out, "kaofold_dc_transfer.png"))
 
 
 PLOTS = {"settling": (load_settling, draw_settling), "loop": (load_loop, draw_loop),
