@@ -3,9 +3,9 @@ Design review
 
 The plan of the stage was reviewed before any circuit was designed, and a second time from the
 specification and the plan alone. Each finding below was worked as a concrete case, the plan or
-the circuit was changed for it, and a testbench or test covers it. A row whose cover is not
-built yet says so. Rows 12 and 13 come from the second review, and rows 14 to 27 from the
-review of the first cut and of the plan for the remaining work.
+the circuit was changed for it, and a testbench or test covers it. Rows 12 and 13 come from
+the second review, and rows 14 to 27 from the review of the first cut and of the plan for the
+remaining work.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,8 @@ review of the first cut and of the plan for the remaining work.
        the model.
      - minor
      - The model bench measures that delay at its corner.
-     - ``phases`` prints ``clk_delay_ns``. The model is not built yet.
+     - ``model`` (``clk_to_p2_ns`` and ``model_settle`` at tt, ss_cold and ss_hot), and
+       ``phases`` (``clk_delay_ns``)
    * - 11
      - ``p1e`` tapped from the same delay chain as ``p1`` can rise before ``p2`` falls, clamping
        the inputs while the OTA still amplifies.
@@ -167,8 +168,9 @@ review of the first cut and of the plan for the remaining work.
      - ``pm_deg`` is the hold phase's margin, so a model fed with it gets the amplify phase's
        settling wrong.
      - serious
-     - The model bench will measure the amplify phase's own loop gain.
-     - not built yet (the error model)
+     - The model bench measures the amplify phase's own loop gain with Tian probes and fits
+       its two poles there.
+     - ``model_settle`` at tt, ss_cold and ss_hot
    * - 21
      - Once the core is drawn, a slip planted in its SPICE alone moves no simulated figure and
        only fails LVS.
@@ -180,8 +182,9 @@ review of the first cut and of the plan for the remaining work.
      - ``Cfa`` and ``Cfb`` alternate, so a difference between them puts a tone at
        ``fs/2 - fin``, which a model with nominal capacitors cannot show.
      - serious
-     - The model will take the difference from a seeded mismatch run of the capacitors.
-     - not built yet (the error model)
+     - The model takes the difference from a seeded mismatch run of the capacitors, and adds
+       the input switches' tracking.
+     - ``sfdr`` (stretch, printed), and the planted fault on ``model_gain_typical``
    * - 23
      - The kit's cell models switch in zero time in Icarus, so gap widths are zero there.
      - minor
