@@ -1,0 +1,421 @@
+Kaofold datasheet
+=================
+
+Kaofold is a fully differential switched-capacitor amplifier with a gain of two for SKY130 at
+1.8 V. It drives the 1 pF sampling array of a 12-bit SAR converter clocked at 2.5 MHz, and
+settles a 1 V differential output step to 0.025% well inside the 195 ns amplify phase. The
+amplifier is a PMOS-input folded-cascode OTA whose tail is trimmed by a switched-capacitor
+common-mode feedback of two NMOS pairs. A two-phase non-overlapping clock generator of
+sky130_fd_sc_hd cells makes every switch phase from the one input clock.
+
+Each figure below is tagged by its source. *Extracted* figures simulate the core (bias, OTA
+and CMFB) from its drawn layout, extracted with capacitance only, and the switch network and
+the clock generator from their schematics, which are not drawn. *Schematic* figures simulate
+only schematics. *Model* figures come from the error model (``model/``), whose parameters are
+measured by block simulations at the same corner. Each figure also names its run.
+
+.. list-table:: Runs
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Run
+     - Command
+   * - CI
+     - ``signoff run signoff/kaofold.toml`` in ``.ci/run`` on a clean clone, at the five corners
+       of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot)
+   * - core
+     - ``signoff run signoff/kaofold_core.toml`` in the same ``.ci/run``
+   * - crossings
+     - ``make crossings``, the short testbenches at twelve corners outside the five
+       (``doc/crossings.rst``)
+   * - phases
+     - ``signoff sim signoff/kaofold.toml phases --corner tt``
+   * - switch_ron
+     - ``signoff sim signoff/kaofold.toml switch_ron --corner tt``
+   * - layout
+     - ``make layout``, the core's GDS, measured in KLayout
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Port
+     - Direction
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - one supply for the analog blocks and the logic
+   * - ``ibias``
+     - input
+     - 10 uA bias current, sunk by the bias generator
+   * - ``clk``
+     - input
+     - 2.5 MHz clock, high in the sample phase (phase 1), low in the amplify phase (phase 2)
+   * - ``rst_n``
+     - input
+     - low holds the stage in phase 1 with one feedback capacitor connected
+   * - ``inp``, ``inn``
+     - input
+     - differential input at a common mode of VDD/2
+   * - ``outp``, ``outn``
+     - output
+     - differential output at a common mode of VDD/2
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Note
+   * - Supply
+     - 1.62 to 1.98 V
+     -
+   * - Temperature
+     - -40 to 85 C
+     -
+   * - Clock
+     - 2.5 MHz, 50% duty cycle
+     - edges of 1 ns through 50 ohm in the testbenches
+   * - Bias current
+     - 10 uA
+     -
+   * - Input, differential
+     - up to 0.8 Vpp
+     - through 100 ohm a side in the testbenches
+   * - Output load
+     - 1 pF a side
+     - the converter's array, switched in phase 2
+
+Operation
+---------
+
+The stage samples in phase 1 and amplifies in phase 2. The output is never returned to zero.
+Each side has one 1 pF sampling capacitor and two 0.5 pF feedback capacitors (``Cfa`` and
+``Cfb``), which take turns from one period to the next. In phase 1 the capacitor that amplified
+last holds the output while the other one is reset, so consecutive results of +0.5 V and
+-0.5 V differential move each output by no more than 0.25 V. In phase 2 the sampling
+capacitor's charge moves onto the freshly reset feedback capacitor, so
+``outp - outn = 2 (inp - inn)`` at the end of the phase. The converter samples the output at
+the rising ``clk`` edge. A 0.5 pF hold load a side is switched onto the outputs in phase 1, when
+the converter's array leaves them.
+
+.. list-table:: Clock phases at tt
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Interval
+     - Value
+     - Source
+     - Run
+   * - Falling ``clk`` to rising ``p2``
+     - 6.28 ns
+     - schematic
+     - phases
+   * - Non-overlap, ``p1`` to ``p2`` and ``p2`` to ``p1``
+     - 3.35 ns, 3.35 ns
+     - schematic
+     - phases
+   * - ``p1e`` falling ahead of ``p1``
+     - 2.05 ns
+     - schematic
+     - phases
+   * - Non-overlap gaps, every corner
+     - 2.3 ns or more
+     - extracted
+     - CI (``stage``)
+
+Performance
+-----------
+
+The limits are those of the specification. Worst means the worst of the five corners unless
+the row names fewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 11 16 16 10 21
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst
+     - Source
+     - Run
+   * - OTA differential DC gain
+     - 66 dB min
+     - 71.7 dB
+     - 67.7 dB (ss_hot)
+     - extracted
+     - CI (``ota_ac``)
+   * - Loop unity-gain frequency, amplify phase
+     - 40 MHz min
+     - 52.0 MHz
+     - 42.7 MHz (ss_hot)
+     - extracted
+     - CI (``loop``)
+   * - Loop phase margin, worse phase
+     - 60 deg min
+     - 77.8 deg
+     - 77.0 deg (ss_cold)
+     - extracted
+     - CI (``loop``)
+   * - Settling of a 1 V step to 0.025%
+     - 150 ns max
+     - 31.4 ns
+     - 41.9 ns (ss_hot)
+     - extracted
+     - CI (``stage``)
+   * - Settling of a 1 V step to 0.025%
+     -
+     - 32.0 ns
+     - 41.5 ns (ss_hot)
+     - model
+     - CI (``model``)
+   * - Model against transistors, settling
+     - 15% max
+     - 1.9%
+     - 5.7% (ss_cold)
+     - model
+     - CI (``model``, tt, ss_cold and ss_hot)
+   * - Closed-loop gain error against 2
+     - 1% max, 0.5% at tt
+     - 0.25%
+     - 0.73% (ss_hot)
+     - extracted
+     - CI (``stage``)
+   * - Closed-loop gain error against 2, inputs of +-0.25 V
+     -
+     - 0.12%
+     - 0.44% (ss_hot)
+     - model
+     - CI (``model``)
+   * - Closed-loop gain error against 2, worse feedback capacitor
+     - 0.5% at tt
+     - 0.11%
+     - tt only
+     - model
+     - CI (``model_gain``)
+   * - Output common mode against VDD/2
+     - 30 mV max
+     - 4.7 mV
+     - 4.9 mV (ss_cold)
+     - extracted
+     - CI (``stage``)
+   * - Common-mode loop phase margin, worse phase
+     - 55 deg min
+     - 68.2 deg
+     - 68.2 deg (tt)
+     - extracted
+     - CI (``cmloop``)
+   * - OTA offset sigma, 30 samples
+     - 1.5 mV max
+     - 1.04 mV
+     - tt only
+     - extracted
+     - CI (``offset``)
+   * - OTA offset sigma, offset expression
+     -
+     - 0.90 mV
+     - tt only
+     - model
+     - CI (``model``)
+   * - Supply current
+     - 840 uA max
+     - 801 uA
+     - tt only
+     - extracted
+     - CI (``stage``)
+   * - Start-up after a 1 us supply ramp
+     - 5 us max
+     - 2.8 us
+     - 2.8 us (tt, ss_hot)
+     - extracted
+     - CI (``startup``)
+   * - OTA input noise density at 1 MHz (estimate)
+     - 12 nV/rtHz max (stretch)
+     - 7.66 nV/rtHz
+     - tt only
+     - extracted
+     - CI (``noise``)
+   * - Input-referred noise, kT/C and OTA (estimate)
+     -
+     - 173 uV rms
+     -
+     - model
+     - CI (``model``)
+   * - SFDR at 1.6 Vpp differential
+     - 70 dB min (stretch)
+     - 69.1 dB
+     - 45.6 dB (ss_hot)
+     - model
+     - CI (``model``)
+   * - Switch on-resistance, worst switch
+     -
+     - 758 ohm
+     - tt only
+     - schematic
+     - switch_ron
+   * - Core area
+     -
+     - 410.8 x 209.9 um
+     -
+     - layout
+     - layout
+
+The short testbenches meet every row at the twelve crossings too (crossings). The model's
+settling time is held to the transistors' at tt, ss_cold and ss_hot only, where the model bench
+also runs the whole-stage transient.
+
+Curves
+------
+
+.. figure:: kaofold_settling.png
+
+   Settling of the last 1 V step at tt, transistors (extracted) and model (CI, ``stage`` and
+   ``model``).
+
+.. figure:: kaofold_loop_gain.png
+
+   Differential loop gain of the amplify and hold phases at tt (extracted, CI, ``loop``).
+
+.. figure:: kaofold_dc_transfer.png
+
+   DC transfer of the OTA and its incremental gain against the differential output at tt
+   (extracted, CI, ``model``). The model's compression is an odd polynomial fitted to it.
+
+.. figure:: kaofold_offset.png
+
+   Input-referred offset of 30 seeded samples at tt (extracted, CI, ``offset``).
+
+.. figure:: kaofold_noise.png
+
+   Input-referred noise density of the OTA at tt, from ``.noise`` of the core alone
+   (extracted, CI, ``noise``).
+
+The curves are drawn by ``make plots`` from the folders of a ``signoff run``.
+
+Error model
+-----------
+
+The model predicts the stage's errors from block simulations at the same corner. Finite gain
+comes from the OTA's DC gain ``A0`` and the feedback factor ``beta``, which includes the OTA's
+input capacitance, as ``1 / (1 + A0 beta)``. Compression comes from an odd polynomial fitted
+to the OTA's DC transfer, and the closed-loop transfer is solved point by point. Settling is
+counted from the falling ``clk`` edge through the clock generator's delay, and is slewing on
+the OTA's measured output current followed by a two-pole linear response. The two poles are
+fitted to the amplify phase's own loop gain, measured with Tian probes. The offset comes from
+the offset expression of "Fully differential folded cascode OTA: Procedural sizing",
+section 1.5, with ``AVT`` and ``Abeta`` fitted to 100 seeded pairs of each device at the sizes
+used. The noise is the kT/C noise of the capacitors in both phases plus the OTA's ``.noise``
+density over the closed-loop bandwidth. ngspice has no periodic noise analysis, so this is an
+estimate. The SFDR is taken from a coherently sampled sine at 1.6 Vpp differential output,
+with the compression, the alternating gain of ``Cfa`` and ``Cfb`` (their difference taken from
+200 seeded capacitor pairs) and the input switches' signal-dependent tracking.
+
+.. list-table:: Model parameters at tt (CI, ``model``)
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Value
+     - Measured by
+   * - OTA DC gain ``A0``
+     - 71.7 dB
+     - DC transfer
+   * - Feedback factor ``beta``
+     - 0.247
+     - switch network and OTA input capacitance
+   * - Amplify phase unity-gain frequency and second pole
+     - 52.0 MHz, 885 MHz
+     - loop gain, Tian probes
+   * - Slewing current
+     - 161 uA
+     - OTA output current
+   * - Falling ``clk`` to ``p2``
+     - 6.41 ns
+     - clock generator with its loads
+   * - ``AVT``, pfet and nfet
+     - 7.15, 4.74 mV um
+     - seeded device pairs
+   * - ``Abeta``, pfet and nfet
+     - 0.044, 0.16 % um
+     - seeded device pairs
+   * - Offset sigma, pair, sinks and loads
+     - 0.78, 0.18, 0.41 mV
+     - offset expression
+   * - ``Cfa`` against ``Cfb``, sigma
+     - 0.031%
+     - seeded capacitor pairs
+   * - SFDR limited by compression, alternating gain and tracking
+     - 69.3, 76.2, 83.9 dB
+     - model
+
+Clock generator logic
+---------------------
+
+The clock generator's source is ``rtl/kaofold_clkgen.sv``, a structural netlist of
+sky130_fd_sc_hd cells. ``rtl/spice.py`` types ``ip/kaofold_clkgen.spice`` out of it, which the
+transistor benches simulate. An Icarus testbench (``tests/clkgen/``) checks the phases against
+a reference model at phase granularity, and a reset test fails on any unknown output. The
+PDK's cell models switch in zero time there, so gap widths are judged by the transistor
+benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Figure
+     - Limit
+     - Value
+     - Run
+   * - Failed checks of the logic bench and the reset test
+     - 0
+     - 0
+     - CI (``clkgen_sim``)
+   * - Setup slack, slow and fast, 5% derate
+     - 0 ns min
+     - 198.9 ns
+     - CI (``clkgen_flow``)
+   * - Hold slack, slow and fast, 5% derate
+     - 0 ns min
+     - 0.185 ns
+     - CI (``clkgen_flow``)
+   * - Routing violations
+     - 0
+     - 0
+     - CI (``clkgen_flow``)
+
+``flow/clkgen.sh`` takes the RTL through the PDK's stock OpenROAD flow for sky130hd. The flow
+keeps the delay chains as instantiated but may clone, resize and buffer other cells, so its
+routed block (622 um2 of cells) checks the logic's timing and routing and is not the netlist
+that the transistor benches simulate.
+
+Layout
+------
+
+.. image:: kaofold_core_layout.png
+   :width: 100%
+
+The core is 410.8 um by 209.9 um (layout) and passes DRC in KLayout and in Magic's full rules
+and LVS in netgen (core). ``doc/layout.rst`` describes it.
+
+Limitations
+-----------
+
+- The switch network and the clock generator are not drawn. Their figures come from their
+  schematics, with estimated wire loads of 5 fF on the clock generator's nets and 20 fF on
+  the nets between blocks.
+- Antenna and density rules are not run on the core.
+- The SFDR at 1.6 Vpp is below the 70 dB stretch row at tt and at the slow corners, on the
+  model (CI, ``model``). At tt (69.1 dB) and ss_hot (45.6 dB) the OTA's compression sets it,
+  because its cascodes leave saturation near the ends of that swing, most of all at 1.62 V and
+  85 C. At ss_cold (65.9 dB) the input switches' tracking sets it. The tone of the alternating
+  feedback capacitors lies at 76 dB at every corner.
+- The noise figures are estimates from ``.noise``, since ngspice has no periodic noise
+  analysis.

@@ -39,28 +39,46 @@ keep each output within 0.25 V of VDD/2. The converter samples the output on the
 
 The core (bias, OTA and CMFB) is drawn, and every testbench simulates its extracted layout
 (capacitance only) with the switch network and the clock generator on the schematic, which
-are not drawn. The extracted figures come from `signoff run signoff/kaofold.toml` as `.ci/run`
-ran it on a clean clone (SIGNOFF OPEN, with the rows of parts not built yet on the pending
-list). The schematic figures come from one `signoff run` of the same configuration without the
-core's layout, on the same netlists (junction areas, no estimated wire loads in the core). The
-error model does not exist yet.
+are not drawn. The extracted and model figures come from `signoff run signoff/kaofold.toml` as
+`.ci/run` ran it on a clean clone. It ended in SIGNOFF PASS, and only the stretch SFDR row,
+which gates nothing, is unmet. The schematic figures come from one `signoff run` of the same
+configuration without the core's layout, on the same netlists (junction areas, no estimated
+wire loads in the core). The model figures come from the `model` command bench, which fits the
+error model (`model/`) to block simulations at its corner and runs the whole-stage transient
+at tt, ss_cold and ss_hot.
 
-| Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Testbench |
-| --- | --- | --- | --- | --- | --- | --- |
-| OTA DC gain | 66 dB min | 71.7 dB | 67.7 dB (ss_hot) | 71.7 dB | 67.7 dB (ss_hot) | `ota_ac` |
-| Loop unity-gain frequency, amplify phase | 40 MHz min | 55.0 MHz | 45.0 MHz (ss_hot) | 52.0 MHz | 42.7 MHz (ss_hot) | `loop` |
-| Loop phase margin, worst phase | 60 deg min | 80.6 deg | 79.2 deg (ss_cold) | 77.8 deg | 77.0 deg (ss_cold) | `loop` |
-| Settling of a 1 V step to 0.025% | 150 ns max | 30.7 ns | 41.6 ns (ss_hot) | 31.4 ns | 41.9 ns (ss_hot) | `stage` |
-| Offset sigma, 30 samples | 1.5 mV max | 1.01 mV | tt only | 1.04 mV | tt only | `offset` |
-| Output common mode against VDD/2 | 30 mV max | 1.1 mV | 8.7 mV (ff_hot) | 4.7 mV | 4.9 mV (ss_cold) | `stage` |
-| Common-mode loop phase margin | 55 deg min | 65.1 deg | 65.1 deg (tt) | 68.2 deg | 68.2 deg (tt) | `cmloop` |
-| Supply current | 840 uA max | 801 uA | tt only | 801 uA | tt only | `stage` |
-| Gain error, typical | 0.5% max | 0.21% | tt only | 0.25% | tt only | `stage` |
-| Gain error | 1% max | 0.21% | 0.67% (ss_hot) | 0.25% | 0.73% (ss_hot) | `stage` |
-| Start-up after a 1 us supply ramp | 5 us max | 2.4 us | 2.8 us (ss_hot) | 2.8 us | 2.8 us (tt, ss_hot) | `startup` |
-| Input noise at 1 MHz (stretch) | 12 nV/rtHz max | 7.66 nV/rtHz | tt only | 7.66 nV/rtHz | tt only | `noise` |
-| Model against transistors, settling | 15% max | not built | not built | not built | not built | `model` |
-| SFDR at 1.6 Vpp (stretch, model) | 70 dB min | not built | not built | not built | not built | `model` |
+| Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Model, tt | Model, worst | Testbench |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| OTA DC gain | 66 dB min | 71.7 dB | 67.7 dB (ss_hot) | 71.7 dB | 67.7 dB (ss_hot) | | | `ota_ac` |
+| Loop unity-gain frequency, amplify phase | 40 MHz min | 55.0 MHz | 45.0 MHz (ss_hot) | 52.0 MHz | 42.7 MHz (ss_hot) | | | `loop` |
+| Loop phase margin, worst phase | 60 deg min | 80.6 deg | 79.2 deg (ss_cold) | 77.8 deg | 77.0 deg (ss_cold) | | | `loop` |
+| Settling of a 1 V step to 0.025% | 150 ns max | 30.7 ns | 41.6 ns (ss_hot) | 31.4 ns | 41.9 ns (ss_hot) | 32.0 ns | 41.5 ns (ss_hot) | `stage`, `model` |
+| Offset sigma, 30 samples | 1.5 mV max | 1.01 mV | tt only | 1.04 mV | tt only | 0.90 mV | tt only | `offset`, `model` |
+| Output common mode against VDD/2 | 30 mV max | 1.1 mV | 8.7 mV (ff_hot) | 4.7 mV | 4.9 mV (ss_cold) | | | `stage` |
+| Common-mode loop phase margin | 55 deg min | 65.1 deg | 65.1 deg (tt) | 68.2 deg | 68.2 deg (tt) | | | `cmloop` |
+| Supply current | 840 uA max | 801 uA | tt only | 801 uA | tt only | | | `stage` |
+| Gain error, typical | 0.5% max | 0.21% | tt only | 0.25% | tt only | 0.12% | tt only | `stage`, `model` |
+| Gain error | 1% max | 0.21% | 0.67% (ss_hot) | 0.25% | 0.73% (ss_hot) | 0.12% | 0.44% (ss_hot) | `stage`, `model` |
+| Start-up after a 1 us supply ramp | 5 us max | 2.4 us | 2.8 us (ss_hot) | 2.8 us | 2.8 us (tt, ss_hot) | | | `startup` |
+| Input noise at 1 MHz (stretch) | 12 nV/rtHz max | 7.66 nV/rtHz | tt only | 7.66 nV/rtHz | tt only | | | `noise` |
+| Model against transistors, settling | 15% max | | | | | 1.9% | 5.7% (ss_cold) | `model` |
+| SFDR at 1.6 Vpp (stretch) | 70 dB min | | | | | 69.1 dB | 45.6 dB (ss_hot) | `model` |
+| Model gain error, worse feedback capacitor | 0.5% max at tt | | | | | 0.11% | tt only | `model_gain` |
+
+The model's gain error is taken between inputs of +-0.25 V, as the `stage` testbench applies
+them, and leaves out charge injection, which the transistors include. Its offset comes from
+the offset expression of "Fully differential folded cascode OTA: Procedural sizing",
+section 1.5, with mismatch fitted to seeded device pairs. The SFDR misses its stretch row at
+tt and ss_hot because the OTA compresses at 1.6 Vpp, and at ss_cold because of the input
+switches' tracking (`doc/datasheet.rst`). The model also estimates the input-referred noise
+of the whole stage as 173 uV rms at tt, kT/C and OTA noise together.
+
+Four planted faults, each a patch in `tests/cases/faults/` that signoff applies to a copy,
+were caught in the CI run: a sampling capacitor of four units in place of two fails
+`loop_ugf`, one feedback capacitor's length with two digits swapped fails the model's own row
+`model_gain_typical` (2.79% against 0.5%), the reset selects swapped in
+the clock generator's RTL fail `clkgen_bench`, and a typing slip in the pair's pattern in the
+layout script fails `lvs` of `signoff/kaofold_core.toml`.
 
 The drawn core alone (`signoff/kaofold_core.toml`) passes DRC and LVS (SIGNOFF PASS), and its
 `ota_ac` gain is 67.68 dB at worst (sf_hot) over tt, ss_hot, ff_cold and the four crossings
@@ -70,10 +88,19 @@ worse one at every corner. The non-overlap gaps printed by `stage` are 2.3 ns or
 corner, and `p1e` falls 1.5 ns or more ahead of `p1`. The noise figure comes from `.noise` of
 the core alone and is an estimate, since ngspice has no periodic noise analysis.
 
-The first `stage` run on the extracted core, at ss_cold, took 531 s of CPU time, against
-5.5 minutes for the schematic's longer run before the phases started at the second clock
-edge. The whole `.ci/run` on a clean clone took 12.1 minutes of wall time and 73 CPU minutes
-on the 8 cores of this machine, of which `signoff/kaofold_core.toml` took under a minute.
+The clock generator's source is `rtl/kaofold_clkgen.sv`. `rtl/spice.py` types the SPICE
+netlist that the transistor benches simulate out of it, and signoff holds the committed
+netlist equal to the one built in CI. `clkgen_sim` runs its Icarus testbench and reset test,
+and `clkgen_flow` takes it through the PDK's stock OpenROAD flow for sky130hd at its slow and
+fast corners with a 5% derate. In the CI run the logic bench reported no failed check, and the
+flow a worst setup slack of 198.9 ns, a worst hold slack of 0.185 ns and no routing violation.
+The flow keeps the delay chains as instantiated but may clone, resize and buffer other cells,
+so its routed block is a timing and routing check of the logic, not the netlist that the
+transistor benches simulate.
+
+The whole `.ci/run` on a clean clone took 18.3 minutes of wall time and 126 CPU minutes on the
+8 cores of this machine. Its longest runs are the `stage` transient and the `model` bench at
+ss_cold (about 8 CPU minutes each), and `clkgen_flow` takes about 2 minutes on 2 cores.
 
 ## Use
 
@@ -89,6 +116,15 @@ environment (`.venv`, from `requirements.txt`) and the core's GDS that it needs:
 `make sizing` prints the ported sizing table, `make cmfb-range` runs the CMFB over the output
 swing at ss_cold, and `make crossings` runs the short testbenches at the corners outside the
 locked five (`benches/crossings.toml`, outside CI, about 25 minutes on four cores).
+`make model CORNER=ss_hot` fits and prints the error model at one corner (about 8 CPU minutes
+where it runs the stage transient), and `make model_gain` prints its gain error alone.
+`make rtl` types the clock generator's netlist out of its RTL into `build/rtl/`,
+`make clkgen-sim` runs its Icarus testbench and `make clkgen-flow` its OpenROAD flow (about
+2 minutes). `make plots RUN=build/signoff/kaofold` draws the datasheet's curves into `doc/`
+from the folders of a `signoff run`.
+
+The logic bench and the flow need Icarus Verilog 13, Yosys, OpenROAD and the OpenROAD flow
+scripts under `$FLOW_HOME`, which `.ci/run` expects on the machine.
 
 The project needs `signoff`, the sign-off command of this design flow, which runs the
 testbenches in `benches/` at the corners of `signoff/kaofold.limits.toml` and holds every
@@ -98,6 +134,9 @@ that everything that failed is on the list in `signoff/pending`, which CI prints
 
 ## Documents
 
+- `doc/datasheet.rst`: the stage as a user sees it, with every figure tagged by its source
+  and run, and its main curves.
+- `doc/porting.rst`: each guideline of the sizing procedure that moved in SKY130, and why.
 - `doc/layout.rst`: the drawn core, its checks and its extracted wiring capacitance.
 - `doc/crossings.rst`: the short testbenches at the corners outside the locked five.
 - `doc/output_load.rst`: what each device puts on the outputs, before and after they were
