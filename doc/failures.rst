@@ -177,3 +177,29 @@ Failures met while the error model (``python3 -m model``) was brought up, from
      - The servo has a loop gain near 400 and a target of +-0.97 V, and the deck runs at
        reltol 1e-5, vntol 10 nV and abstol 1 pA. The transfer reaches +-0.90 V at ss_hot,
        and its gain at zero output is 67.7 dB, as ``ota_ac`` gives.
+
+Clock generator flow
+--------------------
+
+Failures met while ``flow/clkgen.sh`` was brought up, from ``signoff sim signoff/kaofold.toml
+clkgen_flow``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The clock tree step stopped with signal 11 in ``TritonCTS::separateMacroRegSinks``, with
+       or without ``dont_touch`` on the delay chains.
+     - The tree builder follows ``clk`` through the generator's own gates into the phase logic,
+       where it crashes.
+     - The tree is built on the ``clk`` input alone (``CTS_ARGS = -clk_nets clk``). The
+       generator's gates carry the clock on to the flops, as they do in the netlist.
+   * - With ``dont_touch`` on every cell, the flow stopped with ODB-0370 in
+       ``repair_clock_inverters``.
+     - That step must be free to clone the inverters on the clock path.
+     - Only the delay chains and the nets between their stages are kept as instantiated
+       (``flow/keep.tcl``). The routed block is therefore a timing and routing check of the
+       logic, not the netlist that the transistor benches simulate.
