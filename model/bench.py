@@ -22,6 +22,9 @@ FIT_SPAN = 0.85
 OUTPUT_GRID = np.linspace(-0.88, 0.88, 177)
 INPUT_GRID = np.linspace(-0.45, 0.45, 451)
 FIT_ORDER = 11
+HALF_SCALE_STEP = 0.5
+FULL_SCALE_STEP = 0.8
+DROOP_OUTPUTS = (0.5, 0.8)
 COMMON_MODE_LIMIT_MV = 30
 
 # coherent record at about 1 MHz, 0.8 V of differential output amplitude
@@ -124,9 +127,9 @@ def gain_errors(halves, a0):
             for feedback, pairs in halves.items()}
 
 
-def halfscale_gain_error(coefficients, halves, step=0.5):
-    """Gain error of the static closed-loop transfer between inputs of +-step/2, as the stage
-    testbench applies them, worse of the two feedback capacitors."""
+def static_gain_error(coefficients, halves, step):
+    """Gain error of the static closed-loop transfer between inputs of +-step/2, worse of the
+    two feedback capacitors. The stage testbench applies a step of 0.5 V, the full-scale one 0.8 V."""
     errors = {}
     for feedback, pairs in halves.items():
         gains = []
@@ -136,6 +139,16 @@ def halfscale_gain_error(coefficients, halves, step=0.5):
             gains.append((high - low) / step)
         errors[feedback] = abs(np.mean(gains) / NOMINAL_GAIN - 1)
     return worst_gain_error(errors)
+
+
+def droop_figures(coefficients):
+    """Incremental gain of the OTA at zero and at the droop outputs, and its droop there."""
+    figures = {"a_incremental_0": float(gain.incremental_gain(coefficients, 0.0))}
+    for vod in DROOP_OUTPUTS:
+        label = f"{vod:.1f}".replace(".", "p")
+        figures[f"a_incremental_{label}"] = float(gain.incremental_gain(coefficients, vod))
+        figures[f"droop_{label}_db"] = gain.droop_db(coefficients, vod)
+    return figures
 
 
 def worst_gain_error(errors):
@@ -316,15 +329,20 @@ def gain_command(corner):
     ota = run_ota(corner)
     switches = run_switches(corner)
     a0 = gain.open_loop_gain(ota["vid"], ota["vod"])
+    coefficients, _ = gain.fit_odd_polynomial(ota["vid"], ota["vod"], FIT_SPAN, FIT_ORDER)
     halves = half_circuits(switches, ota)
     errors = gain_errors(halves, a0)
-    report({
+    figures = {
         "gain_error_pct": worst_gain_error(errors) * 100,
         "gain_error_a_pct": errors["a"] * 100,
         "gain_error_b_pct": errors["b"] * 100,
+        "gain_error_halfscale_pct": static_gain_error(coefficients, halves, HALF_SCALE_STEP) * 100,
+        "gain_error_fullscale_pct": static_gain_error(coefficients, halves, FULL_SCALE_STEP) * 100,
         "a0_db": 20 * math.log10(a0),
         "beta": np.mean([beta for pairs in halves.values() for _, beta in pairs]),
-    })
+    }
+    figures.update(droop_figures(coefficients))
+    report(figures)
 
 
 def bench_command(corner):
@@ -363,7 +381,11 @@ def bench_figures(corner, stage_run):
     errors = gain_errors(halves, a0)
     beta = np.mean([beta for pairs_ in halves.values() for _, beta in pairs_])
     figures["gain_error_model_pct"] = worst_gain_error(errors) * 100
-    figures["gain_error_model_halfscale_pct"] = halfscale_gain_error(coefficients, halves) * 100
+    figures["gain_error_model_halfscale_pct"] = static_gain_error(coefficients, halves,
+                                                                  HALF_SCALE_STEP) * 100
+    figures["gain_error_model_fullscale_pct"] = static_gain_error(coefficients, halves,
+                                                                  FULL_SCALE_STEP) * 100
+    figures.update(droop_figures(coefficients))
     figures["a0_db"] = 20 * math.log10(a0)
     figures["beta"] = beta
     figures["cin_ff"] = (ota["cin_p"] + ota["cin_n"]) / 2 * 1e15

@@ -104,6 +104,20 @@ def input_of(coefficients, vod):
     return sum(c * vod ** (2 * k + 1) for k, c in enumerate(coefficients))
 
 
+def incremental_gain(coefficients, vod):
+    """Slope dvod/dvid of the odd polynomial at each output vod."""
+    vod = np.asarray(vod, dtype=float)
+    slope = sum((2 * k + 1) * c * vod ** (2 * k) for k, c in enumerate(coefficients))
+    if np.any(slope <= 0):
+        raise ModelError("the fitted transfer does not rise at every output asked for")
+    return 1 / slope
+
+
+def droop_db(coefficients, vod):
+    """Fall of the incremental gain at output vod against its value at zero output, in dB."""
+    return 20 * float(np.log10(incremental_gain(coefficients, 0.0) / incremental_gain(coefficients, vod)))
+
+
 def open_loop_gain(vid, vod, span=0.1):
     """A0, the slope of the dc transfer at zero output, from a cubic over |vod| <= span."""
     coefficients, _ = fit_odd_polynomial(vid, vod, span, order=3, tolerance=0.05)

@@ -358,10 +358,48 @@ def test_corner_needs_signoff_environment(tmp_path):
         Corner({**environment, "SIGNOFF_NETLIST": str(tmp_path / "missing.spice")})
 
 
-def test_halfscale_gain_error_of_a_linear_transfer_either_order():
+def test_static_gain_error_of_a_linear_transfer_either_order():
     coefficients = np.array([1e-3])
     nominal = {"a": [(2.0, 0.25), (2.0, 0.25)], "b": [(2.02, 0.25), (2.02, 0.25)]}
     swapped = {"a": nominal["b"], "b": nominal["a"]}
     expected = abs(1.01 * 250 / 251 - 1)
-    assert bench.halfscale_gain_error(coefficients, nominal) == pytest.approx(expected, rel=1e-6)
-    assert bench.halfscale_gain_error(coefficients, swapped) == pytest.approx(expected, rel=1e-6)
+    for step in (bench.HALF_SCALE_STEP, bench.FULL_SCALE_STEP):
+        assert bench.static_gain_error(coefficients, nominal, step) == pytest.approx(expected, rel=1e-6)
+        assert bench.static_gain_error(coefficients, swapped, step) == pytest.approx(expected, rel=1e-6)
+
+
+def test_static_gain_error_grows_with_the_step_under_compression():
+    # the slope doubles at 0.8 V of output, so the full-scale step loses more than the half-scale one
+    coefficients = np.array([1e-3, 1e-3 / (3 * 0.64)])
+    halves = {"a": [(2.0, 0.25), (2.0, 0.25)], "b": [(2.0, 0.25), (2.0, 0.25)]}
+    half = bench.static_gain_error(coefficients, halves, bench.HALF_SCALE_STEP)
+    full = bench.static_gain_error(coefficients, halves, bench.FULL_SCALE_STEP)
+    linear = 1 / 251
+    assert linear < half < full
+    # at the ends of a 1.6 V step the loop gain is half, so the error there is about twice
+    assert 1.3 * linear < full < 2 * linear
+
+
+# incremental gain and droop
+
+def test_droop_of_a_gain_that_halves_at_full_scale():
+    coefficients = np.array([1e-3, 1e-3 / (3 * 0.64)])
+    assert gain.incremental_gain(coefficients, 0.0) == pytest.approx(1000)
+    assert gain.incremental_gain(coefficients, 0.8) == pytest.approx(500)
+    assert gain.incremental_gain(coefficients, -0.8) == pytest.approx(500)
+    assert gain.droop_db(coefficients, 0.8) == pytest.approx(20 * math.log10(2), rel=1e-9)
+    figures = bench.droop_figures(coefficients)
+    assert figures["droop_0p8_db"] == pytest.approx(6.0206, rel=1e-4)
+    assert figures["droop_0p5_db"] == pytest.approx(20 * math.log10(1 + 0.25 / 0.64), rel=1e-9)
+    assert figures["a_incremental_0p8"] == pytest.approx(500)
+
+
+def test_droop_is_negative_for_an_expanding_gain():
+    coefficients = np.array([1e-3, -1e-4])
+    assert gain.droop_db(coefficients, 0.8) < 0
+
+
+def test_droop_of_a_transfer_that_folds_back_fails():
+    coefficients = np.array([1e-3, -1e-3])
+    with pytest.raises(ModelError):
+        gain.incremental_gain(coefficients, 0.8)
