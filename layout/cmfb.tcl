@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 # sizes, w per finger
 array set cmfb_size {
     pair       {w 5 l 0.5 nf 4}
@@ -31,63 +33,6 @@ array set cmfb_size {
 set cmfb_bottom 3.0
 set cmfb_pitch 0.65
 
-# rectangle in um, drawn in internal units of 5 nm
-proc cmfb_rect {layer x1 y1 x2 y2} {
-    box {*}[lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {format %di [expr {round($v * 200.0)}]}]
-    paint $layer
-}
-
-# straight wire, its ends stopping at the via landing
-proc cmfb_path {layer width x1 y1 x2 y2} {
-    set h [expr {$width / 2.0}]
-    set e 0.13
-    if {$y1 == $y2} {
-        cmfb_rect $layer [expr {min($x1, $x2) - $e}] [expr {$y1 - $h}] [expr {max($x1, $x2) + $e}] [expr {$y1 + $h}]
-    } else {
-        cmfb_rect $layer [expr {$x1 - $h}] [expr {min($y1, $y2) - $e}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $e}]
-    }
-}
-
-# via of level 1 (m1-m2), 2 (m2-m3) or 3 (m3-m4); 12 and 23 stack two
-proc cmfb_via {level x y} {
-    foreach step [split $level ""] {
-        switch $step {
-            1 {
-                cmfb_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-                cmfb_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.185}] [expr {$x + 0.13}] [expr {$y + 0.185}]
-                cmfb_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            }
-            2 {
-                cmfb_rect metal2 [expr {$x - 0.23}] [expr {$y - 0.185}] [expr {$x + 0.23}] [expr {$y + 0.185}]
-                cmfb_rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                cmfb_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-            }
-            3 {
-                cmfb_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-                cmfb_rect metal4 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-                cmfb_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-            }
-        }
-    }
-}
-
-# place a gencell with its origin at x y (or its lower edge on y), optionally
-# flipped left to right
-proc cmfb_place {name device params x y {anchor origin} {flip 0}} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
-    set bbox [lmap v [cellname property [instance list celldef $name] FIXED_BBOX] {expr {$v * 0.005}}]
-    select cell $name
-    if {$flip} {sideways}
-    set dx [expr {round(($x + [lindex $bbox 0]) * 200.0)}]
-    set dy [expr {round(($anchor eq "bottom" ? $y : $y + [lindex $bbox 1]) * 200.0)}]
-    if {$dx != 0} {move [expr {$dx < 0 ? "w" : "e"}] [expr {abs($dx)}]i}
-    if {$dy != 0} {move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]i}
-    select clear
-    return $bbox
-}
-
 # transistor centred at x with its guard ring's lower side on ybottom, gate
 # strapped up to the track at ygate, even diffusions strapped on a lower
 # metal2 bar and odd ones on an upper bar; tie puts the even ones on the
@@ -98,7 +43,7 @@ proc cmfb_mos {name model size x ybottom ygate {tie 0} {mirror 0}} {
     set w [dict get $size w]
     set l [dict get $size l]
     set nf [dict get $size nf]
-    set bbox [cmfb_place $name $model [concat $size {topc 1 botc 0 viagb 100}] $x $ybottom bottom]
+    set bbox [place_cell $name $model [concat $size {topc 1 botc 0 viagb 100}] $x $ybottom bottom]
     set y [expr {$ybottom - [lindex $bbox 1]}]
 
     # finger pitch and contact offsets as the kit's generator draws them with
@@ -118,9 +63,9 @@ proc cmfb_mos {name model size x ybottom ygate {tie 0} {mirror 0}} {
     # gate
     set gfirst [expr {$x - ($nf - 1) * $pitch / 2.0}]
     set glast [expr {$x + ($nf - 1) * $pitch / 2.0}]
-    cmfb_rect metal1 [expr {$gfirst - 0.1}] [expr {$ypad - 0.115}] [expr {$glast + 0.1}] [expr {$ypad + 0.115}]
-    cmfb_rect metal1 [expr {$x - 0.115}] [expr {$ypad - 0.115}] [expr {$x + 0.115}] $ygate
-    cmfb_via 1 $x $ygate
+    paint_rect metal1 [expr {$gfirst - 0.1}] [expr {$ypad - 0.115}] [expr {$glast + 0.1}] [expr {$ypad + 0.115}]
+    paint_rect metal1 [expr {$x - 0.115}] [expr {$ypad - 0.115}] [expr {$x + 0.115}] $ygate
+    via 1 $x $ygate
 
     # diffusions
     set left {}
@@ -130,17 +75,17 @@ proc cmfb_mos {name model size x ybottom ygate {tie 0} {mirror 0}} {
         if {$k % 2 == 0} {
             lappend left $xs
             if {$tie} {
-                cmfb_rect metal1 [expr {$xs - 0.115}] $ybottom [expr {$xs + 0.115}] $ydiff
+                paint_rect metal1 [expr {$xs - 0.115}] $ybottom [expr {$xs + 0.115}] $ydiff
             } else {
-                cmfb_via 1 $xs $ylow
+                via 1 $xs $ylow
             }
         } else {
             lappend right $xs
-            cmfb_via 1 $xs $yhigh
+            via 1 $xs $yhigh
         }
     }
-    if {!$tie} {cmfb_path metal2 0.37 [lindex $left 0] $ylow [lindex $left end] $ylow}
-    cmfb_path metal2 0.37 [lindex $right 0] $yhigh [lindex $right end] $yhigh
+    if {!$tie} {wire metal2 0.37 [lindex $left 0] $ylow [lindex $left end] $ylow}
+    wire metal2 0.37 [lindex $right 0] $yhigh [lindex $right end] $yhigh
     set left [lsort -real $left]
     set right [lsort -real $right]
     array set cmfb_at [list $name,g $x $name,l0 [lindex $left 0] $name,l1 [lindex $left end] $name,ly $ylow \
@@ -149,7 +94,7 @@ proc cmfb_mos {name model size x ybottom ygate {tie 0} {mirror 0}} {
 
 proc cmfb_pin {net x y {width 1.0}} {
     set h [expr {$width / 2.0}]
-    cmfb_rect metal3 [expr {$x - $h}] [expr {$y - 0.5}] [expr {$x + $h}] [expr {$y + 0.5}]
+    paint_rect metal3 [expr {$x - $h}] [expr {$y - 0.5}] [expr {$x + $h}] [expr {$y + 0.5}]
     label $net c metal3
 }
 
@@ -205,19 +150,19 @@ proc draw_cmfb {} {
     }
 
     # one n-well for each pmos row
-    cmfb_rect nwell -17.8 [expr {$base(p1) - 0.4}] 17.8 [expr {$top(p1) + 0.39}]
-    cmfb_rect nwell 29.2 [expr {$base(p1) - 0.4}] 61.2 [expr {$top(p1) + 0.39}]
-    cmfb_rect nwell -11.6 [expr {$base(p2) - 0.4}] 11.6 [expr {$top(p2) + 0.37}]
+    paint_rect nwell -17.8 [expr {$base(p1) - 0.4}] 17.8 [expr {$top(p1) + 0.39}]
+    paint_rect nwell 29.2 [expr {$base(p1) - 0.4}] 61.2 [expr {$top(p1) + 0.39}]
+    paint_rect nwell -11.6 [expr {$base(p2) - 0.4}] 11.6 [expr {$top(p2) + 0.37}]
 
     # capacitors, bottom-plate contacts facing the axis
-    cmfb_place xcap cap_mim_m3_1 $cmfb_size(average) 10.0 $base(cap) bottom 1
-    cmfb_place xcan cap_mim_m3_1 $cmfb_size(average) -10.0 $base(cap) bottom 0
-    cmfb_place xsap cap_mim_m3_1 $cmfb_size(shift) 26.0 $base(cap) bottom 0
-    cmfb_place xsan cap_mim_m3_1 $cmfb_size(shift) -26.0 $base(cap) bottom 1
-    cmfb_place xcvcb cap_mim_m3_1 $cmfb_size(decouple) -30.0 2.5 bottom 1
+    place_cell xcap cap_mim_m3_1 $cmfb_size(average) 10.0 $base(cap) bottom 1
+    place_cell xcan cap_mim_m3_1 $cmfb_size(average) -10.0 $base(cap) bottom 0
+    place_cell xsap cap_mim_m3_1 $cmfb_size(shift) 26.0 $base(cap) bottom 0
+    place_cell xsan cap_mim_m3_1 $cmfb_size(shift) -26.0 $base(cap) bottom 1
+    place_cell xcvcb cap_mim_m3_1 $cmfb_size(decouple) -30.0 2.5 bottom 1
 
     # divider, eight segments and a dummy at each end
-    set bbox [cmfb_place xr res_high_po_0p35 [concat $cmfb_size(divider) {nx 10 viagb 100}] 41.0 $base(cap) bottom]
+    set bbox [place_cell xr res_high_po_0p35 [concat $cmfb_size(divider) {nx 10 viagb 100}] 41.0 $base(cap) bottom]
     set dy [expr {$base(cap) - [lindex $bbox 1]}]
     set ptop [expr {$dy + $ldiv / 2.0 + 1.0}]
     set pbottom [expr {$dy - $ldiv / 2.0 - 1.0}]
@@ -225,10 +170,10 @@ proc draw_cmfb {} {
         set seg($k) [expr {41.0 + ($k - 4.5) * 0.83}]
     }
     foreach {k y} [list 1 $pbottom 2 $ptop 3 $pbottom 4 $ptop 5 $pbottom 6 $ptop 7 $pbottom 8 $ptop] {
-        cmfb_path metal1 0.25 $seg($k) $y $seg([expr {$k + 1}]) $y
+        wire metal1 0.25 $seg($k) $y $seg([expr {$k + 1}]) $y
     }
     foreach k {0 9} {
-        cmfb_path metal1 0.25 $seg($k) $ptop $seg($k) $base(cap)
+        wire metal1 0.25 $seg($k) $ptop $seg($k) $base(cap)
     }
 
     # supply rails along the guard rings and trunks at the right
@@ -237,26 +182,26 @@ proc draw_cmfb {} {
     set vss 78.5
     foreach {row net} {n1 vss p1 vdd n2 vss p2 vdd} {
         if {$net eq "vss"} {
-            cmfb_path metal1 0.3 -20.6 $base($row) $vss $base($row)
-            cmfb_via 12 $vss $base($row)
+            wire metal1 0.3 -20.6 $base($row) $vss $base($row)
+            via 12 $vss $base($row)
         } else {
-            cmfb_path metal1 0.3 -17.6 $base($row) $vdd2 $base($row)
-            cmfb_via 12 $vdd1 $base($row)
-            cmfb_via 12 $vdd2 $base($row)
+            wire metal1 0.3 -17.6 $base($row) $vdd2 $base($row)
+            via 12 $vdd1 $base($row)
+            via 12 $vdd2 $base($row)
         }
     }
-    cmfb_path metal1 0.3 36.6 $base(cap) $vss $base(cap)
-    cmfb_via 12 $vss $base(cap)
-    cmfb_via 1 $seg(1) [expr {$ptop + 0.6}]
-    cmfb_path metal2 0.37 $seg(1) [expr {$ptop + 0.6}] $vdd2 [expr {$ptop + 0.6}]
-    cmfb_via 2 $vdd1 [expr {$ptop + 0.6}]
-    cmfb_via 2 $vdd2 [expr {$ptop + 0.6}]
+    wire metal1 0.3 36.6 $base(cap) $vss $base(cap)
+    via 12 $vss $base(cap)
+    via 1 $seg(1) [expr {$ptop + 0.6}]
+    wire metal2 0.37 $seg(1) [expr {$ptop + 0.6}] $vdd2 [expr {$ptop + 0.6}]
+    via 2 $vdd1 [expr {$ptop + 0.6}]
+    via 2 $vdd2 [expr {$ptop + 0.6}]
     foreach x [list $vdd1 $vdd2 $vss] {
-        cmfb_rect metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$edge - 1.5}]
+        paint_rect metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$edge - 1.5}]
     }
-    cmfb_rect metal3 -21.24 2.5 -20.2 18.0
-    cmfb_via 12 -20.6 $base(n1)
-    cmfb_rect metal3 -32.0 0 -28.0 2.6
+    paint_rect metal3 -21.24 2.5 -20.2 18.0
+    via 12 -20.6 $base(n1)
+    paint_rect metal3 -32.0 0 -28.0 2.6
     cmfb_pin vss -30.0 0.5 4.0
     cmfb_pin vss $vss 0.5 4.0
     cmfb_pin vdd $vdd1 0.5 4.0
@@ -265,77 +210,77 @@ proc draw_cmfb {} {
     # sense node
     set yn $cmfb_at(xt5n,ly)
     set yp $cmfb_at(xt5p,ly)
-    cmfb_path metal2 0.37 $cmfb_at(xmas,g) $track(n1,0) $cmfb_at(xmbs,g) $track(n1,0)
-    cmfb_path metal2 0.37 $cmfb_at(xt6n,l1) $yn $cmfb_at(xt5n,l0) $yn
-    cmfb_path metal2 0.37 $cmfb_at(xt6p,l1) $yp $cmfb_at(xt5p,l0) $yp
-    foreach y [list $track(n1,0) $yn $yp] {cmfb_via 2 0 $y}
-    cmfb_path metal3 0.3 0 $track(n1,0) 0 $ypin
+    wire metal2 0.37 $cmfb_at(xmas,g) $track(n1,0) $cmfb_at(xmbs,g) $track(n1,0)
+    wire metal2 0.37 $cmfb_at(xt6n,l1) $yn $cmfb_at(xt5n,l0) $yn
+    wire metal2 0.37 $cmfb_at(xt6p,l1) $yp $cmfb_at(xt5p,l0) $yp
+    foreach y [list $track(n1,0) $yn $yp] {via 2 0 $y}
+    wire metal3 0.3 0 $track(n1,0) 0 $ypin
     set yavg [expr {$base(cap) + $wavg / 2.0 + 0.2}]
     set xplate [expr {10.0 - $wavg / 2.0 - 0.67}]
-    cmfb_via 3 0 $yavg
-    cmfb_path metal4 0.4 -$xplate $yavg $xplate $yavg
+    via 3 0 $yavg
+    wire metal4 0.4 -$xplate $yavg $xplate $yavg
     cmfb_pin sa 0 $ypin
 
     # sense and cmo branches
     set ydrain $cmfb_at(xmbs,ry)
     set ycasc $cmfb_at(xmpsr,ry)
-    cmfb_path metal2 0.37 $cmfb_at(xmas,r0) $ydrain 6.0 $ydrain
-    cmfb_via 2 6.0 $ydrain
-    cmfb_path metal3 0.4 6.0 $ydrain 6.0 $track(p1,0)
-    cmfb_path metal2 0.37 6.0 $ycasc $cmfb_at(xmpsr,r0) $ycasc
-    cmfb_via 2 6.0 $ycasc
-    cmfb_path metal2 0.37 $cmfb_at(xmps,g) $track(p1,0) 6.0 $track(p1,0)
-    cmfb_via 2 6.0 $track(p1,0)
+    wire metal2 0.37 $cmfb_at(xmas,r0) $ydrain 6.0 $ydrain
+    via 2 6.0 $ydrain
+    wire metal3 0.4 6.0 $ydrain 6.0 $track(p1,0)
+    wire metal2 0.37 6.0 $ycasc $cmfb_at(xmpsr,r0) $ycasc
+    via 2 6.0 $ycasc
+    wire metal2 0.37 $cmfb_at(xmps,g) $track(p1,0) 6.0 $track(p1,0)
+    via 2 6.0 $track(p1,0)
     foreach {side load cascode ref} {1 xmps xmpsr xmbr -1 xmpc xmpcr xmar} {
         set x [expr {$side * 5.2}]
         set y $cmfb_at($load,ry)
         set ys $cmfb_at($cascode,ly)
-        cmfb_path metal2 0.37 $cmfb_at($load,r[expr {$side > 0}]) $y $x $y
-        cmfb_via 2 $x $y
-        cmfb_path metal3 0.4 $x $y $x $ys
-        cmfb_via 2 $x $ys
-        cmfb_path metal2 0.37 $x $ys $cmfb_at($cascode,l[expr {$side < 0}]) $ys
+        wire metal2 0.37 $cmfb_at($load,r[expr {$side > 0}]) $y $x $y
+        via 2 $x $y
+        wire metal3 0.4 $x $y $x $ys
+        via 2 $x $ys
+        wire metal2 0.37 $x $ys $cmfb_at($cascode,l[expr {$side < 0}]) $ys
         set x $cmfb_at($ref,g)
-        cmfb_via 2 $x $ydrain
-        cmfb_path metal3 0.4 $x $ydrain $x $track(n1,2)
-        cmfb_via 2 $x $track(n1,2)
+        via 2 $x $ydrain
+        wire metal3 0.4 $x $ydrain $x $track(n1,2)
+        via 2 $x $track(n1,2)
     }
     set x $cmfb_at(xmar,g)
-    cmfb_path metal2 0.37 $x $track(n1,2) $cmfb_at(xmbr,g) $track(n1,2)
-    cmfb_path metal3 0.4 $x $track(n1,2) $x $track(p1,0)
-    cmfb_via 2 $x $ycasc
-    cmfb_path metal2 0.37 $cmfb_at(xmpc,g) $track(p1,0) $x $track(p1,0)
-    cmfb_via 2 $x $track(p1,0)
+    wire metal2 0.37 $x $track(n1,2) $cmfb_at(xmbr,g) $track(n1,2)
+    wire metal3 0.4 $x $track(n1,2) $x $track(p1,0)
+    via 2 $x $ycasc
+    wire metal2 0.37 $cmfb_at(xmpc,g) $track(p1,0) $x $track(p1,0)
+    via 2 $x $track(p1,0)
 
     # pair sources
     foreach {side net sense ref} {1 cb xmbs xmbr -1 ca xmas xmar} {
         set x [expr {$side * 6.0}]
         set y $cmfb_at($sense,ly)
-        cmfb_path metal2 0.37 [expr {min($cmfb_at($sense,l0), $cmfb_at($ref,l0))}] $y \
+        wire metal2 0.37 [expr {min($cmfb_at($sense,l0), $cmfb_at($ref,l0))}] $y \
             [expr {max($cmfb_at($sense,l1), $cmfb_at($ref,l1))}] $y
-        cmfb_via 2 $x $y
-        cmfb_path metal3 0.4 $x $y $x 0.5
+        via 2 $x $y
+        wire metal3 0.4 $x $y $x 0.5
         cmfb_pin $net $x 0.5
     }
 
     # vcb to the reference gates, the refresh gates and the decoupling capacitor
-    cmfb_path metal2 0.37 -16.5 $track(n1,1) 12.0 $track(n1,1)
+    wire metal2 0.37 -16.5 $track(n1,1) 12.0 $track(n1,1)
     foreach {side name} {1 xt13 -1 xt14} {
         set x [expr {$side * 8.82}]
         set xp [expr {$side * 12.0}]
-        cmfb_via 2 $xp $track(n1,1)
-        cmfb_path metal3 0.4 $xp $track(n1,1) $xp $track(p1,3)
-        cmfb_via 2 $xp $track(p1,3)
-        cmfb_path metal2 0.37 $xp $track(p1,3) $x $track(p1,3)
-        cmfb_via 2 $x $track(p1,3)
-        cmfb_path metal3 0.4 $x $track(p1,3) $x $cmfb_at(${name}p,ry)
+        via 2 $xp $track(n1,1)
+        wire metal3 0.4 $xp $track(n1,1) $xp $track(p1,3)
+        via 2 $xp $track(p1,3)
+        wire metal2 0.37 $xp $track(p1,3) $x $track(p1,3)
+        via 2 $x $track(p1,3)
+        wire metal3 0.4 $x $track(p1,3) $x $cmfb_at(${name}p,ry)
         foreach device [list ${name}n ${name}p] {
-            cmfb_path metal2 0.37 $cmfb_at($device,r0) $cmfb_at($device,ry) $x $cmfb_at($device,ry)
-            cmfb_via 2 $x $cmfb_at($device,ry)
+            wire metal2 0.37 $cmfb_at($device,r0) $cmfb_at($device,ry) $x $cmfb_at($device,ry)
+            via 2 $x $cmfb_at($device,ry)
         }
     }
-    cmfb_via 23 -16.5 $track(n1,1)
-    cmfb_path metal4 0.4 -16.5 $track(n1,1) -22.0 $track(n1,1)
+    via 23 -16.5 $track(n1,1)
+    wire metal4 0.4 -16.5 $track(n1,1) -22.0 $track(n1,1)
 
     # outputs and output-side gates
     set yshift [expr {$base(cap) - 1.5}]
@@ -344,20 +289,20 @@ proc draw_cmfb {} {
         set xo [expr {$side * 13.6}]
         set xa [expr {$side * 18.6}]
         foreach device [list $switch $switchp] {
-            cmfb_path metal2 0.37 $cmfb_at($device,l$inner) $cmfb_at($device,ly) $xo $cmfb_at($device,ly)
-            cmfb_via 2 $xo $cmfb_at($device,ly)
+            wire metal2 0.37 $cmfb_at($device,l$inner) $cmfb_at($device,ly) $xo $cmfb_at($device,ly)
+            via 2 $xo $cmfb_at($device,ly)
         }
-        cmfb_path metal3 0.4 $xo 0.5 $xo $yshift
-        cmfb_via 3 $xo $yshift
-        cmfb_path metal4 0.4 $xo $yshift $xo [expr {$base(cap) + 1.2}]
+        wire metal3 0.4 $xo 0.5 $xo $yshift
+        via 3 $xo $yshift
+        wire metal4 0.4 $xo $yshift $xo [expr {$base(cap) + 1.2}]
         cmfb_pin $out $xo 0.5
         foreach device [list $switch $switchp ${refresh}n ${refresh}p] {
-            cmfb_path metal2 0.37 $cmfb_at($device,r$inner) $cmfb_at($device,ry) $xa $cmfb_at($device,ry)
-            cmfb_via 2 $xa $cmfb_at($device,ry)
+            wire metal2 0.37 $cmfb_at($device,r$inner) $cmfb_at($device,ry) $xa $cmfb_at($device,ry)
+            via 2 $xa $cmfb_at($device,ry)
         }
-        cmfb_path metal3 0.4 $xa $cmfb_at($switch,ry) $xa $yshift
-        cmfb_via 3 $xa $yshift
-        cmfb_path metal4 0.4 $xa $yshift $xa [expr {$base(cap) + 1.2}]
+        wire metal3 0.4 $xa $cmfb_at($switch,ry) $xa $yshift
+        via 3 $xa $yshift
+        wire metal4 0.4 $xa $yshift $xa [expr {$base(cap) + 1.2}]
     }
 
     # level-shift bottom plates
@@ -366,14 +311,14 @@ proc draw_cmfb {} {
         set xs [expr {$side * 20.5}]
         foreach type {n p} {
             set y $cmfb_at($sense$type,ry)
-            cmfb_path metal2 0.37 $cmfb_at($sense$type,r0) $y $cmfb_at($refresh$type,l0) $y
-            cmfb_via 2 $x $y
+            wire metal2 0.37 $cmfb_at($sense$type,r0) $y $cmfb_at($refresh$type,l0) $y
+            via 2 $x $y
         }
-        cmfb_path metal3 0.4 $x $cmfb_at(${sense}n,ry) $x $track(p2,2)
-        cmfb_via 2 $x $track(p2,2)
-        cmfb_path metal2 0.37 $x $track(p2,2) $xs $track(p2,2)
-        cmfb_via 2 $xs $track(p2,2)
-        cmfb_path metal3 0.4 $xs $track(p2,2) $xs [expr {$base(cap) + 0.8}]
+        wire metal3 0.4 $x $cmfb_at(${sense}n,ry) $x $track(p2,2)
+        via 2 $x $track(p2,2)
+        wire metal2 0.37 $x $track(p2,2) $xs $track(p2,2)
+        via 2 $xs $track(p2,2)
+        wire metal3 0.4 $xs $track(p2,2) $xs [expr {$base(cap) + 0.8}]
     }
 
     # vcm from the divider to the refresh gates
@@ -381,33 +326,33 @@ proc draw_cmfb {} {
         set x [expr {$side * 9.68}]
         foreach type {n p} {
             set y $cmfb_at($name$type,ly)
-            cmfb_path metal2 0.37 $cmfb_at($name$type,l0) $y $x $y
-            cmfb_via 2 $x $y
+            wire metal2 0.37 $cmfb_at($name$type,l0) $y $x $y
+            via 2 $x $y
         }
-        cmfb_path metal3 0.4 $x $cmfb_at(${name}n,ly) $x $track(p2,3)
-        cmfb_via 2 $x $track(p2,3)
+        wire metal3 0.4 $x $cmfb_at(${name}n,ly) $x $track(p2,3)
+        via 2 $x $track(p2,3)
     }
-    cmfb_path metal2 0.37 -9.68 $track(p2,3) 39.0 $track(p2,3)
-    cmfb_via 2 39.0 $track(p2,3)
-    cmfb_path metal3 0.4 39.0 $track(p2,3) 39.0 $ypin
-    cmfb_via 1 41.0 $ptop
-    cmfb_path metal2 0.37 41.0 $ptop 39.0 $ptop
-    cmfb_via 2 39.0 $ptop
+    wire metal2 0.37 -9.68 $track(p2,3) 39.0 $track(p2,3)
+    via 2 39.0 $track(p2,3)
+    wire metal3 0.4 39.0 $track(p2,3) 39.0 $ypin
+    via 1 41.0 $ptop
+    wire metal2 0.37 41.0 $ptop 39.0 $ptop
+    via 2 39.0 $ptop
     cmfb_pin vcm 39.0 $ypin
 
     # vicm from the divider to the load cascodes
     set x 43.5
-    cmfb_via 12 $x $pbottom
-    cmfb_path metal3 0.4 $x $track(p1,1) $x $ypin
-    cmfb_path metal2 0.37 $cmfb_at(xmpcr,g) $track(p1,1) $x $track(p1,1)
-    cmfb_via 2 $x $track(p1,1)
+    via 12 $x $pbottom
+    wire metal3 0.4 $x $track(p1,1) $x $ypin
+    wire metal2 0.37 $cmfb_at(xmpcr,g) $track(p1,1) $x $track(p1,1)
+    via 2 $x $track(p1,1)
     cmfb_pin vicm $x $ypin
 
     # clocks, fanned out above the averaging capacitors
     foreach {row k left right} {
         n1 3 xmt2n xmt1n p1 2 xmt2p xmt1p n2 0 xt6n xt5n n2 1 xt10n xt9n p2 0 xt6p xt5p p2 1 xt10p xt9p
     } {
-        cmfb_path metal2 0.37 $cmfb_at($left,g) $track($row,$k) $cmfb_at($right,g) $track($row,$k)
+        wire metal2 0.37 $cmfb_at($left,g) $track($row,$k) $cmfb_at($right,g) $track($row,$k)
     }
     foreach {net x ylist jog xpin} [list \
         p1 -2.0 [list $track(n1,3) $track(n2,0)] 1.49 -5.0 \
@@ -416,12 +361,12 @@ proc draw_cmfb {} {
         p2b 3.0 [list $track(p2,1)] 2.19 9.0 \
         cmo -4.0 [list $track(n1,2)] 2.89 -13.0] {
         set yjog [expr {$avgtop + $jog}]
-        foreach y $ylist {cmfb_via 2 $x $y}
-        cmfb_path metal3 0.4 $x [lindex $ylist 0] $x $yjog
-        cmfb_via 2 $x $yjog
-        cmfb_path metal2 0.37 $x $yjog $xpin $yjog
-        cmfb_via 2 $xpin $yjog
-        cmfb_path metal3 0.4 $xpin $yjog $xpin $ypin
+        foreach y $ylist {via 2 $x $y}
+        wire metal3 0.4 $x [lindex $ylist 0] $x $yjog
+        via 2 $x $yjog
+        wire metal2 0.37 $x $yjog $xpin $yjog
+        via 2 $xpin $yjog
+        wire metal3 0.4 $xpin $yjog $xpin $ypin
         cmfb_pin $net $xpin $ypin
     }
 
@@ -450,57 +395,57 @@ proc draw_cmfb {} {
         vcn xmpn r 44.0 vcp xmnc r 47.0 vcp xmpd r 47.0
     } {
         set y $cmfb_at($name,${end}y)
-        cmfb_path metal2 0.37 $cmfb_at($name,${end}0) $y $xpin $y
-        cmfb_path metal2 0.37 $cmfb_at($name,${end}1) $y $xpin $y
-        cmfb_via 2 $xpin $y
-        cmfb_path metal3 0.4 $xpin $y $xpin 0.5
+        wire metal2 0.37 $cmfb_at($name,${end}0) $y $xpin $y
+        wire metal2 0.37 $cmfb_at($name,${end}1) $y $xpin $y
+        via 2 $xpin $y
+        wire metal3 0.4 $xpin $y $xpin 0.5
         cmfb_pin $net $xpin 0.5
     }
 
     # bias gates
     foreach {y x1 x2} [list $ibias 23.0 49.0 $vcn 21.5 64.0 $vcp 31.0 47.0] {
-        cmfb_path metal2 0.37 $x1 $y $x2 $y
+        wire metal2 0.37 $x1 $y $x2 $y
     }
-    cmfb_via 2 23.0 $ibias
-    cmfb_path metal3 0.4 23.0 0.5 23.0 $ibias
-    cmfb_via 2 44.0 $vcn
-    cmfb_path metal3 0.4 44.0 0.5 44.0 $vcn
-    cmfb_via 2 47.0 $vcp
-    cmfb_path metal3 0.4 47.0 0.5 47.0 $vcp
+    via 2 23.0 $ibias
+    wire metal3 0.4 23.0 0.5 23.0 $ibias
+    via 2 44.0 $vcn
+    wire metal3 0.4 44.0 0.5 44.0 $vcn
+    via 2 47.0 $vcp
+    wire metal3 0.4 47.0 0.5 47.0 $vcp
 
     # diode-connected xmnd on vcn and xmbd on vcb
     foreach {name y} [list xmnd $vcn xmbd $vcb] {
         set x $cmfb_at($name,r0)
-        cmfb_via 2 $x $cmfb_at($name,ry)
-        cmfb_path metal3 0.4 $x $cmfb_at($name,ry) $x $y
-        cmfb_via 2 $x $y
+        via 2 $x $cmfb_at($name,ry)
+        wire metal3 0.4 $x $cmfb_at($name,ry) $x $y
+        via 2 $x $y
     }
     set x $cmfb_at(xmpb,r0)
-    cmfb_via 2 $x $cmfb_at(xmpb,ry)
-    cmfb_path metal3 0.4 $x $cmfb_at(xmpb,ry) $x $vcb
-    cmfb_via 2 $x $vcb
-    cmfb_path metal2 0.37 12.0 $vcb $x $vcb
+    via 2 $x $cmfb_at(xmpb,ry)
+    wire metal3 0.4 $x $cmfb_at(xmpb,ry) $x $vcb
+    via 2 $x $vcb
+    wire metal2 0.37 12.0 $vcb $x $vcb
 
     # common source of xmnd and xmbd, through xmt to vss
     set y $cmfb_at(xmbd,ly)
     foreach {x ydevice} [list 56.6 $cmfb_at(xmnd,ly) $cmfb_at(xmt,r0) $cmfb_at(xmt,ry)] {
-        cmfb_via 2 $x $ydevice
-        cmfb_path metal3 0.4 $x $ydevice $x $y
-        cmfb_via 2 $x $y
+        via 2 $x $ydevice
+        wire metal3 0.4 $x $ydevice $x $y
+        via 2 $x $y
     }
-    cmfb_path metal2 0.37 $cmfb_at(xmnd,l0) $cmfb_at(xmnd,ly) 56.6 $cmfb_at(xmnd,ly)
-    cmfb_path metal2 0.37 56.6 $y $cmfb_at(xmt,r0) $y
+    wire metal2 0.37 $cmfb_at(xmnd,l0) $cmfb_at(xmnd,ly) 56.6 $cmfb_at(xmnd,ly)
+    wire metal2 0.37 56.6 $y $cmfb_at(xmt,r0) $y
 
     # start-up node
     set y $cmfb_at(xmna,ry)
-    cmfb_path metal2 0.37 $cmfb_at(xmna,r0) $y 52.3 $y
-    cmfb_via 2 52.3 $y
-    cmfb_path metal3 0.4 52.3 $y 52.3 $start
-    cmfb_via 2 52.3 $start
+    wire metal2 0.37 $cmfb_at(xmna,r0) $y 52.3 $y
+    via 2 52.3 $y
+    wire metal3 0.4 52.3 $y 52.3 $start
+    via 2 52.3 $start
     set x $cmfb_at(xmpa,r0)
-    cmfb_via 2 $x $cmfb_at(xmpa,ry)
-    cmfb_path metal3 0.4 $x $cmfb_at(xmpa,ry) $x $start
-    cmfb_via 2 $x $start
-    cmfb_path metal2 0.37 $cmfb_at(xmpn,g) $start $cmfb_at(xmpb,g) $start
+    via 2 $x $cmfb_at(xmpa,ry)
+    wire metal3 0.4 $x $cmfb_at(xmpa,ry) $x $start
+    via 2 $x $start
+    wire metal2 0.37 $cmfb_at(xmpn,g) $start $cmfb_at(xmpb,g) $start
     return
 }

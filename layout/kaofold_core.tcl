@@ -1,6 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc, from build/layout
 
 set layout_dir [file dirname [file normalize [info script]]]
+source [file join $layout_dir common.tcl]
 source [file join $layout_dir ota.tcl]
 source [file join $layout_dir cmfb.tcl]
 
@@ -11,13 +12,6 @@ set track_space 0.5
 set track_margin 2.0
 set signal_track 0.8
 set supply_track 4.0
-
-proc um {value} {return "[format %.3f $value]um"}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
 
 # pins of a saved part, as name -> list of {layer x1 y1 x2 y2} in um
 proc part_pins {cell} {
@@ -133,22 +127,22 @@ foreach row $order {
         set spans {}
         foreach span [edge_pins $ota_pins $net 0] {
             lassign $span x1 x2
-            paint_box metal3 $x1 0 $x2 $t2
-            paint_box via3 [expr {$x1 + 0.1}] [expr {$t1 + 0.1}] [expr {$x2 - 0.1}] [expr {$t2 - 0.1}]
+            paint_rect metal3 $x1 0 $x2 $t2
+            paint_rect via3 [expr {$x1 + 0.1}] [expr {$t1 + 0.1}] [expr {$x2 - 0.1}] [expr {$t2 - 0.1}]
             lappend spans $x1 $x2
         }
         foreach span [edge_pins $cmfb_pins $net 0] {
             lassign $span x1 x2
             set x1 [expr {$x1 + $shift}]
             set x2 [expr {$x2 + $shift}]
-            paint_box metal3 $x1 $t1 $x2 $channel
-            paint_box via3 [expr {$x1 + 0.1}] [expr {$t1 + 0.1}] [expr {$x2 - 0.1}] [expr {$t2 - 0.1}]
+            paint_rect metal3 $x1 $t1 $x2 $channel
+            paint_rect via3 [expr {$x1 + 0.1}] [expr {$t1 + 0.1}] [expr {$x2 - 0.1}] [expr {$t2 - 0.1}]
             lappend spans $x1 $x2
         }
         if {[llength $spans] < 4} {error "channel: net $net needs a pin on both parts"}
         set left [tcl::mathfunc::min {*}$spans]
         set right [tcl::mathfunc::max {*}$spans]
-        paint_box metal4 $left $t1 $right $t2
+        paint_rect metal4 $left $t1 $right $t2
         if {$net in $ports} {
             lappend labelled $net
             box [um $left] [um $t1] [um [expr {$left + 1}]] [um $t2]
@@ -162,7 +156,7 @@ foreach {pins dx dy} [list $ota_pins 0 0 $cmfb_pins $shift $channel] {
     foreach net $ports {
         if {$net in [concat {*}$crossing] || ![dict exists $pins $net]} continue
         lassign [lindex [dict get $pins $net] 0] layer x1 y1 x2 y2
-        paint_box $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+        paint_rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
         label $net FreeSans 0.4um 0 0 0 c $layer
         lappend labelled $net
     }

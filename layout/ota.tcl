@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 # device sizes in um, w summed over the fingers
 set ota_pair_w 30
 set ota_pair_l 0.35
@@ -34,38 +36,6 @@ set ota_top_pins {
     ra -5.2 rb 0 rt 5.2 pt 9.1 vcn 13 cb 18.2 vdd 24 vbt 34 vss 48 outp 64.5
 }
 
-proc ota_box {x1 y1 x2 y2} {
-    set coords {}
-    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-            [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
-        lappend coords [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-    }
-    box {*}$coords
-}
-
-proc ota_paint {layer x1 y1 x2 y2} {
-    ota_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# stacked contacts centred on x y, from metal level "from" up to "to"
-proc ota_via {x y from to {w 0.5} {h 0.5}} {
-    set cut {1 m2contact 2 m3contact 3 via3}
-    set least {1 0.32 2 0.36 3 0.38}
-    set metal {1 metal1 2 metal2 3 metal3 4 metal4}
-    for {set level $from} {$level < $to} {incr level} {
-        set size [dict get $least $level]
-        set cw [expr {max($w - 0.14, $size) / 2.0}]
-        set ch [expr {max($h - 0.14, $size) / 2.0}]
-        foreach layer [list [dict get $metal $level] [dict get $metal [expr {$level + 1}]]] {
-            ota_paint $layer [expr {$x - $cw - 0.07}] [expr {$y - $ch - 0.07}] \
-                [expr {$x + $cw + 0.07}] [expr {$y + $ch + 0.07}]
-        }
-        ota_paint [dict get $cut $level] [expr {$x - $cw}] [expr {$y - $ch}] \
-            [expr {$x + $cw}] [expr {$y + $ch}]
-    }
-}
-
 # Place a transistor by the centre of its diffusion in x and the top of its diffusion in y,
 # and return the finger width and the span in y of its gate contact bar.
 # The generator puts the lower left corner of the instance box on the cursor box, and
@@ -82,7 +52,7 @@ proc ota_fet {name type w l nf gate x top} {
     } else {
         set below [expr {$gate eq "top" ? 0.13 : 0.44}]
     }
-    ota_box [expr {$x - $width / 2.0}] [expr {$bottom - $below}] \
+    set_box [expr {$x - $width / 2.0}] [expr {$bottom - $below}] \
         [expr {$x - $width / 2.0}] [expr {$bottom - $below}]
     if {$gate eq "top"} {
         magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $finger l $l nf $nf \
@@ -105,12 +75,12 @@ proc ota_column {x l nf k} {
 proc ota_tap {type x1 y1 x2 y2 {metal 0}} {
     set diff [dict get {n nsubstratendiff p psubstratepdiff} $type]
     set contact [dict get {n nsubstratencontact p psubstratepcontact} $type]
-    ota_paint $diff $x1 $y1 $x2 $y2
-    ota_paint $contact [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
-    ota_paint locali [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x2 - 0.085}] [expr {$y2 - 0.085}]
+    paint_rect $diff $x1 $y1 $x2 $y2
+    paint_rect $contact [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+    paint_rect locali [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x2 - 0.085}] [expr {$y2 - 0.085}]
     if {$metal} {
-        ota_paint metal1 $x1 $y1 $x2 $y2
-        ota_paint viali [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+        paint_rect metal1 $x1 $y1 $x2 $y2
+        paint_rect viali [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
     }
 }
 
@@ -164,24 +134,24 @@ proc draw_ota {} {
         set source [expr {$x - $out * ($l / 2.0 + 0.145)}]
         set drain [expr {$x + $out * ($l / 2.0 + 0.145)}]
         if {$net eq "dummy"} {
-            ota_paint metal1 [expr {$x - $l / 2.0 - 0.26}] [expr {$load_tap - 0.25}] \
+            paint_rect metal1 [expr {$x - $l / 2.0 - 0.26}] [expr {$load_tap - 0.25}] \
                 [expr {$x + $l / 2.0 + 0.26}] [expr {$load_top + 1.25}]
-            ota_paint viali [expr {$x - 0.3}] [expr {$load_top + 0.915}] [expr {$x + 0.3}] [expr {$load_top + 1.085}]
+            paint_rect viali [expr {$x - 0.3}] [expr {$load_top + 0.915}] [expr {$x + 0.3}] [expr {$load_top + 1.085}]
             continue
         }
-        ota_paint metal1 [expr {$source - 0.115}] [expr {$load_tap - 0.25}] [expr {$source + 0.115}] $load_top
+        paint_rect metal1 [expr {$source - 0.115}] [expr {$load_tap - 0.25}] [expr {$source + 0.115}] $load_top
         lassign [dict get $rail $net] y1 y2
-        ota_via $drain [expr {$load_top + ($y1 + $y2) / 2.0}] 1 2 0.46 [expr {$y2 - $y1}]
+        via_stack $drain [expr {$load_top + ($y1 + $y2) / 2.0}] 1 2 0.46 [expr {$y2 - $y1}]
         dict lappend span $net $drain
         set gate [dict get $gate_net $net]
         set y [dict get $track $gate]
-        ota_paint metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $y
-        ota_via $x $y 1 2 0.46 0.46
+        paint_rect metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $y
+        via_stack $x $y 1 2 0.46 0.46
         dict lappend span $gate $x $x
     }
     set load_edge [expr {($count - 1) / 2.0 * $ota_load_pitch + $ota_load_l / 2.0 + 0.29}]
     ota_tap n [expr {-$load_edge}] [expr {$load_tap - 0.25}] $load_edge [expr {$load_tap + 0.25}] 1
-    ota_via 0 $load_tap 1 2 [expr {2 * $load_edge}] 0.5
+    via_stack 0 $load_tap 1 2 [expr {2 * $load_edge}] 0.5
 
     # pmos cascodes beside the load row
     set pcascode_edge [expr {$ota_pcascode_nf * ($ota_pcascode_l + 0.29) / 2.0 + 0.145}]
@@ -192,33 +162,33 @@ proc draw_ota {} {
         set out_y [expr {$pcascode_bottom + 2.5}]
         set first [ota_column $x $ota_pcascode_l $ota_pcascode_nf 0]
         set last [ota_column $x $ota_pcascode_l $ota_pcascode_nf $ota_pcascode_nf]
-        ota_paint metal1 [expr {$first + 0.2}] $low [expr {$last - 0.2}] $high
-        ota_paint metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [dict get $track vcp]
-        ota_via $x [dict get $track vcp] 1 2 0.46 0.46
+        paint_rect metal1 [expr {$first + 0.2}] $low [expr {$last - 0.2}] $high
+        paint_rect metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [dict get $track vcp]
+        via_stack $x [dict get $track vcp] 1 2 0.46 0.46
         lassign [dict get $rail $source_net] y1 y2
         for {set k 0} {$k <= $ota_pcascode_nf} {incr k} {
             set column [ota_column $x $ota_pcascode_l $ota_pcascode_nf $k]
             if {$k % 2 == 0} {
-                ota_via $column [expr {$load_top + ($y1 + $y2) / 2.0}] 1 2 0.46 [expr {$y2 - $y1}]
+                via_stack $column [expr {$load_top + ($y1 + $y2) / 2.0}] 1 2 0.46 [expr {$y2 - $y1}]
                 dict lappend span $source_net $column
             } else {
-                ota_via $column $out_y 1 2 0.46 1.0
+                via_stack $column $out_y 1 2 0.46 1.0
             }
         }
-        ota_paint metal2 [expr {$x - $pcascode_edge + 0.5}] [expr {$out_y - 0.5}] \
+        paint_rect metal2 [expr {$x - $pcascode_edge + 0.5}] [expr {$out_y - 0.5}] \
             [expr {$x + $pcascode_edge - 0.5}] [expr {$out_y + 0.5}]
-        ota_via $x $out_y 2 3
+        via_stack $x $out_y 2 3
 
         # well ties beside it, joined in local interconnect to the strip above the load row
         set tap_x [expr {$x + $side * ($pcascode_edge + 0.6)}]
         ota_tap n [expr {$tap_x - 0.25}] [expr {$pcascode_bottom - 0.3}] [expr {$tap_x + 0.25}] [expr {$load_top + 0.75}]
-        ota_paint locali [expr {$tap_x - 0.165}] [expr {$load_top + 0.5}] [expr {$tap_x + 0.165}] [expr {$load_top + 1.0}]
-        ota_paint nwell [expr {$x - $side * ($pcascode_edge + 0.36)}] [expr {$pcascode_bottom - 0.5}] \
+        paint_rect locali [expr {$tap_x - 0.165}] [expr {$load_top + 0.5}] [expr {$tap_x + 0.165}] [expr {$load_top + 1.0}]
+        paint_rect nwell [expr {$x - $side * ($pcascode_edge + 0.36)}] [expr {$pcascode_bottom - 0.5}] \
             [expr {$tap_x + $side * 0.45}] [expr {$load_top + 1.45}]
     }
     set well_edge [expr {$cascode_x + $pcascode_edge + 1.3}]
     ota_tap n [expr {0.45 - $well_edge}] [expr {$load_top + 0.75}] [expr {$well_edge - 0.45}] [expr {$load_top + 1.25}]
-    ota_paint nwell [expr {-$well_edge}] [expr {$load_tap - 0.45}] $well_edge [expr {$load_top + 1.45}]
+    paint_rect nwell [expr {-$well_edge}] [expr {$load_tap - 0.45}] $well_edge [expr {$load_top + 1.45}]
 
     # load row rails and gate tracks
     dict for {net xs} $span {
@@ -228,23 +198,23 @@ proc draw_ota {} {
             lassign [dict get $rail $net] y1 y2
             if {$net eq "pa"} {set x1 [expr {[dict get $pins pa] - 0.5}]}
             if {$net eq "pt"} {set x2 [expr {[dict get $pins pt] + 0.5}]}
-            ota_paint metal2 $x1 [expr {$load_top + $y1}] $x2 [expr {$load_top + $y2}]
+            paint_rect metal2 $x1 [expr {$load_top + $y1}] $x2 [expr {$load_top + $y2}]
         } else {
             set x2 [expr {max($x2, -$x1)}]
             set y [dict get $track $net]
-            ota_paint metal2 [expr {-$x2}] [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+            paint_rect metal2 [expr {-$x2}] [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
         }
     }
     foreach net {vcn vcp} reach [list [expr {$vcn_x + 0.3}] [expr {$cascode_x + 0.3}]] {
         set y [dict get $track $net]
-        ota_paint metal2 [expr {-$reach}] [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
+        paint_rect metal2 [expr {-$reach}] [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
     }
     foreach net {pa pt} {
         set x [dict get $pins $net]
         lassign [dict get $rail $net] y1 y2
         set y [expr {$load_top + ($y1 + $y2) / 2.0}]
-        ota_via $x $y 2 3
-        ota_paint metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] 0
+        via_stack $x $y 2 3
+        paint_rect metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] 0
     }
 
     # input pair in two rows, common centroid, gates on the outer side of each row
@@ -273,7 +243,7 @@ proc draw_ota {} {
             lassign [ota_fet pair${row}_$j pfet $ota_pair_w $ota_pair_l 1 $gate $x $top] w low high
             set kind [lindex $nets $j]
             if {$kind eq "dummy"} {
-                ota_paint metal1 [expr {$x - $ota_pair_l / 2.0 - 0.26}] [expr {min($low, $tap_end)}] \
+                paint_rect metal1 [expr {$x - $ota_pair_l / 2.0 - 0.26}] [expr {min($low, $tap_end)}] \
                     [expr {$x + $ota_pair_l / 2.0 + 0.26}] [expr {max($high, $tap_end)}]
                 continue
             }
@@ -282,29 +252,29 @@ proc draw_ota {} {
             set drain [expr {$x + $out * ($ota_pair_l / 2.0 + 0.145)}]
             foreach column [list $source $drain] net [list tail [dict get {A fn B fp} $kind]] {
                 lassign [dict get $rails $net] y1 y2
-                ota_via $column [expr {$middle + ($y1 + $y2) / 2.0}] 1 2 0.46 [expr {$y2 - $y1}]
+                via_stack $column [expr {$middle + ($y1 + $y2) / 2.0}] 1 2 0.46 [expr {$y2 - $y1}]
             }
             set y [dict get $tracks [dict get {A xp B xn} $kind]]
-            ota_paint metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $y
-            ota_via $x $y 1 2 0.46 0.46
+            paint_rect metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $y
+            via_stack $x $y 1 2 0.46 0.46
         }
         dict for {net range} $rails {
             lassign $range y1 y2
             set y [expr {$middle + ($y1 + $y2) / 2.0}]
             if {$net eq "tail"} {
                 set x2 [expr {$row == 2 ? $tail_cmfb_edge - 0.3 : $pair_span}]
-                ota_paint metal2 [expr {-$pair_span}] [expr {$middle + $y1}] $x2 [expr {$middle + $y2}]
+                paint_rect metal2 [expr {-$pair_span}] [expr {$middle + $y1}] $x2 [expr {$middle + $y2}]
                 foreach x {-5.0 0 5.0} width {1.4 3.0 1.4} {
-                    ota_via $x $y 2 3 $width [expr {$y2 - $y1 - 0.4}]
+                    via_stack $x $y 2 3 $width [expr {$y2 - $y1 - 0.4}]
                 }
             } else {
-                ota_paint metal2 [expr {-$pair_span}] [expr {$middle + $y1}] $pair_span [expr {$middle + $y2}]
-                ota_via [dict get $riser $net] $y 2 3 0.6 [expr {$y2 - $y1}]
+                paint_rect metal2 [expr {-$pair_span}] [expr {$middle + $y1}] $pair_span [expr {$middle + $y2}]
+                via_stack [dict get $riser $net] $y 2 3 0.6 [expr {$y2 - $y1}]
             }
         }
         dict for {net y} $tracks {
-            ota_paint metal2 -11.8 [expr {$y - 0.2}] 11.8 [expr {$y + 0.2}]
-            ota_via [dict get $riser $net] $y 2 3 0.6 0.4
+            paint_rect metal2 -11.8 [expr {$y - 0.2}] 11.8 [expr {$y + 0.2}]
+            via_stack [dict get $riser $net] $y 2 3 0.6 0.4
         }
     }
 
@@ -313,15 +283,15 @@ proc draw_ota {} {
     set first [ota_column $tail_cmfb_x $ota_tail_cmfb_l $ota_tail_cmfb_nf 0]
     set cmi_x [dict get $riser cmi]
     set cmi_y [expr {($low + $high) / 2.0}]
-    ota_paint metal1 [expr {$first + 0.2}] $low [expr {$cmi_x + 0.3}] $high
-    ota_via $cmi_x $cmi_y 1 3
+    paint_rect metal1 [expr {$first + 0.2}] $low [expr {$cmi_x + 0.3}] $high
+    via_stack $cmi_x $cmi_y 1 3
     set middle [expr {$row2_top - $ota_pair_w / 2.0}]
     for {set k 0} {$k <= $ota_tail_cmfb_nf} {incr k} {
         set column [ota_column $tail_cmfb_x $ota_tail_cmfb_l $ota_tail_cmfb_nf $k]
         if {$k % 2 == 0} {
-            ota_paint metal1 [expr {$column - 0.115}] $row2_top [expr {$column + 0.115}] $pair_tap
+            paint_rect metal1 [expr {$column - 0.115}] $row2_top [expr {$column + 0.115}] $pair_tap
         } else {
-            ota_via $column [expr {$middle + 3.25}] 1 2 0.46 6.5
+            via_stack $column [expr {$middle + 3.25}] 1 2 0.46 6.5
         }
     }
 
@@ -331,8 +301,8 @@ proc draw_ota {} {
     ota_tap n [expr {$tie_left - 0.5}] [expr {$pair_bottom - 0.3}] $tie_left [expr {$row1_top + 0.3}]
     ota_tap n $tie_right [expr {$pair_bottom - 0.3}] [expr {$tie_right + 0.5}] [expr {$row1_top + 0.3}]
     ota_tap n $tie_left [expr {$pair_tap - 0.25}] $tie_right [expr {$pair_tap + 0.25}] 1
-    ota_paint metal1 -26 [expr {$pair_tap - 0.25}] 26 [expr {$pair_tap + 0.25}]
-    ota_paint nwell [expr {$tie_left - 0.7}] [expr {$pair_bottom - 0.5}] [expr {$tie_right + 0.7}] [expr {$row1_top + 0.5}]
+    paint_rect metal1 -26 [expr {$pair_tap - 0.25}] 26 [expr {$pair_tap + 0.25}]
+    paint_rect nwell [expr {$tie_left - 0.7}] [expr {$pair_bottom - 0.5}] [expr {$tie_right + 0.7}] [expr {$row1_top + 0.5}]
 
     # nmos cascodes under the pmos cascodes
     set ncascode_bottom [expr {$sink_tap + 1.25}]
@@ -345,22 +315,22 @@ proc draw_ota {} {
         set last [ota_column $x $ota_ncascode_l $ota_ncascode_nf $ota_ncascode_nf]
         set gate_x [expr {$side * $vcn_x}]
         set gate_y [expr {($low + $high) / 2.0}]
-        ota_paint metal1 [expr {$side < 0 ? $gate_x : $first + 0.2}] $low [expr {$side < 0 ? $last - 0.2 : $gate_x}] $high
-        ota_via $gate_x $gate_y 1 4
-        ota_paint metal4 [expr {$gate_x - 0.3}] $gate_y [expr {$gate_x + 0.3}] [dict get $track vcn]
-        ota_via $gate_x [dict get $track vcn] 2 4
+        paint_rect metal1 [expr {$side < 0 ? $gate_x : $first + 0.2}] $low [expr {$side < 0 ? $last - 0.2 : $gate_x}] $high
+        via_stack $gate_x $gate_y 1 4
+        paint_rect metal4 [expr {$gate_x - 0.3}] $gate_y [expr {$gate_x + 0.3}] [dict get $track vcn]
+        via_stack $gate_x [dict get $track vcn] 2 4
         for {set k 0} {$k <= $ota_ncascode_nf} {incr k} {
             set column [ota_column $x $ota_ncascode_l $ota_ncascode_nf $k]
             set y [expr {$k % 2 ? $ncascode_top - 1.0 : $ncascode_bottom + 1.0}]
-            ota_via $column $y 1 2 0.46 1.0
+            via_stack $column $y 1 2 0.46 1.0
         }
-        ota_paint metal2 [expr {$first - 0.23}] [expr {$ncascode_bottom + 0.5}] [expr {$last + 0.23}] [expr {$ncascode_bottom + 1.5}]
-        ota_via $x [expr {$ncascode_bottom + 1.0}] 2 3
-        ota_via $x [expr {$ncascode_top - 1.0}] 2 3
-        ota_paint metal3 [expr {$x - 0.25}] [expr {$ncascode_top - 1.0}] [expr {$x + 0.25}] 0
+        paint_rect metal2 [expr {$first - 0.23}] [expr {$ncascode_bottom + 0.5}] [expr {$last + 0.23}] [expr {$ncascode_bottom + 1.5}]
+        via_stack $x [expr {$ncascode_bottom + 1.0}] 2 3
+        via_stack $x [expr {$ncascode_top - 1.0}] 2 3
+        paint_rect metal3 [expr {$x - 0.25}] [expr {$ncascode_top - 1.0}] [expr {$x + 0.25}] 0
         set tap_x [expr {$x + $side * ($ncascode_edge + 0.6)}]
         ota_tap p [expr {$tap_x - 0.25}] [expr {$sink_tap + 0.25}] [expr {$tap_x + 0.25}] $ncascode_top
-        ota_paint locali [expr {$tap_x - 0.165}] $sink_tap [expr {$tap_x + 0.165}] [expr {$sink_tap + 0.5}]
+        paint_rect locali [expr {$tap_x - 0.165}] $sink_tap [expr {$tap_x + 0.165}] [expr {$sink_tap + 0.5}]
     }
 
     # sink row, references in the middle, halves mirrored
@@ -391,43 +361,43 @@ proc draw_ota {} {
         set drain [expr {$x + $out * ($l / 2.0 + 0.145)}]
         if {$net eq "dummy"} {
             foreach column [list $source $drain] {
-                ota_paint metal1 [expr {$column - 0.115}] $low [expr {$column + 0.115}] [expr {$sink_tap + 0.25}]
+                paint_rect metal1 [expr {$column - 0.115}] $low [expr {$column + 0.115}] [expr {$sink_tap + 0.25}]
             }
-            ota_paint metal1 [expr {$x - $l / 2.0 - 0.26}] $low [expr {$x + $l / 2.0 + 0.26}] $high
+            paint_rect metal1 [expr {$x - $l / 2.0 - 0.26}] $low [expr {$x + $l / 2.0 + 0.26}] $high
             continue
         }
         dict lappend span gate [expr {$x - $l / 2.0 + 0.02}] [expr {$x + $l / 2.0 - 0.02}]
         set gate_low $low
-        ota_paint metal1 [expr {$source - 0.115}] $sink_top [expr {$source + 0.115}] [expr {$sink_tap + 0.25}]
+        paint_rect metal1 [expr {$source - 0.115}] $sink_top [expr {$source + 0.115}] [expr {$sink_tap + 0.25}]
         if {[dict exists $rails $net]} {
-            ota_via $drain [dict get $rails $net] 1 2 0.46 0.6
+            via_stack $drain [dict get $rails $net] 1 2 0.46 0.6
             dict lappend span $net $drain
             continue
         }
         lappend gaps $drain
         if {[dict exists $strap $net]} {
             set y [dict get $strap $net]
-            ota_paint metal1 [expr {$drain - 0.115}] $sink_top [expr {$drain + 0.115}] $y
-            ota_via $drain $y 1 2 0.46 0.46
+            paint_rect metal1 [expr {$drain - 0.115}] $sink_top [expr {$drain + 0.115}] $y
+            via_stack $drain $y 1 2 0.46 0.46
             dict lappend span $net $drain
         } else {
             set y [expr {$sink_top + 3.3}]
             set x [dict get $pins $net]
-            ota_paint metal1 [expr {$drain - 0.115}] $sink_top [expr {$drain + 0.115}] $y
-            ota_via $drain $y 1 2 0.46 0.46
-            ota_paint metal2 [expr {min($x, $drain) - 0.23}] [expr {$y - 0.23}] [expr {max($x, $drain) + 0.23}] [expr {$y + 0.23}]
-            ota_via $x $y 2 4
-            ota_paint metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] -1.5
+            paint_rect metal1 [expr {$drain - 0.115}] $sink_top [expr {$drain + 0.115}] $y
+            via_stack $drain $y 1 2 0.46 0.46
+            paint_rect metal2 [expr {min($x, $drain) - 0.23}] [expr {$y - 0.23}] [expr {max($x, $drain) + 0.23}] [expr {$y + 0.23}]
+            via_stack $x $y 2 4
+            paint_rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] -1.5
         }
     }
     foreach net {ca cb} {
         set x [dict get $pins $net]
         set y [dict get $strap $net]
         set xs [concat [dict get $span $net] $x]
-        ota_paint metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.23}] [expr {$y - 0.23}] \
+        paint_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.23}] [expr {$y - 0.23}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.23}] [expr {$y + 0.23}]
-        ota_via $x $y 2 4
-        ota_paint metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] -1.5
+        via_stack $x $y 2 4
+        paint_rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] -1.5
     }
 
     # substrate ties along the sink row, opened where the reference drains pass
@@ -435,8 +405,8 @@ proc draw_ota {} {
     ota_tap p [expr {-$row_edge}] [expr {$sink_tap - 0.25}] $row_edge [expr {$sink_tap + 0.25}]
     set x1 [expr {-$row_edge}]
     foreach x [concat [lsort -real $gaps] [expr {$row_edge + 0.4}]] {
-        ota_paint metal1 $x1 [expr {$sink_tap - 0.25}] [expr {$x - 0.4}] [expr {$sink_tap + 0.25}]
-        ota_paint viali [expr {$x1 + 0.165}] [expr {$sink_tap - 0.085}] [expr {$x - 0.565}] [expr {$sink_tap + 0.085}]
+        paint_rect metal1 $x1 [expr {$sink_tap - 0.25}] [expr {$x - 0.4}] [expr {$sink_tap + 0.25}]
+        paint_rect viali [expr {$x1 + 0.165}] [expr {$sink_tap - 0.085}] [expr {$x - 0.565}] [expr {$sink_tap + 0.085}]
         set x1 [expr {$x + 0.4}]
     }
 
@@ -445,54 +415,54 @@ proc draw_ota {} {
     # where ibias rises.
     set ibias_x [dict get $pins ibias]
     set risers [concat [dict values $riser] $cascode_x -$cascode_x]
-    ota_paint metal4 [expr {-$row_edge}] [expr {$sink_top + 0.1}] [expr {$ibias_x - 0.8}] [expr {$sink_tap + 0.4}]
-    ota_paint metal4 [expr {$ibias_x + 0.8}] [expr {$sink_top + 0.1}] $row_edge [expr {$sink_tap + 0.4}]
+    paint_rect metal4 [expr {-$row_edge}] [expr {$sink_top + 0.1}] [expr {$ibias_x - 0.8}] [expr {$sink_tap + 0.4}]
+    paint_rect metal4 [expr {$ibias_x + 0.8}] [expr {$sink_top + 0.1}] $row_edge [expr {$sink_tap + 0.4}]
     for {set index 0} {$index < $count} {incr index} {
         set x [expr {($index - ($count - 1) / 2.0) * $ota_sink_pitch}]
         set clear 1
         foreach other $risers {
             if {abs($x - $other) < 1.0} {set clear 0}
         }
-        if {$clear} {ota_via $x $sink_tap 1 4 1.0 0.5}
+        if {$clear} {via_stack $x $sink_tap 1 4 1.0 0.5}
     }
 
     # sink gates, folding node rails and their risers
     set xs [dict get $span gate]
-    ota_paint metal1 [tcl::mathfunc::min {*}$xs] [expr {$sink_bottom - 0.9}] [tcl::mathfunc::max {*}$xs] [expr {$gate_low + 0.23}]
-    ota_via $ibias_x [expr {$sink_bottom - 0.55}] 1 4
-    ota_paint metal4 [expr {$ibias_x - 0.3}] [expr {$sink_bottom - 0.55}] [expr {$ibias_x + 0.3}] -1.5
+    paint_rect metal1 [tcl::mathfunc::min {*}$xs] [expr {$sink_bottom - 0.9}] [tcl::mathfunc::max {*}$xs] [expr {$gate_low + 0.23}]
+    via_stack $ibias_x [expr {$sink_bottom - 0.55}] 1 4
+    paint_rect metal4 [expr {$ibias_x - 0.3}] [expr {$sink_bottom - 0.55}] [expr {$ibias_x + 0.3}] -1.5
     foreach net {fn fp} side {-1 1} {
         set y [dict get $rails $net]
-        ota_paint metal2 [expr {0.1 - $row_edge}] [expr {$y - 0.3}] [expr {$row_edge - 0.1}] [expr {$y + 0.3}]
-        ota_via [expr {$side * $cascode_x}] $y 2 3 0.6 0.6
-        ota_paint metal3 [expr {$side * $cascode_x - 0.3}] $y [expr {$side * $cascode_x + 0.3}] [expr {$ncascode_bottom + 1.0}]
+        paint_rect metal2 [expr {0.1 - $row_edge}] [expr {$y - 0.3}] [expr {$row_edge - 0.1}] [expr {$y + 0.3}]
+        via_stack [expr {$side * $cascode_x}] $y 2 3 0.6 0.6
+        paint_rect metal3 [expr {$side * $cascode_x - 0.3}] $y [expr {$side * $cascode_x + 0.3}] [expr {$ncascode_bottom + 1.0}]
         set x [dict get $riser $net]
-        ota_via $x $y 2 3 0.6 0.6
-        ota_paint metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$row1_top - $ota_pair_w / 2.0 + 4.5}]
+        via_stack $x $y 2 3 0.6 0.6
+        paint_rect metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$row1_top - $ota_pair_w / 2.0 + 4.5}]
     }
 
     # tail risers from the load row, gate risers to the bottom pins
     set tail_top [expr {$load_top - 12.5}]
     set tail_low [expr {$row2_top - $ota_pair_w / 2.0 + 3.25}]
     foreach x {-5.0 0 5.0} width {1.4 3.0 1.4} {
-        ota_via $x $tail_top 2 3 $width 5.6
-        ota_paint metal3 [expr {$x - $width / 2.0}] $tail_low [expr {$x + $width / 2.0}] $tail_top
+        via_stack $x $tail_top 2 3 $width 5.6
+        paint_rect metal3 [expr {$x - $width / 2.0}] $tail_low [expr {$x + $width / 2.0}] $tail_top
     }
     foreach net {xp xn} {
         set x [dict get $riser $net]
-        ota_paint metal3 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$row1_top + 1.9}]
+        paint_rect metal3 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$row1_top + 1.9}]
     }
-    ota_paint metal3 [expr {$cmi_x - 0.3}] $bottom [expr {$cmi_x + 0.3}] $cmi_y
+    paint_rect metal3 [expr {$cmi_x - 0.3}] $bottom [expr {$cmi_x + 0.3}] $cmi_y
 
     # supplies
     foreach side {-1 1} {
         set x [expr {$side * 24}]
-        ota_via $x $load_tap 1 4 4.0 0.5
-        ota_via $x $pair_tap 1 4 4.0 0.5
-        ota_paint metal4 [expr {$x - 2}] $pair_tap [expr {$x + 2}] -1.5
+        via_stack $x $load_tap 1 4 4.0 0.5
+        via_stack $x $pair_tap 1 4 4.0 0.5
+        paint_rect metal4 [expr {$x - 2}] $pair_tap [expr {$x + 2}] -1.5
         set x [expr {$side * 48}]
-        ota_via $x $sink_tap 1 4 4.0 0.5
-        ota_paint metal4 [expr {$x - 2}] $sink_tap [expr {$x + 2}] -1.5
+        via_stack $x $sink_tap 1 4 4.0 0.5
+        paint_rect metal4 [expr {$x - 2}] $sink_tap [expr {$x + 2}] -1.5
     }
 
     # pins
@@ -501,19 +471,19 @@ proc draw_ota {} {
             set w [expr {$net in {vdd vss} ? 4.0 : 1.0}]
             if {[dict exists $track $net]} {
                 set y [dict get $track $net]
-                ota_via $x $y 2 3
-                ota_paint metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] 0
+                via_stack $x $y 2 3
+                paint_rect metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] 0
             } elseif {$net ni {outp outn pa pt}} {
-                ota_via $x -1.9 3 4 $w 0.6
-                ota_paint metal3 [expr {$x - $w / 2.0}] -2.2 [expr {$x + $w / 2.0}] 0
+                via_stack $x -1.9 3 4 $w 0.6
+                paint_rect metal3 [expr {$x - $w / 2.0}] -2.2 [expr {$x + $w / 2.0}] 0
             }
-            ota_paint metal3 [expr {$x - $w / 2.0}] -1 [expr {$x + $w / 2.0}] 0
+            paint_rect metal3 [expr {$x - $w / 2.0}] -1 [expr {$x + $w / 2.0}] 0
             label $net c metal3
         }
     }
     foreach net {xp xn cmi} {
         set x [dict get $riser $net]
-        ota_paint metal3 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] [expr {$bottom + 1}]
+        paint_rect metal3 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] [expr {$bottom + 1}]
         label $net c metal3
     }
 }
