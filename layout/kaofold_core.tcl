@@ -125,11 +125,13 @@ foreach row $order {
     lassign [dict get $tracks $row] t1 t2
     foreach net $row {
         set spans {}
+        set lower {}
         foreach span [edge_pins $ota_pins $net 0] {
             lassign $span x1 x2
             paint_rect metal3 $x1 0 $x2 $t2
             paint_rect via3 [expr {$x1 + 0.1}] [expr {$t1 + 0.1}] [expr {$x2 - 0.1}] [expr {$t2 - 0.1}]
             lappend spans $x1 $x2
+            lappend lower $span
         }
         foreach span [edge_pins $cmfb_pins $net 0] {
             lassign $span x1 x2
@@ -138,6 +140,14 @@ foreach row $order {
             paint_rect metal3 $x1 $t1 $x2 $channel
             paint_rect via3 [expr {$x1 + 0.1}] [expr {$t1 + 0.1}] [expr {$x2 - 0.1}] [expr {$t2 - 0.1}]
             lappend spans $x1 $x2
+
+            # a lower pin of the same net closer than the metal3 spacing is joined along the track
+            foreach other $lower {
+                lassign $other l1 l2
+                if {[overlap $other [list $x1 $x2] 0.3]} {
+                    paint_rect metal3 [expr {min($l1, $x1)}] $t1 [expr {max($l2, $x2)}] $t2
+                }
+            }
         }
         if {[llength $spans] < 4} {error "channel: net $net needs a pin on both parts"}
         set left [tcl::mathfunc::min {*}$spans]

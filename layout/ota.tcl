@@ -26,14 +26,25 @@ set ota_cmfb_tail_nf 2
 set ota_pmos_reference_w 23.33
 set ota_pmos_reference_l 1
 
-# row pitches and pin places
-set ota_sink_pitch 5.2
+# sink array rows from the top down, each as the net of its left half, the sinks in a half
+# and the reference fingers between the halves, each as {net drain}, with its drain facing
+# out from the axis or in towards it
+set ota_sink_fingers 35
+set ota_sink_rows {
+    {fn 9 {}}
+    {fp 9 {{ca in} {cb out}}}
+    {fp 8 {{ra out} {rb out} {rt out}}}
+    {fn 9 {{cb out} {ca in}}}
+}
+
+# row pitches and pin places, the reference drains' pins placed where they rise
+set ota_sink_pitch [expr {$ota_sink_l + 0.85}]
 set ota_load_pitch 2.0
 set ota_pair_pitch 1.4
 set ota_cascode_x 64.5
 set ota_top_pins {
-    outn -64.5 vss -48 vcp -40 vbp -34 ibias -29 vdd -24 ca -18.2 pa -9.1
-    ra -5.2 rb 0 rt 5.2 pt 9.1 vcn 13 cb 18.2 vdd 24 vbt 34 vss 48 outp 64.5
+    outn -64.5 vss -48 vcp -40 vbp -34 ibias -29 vdd -24 pa -9.1
+    pt 9.1 vcn 13 vdd 24 vbt 34 vss 48 outp 64.5
 }
 
 # Place a transistor by the centre of its diffusion in x and the top of its diffusion in y,
@@ -41,7 +52,7 @@ set ota_top_pins {
 # The generator puts the lower left corner of the instance box on the cursor box, and
 # that corner sits below the diffusion by the gate contact or the n-well edge. It also
 # rounds the finger width to 10 nm, so the width is rounded here first.
-proc ota_fet {name type w l nf gate x top} {
+proc ota_fet {name type w l nf gate x top {extra {}}} {
     set finger [format %.2f [expr {round($w / $nf * 100.0) / 100.0}]]
     set bottom [expr {$top - $finger}]
     set width [expr {$nf * ($l + 0.29) + 0.29}]
@@ -56,11 +67,11 @@ proc ota_fet {name type w l nf gate x top} {
         [expr {$x - $width / 2.0}] [expr {$bottom - $below}]
     if {$gate eq "top"} {
         magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $finger l $l nf $nf \
-            guard 0 topc 1 botc 0
+            guard 0 topc 1 botc 0 {*}$extra
         set low [expr {$bottom + $finger + $near}]
     } else {
         magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $finger l $l nf $nf \
-            guard 0 topc 0 botc 1
+            guard 0 topc 0 botc 1 {*}$extra
         set low [expr {$bottom - $near - 0.23}]
     }
     return [list $finger $low [expr {$low + 0.23}]]
@@ -101,9 +112,21 @@ proc draw_ota {} {
     set row2_bottom [expr {$row2_top - $ota_pair_w}]
     set pair_bottom [expr {min($row2_bottom, $row2_top - $ota_tail_cmfb_w / $ota_tail_cmfb_nf)}]
     set sink_top [expr {$pair_bottom - 6.15}]
-    set sink_bottom [expr {$sink_top - $ota_sink_w}]
     set sink_tap [expr {$sink_top + 0.7}]
-    set bottom [expr {floor(($sink_bottom - 2.5) * 20) / 20.0}]
+    set sink_ties [list $sink_tap]
+    set sink_tops {}
+    set top $sink_top
+    for {set row 0} {$row < [llength $ota_sink_rows]} {incr row} {
+        lappend sink_tops $top
+        set low [expr {$top - $ota_sink_w}]
+        if {$row % 2} {
+            lappend sink_ties [expr {$low - 0.7}]
+            set top [expr {$low - 1.4}]
+        } else {
+            set top [expr {$low - 1.28}]
+        }
+    }
+    set bottom [expr {floor(([lindex $sink_ties end] - 1.75) * 20) / 20.0}]
     set cascode_x $ota_cascode_x
     set vcn_x [expr {$cascode_x + 2.6}]
     set riser {xp -11.5 xn 11.5 fn -3.4 fp 3.4 cmi 14.5}
@@ -240,14 +263,16 @@ proc draw_ota {} {
         set nets [concat dummy $pattern dummy]
         for {set j 0} {$j < 10} {incr j} {
             set x [expr {($j - 4.5) * $ota_pair_pitch}]
-            lassign [ota_fet pair${row}_$j pfet $ota_pair_w $ota_pair_l 1 $gate $x $top] w low high
             set kind [lindex $nets $j]
+            set out [expr {$j % 2 ? 1 : -1}]
+            set half [expr {$row == 1 ? "-50" : "+50"}]
+            set cover [expr {$kind eq "dummy" ? {} : $out > 0 ? [list viasrc $half] : [list viadrn $half]}]
+            lassign [ota_fet pair${row}_$j pfet $ota_pair_w $ota_pair_l 1 $gate $x $top $cover] w low high
             if {$kind eq "dummy"} {
                 paint_rect metal1 [expr {$x - $ota_pair_l / 2.0 - 0.26}] [expr {min($low, $tap_end)}] \
                     [expr {$x + $ota_pair_l / 2.0 + 0.26}] [expr {max($high, $tap_end)}]
                 continue
             }
-            set out [expr {$x >= 0 ? 1 : -1}]
             set source [expr {$x - $out * ($ota_pair_l / 2.0 + 0.145)}]
             set drain [expr {$x + $out * ($ota_pair_l / 2.0 + 0.145)}]
             foreach column [list $source $drain] net [list tail [dict get {A fn B fp} $kind]] {
@@ -333,112 +358,206 @@ proc draw_ota {} {
         paint_rect locali [expr {$tap_x - 0.165}] $sink_tap [expr {$tap_x + 0.165}] [expr {$sink_tap + 0.5}]
     }
 
-    # sink row, references in the middle, halves mirrored
-    set half [concat [lrepeat 17 own other] own]
-    set nets dummy
-    foreach kind [lreverse $half] {lappend nets [dict get {own fn other fp} $kind]}
-    lappend nets ca cb ra rb rt cb ca
-    foreach kind $half {lappend nets [dict get {own fp other fn} $kind]}
-    lappend nets dummy
-    set count [llength $nets]
-    set size [list fn [list $ota_sink_w $ota_sink_l 1] fp [list $ota_sink_w $ota_sink_l 1] \
-        ra [list $ota_nmos_reference_w $ota_nmos_reference_l 1] rb [list $ota_nmos_reference_w $ota_nmos_reference_l 1] \
-        rt [list $ota_nmos_reference_w $ota_nmos_reference_l 1] ca [list $ota_cmfb_tail_w $ota_cmfb_tail_l $ota_cmfb_tail_nf] \
-        cb [list $ota_cmfb_tail_w $ota_cmfb_tail_l $ota_cmfb_tail_nf] dummy [list $ota_sink_w $ota_sink_l 1]]
-    set middle [expr {$sink_top - $ota_sink_w / 2.0}]
-    set rails [list fn [expr {$middle - 0.88}] fp [expr {$middle + 0.88}]]
-    set strap [list ca [expr {$sink_top + 1.7}] cb [expr {$sink_top + 2.5}]]
-    set gaps {}
-    set span [dict create]
-    set index 0
-    foreach net $nets {
-        lassign [dict get $size $net] w l nf
-        set x [expr {($index - ($count - 1) / 2.0) * $ota_sink_pitch}]
-        incr index
-        lassign [ota_fet sink$index nfet [expr {$w / $nf}] $l 1 bottom $x $sink_top] w low high
-        set out [expr {$x >= 0 ? 1 : -1}]
-        set source [expr {$x - $out * ($l / 2.0 + 0.145)}]
-        set drain [expr {$x + $out * ($l / 2.0 + 0.145)}]
-        if {$net eq "dummy"} {
-            foreach column [list $source $drain] {
-                paint_rect metal1 [expr {$column - 0.115}] $low [expr {$column + 0.115}] [expr {$sink_tap + 0.25}]
+    # sink array, sources to the tie beside their row, drains to the rail of their half
+    set sinks 0
+    set centres {}
+    foreach spec $ota_sink_rows {
+        incr sinks [lindex $spec 1]
+        foreach item [lindex $spec 2] {lappend centres [lindex $item 0]}
+    }
+    foreach net {ca cb ra rb rt} fingers [list $ota_cmfb_tail_nf $ota_cmfb_tail_nf 1 1 1] {
+        if {[llength [lsearch -all $centres $net]] != $fingers} {error "sink array: $net needs $fingers fingers"}
+    }
+    if {$sinks != $ota_sink_fingers} {error "sink array: $sinks sinks a side, not $ota_sink_fingers"}
+    set size [list fn [list $ota_sink_w $ota_sink_l] fp [list $ota_sink_w $ota_sink_l] \
+        ra [list $ota_nmos_reference_w $ota_nmos_reference_l] rb [list $ota_nmos_reference_w $ota_nmos_reference_l] \
+        rt [list $ota_nmos_reference_w $ota_nmos_reference_l] \
+        ca [list [expr {$ota_cmfb_tail_w / $ota_cmfb_tail_nf}] $ota_cmfb_tail_l] \
+        cb [list [expr {$ota_cmfb_tail_w / $ota_cmfb_tail_nf}] $ota_cmfb_tail_l] dummy [list $ota_sink_w $ota_sink_l]]
+    set rails [dict create]
+    set gate_span [dict create]
+    set verticals {}
+    set row 0
+    foreach spec $ota_sink_rows top $sink_tops {
+        lassign $spec left half centre
+        set right [dict get {fn fp fp fn} $left]
+        set nets [concat dummy [lrepeat $half $left] [lmap item $centre {lindex $item 0}] [lrepeat $half $right] dummy]
+        set count [llength $nets]
+        set gate [expr {$row % 2 ? "top" : "bottom"}]
+        set toward [expr {$row % 2 ? -1 : 1}]
+        set tie [lindex $sink_ties [expr {($row + 1) / 2}]]
+        set tie_far [expr {$tie + $toward * 0.25}]
+        set edge [expr {$toward > 0 ? $top : $top - $ota_sink_w}]
+        set middle [expr {$top - $ota_sink_w / 2.0}]
+        dict set rail_y $row [expr {$middle - $toward * 0.9}]
+        set via_y [expr {$middle + $toward * 0.9}]
+        set near [expr {$toward > 0 ? "-" : "+"}]
+        set far [expr {$toward > 0 ? "+" : "-"}]
+        for {set index 0} {$index < $count} {incr index} {
+            set net [lindex $nets $index]
+            set x [expr {($index - ($count - 1) / 2.0) * $ota_sink_pitch}]
+            lassign [dict get $size $net] w l
+            set out [expr {$x >= 0 ? 1 : -1}]
+            set slot [expr {$index - 1 - $half}]
+            set rank [expr {$slot < 0 ? -1 - $slot : $slot - [llength $centre]}]
+            set drain_cover ${far}50
+            if {$slot >= 0 && $slot < [llength $centre]} {
+                if {[lindex $centre $slot 1] eq "in"} {set out [expr {-$out}]}
+                set drain_cover ${near}50
+            } elseif {$rank % 2} {
+                set out [expr {-$out}]
             }
-            paint_rect metal1 [expr {$x - $l / 2.0 - 0.26}] $low [expr {$x + $l / 2.0 + 0.26}] $high
-            continue
+            if {$net eq "dummy"} {
+                set cover {}
+            } elseif {$out > 0} {
+                set cover [list viasrc $drain_cover viadrn ${near}40]
+            } else {
+                set cover [list viadrn $drain_cover viasrc ${near}40]
+            }
+            lassign [ota_fet sink${row}_$index nfet $w $l 1 $gate $x $top $cover] w low high
+            set source [expr {$x - $out * ($l / 2.0 + 0.145)}]
+            set drain [expr {$x + $out * ($l / 2.0 + 0.145)}]
+            if {$net eq "dummy"} {
+                foreach column [list $source $drain] {
+                    paint_rect metal1 [expr {$column - 0.115}] [expr {$toward > 0 ? $low : $high}] \
+                        [expr {$column + 0.115}] $tie_far
+                }
+                paint_rect metal1 [expr {$x - $l / 2.0 - 0.26}] $low [expr {$x + $l / 2.0 + 0.26}] $high
+                continue
+            }
+            dict lappend gate_span $row [expr {$x - $l / 2.0 + 0.02}] [expr {$x + $l / 2.0 - 0.02}]
+            dict set contact $row [list $low $high]
+            paint_rect metal1 [expr {$source - 0.115}] [expr {$edge - $toward * 0.5}] [expr {$source + 0.115}] $tie_far
+            if {$net in {fn fp}} {
+                via_stack $drain [dict get $rail_y $row] 1 2 0.46 0.5
+                dict lappend rails [list $row $net] $drain
+            } else {
+                via_stack $drain $via_y 1 4 0.46 0.6
+                lappend verticals [list $net $drain $via_y]
+            }
         }
-        dict lappend span gate [expr {$x - $l / 2.0 + 0.02}] [expr {$x + $l / 2.0 - 0.02}]
-        set gate_low $low
-        paint_rect metal1 [expr {$source - 0.115}] $sink_top [expr {$source + 0.115}] [expr {$sink_tap + 0.25}]
-        if {[dict exists $rails $net]} {
-            via_stack $drain [dict get $rails $net] 1 2 0.46 0.6
-            dict lappend span $net $drain
-            continue
+        dict set row_edge $row [expr {($count - 1) / 2.0 * $ota_sink_pitch + $ota_sink_l / 2.0 + 0.29}]
+        incr row
+    }
+
+    # Each half row holds one folding node, and the halves cross over from row to row, so
+    # each node is in common centroid and its rails run half the array's width. The halves
+    # of rows 0 and 3 join on the inner spines, which rise to the pair, and those of rows 1
+    # and 2 on the outer spines, which rise to the lower row of the pair.
+    set spine_inner [dict get $riser fn]
+    set spine_inner [expr {abs($spine_inner)}]
+    set spine_outer [expr {$spine_inner + 2.9}]
+    set spines [dict create]
+    dict for {key xs} $rails {
+        lassign $key row net
+        set side [expr {[lindex $xs 0] < 0 ? -1 : 1}]
+        set spine [expr {$side * ([lindex $ota_sink_rows $row 0] eq "fn" ? $spine_inner : $spine_outer)}]
+        set y [dict get $rail_y $row]
+        lappend xs $spine
+        if {$row == 0} {
+            set x [expr {$side * $cascode_x}]
+            lappend xs $x
+            via_stack $x $y 2 3 0.6 0.5
+            paint_rect metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$ncascode_bottom + 1.0}]
         }
-        lappend gaps $drain
-        if {[dict exists $strap $net]} {
-            set y [dict get $strap $net]
-            paint_rect metal1 [expr {$drain - 0.115}] $sink_top [expr {$drain + 0.115}] $y
-            via_stack $drain $y 1 2 0.46 0.46
-            dict lappend span $net $drain
+        paint_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.25}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.25}]
+        via_stack $spine $y 2 3 0.6 0.5
+        set xs [lsort -real $xs]
+        foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+            if {$x2 - $x1 < 1.0} {paint_rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]}
+        }
+        dict lappend spines [list $spine $net] $y
+    }
+    set pair_middle [expr {$row2_top - $ota_pair_w / 2.0}]
+    dict for {key ys} $spines {
+        lassign $key x net
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
+        if {abs($x) < $spine_outer} {
+            set high [expr {$row1_top - $ota_pair_w / 2.0 + 4.5}]
         } else {
-            set y [expr {$sink_top + 3.3}]
-            set x [dict get $pins $net]
-            paint_rect metal1 [expr {$drain - 0.115}] $sink_top [expr {$drain + 0.115}] $y
-            via_stack $drain $y 1 2 0.46 0.46
-            paint_rect metal2 [expr {min($x, $drain) - 0.23}] [expr {$y - 0.23}] [expr {max($x, $drain) + 0.23}] [expr {$y + 0.23}]
-            via_stack $x $y 2 4
-            paint_rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] -1.5
+            set high [expr {$pair_middle + [dict get {fn -4.0 fp -1.5} $net]}]
+            via_stack $x $high 2 3 0.6 1.0
         }
-    }
-    foreach net {ca cb} {
-        set x [dict get $pins $net]
-        set y [dict get $strap $net]
-        set xs [concat [dict get $span $net] $x]
-        paint_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.23}] [expr {$y - 0.23}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.23}] [expr {$y + 0.23}]
-        via_stack $x $y 2 4
-        paint_rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] -1.5
+        paint_rect metal3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
     }
 
-    # substrate ties along the sink row, opened where the reference drains pass
-    set row_edge [expr {($count - 1) / 2.0 * $ota_sink_pitch + $ota_sink_l / 2.0 + 0.29}]
-    ota_tap p [expr {-$row_edge}] [expr {$sink_tap - 0.25}] $row_edge [expr {$sink_tap + 0.25}]
-    set x1 [expr {-$row_edge}]
-    foreach x [concat [lsort -real $gaps] [expr {$row_edge + 0.4}]] {
-        paint_rect metal1 $x1 [expr {$sink_tap - 0.25}] [expr {$x - 0.4}] [expr {$sink_tap + 0.25}]
-        paint_rect viali [expr {$x1 + 0.165}] [expr {$sink_tap - 0.085}] [expr {$x - 0.565}] [expr {$sink_tap + 0.085}]
-        set x1 [expr {$x + 0.4}]
-    }
-
-    # Metal1 alone would leave the outer sink sources millivolts above the references, so a
-    # metal4 strap over the ties carries the sink currents to the supply risers. It is split
-    # where ibias rises.
+    # sink gates, two rows to a bar, and ibias rising from both bars
     set ibias_x [dict get $pins ibias]
-    set risers [concat [dict values $riser] $cascode_x -$cascode_x]
-    paint_rect metal4 [expr {-$row_edge}] [expr {$sink_top + 0.1}] [expr {$ibias_x - 0.8}] [expr {$sink_tap + 0.4}]
-    paint_rect metal4 [expr {$ibias_x + 0.8}] [expr {$sink_top + 0.1}] $row_edge [expr {$sink_tap + 0.4}]
-    for {set index 0} {$index < $count} {incr index} {
-        set x [expr {($index - ($count - 1) / 2.0) * $ota_sink_pitch}]
-        set clear 1
-        foreach other $risers {
-            if {abs($x - $other) < 1.0} {set clear 0}
+    set bar_y {}
+    foreach {upper lower} {0 1 2 3} {
+        set a [dict get $gate_span $upper]
+        set b [dict get $gate_span $lower]
+        lassign [dict get $contact $upper] a_low a_high
+        lassign [dict get $contact $lower] b_low b_high
+        paint_rect metal1 [tcl::mathfunc::min {*}$a] $a_low [tcl::mathfunc::max {*}$a] $a_high
+        paint_rect metal1 [tcl::mathfunc::min {*}$b] $b_low [tcl::mathfunc::max {*}$b] $b_high
+        paint_rect metal1 [expr {max([tcl::mathfunc::min {*}$a], [tcl::mathfunc::min {*}$b])}] $b_low \
+            [expr {min([tcl::mathfunc::max {*}$a], [tcl::mathfunc::max {*}$b])}] $a_high
+        set y [expr {($b_low + $a_high) / 2.0}]
+        lappend bar_y $y
+        via_stack $ibias_x $y 1 4
+    }
+    paint_rect metal4 [expr {$ibias_x - 0.3}] [tcl::mathfunc::min {*}$bar_y] [expr {$ibias_x + 0.3}] -1.5
+
+    # reference drains rise in metal4 to their pins, two close columns of one net as one
+    set columns {}
+    foreach item [lsort -real -index 1 $verticals] {
+        lassign $item net x y
+        set last [lindex $columns end]
+        if {[llength $last] && [lindex $last 0] eq $net && $x - [lindex $last 2] < 1.5} {
+            set columns [lreplace $columns end end [list $net [lindex $last 1] $x [expr {min($y, [lindex $last 3])}]]]
+        } else {
+            lappend columns [list $net $x $x $y]
         }
-        if {$clear} {via_stack $x $sink_tap 1 4 1.0 0.5}
+    }
+    set blocked [list [list [expr {$ibias_x - 0.8}] [expr {$ibias_x + 0.8}] [tcl::mathfunc::min {*}$bar_y]]]
+    foreach column $columns {
+        lassign $column net x1 x2 y
+        paint_rect metal4 [expr {$x1 - 0.3}] $y [expr {$x2 + 0.3}] -1.5
+        dict lappend pins $net [expr {($x1 + $x2) / 2.0}]
+        lappend blocked [list [expr {$x1 - 0.8}] [expr {$x2 + 0.8}] $y]
     }
 
-    # sink gates, folding node rails and their risers
-    set xs [dict get $span gate]
-    paint_rect metal1 [tcl::mathfunc::min {*}$xs] [expr {$sink_bottom - 0.9}] [tcl::mathfunc::max {*}$xs] [expr {$gate_low + 0.23}]
-    via_stack $ibias_x [expr {$sink_bottom - 0.55}] 1 4
-    paint_rect metal4 [expr {$ibias_x - 0.3}] [expr {$sink_bottom - 0.55}] [expr {$ibias_x + 0.3}] -1.5
-    foreach net {fn fp} side {-1 1} {
-        set y [dict get $rails $net]
-        paint_rect metal2 [expr {0.1 - $row_edge}] [expr {$y - 0.3}] [expr {$row_edge - 0.1}] [expr {$y + 0.3}]
-        via_stack [expr {$side * $cascode_x}] $y 2 3 0.6 0.6
-        paint_rect metal3 [expr {$side * $cascode_x - 0.3}] $y [expr {$side * $cascode_x + 0.3}] [expr {$ncascode_bottom + 1.0}]
-        set x [dict get $riser $net]
-        via_stack $x $y 2 3 0.6 0.6
-        paint_rect metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$row1_top - $ota_pair_w / 2.0 + 4.5}]
+    # substrate ties between the rows
+    # Each tie carries a metal4 strap to the vss risers, so the outer sink sources sit no
+    # higher than the references. The strap is split where ibias and the references rise.
+    set risers [concat [dict values $riser] [lmap key [dict keys $spines] {lindex $key 0}] $cascode_x -$cascode_x]
+    set ncascode_edge [expr {$ota_ncascode_nf * ($ota_ncascode_l + 0.29) / 2.0 + 0.145}]
+    set index 0
+    foreach tie $sink_ties {
+        set reach 0
+        foreach row [list [expr {2 * $index - 1}] [expr {2 * $index}]] {
+            if {[dict exists $row_edge $row]} {set reach [expr {max($reach, [dict get $row_edge $row])}]}
+        }
+        set strap $reach
+        if {$index == 0} {set reach [expr {$cascode_x + $ncascode_edge + 0.85}]}
+        ota_tap p [expr {-$reach}] [expr {$tie - 0.25}] $reach [expr {$tie + 0.25}] 1
+        set cuts {}
+        foreach block $blocked {
+            lassign $block x1 x2 y
+            if {$y < $tie} {lappend cuts [list $x1 $x2]}
+        }
+        set x1 [expr {-$strap}]
+        foreach cut [lsort -real -index 0 $cuts] {
+            lassign $cut left right
+            if {$left > $x1} {paint_rect metal4 $x1 [expr {$tie - 0.4}] $left [expr {$tie + 0.4}]}
+            set x1 [expr {max($x1, $right)}]
+        }
+        paint_rect metal4 $x1 [expr {$tie - 0.4}] $strap [expr {$tie + 0.4}]
+        for {set x [expr {-floor($strap / $ota_sink_pitch) * $ota_sink_pitch}]} {$x < $strap - 1.0} \
+                {set x [expr {$x + $ota_sink_pitch}]} {
+            set clear [expr {abs($x) < $strap - 1.0}]
+            foreach other $risers {
+                if {abs($x - $other) < 1.3} {set clear 0}
+            }
+            foreach cut $cuts {
+                lassign $cut left right
+                if {$x > $left - 0.6 && $x < $right + 0.6} {set clear 0}
+            }
+            if {$clear} {via_stack $x $tie 1 4 1.0 0.5}
+        }
+        incr index
     }
 
     # tail risers from the load row, gate risers to the bottom pins
@@ -461,8 +580,8 @@ proc draw_ota {} {
         via_stack $x $pair_tap 1 4 4.0 0.5
         paint_rect metal4 [expr {$x - 2}] $pair_tap [expr {$x + 2}] -1.5
         set x [expr {$side * 48}]
-        via_stack $x $sink_tap 1 4 4.0 0.5
-        paint_rect metal4 [expr {$x - 2}] $sink_tap [expr {$x + 2}] -1.5
+        foreach tie $sink_ties {via_stack $x $tie 1 4 4.0 0.5}
+        paint_rect metal4 [expr {$x - 2}] [lindex $sink_ties end] [expr {$x + 2}] -1.5
     }
 
     # pins
