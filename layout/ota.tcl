@@ -130,6 +130,7 @@ proc draw_ota {} {
     set cascode_x $ota_cascode_x
     set vcn_x [expr {$cascode_x + 2.6}]
     set riser {xp -11.5 xn 11.5 fn -3.4 fp 3.4 cmi 14.5}
+    set tail_riser_x 5.8
     set pins [dict create]
     foreach {net x} $ota_top_pins {dict lappend pins $net $x}
 
@@ -251,12 +252,14 @@ proc draw_ota {} {
         if {$row == 1} {
             set gate top
             set tracks [list xn [expr {$top + 1.1}] xp [expr {$top + 1.9}]]
-            set rails {fp {3.5 4.5} fn {1 2} tail {-6.5 0}}
+            set rails {fp {3.7 4.3} fn {1.2 1.8} tail {-14.4 -11.4}}
+            set covers {fn 14 fp -40}
             set tap_end [expr {$pair_tap - 0.25}]
         } else {
             set gate bottom
             set tracks [list xp [expr {$top - $ota_pair_w - 1.1}] xn [expr {$top - $ota_pair_w - 1.9}]]
-            set rails {fn {-4.5 -3.5} fp {-2 -1} tail {0 6.5}}
+            set rails {fn {-4.3 -3.7} fp {-1.8 -1.2} tail {11.4 14.4}}
+            set covers {fn +40 fp 14}
             set tap_end [expr {$pair_tap + 0.25}]
         }
         set middle [expr {$top - $ota_pair_w / 2.0}]
@@ -265,8 +268,10 @@ proc draw_ota {} {
             set x [expr {($j - 4.5) * $ota_pair_pitch}]
             set kind [lindex $nets $j]
             set out [expr {$j % 2 ? 1 : -1}]
-            set half [expr {$row == 1 ? "-50" : "+50"}]
-            set cover [expr {$kind eq "dummy" ? {} : $out > 0 ? [list viasrc $half] : [list viadrn $half]}]
+            set cover {}
+            if {$kind ne "dummy"} {
+                set cover [list [expr {$out > 0 ? "viasrc" : "viadrn"}] [dict get $covers [dict get {A fn B fp} $kind]]]
+            }
             lassign [ota_fet pair${row}_$j pfet $ota_pair_w $ota_pair_l 1 $gate $x $top $cover] w low high
             if {$kind eq "dummy"} {
                 paint_rect metal1 [expr {$x - $ota_pair_l / 2.0 - 0.26}] [expr {min($low, $tap_end)}] \
@@ -289,7 +294,7 @@ proc draw_ota {} {
             if {$net eq "tail"} {
                 set x2 [expr {$row == 2 ? $tail_cmfb_edge - 0.3 : $pair_span}]
                 paint_rect metal2 [expr {-$pair_span}] [expr {$middle + $y1}] $x2 [expr {$middle + $y2}]
-                foreach x {-5.0 0 5.0} width {1.4 3.0 1.4} {
+                foreach x [list -$tail_riser_x 0 $tail_riser_x] width {1.4 3.0 1.4} {
                     via_stack $x $y 2 3 $width [expr {$y2 - $y1 - 0.4}]
                 }
             } else {
@@ -316,7 +321,7 @@ proc draw_ota {} {
         if {$k % 2 == 0} {
             paint_rect metal1 [expr {$column - 0.115}] $row2_top [expr {$column + 0.115}] $pair_tap
         } else {
-            via_stack $column [expr {$middle + 3.25}] 1 2 0.46 6.5
+            via_stack $column [expr {$middle + 12.9}] 1 2 0.46 3.0
         }
     }
 
@@ -400,7 +405,7 @@ proc draw_ota {} {
             set out [expr {$x >= 0 ? 1 : -1}]
             set slot [expr {$index - 1 - $half}]
             set rank [expr {$slot < 0 ? -1 - $slot : $slot - [llength $centre]}]
-            set drain_cover ${far}50
+            set drain_cover ${far}35
             if {$slot >= 0 && $slot < [llength $centre]} {
                 if {[lindex $centre $slot 1] eq "in"} {set out [expr {-$out}]}
                 set drain_cover ${near}50
@@ -460,12 +465,15 @@ proc draw_ota {} {
             via_stack $x $y 2 3 0.6 0.5
             paint_rect metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$ncascode_bottom + 1.0}]
         }
-        paint_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.25}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.25}]
+        paint_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.15}]
         via_stack $spine $y 2 3 0.6 0.5
         set xs [lsort -real $xs]
         foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
-            if {$x2 - $x1 < 1.0} {paint_rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]}
+            if {$x2 - $x1 < 1.0} {
+                paint_rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+                paint_rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+            }
         }
         dict lappend spines [list $spine $net] $y
     }
@@ -477,7 +485,7 @@ proc draw_ota {} {
             set high [expr {$row1_top - $ota_pair_w / 2.0 + 4.5}]
         } else {
             set high [expr {$pair_middle + [dict get {fn -4.0 fp -1.5} $net]}]
-            via_stack $x $high 2 3 0.6 1.0
+            via_stack $x $high 2 3 0.6 0.6
         }
         paint_rect metal3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
     }
@@ -562,8 +570,8 @@ proc draw_ota {} {
 
     # tail risers from the load row, gate risers to the bottom pins
     set tail_top [expr {$load_top - 12.5}]
-    set tail_low [expr {$row2_top - $ota_pair_w / 2.0 + 3.25}]
-    foreach x {-5.0 0 5.0} width {1.4 3.0 1.4} {
+    set tail_low [expr {$row2_top - $ota_pair_w / 2.0 + 11.4}]
+    foreach x [list -$tail_riser_x 0 $tail_riser_x] width {1.4 3.0 1.4} {
         via_stack $x $tail_top 2 3 $width 5.6
         paint_rect metal3 [expr {$x - $width / 2.0}] $tail_low [expr {$x + $width / 2.0}] $tail_top
     }
