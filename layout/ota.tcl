@@ -27,13 +27,13 @@ set ota_pmos_reference_w 23.33
 set ota_pmos_reference_l 1
 
 # sink array rows from the top down, each as the net of its left half, the sinks in a half
-# and the reference fingers between the halves, each as {net drain}, with its drain facing
-# out from the axis or in towards it
+# and the reference fingers between the halves, each as {net drain ?x?}, with its drain
+# facing out from the axis or in towards it and, if x is given, rising at x
 set ota_sink_fingers 35
 set ota_sink_rows {
     {fn 9 {}}
     {fp 9 {{ca in} {cb out}}}
-    {fp 8 {{ra out} {rb out} {rt out}}}
+    {fp 8 {{ra out} {rb out 1.6} {rt out}}}
     {fn 9 {{cb out} {ca in}}}
 }
 
@@ -253,13 +253,13 @@ proc draw_ota {} {
             set gate top
             set tracks [list xn [expr {$top + 1.1}] xp [expr {$top + 1.9}]]
             set rails {fp {3.7 4.3} fn {1.2 1.8} tail {-14.4 -11.4}}
-            set covers {fn 14 fp -40}
+            set covers {fn 10 fp -37}
             set tap_end [expr {$pair_tap - 0.25}]
         } else {
             set gate bottom
             set tracks [list xp [expr {$top - $ota_pair_w - 1.1}] xn [expr {$top - $ota_pair_w - 1.9}]]
             set rails {fn {-4.3 -3.7} fp {-1.8 -1.2} tail {11.4 14.4}}
-            set covers {fn +40 fp 14}
+            set covers {fn +37 fp 10}
             set tap_end [expr {$pair_tap + 0.25}]
         }
         set middle [expr {$top - $ota_pair_w / 2.0}]
@@ -405,7 +405,7 @@ proc draw_ota {} {
             set out [expr {$x >= 0 ? 1 : -1}]
             set slot [expr {$index - 1 - $half}]
             set rank [expr {$slot < 0 ? -1 - $slot : $slot - [llength $centre]}]
-            set drain_cover ${far}35
+            set drain_cover ${far}20
             if {$slot >= 0 && $slot < [llength $centre]} {
                 if {[lindex $centre $slot 1] eq "in"} {set out [expr {-$out}]}
                 set drain_cover ${near}50
@@ -437,7 +437,15 @@ proc draw_ota {} {
                 via_stack $drain [dict get $rail_y $row] 1 2 0.46 0.5
                 dict lappend rails [list $row $net] $drain
             } else {
-                via_stack $drain $via_y 1 4 0.46 0.6
+                set rise [lindex $centre $slot 2]
+                if {$rise eq ""} {
+                    via_stack $drain $via_y 1 4 0.46 0.6
+                } else {
+                    via_stack $drain $via_y 1 2 0.46 0.6
+                    paint_rect metal2 $drain [expr {$via_y - 0.3}] $rise [expr {$via_y + 0.3}]
+                    via_stack $rise $via_y 2 4 0.46 0.6
+                    set drain $rise
+                }
                 lappend verticals [list $net $drain $via_y]
             }
         }
@@ -546,15 +554,9 @@ proc draw_ota {} {
             lassign $block x1 x2 y
             if {$y < $tie} {lappend cuts [list $x1 $x2]}
         }
-        set x1 [expr {-$strap}]
-        foreach cut [lsort -real -index 0 $cuts] {
-            lassign $cut left right
-            if {$left > $x1} {paint_rect metal4 $x1 [expr {$tie - 0.4}] $left [expr {$tie + 0.4}]}
-            set x1 [expr {max($x1, $right)}]
-        }
-        paint_rect metal4 $x1 [expr {$tie - 0.4}] $strap [expr {$tie + 0.4}]
+        set vias {}
         for {set x [expr {-floor($strap / $ota_sink_pitch) * $ota_sink_pitch}]} {$x < $strap - 1.0} \
-                {set x [expr {$x + $ota_sink_pitch}]} {
+                {set x [expr {$x + $ota_sink_pitch / 2.0}]} {
             set clear [expr {abs($x) < $strap - 1.0}]
             foreach other $risers {
                 if {abs($x - $other) < 1.3} {set clear 0}
@@ -563,7 +565,23 @@ proc draw_ota {} {
                 lassign $cut left right
                 if {$x > $left - 0.6 && $x < $right + 0.6} {set clear 0}
             }
-            if {$clear} {via_stack $x $tie 1 4 1.0 0.5}
+            if {$clear} {
+                via_stack $x $tie 1 4 1.0 0.5
+                lappend vias $x
+            }
+        }
+
+        # pieces of the strap that no via reaches would only float, so they are left out
+        set edges [list [expr {-$strap}]]
+        foreach cut [lsort -real -index 0 $cuts] {lappend edges {*}$cut}
+        lappend edges $strap
+        foreach {left right} $edges {
+            if {$right <= $left} continue
+            set used 0
+            foreach x $vias {
+                if {$x > $left && $x < $right} {set used 1}
+            }
+            if {$used} {paint_rect metal4 $left [expr {$tie - 0.4}] $right [expr {$tie + 0.4}]}
         }
         incr index
     }
