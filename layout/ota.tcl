@@ -33,8 +33,8 @@ set ota_sink_fingers 35
 set ota_sink_rows {
     {fn 9 {}}
     {fp 9 {{ca in} {cb out}}}
-    {fp 8 {{ra out} {rb out 1.6} {rt out}}}
-    {fn 9 {{cb out} {ca in}}}
+    {fp 8 {{ra out} {rb out 1.2} {rt out}}}
+    {fn 9 {{cb out} {ca in -0.28}}}
 }
 
 # row pitches and pin places, the reference drains' pins placed where they rise
