@@ -56,7 +56,7 @@ clkgen-flow:
 layout: build/layout/kaofold_core.gds
 
 # Magic goes on after a script error, so the GDS, written last, is the proof of a clean run.
-build/layout/kaofold_core.gds: $(wildcard layout/*.tcl)
+build/layout/kaofold_core.gds: $(filter-out layout/antenna.tcl,$(wildcard layout/*.tcl))
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kaofold_core.tcl \

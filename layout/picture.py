@@ -11,4 +11,6 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(png, 1200, 900)
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 640
+view.save_image(png, width, round(width * box.height() / box.width()))
