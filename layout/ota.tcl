@@ -37,14 +37,15 @@ set ota_sink_rows {
     {fn 9 {{cb out} {ca in -0.28}}}
 }
 
-# row pitches and pin places, the reference drains' pins placed where they rise
+# row pitches, the gap between the load row and its cascodes, and pin places (the outputs'
+# and the reference drains' pins are placed where those nets rise)
 set ota_sink_pitch [expr {$ota_sink_l + 0.85}]
 set ota_load_pitch 2.0
 set ota_pair_pitch 1.4
-set ota_cascode_x 64.5
+set ota_cascode_gap 1.0
 set ota_top_pins {
-    outn -64.5 vss -48 vcp -40 vbp -34 ibias -29 vdd -24 pa -9.1
-    pt 9.1 vcn 13 vdd 24 vbt 34 vss 48 outp 64.5
+    vss -48 vcp -40 vbp -34 ibias -29 vdd -24 pa -9.1
+    pt 9.1 vcn 13 vdd 24 vbt 34 vss 48
 }
 
 # Place a transistor by the centre of its diffusion in x and the top of its diffusion in y,
@@ -127,8 +128,6 @@ proc draw_ota {} {
         }
     }
     set bottom [expr {floor(([lindex $sink_ties end] - 1.75) * 20) / 20.0}]
-    set cascode_x $ota_cascode_x
-    set vcn_x [expr {$cascode_x + 2.6}]
     set riser {xp -11.5 xn 11.5 fn -3.4 fp 3.4 cmi 14.5}
     set tail_riser_x 5.8
     set pins [dict create]
@@ -177,8 +176,14 @@ proc draw_ota {} {
     ota_tap n [expr {-$load_edge}] [expr {$load_tap - 0.25}] $load_edge [expr {$load_tap + 0.25}] 1
     via_stack 0 $load_tap 1 2 [expr {2 * $load_edge}] 0.5
 
-    # pmos cascodes beside the load row
+    # cascodes and the output pins just beyond the load row
     set pcascode_edge [expr {$ota_pcascode_nf * ($ota_pcascode_l + 0.29) / 2.0 + 0.145}]
+    set cascode_x [expr {$load_edge + $ota_cascode_gap + $pcascode_edge}]
+    set vcn_x [expr {$cascode_x + 2.6}]
+    dict lappend pins outn -$cascode_x
+    dict lappend pins outp $cascode_x
+
+    # pmos cascodes beside the load row
     foreach side {-1 1} name {xm7 xm8} source_net {pn pp} {
         set x [expr {$side * $cascode_x}]
         lassign [ota_fet $name pfet $ota_pcascode_w $ota_pcascode_l $ota_pcascode_nf top $x $load_top] w low high
