@@ -263,7 +263,7 @@ the row names fewer.
      - switch_ron
    * - Core area
      -
-     - 410.8 x 209.9 um
+     - 148.0 x 225.7 um
      -
      - layout
      - layout
@@ -402,8 +402,8 @@ Layout
 .. image:: kaofold_core_layout.png
    :width: 100%
 
-The core is 410.8 um by 209.9 um (layout) and passes DRC in KLayout and in Magic's full rules
-and LVS in netgen (core). ``doc/layout.rst`` describes it.
+The core is 148.0 um by 225.7 um (layout) and passes DRC in KLayout and in Magic's full rules,
+LVS in netgen and Magic's antenna check (core). ``doc/layout.rst`` describes it.
 
 Limitations
 -----------
@@ -411,7 +411,7 @@ Limitations
 - The switch network and the clock generator are not drawn. Their figures come from their
   schematics, with estimated wire loads of 5 fF on the clock generator's nets and 20 fF on
   the nets between blocks.
-- Antenna and density rules are not run on the core.
+- Density rules are not run on the core.
 - The SFDR at 1.6 Vpp is below the 70 dB stretch row at tt and at the slow corners, on the
   model (CI, ``model``). At tt (69.1 dB) and ss_hot (45.6 dB) the OTA's compression sets it,
   because its cascodes leave saturation near the ends of that swing, most of all at 1.62 V and

@@ -203,3 +203,29 @@ clkgen_flow``.
      - Only the delay chains and the nets between their stages are kept as instantiated
        (``flow/keep.tcl``). The routed block is therefore a timing and routing check of the
        logic, not the netlist that the transistor benches simulate.
+   * - ``signoff extract signoff/kaofold_core.toml``, tt, on the first folded sink array:
+       ``fn`` 153.2 fF and ``fp`` 155.4 fF of wiring, against the 103 fF set for the fold.
+     - Each drain of the pair and of the sinks lay 0.3 to 0.5 um from the next finger's
+       source, and every drain column carried metal1 over its whole height, beside its gate
+       and under the pair's 6.5 um tail rails. Folding the row had only shortened the rails.
+     - Neighbouring fingers face each other with like terminals, and a drain carries metal1
+       only over the part of its column that meets its rail, which gave 118.5 and 120.7 fF.
+       Moving the pair's tail rails to the row ends and narrowing the sink rails to 0.3 um gave
+       103.2 and 105.5 fF. Inner spines at 3.8 um from the axis in place of 3.4 um gave 104.2
+       and 105.6 fF and were dropped. Leaving out the strap pieces that no via reached and
+       raising the centre reference's drain 1.2 um from the axis gave 101.8 and 102.6 fF.
+   * - LVS of the folded core: the sinks' sources open, once their metal1 was cut back
+       towards the tie.
+     - The generator's contact metal1 starts 0.085 um inside the diffusion, so a strap drawn
+       from the diffusion edge to the tie did not reach it. For a device of one finger the
+       generator's ``viasrc`` also sets the right-hand column and ``viadrn`` the left-hand
+       one, so the cover of each column was swapped for half the fingers.
+     - The strap reaches 0.5 um into the diffusion, and each column's cover is chosen by the
+       side that its terminal lies on.
+   * - DRC of the folded core: metal1 and metal2 0.1 um apart between the vias of facing drains,
+       and metal3 0.08 um apart between two pins of ``cb`` in the channel (KLayout m1.2, m2.2,
+       m3.2).
+     - The vias of facing drains are wider than the gap between them, and the reference
+       drains' pins on the OTA part now land beside the CMFB's pins of the same net.
+     - Facing drains are joined in metal1 and metal2 across the gap, and the channel joins two
+       pins of one net along their track where they lie closer than the metal3 spacing.

@@ -15,9 +15,12 @@ The picture is drawn from the GDS by ``make picture`` (``layout/picture.py`` in 
 Arrangement
 -----------
 
-The OTA part (``layout/ota.tcl``) lies below the channel and the CMFB and bias part
-(``layout/cmfb.tcl``) above it. Both are mirrored about one vertical axis, so that ``outp`` and
-``outn``, ``fn`` and ``fp``, and ``xp`` and ``xn`` carry equal wiring.
+The core is 148.0 um by 225.7 um (33,405 um2, the ``kaofold_core.area_um2`` figure of
+``signoff run signoff/kaofold_core.toml --only drawn``). The OTA part (``layout/ota.tcl``) lies
+below the channel and the CMFB and bias part (``layout/cmfb.tcl``) above it. Both are mirrored
+about one vertical axis, so that ``outp`` and ``outn``, ``fn`` and ``fp``, and ``xp`` and ``xn``
+carry equal wiring. The paint, via and placement helpers that both parts and the top level use
+are in ``layout/common.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -27,12 +30,18 @@ The OTA part (``layout/ota.tcl``) lies below the channel and the CMFB and bias p
      - Arrangement
    * - Input pair, 8 + 8 fingers
      - Two rows in common centroid, AABBAABB over BBAABBAA, so that the vertical axis maps A onto
-       B. A dummy at each end. The pair has its own n-well, with the CMFB share of the tail
-       (``xmb1b``) beside the lower row.
+       B. A dummy at each end. Neighbouring fingers face each other with like terminals, so a
+       drain column lies beside a drain of its own side and a source beside a source. The
+       pair has its own n-well, with the CMFB share of the tail (``xmb1b``) beside the lower
+       row.
    * - Sinks, 35 + 35 fingers
-     - One interdigitated row of 79 fingers with the references of the same finger in the
-       middle (``xmnr``, ``xmnp``, ``xmnt`` and the CMFB tails ``xmat``, ``xmbt``) and a dummy at
-       each end. The row's substrate ties carry a metal4 strap.
+     - An array of four rows below the pair, each a row of sinks with a dummy at each end.
+       Each half row holds one folding node, and the halves cross over from row to row (``fn``
+       on the left in rows 0 and 3, on the right in rows 1 and 2), so both nodes share one
+       centroid in y and lie 0.5 um apart in x. The references of the same finger
+       (``xmnr``, ``xmnp``, ``xmnt`` and the two fingers each of the CMFB tails ``xmat``,
+       ``xmbt``) lie between the halves of rows 1 to 3, the tails in common centroid about the
+       array's centre. Neighbouring sinks face each other with their drains.
    * - Loads, 19 + 19 fingers
      - One interdigitated row of 62 fingers with the 20 fixed tail fingers and the PMOS
        references ``xmpr``, ``xmpt`` in the middle and a dummy at each end.
@@ -49,19 +58,96 @@ The OTA part (``layout/ota.tcl``) lies below the channel and the CMFB and bias p
 
 Every dummy has its gate, source and drain (or both ends) on one rail, so LVS drops it.
 
+Rows 0 and 1 of the sink array share one gate bar, rows 1 and 2 one substrate tie, and rows 2
+and 3 another gate bar, and ``ibias`` rises in metal4 from both bars. Each half row's drains
+meet on a metal2 rail 0.3 um wide. The halves of rows 0 and 3 join on the inner spines
+(metal3, 3.4 um from the axis), which rise through the pair to both of its rows, and those of
+rows 1 and 2 on the outer spines (6.3 um from the axis), which rise to the lower row of the
+pair. The rail of row 0 reaches on to the NMOS cascode of its side. Each substrate tie of the
+array carries a metal4 strap to the ``vss`` risers, split where ``ibias`` and the references'
+drains rise. The references' drains rise in metal4 straight to the channel, and their pins on
+the OTA part's edge are placed where they arrive.
+
+The contacts of a drain carry metal1 only over the part of the column that reaches its own
+rail, and those of a sink's source only towards its tie, because a full column of metal1
+beside the gate and under the other rails adds about a third to a folding node's wiring. The
+sources of the pair and of the cascodes keep full columns, since their currents run along
+them.
+
 Nets that cross between the parts end in metal3 pins on the facing edges. In the channel each
 net runs down or up in metal3 from its pins to a metal4 track of its own. A net whose lower pin
 lies under another net's upper pin takes the lower track, so two verticals never meet, and the
-script stops with an error where no such order exists. Every port and the CMFB sense node
+script stops with an error where no such order exists. Two pins of one net that lie closer
+than the metal3 spacing are joined along their track. Every port and the CMFB sense node
 (``sa``) are labelled on metal in the top cell. The sense node is a net of the core, so the
 testbenches reach it by the same name on the schematic and on the extracted layout.
+
+Sizes and placement
+-------------------
+
+Every device size is a variable at the top of its script (``ota_*`` in ``layout/ota.tcl``,
+``cmfb_size`` in ``layout/cmfb.tcl``). The rows of the OTA part, the cascodes' wells and ties,
+the sink array's rows, ties and bars, and the pitch of the sinks follow from those sizes and
+finger counts. The sink array is described by ``ota_sink_rows``, each row as the net of its left
+half, its sinks a half and its reference fingers, and the script stops with an error where
+that table does not hold ``ota_sink_fingers`` sinks a side or the finger counts of the
+references. The following still need an edit when sizes change:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Place
+     - Depends on
+   * - ``ota_sink_rows``
+     - The number of sinks a side and of reference fingers, and the finger width of the
+       references, which must equal the sinks'.
+   * - ``ota_top_pins``
+     - The x of the pins on the OTA part's edge. The cascodes (``xm5`` to ``xm8``) and the
+       output pins lie ``ota_cascode_gap`` beyond the load row and move out as the load row or
+       ``xm7``, ``xm8`` grow, but the supply and bias pins stay where they are listed.
+   * - Pair rails in ``draw_ota``
+     - The rails' heights and the drains' metal1 cover assume fingers of 30 um.
+   * - ``draw_cmfb``
+     - The bias devices and their pins and gate tracks are placed at fixed x (``xmnrc`` to
+       ``xmpb`` from 21.5 to 64 um), sized for today's devices. A wider bias device, or an extra
+       one, needs its x and its neighbours' moved.
 
 Checks
 ------
 
 ``signoff run signoff/kaofold_core.toml`` runs DRC in the PDK's KLayout deck and in Magic's
-full rules, LVS in netgen and the extraction. Antenna and density rules are not run. The planted
-layout slip of that configuration (a typing slip in the pair's pattern) must fail LVS.
+full rules, LVS in netgen and the extraction. Density rules are not run. The planted layout slip
+of that configuration (a typing slip in the pair's pattern) must fail LVS.
+
+The antenna rules are checked by the command bench ``antenna`` of the same configuration.
+``layout/antenna.sh`` reads ``build/layout/kaofold_core.gds`` into Magic, extracts it and runs
+Magic's ``antennacheck`` with the sky130A tech file's antenna rules, and ``layout/antenna.py``
+prints the count of violations as ``violations``. The row ``antenna`` holds it to zero. A
+missing GDS or log, a check that did not finish, a report line that cannot be read, or a count
+that disagrees with Magic's feedback areas fails the bench without a figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - DRC, KLayout deck and Magic's full rules
+     - clean
+     - ``signoff run signoff/kaofold_core.toml --only drawn``
+   * - LVS
+     - match
+     - ``signoff run signoff/kaofold_core.toml --only drawn``
+   * - Antenna
+     - 0 violations
+     - ``signoff sim signoff/kaofold_core.toml antenna``
+   * - Planted pair pattern slip
+     - fails LVS
+     - ``signoff run signoff/kaofold_core.toml --only faults``
+   * - OTA DC gain, extracted core
+     - 71.67 dB at tt, 67.73 dB at ss_hot (66 dB min)
+     - ``signoff sim signoff/kaofold_core.toml ota_ac --corner tt`` and ``--corner ss_hot``
 
 Wiring capacitance
 ------------------
@@ -73,38 +159,55 @@ netlist on a net (``signoff extract signoff/kaofold_core.toml``, tt). The schema
 were removed from the core's files once it was drawn. The stage keeps its 20 fF on the nets
 between the core, the switches and the clock generator, which are not drawn.
 
+The core was first drawn with the sinks in one row of 79 fingers, 410 um long, at 410.8 um by
+209.9 um (86,202 um2). That row put 206 fF on each folding node. The sink array, the pair's
+facing fingers and the drains' partial metal1 were drawn to hold each folding node to at most
+103 fF, half of that. Both columns of extracted figures come from ``signoff extract
+signoff/kaofold_core.toml`` (tt), on the single row and on the folded array.
+
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Estimate (fF)
-     - Extracted (fF)
-     - Main parts
+     - Single sink row (fF)
+     - Folded array (fF)
+     - Main parts on the folded array
    * - ``outp``, ``outn``
      - 20
      - 67.5, 64.1
+     - 67.4, 64.1
      - cascode drains' wiring, the CMFB's output-side connections, the channel
    * - ``fn``, ``fp``
      - 5
      - 206.1, 207.8
-     - 35 sink fingers spread over the sink row, coupling to the tail
+     - 101.8, 102.6
+     - the pair's drain columns beside their sources (25 fF to the tail), the sink rails over
+       the sink gates (22 fF to ``ibias``), the substrate (19 fF)
    * - ``tail``
      - 5
      - 431.4
+     - 365.6
      - 20 fixed tail fingers in the load row, to vdd
    * - ``pn``, ``pp``
      - 5
      - 186.8, 186.6
+     - 186.7, 186.5
      - 19 load fingers spread over the load row
    * - ``xp``, ``xn``
      - 20
      - 34.3, 34.9
-     - gate risers and tracks of the pair
+     - 36.6, 36.7
+     - gate risers and tracks of the pair, which now also cross the sink array to the pins
    * - ``sa``
      - 5
      - 33.1
+     - 33.1
      - sense-side gates, 7 fF to each output in parallel with the averaging capacitors
 
-The folding nodes carry the largest new load. The loop's unity-gain frequency at ss_hot fell
-from 41.7 MHz on the schematic to 39.6 MHz on the first extraction, before the outputs were
-made lighter, and the phase margin of both phases stayed above 74 degrees.
+The folding nodes carried the largest new load of the single row. The loop's unity-gain
+frequency at ss_hot fell from 41.7 MHz on the schematic to 39.6 MHz on the first extraction,
+before the outputs were made lighter, and the phase margin of both phases stayed above 74
+degrees. On the folded array ``fp`` carries 0.8 fF more than ``fn``, mostly from the centre
+reference's drain, which rises beside the inner spine of ``fp``.
+

@@ -82,7 +82,11 @@ layout script fails `lvs` of `signoff/kaofold_core.toml`.
 
 The drawn core alone (`signoff/kaofold_core.toml`) passes DRC and LVS (SIGNOFF PASS), and its
 `ota_ac` gain is 67.68 dB at worst (sf_hot) over tt, ss_hot, ff_cold and the four crossings
-that it keeps. The short testbenches meet every row at the twelve crossings on the extracted
+that it keeps. The core has since been redrawn with its sinks folded into four rows, at 148.0 um
+by 225.7 um in place of 410.8 um by 209.9 um, and the figures above predate that. On the
+redrawn core DRC, LVS and the antenna row pass (`signoff run signoff/kaofold_core.toml --only
+drawn`, `signoff sim signoff/kaofold_core.toml antenna`), and `ota_ac` gives 71.67 dB at tt and
+67.73 dB at ss_hot. The short testbenches meet every row at the twelve crossings on the extracted
 core too (`doc/crossings.rst`). The phase margins are those of the hold phase, which is the
 worse one at every corner. The non-overlap gaps printed by `stage` are 2.3 ns or more at every
 corner, and `p1e` falls 1.5 ns or more ahead of `p1`. The noise figure comes from `.noise` of
