@@ -384,6 +384,7 @@ proc draw_ota {} {
         rt [list $ota_nmos_reference_w $ota_nmos_reference_l] \
         ca [list [expr {$ota_cmfb_tail_w / $ota_cmfb_tail_nf}] $ota_cmfb_tail_l] \
         cb [list [expr {$ota_cmfb_tail_w / $ota_cmfb_tail_nf}] $ota_cmfb_tail_l] dummy [list $ota_sink_w $ota_sink_l]]
+    set dummy_gap 0.6
     set rails [dict create]
     set gate_span [dict create]
     set verticals {}
@@ -408,6 +409,9 @@ proc draw_ota {} {
             set x [expr {($index - ($count - 1) / 2.0) * $ota_sink_pitch}]
             lassign [dict get $size $net] w l
             set out [expr {$x >= 0 ? 1 : -1}]
+
+            # the end dummies stand off, since the outermost drain of an odd half faces them
+            if {$net eq "dummy"} {set x [expr {$x + $out * $dummy_gap}]}
             set slot [expr {$index - 1 - $half}]
             set rank [expr {$slot < 0 ? -1 - $slot : $slot - [llength $centre]}]
             set drain_cover ${far}20
@@ -454,7 +458,7 @@ proc draw_ota {} {
                 lappend verticals [list $net $drain $via_y]
             }
         }
-        dict set row_edge $row [expr {($count - 1) / 2.0 * $ota_sink_pitch + $ota_sink_l / 2.0 + 0.29}]
+        dict set row_edge $row [expr {($count - 1) / 2.0 * $ota_sink_pitch + $dummy_gap + $ota_sink_l / 2.0 + 0.29}]
         incr row
     }
 
@@ -478,8 +482,8 @@ proc draw_ota {} {
             via_stack $x $y 2 3 0.6 0.5
             paint_rect metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$ncascode_bottom + 1.0}]
         }
-        paint_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.15}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.15}]
+        paint_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.1}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.1}]
         via_stack $spine $y 2 3 0.6 0.5
         set xs [lsort -real $xs]
         foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
