@@ -213,7 +213,8 @@ clkgen_flow``.
        Moving the pair's tail rails to the row ends and narrowing the sink rails to 0.3 um gave
        103.2 and 105.5 fF. Inner spines at 3.8 um from the axis in place of 3.4 um gave 104.2
        and 105.6 fF and were dropped. Leaving out the strap pieces that no via reached and
-       raising the centre reference's drain 1.2 um from the axis gave 101.8 and 102.6 fF.
+       raising the centre reference's drain 1.2 um from the axis gave 101.8 and 102.6 fF, and
+       standing the end dummies 0.6 um off with sink rails of 0.2 um gave 100.5 and 101.3 fF.
    * - LVS of the folded core: the sinks' sources open, once their metal1 was cut back
        towards the tie.
      - The generator's contact metal1 starts 0.085 um inside the diffusion, so a strap drawn

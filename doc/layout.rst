@@ -56,11 +56,13 @@ are in ``layout/common.tcl``.
    * - Bias
      - Beside the CMFB, with the vcb decoupling capacitor on the other side.
 
-Every dummy has its gate, source and drain (or both ends) on one rail, so LVS drops it.
+Every dummy has its gate, source and drain (or both ends) on one rail, so LVS drops it. The
+end dummies of the sink array stand 0.6 um further off than the sinks' pitch, since the
+outermost drain of a half of nine faces them.
 
 Rows 0 and 1 of the sink array share one gate bar, rows 1 and 2 one substrate tie, and rows 2
 and 3 another gate bar, and ``ibias`` rises in metal4 from both bars. Each half row's drains
-meet on a metal2 rail 0.3 um wide. The halves of rows 0 and 3 join on the inner spines
+meet on a metal2 rail 0.2 um wide. The halves of rows 0 and 3 join on the inner spines
 (metal3, 3.4 um from the axis), which rise through the pair to both of its rows, and those of
 rows 1 and 2 on the outer spines (6.3 um from the axis), which rise to the lower row of the
 pair. The rail of row 0 reaches on to the NMOS cascode of its side. Each substrate tie of the
@@ -181,9 +183,9 @@ signoff/kaofold_core.toml`` (tt), on the single row and on the folded array.
    * - ``fn``, ``fp``
      - 5
      - 206.1, 207.8
-     - 101.8, 102.6
+     - 100.5, 101.3
      - the pair's drain columns beside their sources (25 fF to the tail), the sink rails over
-       the sink gates (22 fF to ``ibias``), the substrate (19 fF)
+       the sink gates (21 fF to ``ibias``), the substrate (19 fF)
    * - ``tail``
      - 5
      - 431.4
@@ -208,6 +210,6 @@ signoff/kaofold_core.toml`` (tt), on the single row and on the folded array.
 The folding nodes carried the largest new load of the single row. The loop's unity-gain
 frequency at ss_hot fell from 41.7 MHz on the schematic to 39.6 MHz on the first extraction,
 before the outputs were made lighter, and the phase margin of both phases stayed above 74
-degrees. On the folded array ``fp`` carries 0.8 fF more than ``fn``, mostly from the centre
+degrees. On the folded array ``fp`` carries 0.9 fF more than ``fn``, mostly from the centre
 reference's drain, which rises beside the inner spine of ``fp``.
 
