@@ -258,6 +258,10 @@ proc draw_ota {} {
             set gate top
             set tracks [list xn [expr {$top + 1.1}] xp [expr {$top + 1.9}]]
             set rails {fp {3.7 4.3} fn {1.2 1.8} tail {-14.4 -11.4}}
+
+            # Drains carry metal1 only where they meet their own rail, which keeps it off the
+            # other rails and the tail. The generator's viasrc sets the right-hand column of
+            # a one-finger device and viadrn the left-hand one, and "-" covers from the top.
             set covers {fn 10 fp -37}
             set tap_end [expr {$pair_tap - 0.25}]
         } else {
@@ -466,8 +470,7 @@ proc draw_ota {} {
     # each node is in common centroid and its rails run half the array's width. The halves
     # of rows 0 and 3 join on the inner spines, which rise to the pair, and those of rows 1
     # and 2 on the outer spines, which rise to the lower row of the pair.
-    set spine_inner [dict get $riser fn]
-    set spine_inner [expr {abs($spine_inner)}]
+    set spine_inner [expr {abs([dict get $riser fn])}]
     set spine_outer [expr {$spine_inner + 2.9}]
     set spines [dict create]
     dict for {key xs} $rails {
