@@ -150,6 +150,9 @@ that disagrees with Magic's feedback areas fails the bench without a figure.
    * - OTA DC gain, extracted core
      - 71.67 dB at tt, 67.73 dB at ss_hot (66 dB min)
      - ``signoff sim signoff/kaofold_core.toml ota_ac --corner tt`` and ``--corner ss_hot``
+   * - Offset sigma of 30 samples, extracted core with the pair's facing fingers
+     - 1.01 mV at tt (1.5 mV max)
+     - ``signoff sim signoff/kaofold.toml offset --corner tt``
 
 Wiring capacitance
 ------------------

@@ -120,6 +120,7 @@ environment (`.venv`, from `requirements.txt`) and the core's GDS that it needs:
 `make sizing` prints the ported sizing table, `make cmfb-range` runs the CMFB over the output
 swing at ss_cold, and `make crossings` runs the short testbenches at the corners outside the
 locked five (`benches/crossings.toml`, outside CI, about 25 minutes on four cores).
+`bash layout/antenna.sh` runs Magic's antenna check on the core's GDS and prints its violations.
 `make model CORNER=ss_hot` fits and prints the error model at one corner (about 8 CPU minutes
 where it runs the stage transient), and `make model_gain` prints its gain error alone.
 `make rtl` types the clock generator's netlist out of its RTL into `build/rtl/`,
