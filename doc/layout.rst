@@ -72,9 +72,8 @@ the OTA part's edge are placed where they arrive.
 
 The contacts of a drain carry metal1 only over the part of the column that reaches its own
 rail, and those of a sink's source only towards its tie, because a full column of metal1
-beside the gate and under the other rails adds about a third to a folding node's wiring. The
-sources of the pair and of the cascodes keep full columns, since their currents run along
-them.
+beside the gate and under the other rails loads the folding nodes. The sources of the pair and
+of the cascodes keep full columns, since their currents run along them.
 
 Nets that cross between the parts end in metal3 pins on the facing edges. In the channel each
 net runs down or up in metal3 from its pins to a metal4 track of its own. A net whose lower pin
