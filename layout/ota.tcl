@@ -179,7 +179,8 @@ proc draw_ota {} {
     # cascodes and the output pins just beyond the load row
     set pcascode_edge [expr {$ota_pcascode_nf * ($ota_pcascode_l + 0.29) / 2.0 + 0.145}]
     set cascode_x [expr {$load_edge + $ota_cascode_gap + $pcascode_edge}]
-    set vcn_x [expr {$cascode_x + 2.6}]
+    set ncascode_edge [expr {$ota_ncascode_nf * ($ota_ncascode_l + 0.29) / 2.0 + 0.145}]
+    set vcn_x [expr {$cascode_x + $ncascode_edge + 1.265}]
     dict lappend pins outn -$cascode_x
     dict lappend pins outp $cascode_x
 
@@ -345,7 +346,6 @@ proc draw_ota {} {
 
     # nmos cascodes under the pmos cascodes
     set ncascode_bottom [expr {$sink_tap + 1.25}]
-    set ncascode_edge [expr {$ota_ncascode_nf * ($ota_ncascode_l + 0.29) / 2.0 + 0.145}]
     foreach side {-1 1} name {xm5 xm6} {
         set x [expr {$side * $cascode_x}]
         set ncascode_top [expr {$ncascode_bottom + $ota_ncascode_w / $ota_ncascode_nf}]
@@ -551,7 +551,6 @@ proc draw_ota {} {
     # Each tie carries a metal4 strap to the vss risers, so the outer sink sources sit no
     # higher than the references. The strap is split where ibias and the references rise.
     set risers [concat [dict values $riser] [lmap key [dict keys $spines] {lindex $key 0}] $cascode_x -$cascode_x]
-    set ncascode_edge [expr {$ota_ncascode_nf * ($ota_ncascode_l + 0.29) / 2.0 + 0.145}]
     set index 0
     foreach tie $sink_ties {
         set reach 0
