@@ -404,10 +404,17 @@ proc draw_ota {} {
         set tie_far [expr {$tie + $toward * 0.25}]
         set edge [expr {$toward > 0 ? $top : $top - $ota_sink_w}]
         set middle [expr {$top - $ota_sink_w / 2.0}]
-        dict set rail_y $row [expr {$middle - $toward * 0.9}]
-        set via_y [expr {$middle + $toward * 0.9}]
+        dict set rail_y $row [expr {$edge - $toward * ($ota_sink_w - 1.08)}]
+        set via_y [expr {$edge - $toward * 1.08}]
+
+        # contact metal1 cover in percent of the contact's length, from the tie's side (near)
+        # or the gate's (far), long enough to reach the rail or the reference drain's via
         set near [expr {$toward > 0 ? "-" : "+"}]
         set far [expr {$toward > 0 ? "+" : "-"}]
+        set length [expr {$ota_sink_w - 0.12}]
+        set rail_cover $far[expr {round(77.0 / $length)}]
+        set via_cover $near[expr {round(192.0 / $length)}]
+        set source_cover $near[expr {round(154.0 / $length)}]
         for {set index 0} {$index < $count} {incr index} {
             set net [lindex $nets $index]
             set x [expr {($index - ($count - 1) / 2.0) * $ota_sink_pitch}]
@@ -418,19 +425,19 @@ proc draw_ota {} {
             if {$net eq "dummy"} {set x [expr {$x + $out * $dummy_gap}]}
             set slot [expr {$index - 1 - $half}]
             set rank [expr {$slot < 0 ? -1 - $slot : $slot - [llength $centre]}]
-            set drain_cover ${far}20
+            set drain_cover $rail_cover
             if {$slot >= 0 && $slot < [llength $centre]} {
                 if {[lindex $centre $slot 1] eq "in"} {set out [expr {-$out}]}
-                set drain_cover ${near}50
+                set drain_cover $via_cover
             } elseif {$rank % 2} {
                 set out [expr {-$out}]
             }
             if {$net eq "dummy"} {
                 set cover {}
             } elseif {$out > 0} {
-                set cover [list viasrc $drain_cover viadrn ${near}40]
+                set cover [list viasrc $drain_cover viadrn $source_cover]
             } else {
-                set cover [list viadrn $drain_cover viasrc ${near}40]
+                set cover [list viadrn $drain_cover viasrc $source_cover]
             }
             lassign [ota_fet sink${row}_$index nfet $w $l 1 $gate $x $top $cover] w low high
             set source [expr {$x - $out * ($l / 2.0 + 0.145)}]
@@ -621,7 +628,20 @@ proc draw_ota {} {
         paint_rect metal4 [expr {$x - 2}] [lindex $sink_ties end] [expr {$x + 2}] -1.5
     }
 
-    # pins
+    # pins, with the listed ones checked against those placed where their nets rise
+    set edges {}
+    dict for {net xs} $pins {
+        foreach x $xs {
+            set half [expr {$net in {vdd vss} ? 2.0 : 0.5}]
+            lappend edges [list [expr {$x - $half}] [expr {$x + $half}] $net]
+        }
+    }
+    set edges [lsort -real -index 0 $edges]
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {[lindex $b 0] - [lindex $a 1] < 0.3} {
+            error "OTA pins [lindex $a 2] and [lindex $b 2] overlap near x = [lindex $b 0], move one in ota_top_pins"
+        }
+    }
     dict for {net xs} $pins {
         foreach x $xs {
             set w [expr {$net in {vdd vss} ? 4.0 : 1.0}]
