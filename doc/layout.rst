@@ -88,8 +88,8 @@ Sizes and placement
 
 Every device size is a variable at the top of its script (``ota_*`` in ``layout/ota.tcl``,
 ``cmfb_size`` in ``layout/cmfb.tcl``). The rows of the OTA part, the cascodes' wells and ties,
-the sink array's rows, ties and bars, and the pitch of the sinks follow from those sizes and
-finger counts. The sink array is described by ``ota_sink_rows``, each row as the net of its left
+the sink array's rows, ties and bars, the sinks' pitch and contact cover, and the NMOS
+cascodes' gate contact follow from those sizes and finger counts. The sink array is described by ``ota_sink_rows``, each row as the net of its left
 half, its sinks a half and its reference fingers, and the script stops with an error where
 that table does not hold ``ota_sink_fingers`` sinks a side or the finger counts of the
 references. The following still need an edit when sizes change:
@@ -106,7 +106,8 @@ references. The following still need an edit when sizes change:
    * - ``ota_top_pins``
      - The x of the pins on the OTA part's edge. The cascodes (``xm5`` to ``xm8``) and the
        output pins lie ``ota_cascode_gap`` beyond the load row and move out as the load row or
-       ``xm7``, ``xm8`` grow, but the supply and bias pins stay where they are listed.
+       ``xm7``, ``xm8`` grow, but the supply and bias pins stay where they are listed. The
+       script stops with an error where a listed pin overlaps one placed where its net rises.
    * - Pair rails in ``draw_ota``
      - The rails' heights and the drains' metal1 cover assume fingers of 30 um.
    * - ``draw_cmfb``
