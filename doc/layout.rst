@@ -38,7 +38,7 @@ are in ``layout/common.tcl``.
      - An array of four rows below the pair, each a row of sinks with a dummy at each end.
        Each half row holds one folding node, and the halves cross over from row to row (``fn``
        on the left in rows 0 and 3, on the right in rows 1 and 2), so both nodes share one
-       centroid in y and lie 0.5 um apart in x. The references of the same finger
+       centroid in y and lie 1.0 um apart in x. The references of the same finger
        (``xmnr``, ``xmnp``, ``xmnt`` and the two fingers each of the CMFB tails ``xmat``,
        ``xmbt``) lie between the halves of rows 1 to 3, the tails in common centroid about the
        array's centre. Neighbouring sinks face each other with their drains.
