@@ -87,7 +87,9 @@ rholdn holdn outn 1e12
 xdut vdd 0 ibias xp xn outp outn vcm vicm cmo cmi p1 p1b p2 p2b kaofold_core
 
 * tighter tolerances than these stall the ramp near full output at ss_hot
-.options reltol=1e-5 vntol=1e-8 abstol=1e-12
+* Gear integration, because trapezoidal steps rang on the common-mode servo near full output
+* and the ramp crawled at 10 ps steps until the servo lost the outputs.
+.options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-12
 {CONTROL_START}
 {operating_point()}
 let cmi_level = v(cmi)

@@ -337,6 +337,12 @@ def test_feedback_unit_and_a_netlist_without_it():
         bench.feedback_unit((CASES / "model_switches_no_feedback.spice").read_text())
 
 
+def test_ota_deck_integrates_with_gear():
+    deck = decks.ota(Path("/run/header.spice"), Path("/run/cells.spice"))
+    options = [line for line in deck.splitlines() if line.startswith(".options")]
+    assert len(options) == 1 and "method=gear" in options[0]
+
+
 def test_stage_deck_takes_the_cells_from_the_netlist():
     deck = decks.stage(Path("/run/header.spice"), Path("/run/cells.spice"))
     assert deck.splitlines()[0].startswith("kaofold")
