@@ -3,22 +3,22 @@
 * nmos reference, 10 uA from ibias
 xmnr ra ibias vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8.5 ps=8.5
 * one finger of a sink
-xmnrc ibias vcn ra vss sky130_fd_pr__nfet_01v8 w=4.11 l=0.9 ad=1.19 as=1.19 pd=8.8 ps=8.8
-* 1/19 of m5, same current density
+xmnrc ibias vcn ra vss sky130_fd_pr__nfet_01v8 w=8.67 l=0.5 ad=2.51 as=2.51 pd=17.92 ps=17.92
+* 1/18 of m5, same current density
 
 * load reference, 10 uA
 xmnp rb ibias vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8.5 ps=8.5
-xmnpc vbp vcn rb vss sky130_fd_pr__nfet_01v8 w=4.11 l=0.9 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmnpc vbp vcn rb vss sky130_fd_pr__nfet_01v8 w=8.67 l=0.5 ad=2.51 as=2.51 pd=17.92 ps=17.92
 xmpr pa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
-* 1/19 of m9
-xmprc vbp vcp pa vdd sky130_fd_pr__pfet_01v8 w=8.33 l=0.5 nf=2 ad=1.21 as=2.42 pd=8.91 ps=17.82
-* 1/19 of m7, same current density
+* one finger of m9
+xmprc vbp vcp pa vdd sky130_fd_pr__pfet_01v8 w=8.79 l=0.5 nf=2 ad=1.27 as=2.55 pd=9.37 ps=18.74
+* 1/18 of m7, same current density
 
 * tail reference, 10 uA
 * The replica of the input pair, gated by vicm, gives this branch the drain voltage of
 * the tail, so the fixed part of mb1 mirrors without error down to 1.62 V and -40 C.
 xmnt rt ibias vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8.5 ps=8.5
-xmntc vbt vcn rt vss sky130_fd_pr__nfet_01v8 w=4.11 l=0.9 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmntc vbt vcn rt vss sky130_fd_pr__nfet_01v8 w=8.67 l=0.5 ad=2.51 as=2.51 pd=17.92 ps=17.92
 xmpt pt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 * 1/20 of mb1a
 xmptp vbt vicm pt vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -31,7 +31,7 @@ xmpa sa sa vdd vdd sky130_fd_pr__pfet_01v8 w=4.67 l=1 ad=1.35 as=1.35 pd=9.92 ps
 
 * nmos cascode gate, 4 uA
 xmpn vcn sa vdd vdd sky130_fd_pr__pfet_01v8 w=12.8 l=1 ad=3.71 as=3.71 pd=26.18 ps=26.18
-xmnd vcn vcn rn vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.9 ad=0.48 as=0.48 pd=3.86 ps=3.86
+xmnd vcn vcn rn vss sky130_fd_pr__nfet_01v8 w=3.47 l=0.5 ad=1.01 as=1.01 pd=7.52 ps=7.52
 * m5 at its current density
 
 * cmfb reference gate, 2 uA
@@ -41,12 +41,14 @@ xmbd vcb vcb rn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10
 
 * sinks' drain voltage
 * A sink-length device in triode, gated by vcn, carries both branches. Its drop follows the
-* sinks' saturation voltage over process and temperature (0.09 to 0.15 V above it), where a
-* resistor followed the resistor corner.
-xmt rn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4.35 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* sinks' saturation voltage over process and temperature, where a resistor followed the
+* resistor corner. It is wide enough to put the sinks 0.08 to 0.13 V above saturation, which
+* gives the nmos cascodes the rest of the low output's headroom. Any wider and the gain at
+* ss_hot falls under 66.5 dB, because the sinks' output resistance drops fast near vdsat.
+xmt rn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=4.35 ad=0.25 as=0.25 pd=2.28 ps=2.28
 
 * pmos cascode gate, 4 uA
 xmnc vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=4.35 ad=0.46 as=0.46 pd=3.74 ps=3.74
-xmpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vsg of m7 plus about 0.25 v across the loads
+xmpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=3 ad=0.72 as=0.72 pd=5.58 ps=5.58
+* vsg of m7 plus about 0.22 V across the loads, 0.1 V over their vdsat
 .ends kaofold_bias

@@ -23,14 +23,16 @@ xmb1a_19 tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd
 xmb1a_20 tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 * fixed 200 uA, 20 fingers the size of the tail reference, IF 0.66 against the table's 1
 * at L 0.5
-xmb1b tail cmi vdd vdd sky130_fd_pr__pfet_01v8 w=117.6 l=0.35 nf=6 ad=17.05 as=22.74 pd=119.34 ps=159.12
-* cmfb part, 120 uA, 1:6 from the cmfb loads, L 0.35 for a fast gate
-* Six fingers the size of a cmfb load. At L 0.35 the models bin by finger width, and loads
+xmb1b tail cmi vdd vdd sky130_fd_pr__pfet_01v8 w=137.2 l=0.35 nf=7 ad=22.74 as=22.74 pd=159.12 ps=159.12
+* cmfb part, 140 uA, 1:7 from the cmfb loads, L 0.35 for a fast gate
+* Seven fingers the size of a cmfb load. At L 0.35 the models bin by finger width, and loads
 * drawn in 4.9 um fingers against 29.4 um here put the output common mode 15 mV low.
-* A large cmfb share gives the common-mode loop the gain to absorb the mirrors' spread.
+* A large cmfb share gives the common-mode loop the gain to absorb the mirrors' spread. It
+* took the 20 uA that the pair gained from the loads, so the fixed part keeps its reference.
 
-* input pair, 160 uA a side
-* IF 0.36 and W/L 686 at L 0.35, the sizing table's 0.38 and 652 at L 0.36.
+* input pair, 170 uA a side
+* IF 0.38 and W/L 686 at L 0.35, the sizing table's 0.38 and 652 at L 0.36. The 10 uA over
+* the table buys back the loop bandwidth that the wider nmos cascodes cost.
 * 84 um2 a device for 0.9 mV of offset, cgg about 0.38 pF a side.
 xm1_1 fn xp tail vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 ad=4.35 as=4.35 pd=30.29 ps=30.29
 xm1_2 fn xp tail vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 ad=4.35 as=4.35 pd=30.29 ps=30.29
@@ -124,20 +126,22 @@ xm4_33 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8
 xm4_34 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8.5 ps=8.5
 xm4_35 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8.5 ps=8.5
 
-* nmos cascodes, 190 uA
-xm5 outn vcn fn vss sky130_fd_pr__nfet_01v8 w=78.1 l=0.9 nf=2 ad=11.32 as=22.65 pd=78.68 ps=157.36
-xm6 outp vcn fp vss sky130_fd_pr__nfet_01v8 w=78.1 l=0.9 nf=2 ad=11.32 as=22.65 pd=78.68 ps=157.36
-* IF 2 and W/L 87 as in the table, but L 0.9 rather than 2.65 keeps the folding pole
-* above the hold-phase crossover, which the table's length would not.
+* nmos cascodes, 180 uA
+xm5 outn vcn fn vss sky130_fd_pr__nfet_01v8 w=156 l=0.5 nf=4 ad=22.62 as=33.93 pd=157.16 ps=235.74
+xm6 outp vcn fp vss sky130_fd_pr__nfet_01v8 w=156 l=0.5 nf=4 ad=22.62 as=33.93 pd=157.16 ps=235.74
+* IF 0.5 and W/L 312 rather than the table's 2 and 87, for a vdsat of 0.09 V at ss_hot
+* against 0.16 V, which with the lower sink drain keeps the cascode saturated 80 mV further
+* down the low output. L 0.5 rather than 2.65 keeps the folding pole above the hold-phase
+* crossover, and twice the first cut's width is as far as the loop bandwidth allows.
 
-* pmos cascodes, 190 uA
-xm7 outn vcp pn vdd sky130_fd_pr__pfet_01v8 w=158.3 l=0.5 nf=4 ad=11.48 as=22.95 pd=80.31 ps=160.62
-xm8 outp vcp pp vdd sky130_fd_pr__pfet_01v8 w=158.3 l=0.5 nf=4 ad=11.48 as=22.95 pd=80.31 ps=160.62
-* IF 0.9 against the table's 1, L 0.5 rather than 0.93 for the pole at their sources
+* pmos cascodes, 180 uA
+xm7 outn vcp pn vdd sky130_fd_pr__pfet_01v8 w=158.3 l=0.5 nf=4 ad=22.95 as=34.43 pd=159.46 ps=239.19
+xm8 outp vcp pp vdd sky130_fd_pr__pfet_01v8 w=158.3 l=0.5 nf=4 ad=22.95 as=34.43 pd=159.46 ps=239.19
+* IF 0.85 against the table's 1, L 0.5 rather than 0.93 for the pole at their sources
 
-* loads, 190 uA
-* 19 fingers a side the size of the load reference, IF 0.66 against the table's 1, with
-* 1.75 times the table's gate area for offset
+* loads, 180 uA
+* 18 fingers a side the size of the load reference, IF 0.66 against the table's 1, with
+* 1.66 times the table's gate area for offset
 xm9_1 pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 xm9_2 pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 xm9_3 pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
@@ -156,7 +160,6 @@ xm9_15 pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.
 xm9_16 pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 xm9_17 pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 xm9_18 pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
-xm9_19 pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 xm10_1 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 xm10_2 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 xm10_3 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
@@ -175,5 +178,4 @@ xm10_15 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47
 xm10_16 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 xm10_17 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 xm10_18 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
-xm10_19 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 .ends kaofold_ota

@@ -325,7 +325,7 @@ def test_ota_devices_of_the_schematic_and_a_mixed_group():
     groups = bench.ota_devices()
     assert groups["pair"]["fingers"] == 8
     assert groups["sinks"]["fingers"] == 35
-    assert groups["loads"]["fingers"] == 19
+    assert groups["loads"]["fingers"] == 18
     with pytest.raises(ModelError):
         bench.ota_devices((CASES / "model_ota_mixed.spice").read_text())
 
