@@ -146,6 +146,69 @@ from the schematic unless a row names the extracted core.
        output-side CMFB pfets), and the extracted core gives 67.7 dB at ss_hot, as the
        schematic does.
 
+Output range
+------------
+
+Failures met while the OTA's stacks were rebudgeted for outputs of 0.41 to 1.21 V at 1.62 V.
+Droop is the fall of the OTA's incremental gain at +-0.8 V of differential output against its
+value at zero. It comes from ``signoff sim CONFIG model_gain --corner CORNER`` (the model's odd
+polynomial) or, where a row says so, from a DC run of the core in the amplify phase with the
+output difference held by a servo on the input difference and the gain taken over steps of
+20 mV. CONFIG is ``signoff/kaofold.toml`` without the core's layout and its faults, so every
+figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``model_gain`` at ss_hot: incremental gain 2,199 at zero output and 42.8 at +-0.8 V
+       (34.2 dB of droop, 20.6 dB at tt), 19.5 dB of droop at +-0.5 V, and a static gain
+       error of 1.80% between inputs of +-0.4 V.
+     - The DC run at ss_hot, outputs at 0.41 and 1.21 V. The NMOS cascode of the low output
+       (``xm5``) leaves saturation first, at 0.61 V, and at 0.41 V it is 192 mV into triode
+       (vds 0.051 V, vdsat 0.243 V). Its sink keeps 46 mV only because the folding node falls
+       from 0.455 to 0.359 V. On the high output the PMOS cascode (``xm8``) leaves first, at
+       1.21 V (vsd 0.155 V against vdsat 0.158 V), while its load keeps 124 mV. A sink at IF
+       10 needs 0.313 V at ss_hot and a cascode at IF 2 needs 0.156 V, 0.47 V in all against
+       0.41 V. At rest the sinks sat 142 mV and the loads 132 mV above vdsat.
+     - Three rebudgets of the stacks, in the next rows. The third is kept. None reaches 3 dB
+       at 1.62 V and 85 C.
+   * - Attempt 1: NMOS cascodes 234/0.5 in 6 fingers, PMOS cascodes 316.6/0.5 in 8 fingers,
+       ``xmt`` 0.9/4.35, ``xmpd`` 3/3. ``loop`` at ss_hot 41.96 MHz against 45 MHz.
+     - The wider cascodes put their junctions and gates on the outputs and folding nodes. The
+       DC run gave a droop of 7.6 dB at tt, 7.9 dB at ss_cold, 31.5 dB at ss_hot, 1.8 dB at
+       ff_cold and 6.2 dB at ff_hot, and ``ota_ac`` 66.98 dB at ss_hot. At ss_hot the NMOS
+       cascode is still 82 mV into triode at 0.41 V.
+     - Rejected. The next attempt keeps the NMOS cascodes at twice their first width, leaves
+       the PMOS cascodes as they were, and gives the pair 10 uA more a side.
+   * - Attempt 2: NMOS cascodes 156/0.5 in 4 fingers, ``xmt`` 0.9, ``xmpd`` 2.5, one load
+       finger a side taken off (180 uA) and two fingers added to the fixed tail, so that the
+       pair carries 170 uA a side at the same supply current. ``ota_ac`` at ss_hot 66.31 dB.
+     - ``loop`` gave 46.3 MHz at ss_hot. ``model_gain`` gave a droop of 31.3 dB at ss_hot,
+       7.3 dB at +-0.5 V and a full-scale gain error of 0.98%, but at tt it stopped with "the
+       dc transfer does not rise throughout". That run ended in a ramp that crawled at 10 ps
+       steps, with the tail-gate servo ringing from step to step, until the servo lost the
+       outputs (1.64 and 0.96 V). The DC operating points up to 0.97 V were sound.
+     - Rejected for the gain at ss_hot, which leaves 0.3 dB for the extracted core. The model's
+       OTA deck integrates with Gear, which leaves the committed design's figures unchanged
+       (71.674 dB and 20.562 dB of droop at tt, 67.733 dB and 34.208 dB at ss_hot).
+   * - Attempt 3, kept: as attempt 2 with ``xmt`` 0.85, and the pair's extra 20 uA in the
+       CMFB share (``xmb1b`` in 7 fingers, 140 uA) with the fixed tail as it was. Droop of
+       8.9 dB at tt, 8.8 dB at ss_cold, 32.5 dB at ss_hot, 2.0 dB at ff_cold and 7.3 dB at
+       ff_hot, against the 3 dB aim.
+     - At ss_hot ``ota_ac`` gives 66.66 dB, ``loop`` 46.4 MHz and ``stage`` a gain error of
+       0.35% (0.67% before). The droop at +-0.5 V fell from 19.5 to 9.9 dB and the full-scale
+       gain error from 1.80% to 1.08%. ``make cmfb-range`` keeps every pair and tail device
+       above vdsat, by 35.5 mV and 16.4 mV at least. At 1.62 V and 85 C the NMOS cascode is
+       still about 0.1 V into triode at 0.41 V (DC run). The sink at IF 10 takes 0.313 V of
+       the 0.41 V, and its output resistance falls so fast near vdsat that the gain at ss_hot
+       goes under 66 dB before the cascode reaches saturation.
+     - Kept as the best design that meets every row. Plain cascodes cannot reach 3 dB at
+       1.62 V and 85 C, so the remaining option is a gain-boosted NMOS cascode.
+
 Error model
 -----------
 

@@ -36,8 +36,13 @@ network and the clock generator on the schematic.
      - The committed netlists ``ip/kaofold_ota.spice``, ``ip/kaofold_bias.spice`` and
        ``ip/kaofold_cmfb.spice``, and their comments.
    * - signoff
-     - ``signoff run signoff/kaofold.toml`` on the current design, extracted core, at the five
-       locked corners, whose figures are the README's extracted columns.
+     - ``signoff run signoff/kaofold.toml`` on the extracted core as drawn before the output
+       range was rebudgeted, at the five locked corners, whose figures are the README's
+       extracted columns.
+   * - schematic
+     - ``signoff sim CONFIG BENCH --corner CORNER`` on the current netlists, with CONFIG a copy
+       of ``signoff/kaofold.toml`` without the core's layout and its faults, one testbench at
+       one corner a run.
    * - failures
      - The entries of "Design failures", from runs of the circuit as it stood at the time, on
        the schematic unless the entry names the extracted core.
@@ -172,12 +177,12 @@ Slew target and bias currents
      - 100 V/us differential into 100 fF, 10 uA
      - 100 V/us into 2 pF, 200 uA
      - 160 V/us into 2 pF, 320 uA
-     - tail 200 uA fixed and 120 uA from the CMFB (netlist)
+     - tail 200 uA fixed and 140 uA from the CMFB (netlist)
    * - I1 = k I0/2
      - k = 1.2, 6 uA
      - 
      - k = 1.1875, 190 uA
-     - cascodes 190 uA, sinks 350 uA (netlist)
+     - cascodes 180 uA, sinks 350 uA (netlist)
 
 The slew load is 2 pF a side, the ss_hot load of ``sizing/kaofold.toml``. Slewing a 1 V
 differential step into it needs 150 V/us (6.7 ns), and 160 V/us gives 6.3 ns, so the current
@@ -185,8 +190,10 @@ was not set by slew alone. The loop bandwidth needs a gm1 of 2.4 mS (next sectio
 300 uA tail reached in the first cut only until the converter's array was driven through a
 real switch. Then the loop gave 35 MHz at ss_hot against 40 MHz (failures), and the tail went
 from 300 to 320 uA and the branches from 180 to 190 uA. The slew target of 160 V/us is the one
-that sets I0 to that tail, and 1.1875 keeps I1 at 190 uA. The whole stage draws 801 uA at tt
-(signoff), within the specification's 840 uA.
+that sets I0 to that tail, and 1.1875 keeps I1 at 190 uA. The wider NMOS cascodes of the
+output-range rebudget then cost about 1 MHz at ss_hot, so one load finger a side went to the pair,
+which puts the tail at 340 uA and the cascodes at 180 uA with the sinks unchanged. The whole
+stage draws 800 uA at tt (schematic), within the specification's 840 uA.
 
 Input pair
 ~~~~~~~~~~
@@ -205,12 +212,12 @@ Input pair
      - 2 pi 40 MHz x 2 pF: 503 uS
      - 2 pi fu CL/(beta k) at the worst case, 40 MHz, 2 pF, beta 0.26, k 0.8: 2416.6 uS,
        and 2385 uS at the sized device's operating point
-     - loop unity-gain frequency 52.0 MHz at tt and 42.7 MHz at ss_hot (signoff)
+     - loop unity-gain frequency 56.5 MHz at tt and 46.4 MHz at ss_hot (schematic)
    * - IF1,2
      - 11.47
      - 0.379 (1.52 as printed)
      - 0.379
-     - 0.36 at L 0.35 (netlist)
+     - 0.38 at L 0.35 and 170 uA (netlist)
    * - L1,2
      - gds1 = 0.5 gds3: 850 nm
      - not run
@@ -220,7 +227,7 @@ Input pair
      - 
      - 
      - cgg 0.403 pF a side against a 0.4 pF budget, offset sigma 1.086 mV estimated
-     - offset sigma 1.04 mV over 30 samples at tt (signoff)
+     - offset sigma 0.99 mV over 30 samples at tt (schematic)
 
 The source sizes gm1 for an open-loop bandwidth into its load. Here the OTA works in a loop
 whose feedback factor is about 0.26, so gm1 is taken from the loop's unity-gain frequency, the
@@ -252,7 +259,7 @@ Output resistance and lengths
      - A0/gm1: 84 Mohm for 70 dB
      - 1.65 Mohm for 72 dB
      - 1.65 Mohm, A0 72.0 dB
-     - OTA gain 71.7 dB at tt, 67.7 dB at ss_hot (signoff)
+     - OTA gain 69.2 dB at tt, 66.7 dB at ss_hot (schematic)
    * - Rup against Rdown
      - balanced, 168 Mohm each
      - Rdown cannot reach 3.3 Mohm within the fitted 4 um
@@ -267,17 +274,23 @@ Output resistance and lengths
      - 1.66 um
      - 
      - 2.65 um
-     - 0.9 um (netlist)
+     - 0.5 um at IF 0.5, W/L 312 (netlist)
    * - PMOS cascode and load lengths L7, L9
      - equal, 464 nm
      - 
      - 0.93 um each, the loads' area from their offset budget
-     - cascodes 0.5 um, loads 1 um with 1.75 times the sizing's gate area (netlist)
+     - cascodes 0.5 um, loads 1 um with 1.66 times the sizing's gate area (netlist)
    * - Sinks' drain voltage
      - 
      - 
      - 
-     - a sink-length nfet in triode (``xmt``, 0.7/4.35) under the cascode-gate diode (netlist)
+     - a sink-length nfet in triode (``xmt``, 0.85/4.35) under the cascode-gate diode (netlist)
+   * - Output range at 1.62 V
+     - 
+     - 
+     - 
+     - 0.41 to 1.21 V wanted, droop of the incremental gain at +-0.8 V 8.9 dB at tt and
+       32.5 dB at ss_hot against a 3 dB aim (schematic)
 
 Balanced resistances do not port. The pair's own gds lands on the folding node beside the
 sink's and caps Rdown near 3 Mohm, so the balanced run finds no length up to the fitted 4 um
@@ -286,7 +299,7 @@ the length on the PMOS side, where Ua is about three times larger.
 
 The sinks keep the source's IF 10 for their noise and offset (section 1.3). In the source L3 is
 twice L5. The script makes them equal, and the committed circuit moves both away from it in
-opposite directions. The NMOS cascodes are 0.9 um instead of 2.65 um because their source
+opposite directions. The NMOS cascodes are 0.5 um instead of 2.65 um because their source
 capacitance sets the folding-node pole. At the sizing's lengths that node carries 2.03 pF, for a
 pole at 209 MHz (sizing), while the hold phase's loop crosses over at 124 MHz at tt (signoff)
 and crossed over above 250 MHz at ss_cold before the hold load was added (failures). The sinks
@@ -298,15 +311,40 @@ at ss_hot. With sinks at L 4.35, cascodes at L 0.9 and 0.4 V across the sinks it
 The voltage across the sinks was first a resistor drop (4 uA through res_high_po), which moves
 with the resistor corner while the sinks' saturation voltage moves with the transistors. At ss,
 1.62 V, 85 C with the passives low that gave 61.2 dB. A sink-length device in triode, gated by
-the cascode gate voltage, now sets it, and keeps the sinks 0.09 to 0.15 V above saturation at
-every locked corner and crossing (failures, and "Design review", row 14). The gain at ss_hot is
-67.7 dB on the extracted core (signoff).
+the cascode gate voltage, now sets it (failures, and "Design review", row 14). Before the output
+range was rebudgeted it kept the sinks 0.09 to 0.15 V above saturation, and the gain at ss_hot
+was 67.7 dB on the extracted core (signoff).
 
-The PMOS cascodes are 0.5 um instead of 0.93 um for the pole at their sources, at IF 0.9
-(netlist). The loads got 1.75 times the sizing's gate area at L 1 um for offset, in fingers the
-size of their bias reference, at IF 0.66 against the sizing's 1 (netlist). The NMOS cascodes
-work at IF 2 instead of the source's 1, which halves their width and the capacitance they put
-on the folding node.
+The PMOS cascodes are 0.5 um instead of 0.93 um for the pole at their sources, at IF 0.85
+(netlist). The loads got 1.66 times the sizing's gate area at L 1 um for offset, in fingers the
+size of their bias reference, at IF 0.66 against the sizing's 1 (netlist).
+
+Output range
+~~~~~~~~~~~~
+
+The procedure sizes the stacks for gain and poles and leaves their headroom to the supply. At
+1.62 V each output must swing from 0.41 to 1.21 V, so each stack has 0.41 V at its end of the
+range. At ss_hot a sink at IF 10 needs 0.313 V and a cascode at the first cut's IF 2 needs
+0.156 V, and with the sinks 142 mV and the loads 132 mV above vdsat at rest the NMOS cascode
+left saturation at 0.61 V and the PMOS cascode at 1.21 V (failures). The droop of the
+incremental gain at +-0.8 V was 34.2 dB at ss_hot and 20.6 dB at tt (schematic).
+
+The NMOS cascodes now work at IF 0.5 instead of 2, twice the first cut's width at L 0.5, for a
+vdsat of 0.09 V at ss_hot. Wider ones cost the loop more bandwidth than the pair's current can
+buy back (failures). ``xmt`` is 0.85/4.35, which puts the sinks 0.08 to 0.13 V above saturation
+at the five corners and the twelve crossings (the DC run of the design failures, on the
+schematic). Each 0.05 um of width more costs about 0.3 dB of gain at ss_hot, because the sinks'
+output resistance falls fast near vdsat. The loads carry
+0.22 V at tt and 0.24 V at ss_hot (``xmpd`` 2.5/3), which leaves the PMOS cascode 23 mV above
+vdsat at 1.21 V and ss_hot. One load finger a side went to the pair (170 uA a side), which
+holds the loop at 46.4 MHz at ss_hot against 45.0 MHz before (schematic).
+
+The droop is now 8.9 dB at tt, 8.8 dB at ss_cold, 2.0 dB at ff_cold and 7.3 dB at ff_hot, and
+32.5 dB at ss_hot, where the NMOS cascode is still about 0.1 V into triode at 0.41 V (schematic).
+Plain cascodes cannot meet the 3 dB aim at 1.62 V and 85 C. The sink takes 0.313 V of the
+0.41 V, and the gain at ss_hot falls under 66 dB before the sinks are low enough to saturate the
+cascode. A gain-boosted NMOS cascode, whose booster holds the folding node while the sinks sit
+at vdsat, is the remaining option.
 
 Tail and common-mode feedback
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -325,20 +363,21 @@ Tail and common-mode feedback
      - MB1 at 320 uA, W/L 494, L 0.93 um, W 458 um
      - MB1F 200 uA, IF 1, 154.4/0.5, and MB1C 120 uA, IF 1, 92.7/0.5
      - ``xmb1a``, 20 fingers of 23.33/1 from the tail reference (200 uA, IF 0.66), and
-       ``xmb1b``, 117.6/0.35 in 6 fingers (120 uA, mirrored 1:6 from the CMFB loads) (netlist)
+       ``xmb1b``, 137.2/0.35 in 7 fingers (140 uA, mirrored 1:7 from the CMFB loads) (netlist)
    * - Common-mode loop
      - two differential pairs on the gate of MB1
      - 
      - 
-     - phase margin 68.2 degrees at worst (tt), output common mode within 4.9 mV of VDD/2
-       at worst (ss_cold) (signoff)
+     - phase margin 63.9 degrees at worst (tt), output common mode 7.1 mV off VDD/2 at
+       ss_hot (schematic)
 
 The source drives the whole tail from the CMFB. Mirrored 1:10 into a device the size of M9,
 the large gate puts a pole below the common-mode loop's crossover ("Design review", row 4).
 The tail is split into a fixed part from the bias and a part from the CMFB through a short
 device whose gate pole stays well above that crossover. The first-cut netlist had 240 uA fixed
 and 60 uA from the CMFB. The CMFB share became 120 uA to give the common-mode loop the DC gain
-that holds the output common mode against the mirrors' spread ("Design review", row 13).
+that holds the output common mode against the mirrors' spread ("Design review", row 13), and
+140 uA when the pair took the current of one load finger a side.
 ``xmb1b`` is drawn in fingers of the CMFB loads' width, because at L 0.35 the models bin by
 finger width, and fingers of 29.4 um against loads of 4.9 um put the extracted core's output
 common mode 16.4 mV off VDD/2 (failures).
@@ -363,7 +402,7 @@ Devices as sized and as committed
      - 651.8
      - 0.36
      - 236.6
-     - 8 x 30/0.35 a side, W/L 686
+     - 8 x 30/0.35 a side, W/L 686, 170 uA
    * - M3/M4
      - 350
      - 10
@@ -377,21 +416,21 @@ Devices as sized and as committed
      - 86.3
      - 2.65
      - 228.4
-     - 78.1/0.9 in 2 fingers, W/L 86.8
+     - 156/0.5 in 4 fingers, W/L 312, 180 uA, IF 0.5
    * - M7/M8
      - 190
      - 1
      - 293.4
      - 0.93
      - 271.6
-     - 158.3/0.5 in 4 fingers, W/L 317
+     - 158.3/0.5 in 4 fingers, W/L 317, 180 uA
    * - M9/M10
      - 190
      - 1
      - 293.4
      - 0.93
      - 272.1
-     - 19 x 23.33/1 a side, W/L 443
+     - 18 x 23.33/1 a side, W/L 420, 180 uA
    * - MB1F
      - 200
      - 1
@@ -405,7 +444,7 @@ Devices as sized and as committed
      - 185.3
      - 0.5
      - 92.7
-     - ``xmb1b``, 117.6/0.35 in 6 fingers, W/L 336
+     - ``xmb1b``, 137.2/0.35 in 7 fingers, W/L 392, 140 uA
 
 The first five columns are the sizing run. The sizing table is where the design started, and
 the committed netlist is what every testbench simulates and what is drawn.
