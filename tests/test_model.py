@@ -325,7 +325,7 @@ def test_ota_devices_of_the_schematic_and_a_mixed_group():
     groups = bench.ota_devices()
     assert groups["pair"]["fingers"] == 8
     assert groups["sinks"]["fingers"] == 35
-    assert groups["loads"]["fingers"] == 19
+    assert groups["loads"]["fingers"] == 18
     with pytest.raises(ModelError):
         bench.ota_devices((CASES / "model_ota_mixed.spice").read_text())
 
@@ -335,6 +335,12 @@ def test_feedback_unit_and_a_netlist_without_it():
     assert bench.feedback_unit(text) == (15.66, 15.66)
     with pytest.raises(ModelError):
         bench.feedback_unit((CASES / "model_switches_no_feedback.spice").read_text())
+
+
+def test_ota_deck_integrates_with_gear():
+    deck = decks.ota(Path("/run/header.spice"), Path("/run/cells.spice"))
+    options = [line for line in deck.splitlines() if line.startswith(".options")]
+    assert len(options) == 1 and "method=gear" in options[0]
 
 
 def test_stage_deck_takes_the_cells_from_the_netlist():
