@@ -23,10 +23,10 @@ xdicm3 vicm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
 xdicm4 vicm vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf unit
 
 * input sampling
-xmn_in_p inp p1 bottom_p vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
-xmp_in_p inp p1b bottom_p vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
-xmn_in_n inn p1 bottom_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
-xmp_in_n inn p1b bottom_n vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ mid-rail gate at ss_cold
+xmn_in_p inp p1 bottom_p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 320 ohm at worst, ss_cold, for tracking at full scale
+xmp_in_p inp p1b bottom_p vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 320 ohm at worst, ss_cold, for tracking at full scale
+xmn_in_n inn p1 bottom_n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 320 ohm at worst, ss_cold, for tracking at full scale
+xmp_in_n inn p1b bottom_n vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 320 ohm at worst, ss_cold, for tracking at full scale
 
 * top plates to vicm, opened early
 xmn_top_p top_p p1e vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
