@@ -13,19 +13,19 @@ array set cmfb_size {
     shift      {w 15.66 l 15.66}
     decouple   {w 15.66 l 15.66}
     divider    {l 15.3}
-    xmnrc      {w 4.11 l 0.9}
-    xmnpc      {w 4.11 l 0.9}
-    xmntc      {w 4.11 l 0.9}
+    xmnrc      {w 8.67 l 0.5}
+    xmnpc      {w 8.67 l 0.5}
+    xmntc      {w 8.67 l 0.5}
     xmnc       {w 1.58 l 4.35}
     xmna       {w 0.79 l 4.35}
-    xmnd       {w 1.64 l 0.9}
-    xmprc      {w 4.165 l 0.5 nf 2}
+    xmnd       {w 3.47 l 0.5}
+    xmprc      {w 4.395 l 0.5 nf 2}
     xmptp      {w 4 l 0.35 nf 4}
-    xmpd       {w 2 l 3}
+    xmpd       {w 2.5 l 3}
     xmpn       {w 12.8 l 1 nf 1}
     xmpa       {w 4.67 l 1}
     xmbd       {w 5 l 0.5 nf 2}
-    xmt        {w 0.7 l 4.35}
+    xmt        {w 0.85 l 4.35}
     xmpb       {w 4.67 l 1}
 }
 
@@ -52,13 +52,11 @@ proc cmfb_mos {name model size x ybottom ygate {tie 0} {mirror 0}} {
     set pitch [expr {$l + 0.29}]
     set ydiff [expr {$y + ($nmos ? -0.155 : -0.18)}]
     set ypad [expr {$y + $w / 2.0 + ($nmos ? 0.12 : 0.14)}]
-    if {$w >= 1.5} {
-        set ylow [expr {$ydiff - $w / 4.0}]
-        set yhigh [expr {$ydiff + $w / 4.0}]
-    } else {
-        set ylow $ydiff
-        set yhigh $ydiff
-    }
+    # Both bars sit on the 5 nm grid. A via2 stacked off the grid on a via1 is lost when
+    # Magic writes the GDS.
+    set offset [expr {$w >= 1.5 ? $w / 4.0 : 0.0}]
+    set ylow [expr {round(($ydiff - $offset) * 200.0) / 200.0}]
+    set yhigh [expr {round(($ydiff + $offset) * 200.0) / 200.0}]
 
     # gate
     set gfirst [expr {$x - ($nf - 1) * $pitch / 2.0}]
@@ -428,13 +426,13 @@ proc draw_cmfb {} {
 
     # common source of xmnd and xmbd, through xmt to vss
     set y $cmfb_at(xmbd,ly)
-    foreach {x ydevice} [list 56.6 $cmfb_at(xmnd,ly) $cmfb_at(xmt,r0) $cmfb_at(xmt,ry)] {
-        via 2 $x $ydevice
-        wire metal3 0.4 $x $ydevice $x $y
-        via 2 $x $y
-    }
+    set x $cmfb_at(xmt,r0)
+    via 2 $x $cmfb_at(xmt,ry)
+    wire metal3 0.4 $x $cmfb_at(xmt,ry) $x $y
+    via 2 $x $y
     wire metal2 0.37 $cmfb_at(xmnd,l0) $cmfb_at(xmnd,ly) 56.6 $cmfb_at(xmnd,ly)
-    wire metal2 0.37 56.6 $y $cmfb_at(xmt,r0) $y
+    wire metal2 0.37 56.6 $cmfb_at(xmnd,ly) 56.6 $y
+    wire metal2 0.37 56.6 $y $x $y
 
     # start-up node
     set y $cmfb_at(xmna,ry)

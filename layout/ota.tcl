@@ -5,14 +5,14 @@ set ota_pair_w 30
 set ota_pair_l 0.35
 set ota_tail_w 23.33
 set ota_tail_l 1
-set ota_tail_cmfb_w 117.6
+set ota_tail_cmfb_w 137.2
 set ota_tail_cmfb_l 0.35
-set ota_tail_cmfb_nf 6
+set ota_tail_cmfb_nf 7
 set ota_sink_w 3.96
 set ota_sink_l 4.35
-set ota_ncascode_w 78.1
-set ota_ncascode_l 0.9
-set ota_ncascode_nf 2
+set ota_ncascode_w 156
+set ota_ncascode_l 0.5
+set ota_ncascode_nf 4
 set ota_pcascode_w 158.3
 set ota_pcascode_l 0.5
 set ota_pcascode_nf 4
@@ -134,7 +134,13 @@ proc draw_ota {} {
     foreach {net x} $ota_top_pins {dict lappend pins $net $x}
 
     # load row, references in the middle, halves mirrored
-    set half [concat [lrepeat 9 own other tail] tail own]
+    # The order of own and other swaps from group to group, which leaves each load's centroid
+    # a ninth of a finger pitch off the axis.
+    set half {}
+    for {set group 0} {$group < 9} {incr group} {
+        lappend half {*}[expr {$group % 2 ? {other own tail} : {own other tail}}]
+    }
+    lappend half tail
     set nets dummy
     foreach kind [lreverse $half] {lappend nets [dict get {own pn other pp tail tail} $kind]}
     lappend nets pa pt
@@ -364,6 +370,8 @@ proc draw_ota {} {
             via_stack $column $y 1 2 0.46 1.0
         }
         paint_rect metal2 [expr {$first - 0.23}] [expr {$ncascode_bottom + 0.5}] [expr {$last + 0.23}] [expr {$ncascode_bottom + 1.5}]
+        paint_rect metal2 [expr {[ota_column $x $ota_ncascode_l $ota_ncascode_nf 1] - 0.23}] [expr {$ncascode_top - 1.5}] \
+            [expr {[ota_column $x $ota_ncascode_l $ota_ncascode_nf [expr {$ota_ncascode_nf - 1}]] + 0.23}] [expr {$ncascode_top - 0.5}]
         via_stack $x [expr {$ncascode_bottom + 1.0}] 2 3
         via_stack $x [expr {$ncascode_top - 1.0}] 2 3
         paint_rect metal3 [expr {$x - 0.25}] [expr {$ncascode_top - 1.0}] [expr {$x + 0.25}] 0
