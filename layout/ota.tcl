@@ -13,6 +13,7 @@ set ota_sink_l 4.35
 set ota_ncascode_w 156
 set ota_ncascode_l 0.5
 set ota_ncascode_nf 4
+set ota_ncascode_band 6
 set ota_pcascode_w 158.3
 set ota_pcascode_l 0.5
 set ota_pcascode_nf 4
@@ -355,7 +356,8 @@ proc draw_ota {} {
     foreach side {-1 1} name {xm5 xm6} {
         set x [expr {$side * $cascode_x}]
         set ncascode_top [expr {$ncascode_bottom + $ota_ncascode_w / $ota_ncascode_nf}]
-        lassign [ota_fet $name nfet $ota_ncascode_w $ota_ncascode_l $ota_ncascode_nf top $x $ncascode_top] w low high
+        lassign [ota_fet $name nfet $ota_ncascode_w $ota_ncascode_l $ota_ncascode_nf top $x $ncascode_top \
+            [list viadrn +$ota_ncascode_band viasrc -$ota_ncascode_band]] w low high
         set first [ota_column $x $ota_ncascode_l $ota_ncascode_nf 0]
         set last [ota_column $x $ota_ncascode_l $ota_ncascode_nf $ota_ncascode_nf]
         set gate_x [expr {$side * $vcn_x}]
@@ -364,17 +366,47 @@ proc draw_ota {} {
         via_stack $gate_x $gate_y 1 4
         paint_rect metal4 [expr {$gate_x - 0.3}] $gate_y [expr {$gate_x + 0.3}] [dict get $track vcn]
         via_stack $gate_x [dict get $track vcn] 2 4
+
+        # Source columns carry metal1 in a band at the bottom and one above the middle, drain
+        # columns in one below the middle and one at the top, each band with its own metal2
+        # bar. Full columns of the two nets side by side put 15 fF between fn and outn, and a
+        # single band a net would leave the local interconnect to carry the current for up
+        # to half the finger.
+        set band [expr {$w * $ota_ncascode_band / 100.0}]
+        set bar 0.5
+        set gap [expr {($w - 4 * $band) / 3.0}]
+        set source_y [list [expr {$ncascode_bottom + 1.0}] [expr {$ncascode_bottom + 2.5 * $band + 2 * $gap}]]
+        set drain_y [list [expr {$ncascode_bottom + 1.5 * $band + $gap}] [expr {$ncascode_top - 1.0}]]
+        set source_band [expr {$ncascode_bottom + 2 * ($band + $gap)}]
+        set drain_band [expr {$ncascode_bottom + $band + $gap}]
         for {set k 0} {$k <= $ota_ncascode_nf} {incr k} {
             set column [ota_column $x $ota_ncascode_l $ota_ncascode_nf $k]
-            set y [expr {$k % 2 ? $ncascode_top - 1.0 : $ncascode_bottom + 1.0}]
-            via_stack $column $y 1 2 0.46 1.0
+            set y1 [expr {$k % 2 ? $drain_band : $source_band}]
+            paint_rect viali [expr {$column - 0.085}] $y1 [expr {$column + 0.085}] [expr {$y1 + $band}]
+            paint_rect metal1 [expr {$column - 0.115}] [expr {$y1 - 0.06}] [expr {$column + 0.115}] [expr {$y1 + $band + 0.06}]
+            foreach y [expr {$k % 2 ? $drain_y : $source_y}] {via_stack $column $y 1 2 0.46 $bar}
         }
-        paint_rect metal2 [expr {$first - 0.23}] [expr {$ncascode_bottom + 0.5}] [expr {$last + 0.23}] [expr {$ncascode_bottom + 1.5}]
-        paint_rect metal2 [expr {[ota_column $x $ota_ncascode_l $ota_ncascode_nf 1] - 0.23}] [expr {$ncascode_top - 1.5}] \
-            [expr {[ota_column $x $ota_ncascode_l $ota_ncascode_nf [expr {$ota_ncascode_nf - 1}]] + 0.23}] [expr {$ncascode_top - 0.5}]
-        via_stack $x [expr {$ncascode_bottom + 1.0}] 2 3
-        via_stack $x [expr {$ncascode_top - 1.0}] 2 3
-        paint_rect metal3 [expr {$x - 0.25}] [expr {$ncascode_top - 1.0}] [expr {$x + 0.25}] 0
+        set inner_first [ota_column $x $ota_ncascode_l $ota_ncascode_nf 1]
+        set inner_last [ota_column $x $ota_ncascode_l $ota_ncascode_nf [expr {$ota_ncascode_nf - 1}]]
+        foreach y $source_y {
+            paint_rect metal2 [expr {$first - 0.23}] [expr {$y - $bar / 2.0}] [expr {$last + 0.23}] [expr {$y + $bar / 2.0}]
+        }
+        foreach y $drain_y {
+            paint_rect metal2 [expr {$inner_first - 0.23}] [expr {$y - $bar / 2.0}] [expr {$inner_last + 0.23}] [expr {$y + $bar / 2.0}]
+        }
+        set join_x [expr {$x - $side * 1.3}]
+        foreach y $source_y {via_stack $join_x $y 2 3}
+        paint_rect metal3 [expr {$join_x - 0.2}] [lindex $source_y 0] [expr {$join_x + 0.2}] [lindex $source_y 1]
+        via_stack $x [lindex $source_y 0] 2 3
+
+        # the drains' join runs over a drain column, clear of the middle source column
+        set drain_x [expr {$x + $side * ($ota_ncascode_l + 0.29)}]
+        foreach y $drain_y {via_stack $drain_x $y 2 3}
+        via_stack $x [lindex $drain_y 1] 2 3
+        paint_rect metal3 [expr {$drain_x - 0.2}] [lindex $drain_y 0] [expr {$drain_x + 0.2}] [lindex $drain_y 1]
+        paint_rect metal3 [expr {min($x, $drain_x) - 0.25}] [expr {[lindex $drain_y 1] - 0.25}] \
+            [expr {max($x, $drain_x) + 0.25}] [expr {[lindex $drain_y 1] + 0.25}]
+        paint_rect metal3 [expr {$x - 0.25}] [lindex $drain_y 1] [expr {$x + 0.25}] 0
         set tap_x [expr {$x + $side * ($ncascode_edge + 0.6)}]
         ota_tap p [expr {$tap_x - 0.25}] [expr {$sink_tap + 0.25}] [expr {$tap_x + 0.25}] $ncascode_top
         paint_rect locali [expr {$tap_x - 0.165}] $sink_tap [expr {$tap_x + 0.165}] [expr {$sink_tap + 0.5}]
