@@ -145,6 +145,28 @@ from the schematic unless a row names the extracted core.
        other device that is drawn split (``xmptp``, ``xmprc``, ``xmbd``, the CMFB pairs and the
        output-side CMFB pfets), and the extracted core gives 67.7 dB at ss_hot, as the
        schematic does.
+   * - LVS of the drawn core at the output-range sizes: ``outp`` and ``outn`` each lacked an
+       NMOS source/drain, and the layout held two NMOS devices more than the schematic.
+     - The output riser of each NMOS cascode lands on the middle column, which was a drain at
+       two fingers and is a source at four, so the two drain columns were left floating.
+     - A metal2 bar joins the inner drain columns under the riser.
+   * - LVS of the drawn core: the drain of ``xmnd`` (3.47/0.5) open, although Magic
+       extracted the part's own cell with the diode in place.
+     - The via2 that rises from the drain sat on a via1 at a height off the 5 nm grid, and
+       Magic dropped it when it wrote the GDS.
+     - The diffusion bars of every CMFB and bias device are placed on the 5 nm grid.
+   * - DRC of the drawn core: metal2 and via2 spacing at the common source of ``xmnd`` and
+       ``xmbd`` (KLayout m2.2, via2.2).
+     - The taller ``xmnd`` brought its source bar within 0.38 um of that of ``xmbd``, where
+       each dropped to metal3 through its own via2.
+     - The two bars are joined in metal2.
+   * - ``fn`` and ``fp`` at 111.8 and 112.6 fF on the extracted core against 103 fF, with
+       the NMOS cascodes at 156/0.5 in four fingers.
+     - Full metal1 on the cascodes' columns, with four gaps of 39 um between a folding node
+       and its output (15 fF between them). A single metal1 band a net (about 100 fF) leaves
+       the local interconnect to carry the source current over most of the finger.
+     - Four bands of 2.3 um a column, alternating between the two nets, each on its own
+       metal2 bar. ``fn`` and ``fp`` are at 101.6 and 102.5 fF.
 
 Output range
 ------------
