@@ -15,7 +15,7 @@ The picture is drawn from the GDS by ``make picture`` (``layout/picture.py`` in 
 Arrangement
 -----------
 
-The core is 148.0 um by 225.7 um (33,405 um2, the ``kaofold_core.area_um2`` figure of
+The core is 146.3 um by 229.4 um (33,555 um2, the ``kaofold_core.area_um2`` figure of
 ``signoff run signoff/kaofold_core.toml --only drawn``). The OTA part (``layout/ota.tcl``) lies
 below the channel and the CMFB and bias part (``layout/cmfb.tcl``) above it. Both are mirrored
 about one vertical axis, so that ``outp`` and ``outn``, ``fn`` and ``fp``, and ``xp`` and ``xn``
@@ -42,12 +42,16 @@ are in ``layout/common.tcl``.
        (``xmnr``, ``xmnp``, ``xmnt`` and the two fingers each of the CMFB tails ``xmat``,
        ``xmbt``) lie between the halves of rows 1 to 3, the tails in common centroid about the
        array's centre. Neighbouring sinks face each other with their drains.
-   * - Loads, 19 + 19 fingers
-     - One interdigitated row of 62 fingers with the 20 fixed tail fingers and the PMOS
-       references ``xmpr``, ``xmpt`` in the middle and a dummy at each end.
+   * - Loads, 18 + 18 fingers
+     - One interdigitated row of 60 fingers with the 20 fixed tail fingers and the PMOS
+       references ``xmpr``, ``xmpt`` in the middle and a dummy at each end. Each half is
+       built from groups of a load of its own side, a load of the other side and a tail
+       finger, and the order of the two loads swaps from group to group, so the centroid of
+       each load lies a ninth of the finger pitch (0.2 um) off the axis.
    * - Cascodes
      - Multi-finger devices beside the rows they serve, at the same distance from the axis on
-       both sides.
+       both sides. The NMOS cascodes (``xm5``, ``xm6``) have four fingers of 39 um, with the
+       folding node on the two outer columns and the middle one.
    * - CMFB
      - Pairs cross-coupled, averaging and level-shift capacitors of each side mirrored about
        the axis. The loads are drawn in fingers of the same width as ``xmb1b``.
@@ -73,7 +77,16 @@ the OTA part's edge are placed where they arrive.
 The contacts of a drain carry metal1 only over the part of the column that reaches its own
 rail, and those of a sink's source only towards its tie, because a full column of metal1
 beside the gate and under the other rails loads the folding nodes. The sources of the pair and
-of the cascodes keep full columns, since their currents run along them.
+of the PMOS cascodes keep full columns, since their currents run along them.
+
+The NMOS cascodes' columns carry metal1 in four bands of 2.3 um (``ota_ncascode_band``, 6% of
+the finger), each with its own metal2 bar: the folding node's at the bottom and above the
+middle, the output's below the middle and at the top. Full columns put 15 fF between each
+folding node and its output and 112 fF on each folding node. A single band a net from the
+generator would reach the same capacitance, but it leaves the local interconnect alone to carry
+the source current over more than half of the finger. With the bands, the longest run of
+local interconnect without metal1 is 12 um, which costs the folding node an estimated 5 mV
+at the source side. The extraction carries no resistance, so this drop is not simulated.
 
 Nets that cross between the parts end in metal3 pins on the facing edges. In the channel each
 net runs down or up in metal3 from its pins to a metal4 track of its own. A net whose lower pin
@@ -113,7 +126,12 @@ references. The following still need an edit when sizes change:
    * - ``draw_cmfb``
      - The bias devices and their pins and gate tracks are placed at fixed x (``xmnrc`` to
        ``xmpb`` from 21.5 to 64 um), sized for today's devices. A wider bias device, or an extra
-       one, needs its x and its neighbours' moved.
+       one, needs its x and its neighbours' moved. A taller one raises its whole row, since
+       each row of the CMFB part is as tall as its widest finger (today the 8.67 um of
+       ``xmnrc``, ``xmnpc`` and ``xmntc``).
+   * - ``ota_ncascode_band``
+     - The metal1 bands of the NMOS cascodes, in percent of the finger width. The bars at
+       the bottom and the top need a band of at least 1.5 um.
 
 Checks
 ------
@@ -148,11 +166,14 @@ that disagrees with Magic's feedback areas fails the bench without a figure.
      - fails LVS
      - ``signoff run signoff/kaofold_core.toml --only faults``
    * - OTA DC gain, extracted core
-     - 71.67 dB at tt, 67.73 dB at ss_hot (66 dB min)
+     - 69.25 dB at tt, 66.66 dB at ss_hot (66 dB min)
      - ``signoff sim signoff/kaofold_core.toml ota_ac --corner tt`` and ``--corner ss_hot``
    * - Offset sigma of 30 samples, extracted core with the pair's facing fingers
-     - 1.01 mV at tt (1.5 mV max)
+     - 0.84 mV at tt (1.5 mV max)
      - ``signoff sim signoff/kaofold.toml offset --corner tt``
+   * - Loop unity-gain frequency, amplify phase, extracted core
+     - 44.2 MHz at ss_hot (40 MHz min)
+     - ``signoff sim signoff/kaofold.toml loop --corner ss_hot``
 
 Wiring capacitance
 ------------------
@@ -167,8 +188,11 @@ between the core, the switches and the clock generator, which are not drawn.
 The core was first drawn with the sinks in one row of 79 fingers, 410 um long, at 410.8 um by
 209.9 um (86,202 um2). That row put 206 fF on each folding node. The sink array, the pair's
 facing fingers and the drains' partial metal1 were drawn to hold each folding node to at most
-103 fF, half of that. Both columns of extracted figures come from ``signoff extract
-signoff/kaofold_core.toml`` (tt), on the single row and on the folded array.
+103 fF, half of that. The last column is the folded array redrawn at the output-range sizes
+(NMOS cascodes of 156/0.5 in four fingers, 18 loads a side, seven fingers in ``xmb1b``) with
+the NMOS cascodes' banded metal1. Every column of extracted figures comes from ``signoff
+extract signoff/kaofold_core.toml`` (tt), on the single row, on the folded array and on the
+redrawn array.
 
 .. list-table::
    :header-rows: 1
@@ -177,37 +201,44 @@ signoff/kaofold_core.toml`` (tt), on the single row and on the folded array.
      - Estimate (fF)
      - Single sink row (fF)
      - Folded array (fF)
+     - Output-range sizes (fF)
      - Main parts on the folded array
    * - ``outp``, ``outn``
      - 20
      - 67.5, 64.1
      - 67.4, 64.1
+     - 72.0, 68.7
      - cascode drains' wiring, the CMFB's output-side connections, the channel
    * - ``fn``, ``fp``
      - 5
      - 206.1, 207.8
      - 100.5, 101.3
+     - 101.6, 102.5
      - the pair's drain columns beside their sources (25 fF to the tail), the sink rails over
        the sink gates (21 fF to ``ibias``), the substrate (19 fF)
    * - ``tail``
      - 5
      - 431.4
      - 365.6
+     - 371.4
      - 20 fixed tail fingers in the load row, to vdd
    * - ``pn``, ``pp``
      - 5
      - 186.8, 186.6
      - 186.7, 186.5
-     - 19 load fingers spread over the load row
+     - 180.7, 180.4
+     - the load fingers spread over the load row (19 a side, 18 at the output-range sizes)
    * - ``xp``, ``xn``
      - 20
      - 34.3, 34.9
      - 36.6, 36.7
+     - 36.6, 37.0
      - gate risers and tracks of the pair, which now also cross the sink array to the pins
    * - ``sa``
      - 5
      - 33.1
      - 33.1
+     - 33.6
      - sense-side gates, 7 fF to each output in parallel with the averaging capacitors
 
 The folding nodes carried the largest new load of the single row. The loop's unity-gain
@@ -216,3 +247,9 @@ before the outputs were made lighter, and the phase margin of both phases stayed
 degrees. On the folded array ``fp`` carries 0.9 fF more than ``fn``, mostly from the centre
 reference's drain, which rises beside the inner spine of ``fp``.
 
+
+At the output-range sizes each output carries 4.6 fF more, from the wider NMOS cascodes, and
+the tail 5.8 fF more, from the seventh finger of ``xmb1b``. The folding nodes keep 0.5 fF of
+margin under 103 fF. The loop's unity-gain frequency at ss_hot is 44.2 MHz on the extracted
+core (``signoff sim signoff/kaofold.toml loop --corner ss_hot``), against 46.4 MHz on the
+schematic.
