@@ -1,4 +1,4 @@
-"""Figures of the stage, loop, cmloop and startup benches, read from the tables that their decks write."""
+"""Figures of the stage, loop, cmloop, startup, fullscale and memory benches, from their decks' tables."""
 
 import math
 import os
@@ -218,6 +218,69 @@ def stage_figures(table, settle_share=0.00025, settle_steps=2):
     return results
 
 
+def sequence_figures(table, settle_share=0.00025, least_step=0.1):
+    """Static gain error, memory and settling of the sequence lead-in, +, +, -, -.
+
+    The last five amplify phases are taken as the end of the lead-in and the four results y1 to
+    y4 (y0 the lead-in's last result), each input x(k) read at the start of its phase and each
+    result at its end, as stage_figures reads them. The lead-in must end with the other sign to
+    x1, x2 must equal x1, and x3 and x4 must equal each other and have the other sign, so that
+    the run has one change each way, each followed by a repeat. The results are taken to follow
+
+        y(k) = g x(k) + mu y(k-1),
+
+    where mu is the memory, the share of the previous result found in the next. A positive mu
+    pulls each result toward the one before it. For a repeat after a change, y(k+1) - y(k) =
+    mu (y(k) - y(k-1)), so
+
+    - memory_up_pct and memory_down_pct are 100 (y2 - y1) / (y1 - y0) and
+      100 (y4 - y3) / (y3 - y2), signed, from the change from the lead-in and from the
+      change in the middle. The names follow the sign of x1 (up when it is positive).
+    - memory_pct is the larger of the two in magnitude, without its sign.
+    - gain_error_pct is |G / 2 - 1| in percent, with G = (y2 - y4) / (x2 - x4) from the
+      two repeats. It is the gain to a held input, g / (1 - mu), to within mu squared.
+    - t_settle_ns is the slower of the two changes (y1 and y3), each settled to settle_share
+      of its own step, from the falling clk edge to the onset of the rising one, as in
+      stage_figures.
+    """
+    time = table["time"]
+    vdd = float(np.mean(table["v(vdd)"][time > time[-1] / 2]))
+    periods = stage_periods(table, vdd)
+    if len(periods) < 5:
+        raise MeasureError(f"{len(periods)} amplify phases, 5 needed")
+    periods = periods[-5:]
+    out = table["v(outp)"] - table["v(outn)"]
+    into = table["v(inp)"] - table["v(inn)"]
+    x = [sample(time, into, start) for start, _ in periods]
+    y = [sample(time, out, end) for _, end in periods]
+
+    for change, repeat in ((1, 2), (3, 4)):
+        step = x[change] - x[change - 1]
+        if abs(step) < least_step or x[change] * x[change - 1] >= 0:
+            raise MeasureError(f"input {change} ({x[change]:.3f} V after {x[change - 1]:.3f} V) "
+                               "is no change of sign")
+        if abs(x[repeat] - x[change]) > 0.01 * abs(step):
+            raise MeasureError(f"input {repeat} ({x[repeat]:.3f} V) does not repeat "
+                               f"input {change} ({x[change]:.3f} V)")
+        if abs(y[change] - y[change - 1]) < abs(step):
+            raise MeasureError(f"output step of {y[change] - y[change - 1]:.3f} V "
+                               f"for an input step of {step:.3f} V")
+
+    results = {}
+    gain = (y[2] - y[4]) / (x[2] - x[4])
+    results["gain_error_pct"] = abs(gain / 2 - 1) * 100
+    up, down = ("up", "down") if x[1] > 0 else ("down", "up")
+    results[f"memory_{up}_pct"] = (y[2] - y[1]) / (y[1] - y[0]) * 100
+    results[f"memory_{down}_pct"] = (y[4] - y[3]) / (y[3] - y[2]) * 100
+    results["memory_pct"] = worst([abs(results["memory_up_pct"]), abs(results["memory_down_pct"])])
+    settles = []
+    for change in (1, 3):
+        start, end = periods[change]
+        settles.append(settle_time(time, out, start, end, settle_share * abs(y[change] - y[change - 1])))
+    results["t_settle_ns"] = worst(settles) * 1e9
+    return results
+
+
 def phase_gaps(table, vdd):
     """Non-overlap gaps and early-phase margins of the clock phases, worst over the run."""
     time = table["time"]
@@ -314,7 +377,25 @@ def startup_bench(directory):
     return {"t_start_us": startup_time(table) * 1e6}
 
 
-BENCHES = {"loop": loop_bench, "cmloop": cmloop_bench, "stage": stage_bench, "startup": startup_bench}
+SEQUENCE_COLUMNS = ["v(clk)", "v(vdd)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
+
+
+def fullscale_bench(directory):
+    return sequence_figures(read_table(os.path.join(directory, "fullscale.txt"), SEQUENCE_COLUMNS))
+
+
+def memory_bench(directory):
+    """The half-scale sequence, its figures named with _half before the unit."""
+    results = sequence_figures(read_table(os.path.join(directory, "memory.txt"), SEQUENCE_COLUMNS))
+    named = {}
+    for name, value in results.items():
+        stem, unit = name.rsplit("_", 1)
+        named[f"{stem}_half_{unit}"] = value
+    return named
+
+
+BENCHES = {"loop": loop_bench, "cmloop": cmloop_bench, "stage": stage_bench, "startup": startup_bench,
+           "fullscale": fullscale_bench, "memory": memory_bench}
 
 
 def main(arguments):

@@ -63,8 +63,8 @@ meas tran delay trig v(clk) val=$&half fall=1 td=1490n targ v(p2) val=$&half ris
 meas tran idd avg i(vddc) from=1300n to=2100n
 
 * x side of the released capacitor, b at 1500 ns and a at 1900 ns
-* The last fall of fax and fbx is taken, so a gate that closes again before fa or fb opens
-* gives a negative lead.
+* The last fall of fax and fbx is taken, and the x side must open after the output side, so a
+* gate that opens ahead of fa or fb gives a negative lag.
 meas tran fb_open when v(fb)=$&half fall=1 td=1490n
 meas tran fbx_open when v(fbx)=$&half fall=last from=1490n to=1530n
 meas tran fa_open when v(fa)=$&half fall=1 td=1890n
@@ -75,10 +75,10 @@ let gap12_ns = gap12*1e9
 let gap21_ns = gap21*1e9
 let p1e_lead_ns = lead*1e9
 let p1e_lag_ns = lag*1e9
-let fx_lead_ns = min(fa_open - fax_open, fb_open - fbx_open)*1e9
+let fx_lag_ns = min(fax_open - fa_open, fbx_open - fb_open)*1e9
 let clk_delay_ns = delay*1e9
 let overlap_fafb = vecmax(both)
 let idd_clk_ua = -idd*1e6
-print gap12_ns gap21_ns p1e_lead_ns p1e_lag_ns fx_lead_ns clk_delay_ns overlap_fafb idd_clk_ua
+print gap12_ns gap21_ns p1e_lead_ns p1e_lag_ns fx_lag_ns clk_delay_ns overlap_fafb idd_clk_ua
 .endc
 .end

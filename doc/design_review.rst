@@ -4,8 +4,8 @@ Design review
 The plan of the stage was reviewed before any circuit was designed, and a second time from the
 specification and the plan alone. Each finding below was worked as a concrete case, the plan or
 the circuit was changed for it, and a testbench or test covers it. Rows 12 and 13 come from
-the second review, and rows 14 to 27 from the review of the first cut and of the plan for the
-remaining work.
+the second review, rows 14 to 27 from the review of the first cut and of the plan for the
+remaining work, and rows 28, 34 and 36 from the review of the full signal range.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,30 @@ remaining work.
      - Every number of the sizing file is checked against a physical range and stops the
        script with one line that names the key.
      - ``tests/test_sizing.py`` (``slope_below_one``, ``absurd_gain``)
+   * - 28
+     - With inputs of +-0.4 V the stage's gain error is 2.6% at ss_hot against 0.35% at tt, and
+       no row of the specification, read at +-0.25 V, shows it.
+     - serious
+     - Full-scale rows of the project's own at every corner, from a sequence with repeats.
+       Until the OTA's stacks are rebudgeted for 0.41 to 1.21 V at 1.62 V, the gain row stands
+       in ``signoff/pending``.
+     - ``fullscale`` (``fullscale_gain``, ``fullscale_settle``) at every corner
+   * - 34
+     - Two extra periods at +-0.4 V in the stage transient mix memory into the gain error and
+       lengthen CI's longest run.
+     - minor
+     - A bench of its own with a lead-in and the sequence +, +, -, -, and one at +-0.25 V, each
+       about as long as ``stage``.
+     - the CI time in the README
+   * - 36
+     - About 0.07% of each result was carried into the next at tt, and the gain rows, read with
+       alternating inputs, took it for gain error.
+     - serious
+     - Static gain error and memory are measured apart. The inputs are cleared through wider
+       switches and the outputs are shorted in the gap before phase 2, so both start every
+       amplify phase from the same charge.
+     - ``fullscale`` and ``memory`` (``memory``, ``memory_half``) at every corner,
+       ``tests/test_measure.py``
 
 CMFB range at ss_cold
 ---------------------

@@ -203,3 +203,80 @@ clkgen_flow``.
      - Only the delay chains and the nets between their stages are kept as instantiated
        (``flow/keep.tcl``). The routed block is therefore a timing and routing check of the
        logic, not the netlist that the transistor benches simulate.
+
+Memory of the last result
+-------------------------
+
+Attempts at the share of each result found in the next, from ``signoff sim
+signoff/kaofold.toml fullscale --corner CORNER`` (``memory`` at +-0.25 V) and from block runs of
+the same netlists with more nodes saved, on the extracted core. The figure is the worse of the
+two changes of the sequence (``benches/measure.py``, ``sequence_figures``), at inputs of
++-0.4 V unless a row says otherwise. The limit is 0.025%, one 12-bit step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``fullscale`` at tt: 0.071% (``memory`` 0.071%), 0.31% at ss_hot and 0.047% at
+       ss_cold in a block run. An eleven-period block run at tt fits 0.071% of the last
+       result and nothing of the one before it, and the share is the same whether the
+       result is read 100 ns or 195 ns into the amplify phase, so it is charge and not a slow
+       settling tail.
+     - Two paths of about equal size at tt, both through the charge on the amplifier inputs
+       when ``xr`` releases them. The 2 um clear had six time constants to remove the
+       converter's kick, 131 mV differential for results of 0.8 V, and left 0.27 mV. The
+       input pair also sees its folding nodes through about 22 fF a side (fitted from two
+       block runs, 7.3 fF of it wiring), and at the release these still followed the held
+       output (6.6 mV apart at tt for 0.66 V of output, 1/100).
+     - The next rows. A block run with an ideal clear (5 ohm) gave 0.034%, which is the
+       folding nodes' part.
+   * - Block run at tt with the clear widened to 8 um: 0.036%.
+     - The clear's part was gone (0.03 mV or less left on the inputs), the folding nodes'
+       part was not.
+     - Kept. The outputs must also be at zero when the inputs are released.
+   * - Block run at tt with the held capacitor released one stage after the early tap, and
+       ``xr`` (clear and an 8 um output short) started once both capacitors were off:
+       0.27%, and 0.18% without the short.
+     - The clear started 1.1 ns later and lasted 0.8 ns. The inputs floated on the
+       converter's kick in the meantime, the OTA slewed open loop, and its folding nodes
+       were 21 mV apart at the release.
+     - The clear starts at the early tap again, and phase 1 was stretched for the short.
+   * - Block runs with a short of three 24 um devices in series on ``fab``, ``xr`` and
+       ``fbb`` and phase 1 two stages longer: 0.0048% at tt, 0.023% at ss_hot and 0.025% at
+       ss_cold, but the output common mode 85 mV off VDD/2 at tt.
+     - The short acted at the end of phase 1, where it upsets the CMFB (next row). The stack
+       also loaded one output more than the other in every phase.
+     - Dropped.
+   * - Block runs with one 24 um short on ``xr``, made high only in phase 1 with neither
+       capacitor on the outputs, and phase 1 four stages longer: 0.0015% at tt, but the
+       common mode 118 to 135 mV off VDD/2, and as far with an ideal switch.
+     - In phase 1 the CMFB's refresh capacitors hang on the outputs, and their
+       minimum-size gates to the sense node conduct unequally for the two sides' 0.33 V
+       excursions. The sense node fell 58 mV during the 2 ns short, and the common mode kept
+       the offset through phase 2.
+     - The short was moved out of phase 1 into the gap before phase 2.
+   * - Block runs with the short in the gap (``xr`` from the early tap to the fifth tap of
+       the phase 2 chain, three 24 um devices on ``xr``, ``p1b`` and ``xr``, hold ending one
+       stage before phase 1) and the first sequence, with one period of lead-in: 0.0017% at
+       tt, 0.0046% at ss_hot, 0.0027% at ff_hot, and 0.017% against 0.0023% for the two
+       changes at ss_cold.
+     - At the release the outputs were 7 mV apart at tt and 21 mV at ss_hot, the folding
+       nodes 0.05 and 0.5 mV, and the common mode within the first design's. At ss_cold
+       the common mode was still settling from the start of the run (-18 mV after the first
+       full-scale result, -4 mV three periods later), and the gain at full scale follows it.
+     - Kept. The ``fullscale`` and ``memory`` benches have a lead-in of three periods, which
+       gave 0.0042% at ss_cold.
+   * - ``memory`` at ff_hot with the short in the gap: 0.010% for both changes, against
+       0.0013% at full scale there and 0.0074% or less at the other corners.
+     - The released capacitor floats through the next amplify phase. Its output-side gate
+       opened last, and that gate's edge took both plates about 0.3 V down, the input plate
+       to between -0.02 and -0.06 V by the last result. The off input-side gate (4 um,
+       nfet_01v8) then leaked from the summing node into it. A block run with ideal
+       input-side gates gave 0.0006%.
+     - The output side opens at the early tap and the input side 0.6 ns later (tt), and
+       ``xr`` pulls the input plate to vicm in between. The plates float at 0.17 V, and a
+       block run gave 0.0016% at ff_hot. The switches and the clock generator as committed,
+       with the figures at the five corners in the README.

@@ -50,28 +50,35 @@ xp2 p2b vss vss vdd vdd p2 sky130_fd_sc_hd__inv_4
 
 * feedback select
 * The select toggles on the first tap of the phase 2 chain, inside the gap where hold is
-* low, and run low presets it so that reset keeps Cfa connected.
-xhold p1_pre p2_pre sample vss vss vdd vdd hold sky130_fd_sc_hd__or3_1
+* low, and run low presets it so that reset keeps Cfa connected. Hold ends with the early
+* tap, so the held capacitor is off the outputs before they are shorted after phase 1.
+xhold p1_tap p2_pre sample vss vss vdd vdd hold sky130_fd_sc_hd__or3_1
 xselect p2_d1 q_b tie_high run vss vss vdd vdd q q_b sky130_fd_sc_hd__dfbbn_1
 xfab q hold fbb vss vss vdd vdd fab sky130_fd_sc_hd__nand3_4
 xfa fab vss vss vdd vdd fa sky130_fd_sc_hd__inv_4
 xfbb q_b hold fab vss vss vdd vdd fbb sky130_fd_sc_hd__nand3_4
 xfb fbb vss vss vdd vdd fb sky130_fd_sc_hd__inv_4
 
-* virtual-ground side of the held capacitor, opened with p1e
-* hold_x is hold with the early tap in place of p1_pre, so the output-side gate opens
-* about 2 ns later and the charge it dumps, which follows the held output, cannot reach
-* x through the capacitor.
-xhold_x p1_tap p2_pre sample vss vss vdd vdd hold_x sky130_fd_sc_hd__or3_1
-xfaxb fa hold_x vss vss vdd vdd faxb sky130_fd_sc_hd__nand2_1
+* virtual-ground side of the held capacitor, opened on the second tap after the early tap
+* The output-side gate's edge would otherwise leave the released capacitor's input plate
+* below ground, and through the next amplify phase that plate would draw charge from the
+* summing node through the open input-side gate, more or less by the last result. In the
+* 0.6 ns between the two sides (tt) xr pulls the plate to vicm.
+xhold_x p1_l2 p2_pre sample vss vss vdd vdd hold_x sky130_fd_sc_hd__or3_1
+xfaxb q hold_x vss vss vdd vdd faxb sky130_fd_sc_hd__nand2_1
 xfax faxb vss vss vdd vdd fax sky130_fd_sc_hd__inv_2
-xfbxb fb hold_x vss vss vdd vdd fbxb sky130_fd_sc_hd__nand2_1
+xfbxb q_b hold_x vss vss vdd vdd fbxb sky130_fd_sc_hd__nand2_1
 xfbx fbxb vss vss vdd vdd fbx sky130_fd_sc_hd__inv_2
 
-* amplifier inputs to vicm between the held capacitor leaving and phase 2
+* amplifier inputs to vicm, and outputs shorted, from the early tap to the fifth tap of
+* the phase 2 chain
 * xr clears the charge that the converter's kick at the falling clk edge leaves on the
-* input gates, which would otherwise carry part of the last result into the next one.
-xxr p1b p1_tap vss vss vdd vdd xr sky130_fd_sc_hd__nor2_1
+* input gates. The outputs are shorted in the gap after phase 1 (xr and p1b in the
+* switches), so that the OTA's folding nodes, which couple to its inputs, no longer
+* follow the last result when the inputs are released. Both would otherwise carry part
+* of the last result into the next one. sample keeps xr low at the start of phase 1,
+* before the early tap rises.
+xxr p1_tap sample p2_d5 vss vss vdd vdd xr sky130_fd_sc_hd__nor3b_2
 
 * reset selects, on the capacitor that is not held
 xrab p1 q_b vss vss vdd vdd rab sky130_fd_sc_hd__nand2_4

@@ -39,8 +39,20 @@ xmn_amp_p top_p p2 xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xmn_amp_n top_n p2 xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 
 * amplifier inputs cleared before phase 2
-xmn_clear_p xp xr vicm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 kohm into 0.45 pf, six time constants in the 1.5 ns window at ff_cold
-xmn_clear_n xn xr vicm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 kohm into 0.45 pf, six time constants in the 1.5 ns window at ff_cold
+* Six time constants left 0.2% of the converter's kick on the inputs, 0.03% of the last
+* result in the next one, so the clear is four times wider.
+xmn_clear_p xp xr vicm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.13 kohm into 0.45 pf
+xmn_clear_n xn xr vicm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.13 kohm into 0.45 pf
+
+* outputs shorted in the gap before phase 2, while xr is high and p1b is high
+* The OTA's input pair sees its folding nodes through about 22 fF a side, and these follow
+* the output, so the inputs are released with the outputs at zero. The short stays off the
+* outputs in phase 1, where the CMFB's refresh capacitors would turn it into an offset of
+* the common mode, and its ends are both gated by xr so that each output sees one off
+* device in both phases.
+xmn_short_out_p outp xr short_out_p vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmn_short_out short_out_p p1b short_out_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmn_short_out_n short_out_n xr outn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * bottom plate short
 xmn_short bottom_p p2 bottom_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mid-rail gate at ss_cold
@@ -110,5 +122,7 @@ cw_cfb_x_n cfb_x_n vss 5f
 cw_cfb_out_n cfb_out_n vss 5f
 cw_hold_p hold_p vss 5f
 cw_hold_n hold_n vss 5f
+cw_short_out_p short_out_p vss 5f
+cw_short_out_n short_out_n vss 5f
 
 .ends kaofold_switches

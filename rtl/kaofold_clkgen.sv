@@ -75,8 +75,9 @@ module kaofold_clkgen (
 
     // feedback select
     // The select toggles on the first tap of the phase 2 chain, inside the gap where hold is
-    // low, and run low presets it so that reset keeps Cfa connected.
-    sky130_fd_sc_hd__or3_1 xhold (.A(p1_pre), .B(p2_pre), .C(sample), .X(hold));
+    // low, and run low presets it so that reset keeps Cfa connected. Hold ends with the early
+    // tap, so the held capacitor is off the outputs before they are shorted after phase 1.
+    sky130_fd_sc_hd__or3_1 xhold (.A(p1_tap), .B(p2_pre), .C(sample), .X(hold));
     sky130_fd_sc_hd__dfbbn_1 xselect (.CLK_N(p2_d1), .D(q_b), .RESET_B(tie_high), .SET_B(run),
         .Q(q), .Q_N(q_b));
     sky130_fd_sc_hd__nand3_4 xfab (.A(q), .B(hold), .C(fbb), .Y(fab));
@@ -84,20 +85,26 @@ module kaofold_clkgen (
     sky130_fd_sc_hd__nand3_4 xfbb (.A(q_b), .B(hold), .C(fab), .Y(fbb));
     sky130_fd_sc_hd__inv_4 xfb (.A(fbb), .Y(fb));
 
-    // virtual-ground side of the held capacitor, opened with p1e
-    // hold_x is hold with the early tap in place of p1_pre, so the output-side gate opens
-    // about 2 ns later and the charge it dumps, which follows the held output, cannot reach
-    // x through the capacitor.
-    sky130_fd_sc_hd__or3_1 xhold_x (.A(p1_tap), .B(p2_pre), .C(sample), .X(hold_x));
-    sky130_fd_sc_hd__nand2_1 xfaxb (.A(fa), .B(hold_x), .Y(faxb));
+    // virtual-ground side of the held capacitor, opened on the second tap after the early tap
+    // The output-side gate's edge would otherwise leave the released capacitor's input plate
+    // below ground, and through the next amplify phase that plate would draw charge from the
+    // summing node through the open input-side gate, more or less by the last result. In the
+    // 0.6 ns between the two sides (tt) xr pulls the plate to vicm.
+    sky130_fd_sc_hd__or3_1 xhold_x (.A(p1_l2), .B(p2_pre), .C(sample), .X(hold_x));
+    sky130_fd_sc_hd__nand2_1 xfaxb (.A(q), .B(hold_x), .Y(faxb));
     sky130_fd_sc_hd__inv_2 xfax (.A(faxb), .Y(fax));
-    sky130_fd_sc_hd__nand2_1 xfbxb (.A(fb), .B(hold_x), .Y(fbxb));
+    sky130_fd_sc_hd__nand2_1 xfbxb (.A(q_b), .B(hold_x), .Y(fbxb));
     sky130_fd_sc_hd__inv_2 xfbx (.A(fbxb), .Y(fbx));
 
-    // amplifier inputs to vicm between the held capacitor leaving and phase 2
+    // amplifier inputs to vicm, and outputs shorted, from the early tap to the fifth tap of
+    // the phase 2 chain
     // xr clears the charge that the converter's kick at the falling clk edge leaves on the
-    // input gates, which would otherwise carry part of the last result into the next one.
-    sky130_fd_sc_hd__nor2_1 xxr (.A(p1b), .B(p1_tap), .Y(xr));
+    // input gates. The outputs are shorted in the gap after phase 1 (xr and p1b in the
+    // switches), so that the OTA's folding nodes, which couple to its inputs, no longer
+    // follow the last result when the inputs are released. Both would otherwise carry part
+    // of the last result into the next one. sample keeps xr low at the start of phase 1,
+    // before the early tap rises.
+    sky130_fd_sc_hd__nor3b_2 xxr (.A(p1_tap), .B(sample), .C_N(p2_d5), .Y(xr));
 
     // reset selects, on the capacitor that is not held
     sky130_fd_sc_hd__nand2_4 xrab (.A(p1), .B(q_b), .Y(rab));

@@ -279,3 +279,139 @@ def test_main_missing_tables(tmp_path, monkeypatch, capsys):
     for bench in measure.BENCHES:
         assert measure.main([bench]) == 1
     assert measure.main(["nobench"]) == 2
+
+
+# full-scale sequence and memory
+
+SEQUENCE = (-0.4, 0.4, 0.4, -0.4, -0.4)
+
+
+def sequence_results(inputs, gain, memory_up, memory_down):
+    """Results of y(k) = g x(k) + mu y(k-1), with mu of the change up on the first pair and of the
+    change down on the second, so that each estimator sees one of them."""
+    results = [gain * inputs[0]]
+    for index in range(1, len(inputs)):
+        memory = memory_up if index < 3 else memory_down
+        results.append(gain * inputs[index] + memory * results[-1])
+    return results
+
+
+def sequence_table(inputs, results, taus=(10e-9,), vdd=1.8):
+    """An ideal stage through the given results, clk high first, each result settling in its amplify
+    phase, and the run ending 20 ns after the last rising edge."""
+    step = 0.05e-9
+    time = np.arange(0, len(inputs) * 400e-9 + 20e-9, step)
+    period = np.minimum(np.floor(time / 400e-9).astype(int), len(inputs) - 1)
+    clk = np.where(np.mod(time, 400e-9) < 200e-9, vdd, 0.0)
+    into = np.array(inputs)[period]
+    out = np.zeros_like(time)
+    level = 0.0
+    for index, target in enumerate(results):
+        start = index * 400e-9 + 200e-9
+        mask = (time >= start) & (time < start + 200e-9)
+        out[mask] = target + (level - target) * np.exp(-(time[mask] - start) / taus[index % len(taus)])
+        out[time >= start + 200e-9] = out[mask][-1]
+        level = out[mask][-1]
+    return {
+        "time": time, "v(clk)": clk, "v(vdd)": np.full_like(time, vdd),
+        "v(inp)": vdd / 2 + into / 2, "v(inn)": vdd / 2 - into / 2,
+        "v(outp)": vdd / 2 + out / 2, "v(outn)": vdd / 2 - out / 2,
+    }
+
+
+def test_sequence_known_gain_and_memory():
+    results = sequence_results(SEQUENCE, 2 * (1 - 0.003), 0.0005, 0.0005)
+    figures = measure.sequence_figures(sequence_table(SEQUENCE, results))
+    assert figures["memory_up_pct"] == pytest.approx(0.05, abs=1e-6)
+    assert figures["memory_down_pct"] == pytest.approx(0.05, abs=1e-6)
+    assert figures["memory_pct"] == pytest.approx(0.05, abs=1e-6)
+    # the repeats see the memory's sum as well, (1 - 0.003) (1 + 0.0005) to within mu squared
+    assert figures["gain_error_pct"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_sequence_negative_memory():
+    results = sequence_results(SEQUENCE, 2 * (1 + 0.002), -0.0005, -0.0005)
+    figures = measure.sequence_figures(sequence_table(SEQUENCE, results))
+    assert figures["memory_up_pct"] == pytest.approx(-0.05, abs=1e-6)
+    assert figures["memory_down_pct"] == pytest.approx(-0.05, abs=1e-6)
+    assert figures["memory_pct"] == pytest.approx(0.05, abs=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(0.15, abs=1e-3)
+
+
+@pytest.mark.parametrize("up,down", [
+    (0.0002, -0.0009), (-0.0009, 0.0002), (0.0009, 0.0002), (0.0002, 0.0009),
+])
+def test_sequence_worse_memory_both_orders(up, down):
+    results = sequence_results(SEQUENCE, 2.0, up, down)
+    figures = measure.sequence_figures(sequence_table(SEQUENCE, results))
+    assert figures["memory_up_pct"] == pytest.approx(up * 100, abs=1e-6)
+    assert figures["memory_down_pct"] == pytest.approx(down * 100, abs=1e-6)
+    assert figures["memory_pct"] == pytest.approx(0.09, abs=1e-6)
+
+
+def test_sequence_mirrored():
+    mirrored = [-value for value in SEQUENCE]
+    results = sequence_results(mirrored, 2.0, 0.0002, 0.0009)
+    figures = measure.sequence_figures(sequence_table(mirrored, results))
+    assert figures["memory_down_pct"] == pytest.approx(0.02, abs=1e-6)
+    assert figures["memory_up_pct"] == pytest.approx(0.09, abs=1e-6)
+
+
+@pytest.mark.parametrize("taus", [(10e-9, 14e-9), (10e-9, 10e-9, 10e-9, 14e-9), (14e-9, 10e-9)])
+def test_sequence_settling_slower_change(taus):
+    results = sequence_results(SEQUENCE, 2.0, 0.0, 0.0)
+    figures = measure.sequence_figures(sequence_table(SEQUENCE, results, taus))
+    slower = max(taus[1 % len(taus)], taus[3 % len(taus)])
+    band = 0.00025 * 1.6
+    exact = -slower * np.log(band / 1.6 + np.exp(-200e-9 / slower))
+    assert figures["t_settle_ns"] == pytest.approx(exact * 1e9, abs=0.1)
+
+
+@pytest.mark.parametrize("inputs,message", [
+    ((0.4, -0.4, 0.4, -0.4, 0.4), "does not repeat"),
+    ((0.4, 0.4, 0.4, -0.4, -0.4), "no change of sign"),
+    ((-0.4, 0.4, 0.4, 0.4, 0.4), "no change of sign"),
+    ((-0.4, 0.4, 0.4, -0.4), "amplify phases"),
+])
+def test_sequence_wrong_inputs(inputs, message):
+    results = sequence_results(inputs, 2.0, 0.0, 0.0)
+    with pytest.raises(MeasureError, match=message):
+        measure.sequence_figures(sequence_table(inputs, results))
+
+
+def test_sequence_dead_output():
+    table = sequence_table(SEQUENCE, sequence_results(SEQUENCE, 2.0, 0.0, 0.0))
+    table["v(outp)"] = table["v(outn)"] = np.full_like(table["time"], 0.9)
+    with pytest.raises(MeasureError, match="output step"):
+        measure.sequence_figures(table)
+
+
+def write_sequence(path, table):
+    names = ["time", "v(clk)", "v(vdd)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
+    data = np.column_stack([table[name] for name in names])
+    np.savetxt(path, data, header=" ".join(names), comments="")
+
+
+def test_memory_bench_names(tmp_path, monkeypatch, capsys):
+    results = sequence_results(SEQUENCE, 2 * (1 - 0.003), 0.0005, 0.0005)
+    write_sequence(tmp_path / "memory.txt", sequence_table(SEQUENCE, results))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["memory"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"gain_error_half_pct", "memory_up_half_pct", "memory_down_half_pct",
+                            "memory_half_pct", "t_settle_half_ns"}
+    assert float(printed["memory_half_pct"]) == pytest.approx(0.05, abs=1e-5)
+    assert measure.main(["fullscale"]) == 1
+
+
+def test_sequence_garbled_tables(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "fullscale.txt").write_text(" time v(clk) v(vdd) v(inp) v(inn) v(outp)\n"
+                                            " 0 1 1 1 1 1\n 1e-9 1 1 1 1 1\n")
+    with pytest.raises(MeasureError, match="no column v\\(outn\\)"):
+        measure.fullscale_bench(str(tmp_path))
+    (tmp_path / "fullscale.txt").write_text(" time v(clk) v(vdd) v(inp) v(inn) v(outp) v(outn)\n"
+                                            " 0 1 1 1 1 1 1\n 1e-9 1 1 1 1 1 -\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        measure.fullscale_bench(str(tmp_path))
+    assert measure.main(["fullscale"]) == 1

@@ -155,6 +155,7 @@ module clkgen_tb;
         checks++;
         if (p1e) fail("p1 fell ahead of p1e");
         if (running_fall && (fax || fbx)) fail("p1 fell ahead of the held capacitor's x side");
+        if (running_fall && (fa || fb)) fail("p1 fell with a capacitor still on the outputs");
         if (running_fall && xr_pulses != 1)
             fail($sformatf("%0d xr pulses between the falling clk edge and the end of p1",
                 xr_pulses));
@@ -163,15 +164,15 @@ module clkgen_tb;
     always @(posedge fa) if (fb) fail("fa rose while fb high");
     always @(posedge fb) if (fa) fail("fb rose while fa high");
 
-    // the held capacitor leaves on its virtual-ground side first
-    always @(negedge fa) begin
+    // the held capacitor leaves on its output side first, so that xr can clear its input plate
+    always @(negedge fax) begin
         checks++;
-        if (!p2 && ref_run && fax) fail("fa opened ahead of fax");
+        if (!p2 && ref_run && fa) fail("fax opened ahead of fa");
     end
 
-    always @(negedge fb) begin
+    always @(negedge fbx) begin
         checks++;
-        if (!p2 && ref_run && fbx) fail("fb opened ahead of fbx");
+        if (!p2 && ref_run && fb) fail("fbx opened ahead of fb");
     end
 
     // no xr outside the end of phase 1

@@ -11,7 +11,8 @@ nfet_01v8 and pfet_01v8 with EKV parameters fitted to the PDK's models (`sizing/
 Each output is held through the sample phase by one of two feedback capacitors, which take
 turns from one period to the next, so consecutive results of +0.5 V and -0.5 V differential
 keep each output within 0.25 V of VDD/2. The converter samples the output on the rising
-`clk` edge.
+`clk` edge. In the gap before each amplify phase the outputs are shorted and the amplifier
+inputs cleared, so that no part of one result is carried into the next.
 
 ```
                 +------------------------------ kaofold_stage ------------------------------+
@@ -64,6 +65,17 @@ at tt, ss_cold and ss_hot.
 | Model against transistors, settling | 15% max | | | | | 1.9% | 5.7% (ss_cold) | `model` |
 | SFDR at 1.6 Vpp (stretch) | 70 dB min | | | | | 69.1 dB | 45.6 dB (ss_hot) | `model` |
 | Model gain error, worse feedback capacitor | 0.5% max at tt | | | | | 0.11% | tt only | `model_gain` |
+| Full-scale gain error, repeated inputs of +-0.4 V (own row) | 1% max | | | 0.28% | 2.25% (ss_hot) | | | `fullscale` |
+| Settling of a 1.6 V step to 0.025% (own row) | 150 ns max | | | 30.9 ns | 94.3 ns (ss_hot) | | | `fullscale` |
+| Memory, inputs of +-0.4 V (own row) | 0.025% max | | | 0.0009% | 0.0044% (ss_hot) | | | `fullscale` |
+| Memory, inputs of +-0.25 V (own row) | 0.025% max | | | 0.0009% | 0.0025% (ss_cold) | | | `memory` |
+
+The last four rows come from `signoff sim` runs of `fullscale` and `memory` at the five
+corners with the memory fix below, and the rows above them from the CI run before it.
+`fullscale` and `memory` apply a lead-in of three periods and then the inputs +, +, -, -, at
++-0.4 V and +-0.25 V. The gain error is taken from the two repeated inputs. The memory is the
+share of the previous result found in the next, taken from each change and the repeat after
+it (`benches/measure.py`), the worse of the two.
 
 The model's gain error is taken between inputs of +-0.25 V, as the `stage` testbench applies
 them, and leaves out charge injection, which the transistors include. Its offset comes from
@@ -72,6 +84,30 @@ section 1.5, with mismatch fitted to seeded device pairs. The SFDR misses its st
 tt and ss_hot because the OTA compresses at 1.6 Vpp, and at ss_cold because of the input
 switches' tracking (`doc/datasheet.rst`). The model also estimates the input-referred noise
 of the whole stage as 173 uV rms at tt, kT/C and OTA noise together.
+
+The stage used to carry 0.071% of each result into the next at tt, with inputs of +-0.25 V
+or +-0.4 V, and 0.31% at ss_hot at full scale. With alternating inputs the gain rows read it
+as gain error. Block runs with more nodes saved found two paths of about equal size at tt,
+both through the charge left on the amplifier inputs when `xr` released them. The 2 um clear
+left 0.27 mV of the converter's kick (131 mV differential for results of 0.8 V), and the input
+pair sees its folding nodes through about 22 fF a side, which at the release still followed
+the held output (6.6 mV apart at tt, 1/100 of the output). The clear is now 8 um, and the
+outputs are shorted through three 24 um devices (ends on `xr`, middle on `p1b`) in the gap
+between phase 1 and the fifth tap of the phase 2 chain, where `xr` now ends. At the release
+the outputs are 7 mV apart at tt and 21 mV at ss_hot. The short stays out of phase 1, where
+the CMFB's refresh capacitors turned it into a common-mode offset of more than 100 mV. The
+held capacitor now leaves the outputs at the early tap and the summing node 0.6 ns later, so
+that `xr` pulls its input plate to vicm in between. Released the other way round, the plate
+floated just below ground and leaked from the summing node through the next amplify phase,
+0.010% at ff_hot with inputs of +-0.25 V. The attempts are in `doc/failures.rst`.
+
+Every amplify phase now starts from zero, so the output never steps by more than one result.
+`stage` gives 29.5 ns, 0.18% and 4.0 mV at tt (31.4 ns, 0.25% and 4.7 mV before the fix), and
+39.5 ns, 0.63% and 3.2 mV at ss_hot (41.9 ns and 0.73% before). The loop crosses over at 51.4
+MHz at tt and 42.2 MHz at ss_hot (52.0 and 42.7 MHz before) with 78.0 and 80.2 degrees, and the
+common-mode loop keeps 68.3 and 72.8 degrees. The static gain error at full scale is 0.32% or
+less at four corners, but 2.25% at ss_hot, where the OTA compresses, and `fullscale_gain`
+stands in `signoff/pending` until the OTA's stacks are rebudgeted.
 
 Four planted faults, each a patch in `tests/cases/faults/` that signoff applies to a copy,
 were caught in the CI run: a sampling capacitor of four units in place of two fails
@@ -100,7 +136,9 @@ transistor benches simulate.
 
 The whole `.ci/run` on a clean clone took 18.3 minutes of wall time and 126 CPU minutes on the
 8 cores of this machine. Its longest runs are the `stage` transient and the `model` bench at
-ss_cold (about 8 CPU minutes each), and `clkgen_flow` takes about 2 minutes on 2 cores.
+ss_cold (about 8 CPU minutes each), and `clkgen_flow` takes about 2 minutes on 2 cores. The
+`fullscale` and `memory` benches, added since, take 4.0 to 4.8 CPU minutes a run, the longest
+being `memory` at ss_hot (4.8 CPU minutes).
 
 ## Use
 
