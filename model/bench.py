@@ -299,12 +299,15 @@ def model_step(ota, coefficients, loop, halves, delay, vin):
     ratio = np.mean([ratio for pairs in halves.values() for ratio, _ in pairs])
     beta = np.mean([beta for pairs in halves.values() for _, beta in pairs])
     final = gain.static_output(vin, ratio, beta, coefficients, FIT_SPAN)
-    start = gain.static_output(-vin, ratio, beta, coefficients, FIT_SPAN)
+    previous = gain.static_output(-vin, ratio, beta, coefficients, FIT_SPAN)
     omega0 = 2 * math.pi * loop["t0"] * loop["fa"]
     omega2 = 2 * math.pi * loop["f2"]
+
+    # the outputs are shorted in the gap before phase 2, so the output starts from zero, while
+    # the settling band stays a share of the change from the previous result, as on the stage
     time, value = settling.step_response(ota["current"], beta, ratio, coefficients, omega0, omega2,
-                                         vin, start, delay, AMPLIFY_END)
-    return time, value, final - start
+                                         vin, 0.0, delay, AMPLIFY_END)
+    return time, value, final - previous
 
 
 def write_table(path, names, columns):

@@ -409,3 +409,17 @@ def test_droop_of_a_transfer_that_folds_back_fails():
     coefficients = np.array([1e-3, -1e-3])
     with pytest.raises(ModelError):
         gain.incremental_gain(coefficients, 0.8)
+
+
+def test_model_step_starts_from_the_shorted_output():
+    # single pole: from zero, 0.025% of the 1 V change between results takes ln(2000) time constants
+    omega0 = 2 * math.pi * 50e6
+    ota = {"current": linear_current()}
+    halves = {"a": [(2.0, 0.25), (2.0, 0.25)], "b": [(2.0, 0.25), (2.0, 0.25)]}
+    loop = {"t0": 1e4, "fa": 50e6 / 1e4, "f2": 50e6 * 1e4}
+    time, value, step = bench.model_step(ota, np.array([1e-9]), loop, halves, 5e-9, 0.25)
+    assert value[0] == pytest.approx(0.0, abs=1e-9)
+    assert value[-1] == pytest.approx(0.5, rel=1e-3)
+    assert step == pytest.approx(1.0, rel=1e-3)
+    expected = 5e-9 + math.log(0.5 / 0.00025) / omega0
+    assert settling.settling_time(time, value, step) == pytest.approx(expected, rel=0.02)
