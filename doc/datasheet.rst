@@ -96,15 +96,16 @@ Operating conditions
 Operation
 ---------
 
-The stage samples in phase 1 and amplifies in phase 2. The output is never returned to zero.
-Each side has one 1 pF sampling capacitor and two 0.5 pF feedback capacitors (``Cfa`` and
-``Cfb``), which take turns from one period to the next. In phase 1 the capacitor that amplified
-last holds the output while the other one is reset, so consecutive results of +0.5 V and
--0.5 V differential move each output by no more than 0.25 V. In phase 2 the sampling
-capacitor's charge moves onto the freshly reset feedback capacitor, so
-``outp - outn = 2 (inp - inn)`` at the end of the phase. The converter samples the output at
-the rising ``clk`` edge. A 0.5 pF hold load a side is switched onto the outputs in phase 1, when
-the converter's array leaves them.
+The stage samples in phase 1 and amplifies in phase 2. Each side has one 1 pF sampling
+capacitor and two 0.5 pF feedback capacitors (``Cfa`` and ``Cfb``), which take turns from one
+period to the next. In phase 1 the capacitor that amplified last holds the output through the
+converter's sampling instant while the other one is reset. In the gap after phase 1 the held
+capacitor leaves the outputs, the outputs are shorted together and the amplifier inputs are
+tied to ``vicm``, so every amplify phase starts from zero differential output and no part of
+the last result is carried into the next. In phase 2 the sampling capacitor's charge moves
+onto the freshly reset feedback capacitor, so ``outp - outn = 2 (inp - inn)`` at the end of
+the phase. The converter samples the output at the rising ``clk`` edge. A 0.75 pF hold load a
+side is switched onto the outputs in phase 1, when the converter's array leaves them.
 
 .. list-table:: Clock phases at tt
    :header-rows: 1

@@ -3,9 +3,11 @@ Design review
 
 The plan of the stage was reviewed before any circuit was designed, and a second time from the
 specification and the plan alone. Each finding below was worked as a concrete case, the plan or
-the circuit was changed for it, and a testbench or test covers it. Rows 12 and 13 come from
+the circuit was changed for it, and a testbench or test covers it, except rows 29, 30, 32 and 33,
+which belong to parts that are not built yet and stand in ``signoff/pending``. Rows 12 and 13 come from
 the second review, rows 14 to 27 from the review of the first cut and of the plan for the
-remaining work, and rows 28, 34 and 36 from the review of the full signal range.
+remaining work, and rows 28 to 36 from the review of the drawn and modelled stage and of
+the plan beyond the specification.
 
 .. list-table::
    :header-rows: 1
@@ -221,10 +223,51 @@ remaining work, and rows 28, 34 and 36 from the review of the full signal range.
      - With inputs of +-0.4 V the stage's gain error is 2.6% at ss_hot against 0.35% at tt, and
        no row of the specification, read at +-0.25 V, shows it.
      - serious
-     - Full-scale rows of the project's own at every corner, from a sequence with repeats.
-       Until the OTA's stacks are rebudgeted for 0.41 to 1.21 V at 1.62 V, the gain row stands
-       in ``signoff/pending``.
+     - Full-scale rows of the project's own at every corner, from a sequence with repeats. The
+       OTA's stacks were rebudgeted for 0.41 to 1.21 V at 1.62 V in three recorded attempts
+       (NMOS cascodes near weak inversion, a lower sink drain, less drop across the loads),
+       which took the full-scale gain error at ss_hot from 2.25% to 1.35%. The gain row stays
+       in ``signoff/pending`` at ss_hot with that figure.
      - ``fullscale`` (``fullscale_gain``, ``fullscale_settle``) at every corner
+   * - 29
+     - In an offset-storage mode with a level-shift capacitor, the summing node has no DC path in
+       phase 1, so the tracking input's charge moves the output by ``(Cs/Cls) vin``, -0.4 V a
+       side at full scale with one unit.
+     - serious
+     - Not built. The mode comes after the second gain setting, and the choice between a
+       level-shift capacitor sized from the phase-1 swing and an auxiliary nulling input is
+       made at its own review.
+     - not built (``signoff/pending``)
+   * - 30
+     - The switch network and the clock generator carry ideal wire loads, which LVS refuses, and
+       the flow may clone, resize and buffer, so its routed block cannot match the typed-out
+       netlist.
+     - serious
+     - Not built. The wire loads move into an include read only on the schematic once those
+       blocks are drawn, and the flow then keeps every instance and net.
+     - not built (``signoff/pending``)
+   * - 31
+     - A gain that halves at +-0.8 V gives an HD3 of ``1/(4 A0 beta)``, -68 dB at ss_hot, so a
+       6 dB droop target misses the 70 dB stretch row.
+     - minor
+     - The droop target is 3 dB. The model prints the droop at +-0.5 and +-0.8 V at every
+       corner. After three recorded attempts the target is met only at ff_cold, and the
+       stretch row ``sfdr`` stays on the pending list at ss_hot.
+     - ``model`` and ``model_gain`` (``droop_0p8_db``), ``sfdr``
+   * - 32
+     - A ``gain4`` register on the rising ``clk`` edge races the end of phase 2, and a copy
+       gated from ``p2`` glitches at the converter's sampling instant.
+     - minor
+     - Not built. The register is planned inside the gap before phase 1, on the fall of the
+       phase-1 start term.
+     - not built (``signoff/pending``)
+   * - 33
+     - Once drawn, the switch network adds wiring to the summing nodes and outputs, and the
+       loop's margin at ss_hot is about 65 fF a side on both together.
+     - minor
+     - Not built. 30 fF of wiring is budgeted on each summing node and output, to be run in
+       ``loop`` at ss_hot before the network is drawn.
+     - not built (``signoff/pending``)
    * - 34
      - Two extra periods at +-0.4 V in the stage transient mix memory into the gain error and
        lengthen CI's longest run.
@@ -232,6 +275,12 @@ remaining work, and rows 28, 34 and 36 from the review of the full signal range.
      - A bench of its own with a lead-in and the sequence +, +, -, -, and one at +-0.25 V, each
        about as long as ``stage``.
      - the CI time in the README
+   * - 35
+     - A standing ``tool:`` pending row for the antenna check would block every release.
+     - minor
+     - The PDK's Magic antenna check is a command bench of the core's own configuration, with
+       a row on its violation count.
+     - ``antenna`` of ``signoff/kaofold_core.toml``, ``tests/test_antenna.py``
    * - 36
      - About 0.07% of each result was carried into the next at tt, and the gain rows, read with
        alternating inputs, took it for gain error.
@@ -249,7 +298,7 @@ CMFB range at ss_cold
 with the outputs driven from sources, and the sense node at the level that the refresh
 leaves it. The pairs run below threshold by design (gm/ID near 20). Every pair and tail
 device has its drain-source voltage above its saturation voltage over the whole range. The
-figures are from the schematic as it stands, with the sinks' drain voltage set by ``xmt``.
+figures are from the schematic as it stands, after the output-range rebudget.
 
 .. list-table::
    :header-rows: 1
@@ -259,15 +308,15 @@ figures are from the schematic as it stands, with the sinks' drain voltage set b
      - Smallest pair margin (vds - vdsat)
      - Smallest tail margin (vds - vdsat)
    * - 0.41 to 1.21 V per side, common mode VDD/2
-     - 1.005 V
-     - 134 mV
-     - 52 mV
+     - 0.988 V
+     - 148 mV
+     - 38.5 mV
    * - common mode VDD/2 - 100 mV
-     - 0.905 V
-     - 105 mV
-     - 30 mV
+     - 0.888 V
+     - 119.6 mV
+     - 16.4 mV
    * - common mode VDD/2 + 100 mV
-     - 1.105 V
-     - 22 mV
-     - 110 mV
+     - 1.088 V
+     - 35.5 mV
+     - 97.0 mV
 

@@ -393,3 +393,29 @@ two changes of the sequence (``benches/measure.py``, ``sequence_figures``), at i
        ``xr`` pulls the input plate to vicm in between. The plates float at 0.17 V, and a
        block run gave 0.0016% at ff_hot. The switches and the clock generator as committed,
        with the figures at the five corners in the README.
+
+Spectrum at full scale
+----------------------
+
+Attempts at the stretch row ``sfdr`` (70 dB at 1.6 Vpp differential, model) beyond the three
+output-range attempts above, which took it from 45.6 to 50.4 dB at ss_hot and from 69.1 to
+76.2 dB at tt. The figures come from a command bench that runs the model's OTA and switch
+network decks at one corner and prints ``sfdr_figures`` with the seeded capacitor difference
+held at 0.031%, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``sfdr`` at ss_cold: 67.4 dB, with 78.6 dB from compression, 76.2 dB from the
+       alternating feedback capacitors and 67.8 dB from tracking.
+     - The input switches' on-resistance rises from 421 ohm at mid-scale to 636 ohm at the
+       ends at 1.62 V and -40 C, and the sampled sine takes a signal-dependent delay through
+       it into the 1 pF sampling capacitor.
+     - The input gates were doubled (48 and 72 um). Tracking gives 73.8 dB and the row
+       72.6 dB at ss_cold. At ss_hot the row stays at 50.4 dB, set by compression, and the
+       input gates' extra charge lands on the bottom plates after the top plates have opened,
+       so the result does not see it.

@@ -208,7 +208,10 @@ vxn xn 0 dc {{vdd/8}} ac 0
 xsw vdd vss inp inn xp xn outp outn vcm vicm p1 p1b p1e p1eb p2 p2b fa fab fb fbb fax fbx xr ra rab
 + rb rbb kaofold_switches
 
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+* The output short's inner nodes sit between open gates in most selections, and at the cold
+* corners their leakage is too small for an operating point, so every node gets 1 Tohm to
+* ground, about six million times the impedance of 1 pF at the measuring frequency.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 rshunt=1e12
 {CONTROL_START}
 {runs}
 * input switch against signal level, with the bottom plates shorted for a dc path
