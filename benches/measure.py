@@ -219,11 +219,11 @@ def stage_figures(table, settle_share=0.00025, settle_steps=2):
 
 
 def sequence_figures(table, settle_share=0.00025, least_step=0.1):
-    """Static gain error, memory and settling of the sequence lead-in, +, +, -, -.
+    """Static gain error, memory and settling of the sequence run-in, +, +, -, -.
 
-    The last five amplify phases are taken as the end of the lead-in and the four results y1 to
-    y4 (y0 the lead-in's last result), each input x(k) read at the start of its phase and each
-    result at its end, as stage_figures reads them. The lead-in must end with the other sign to
+    The last five amplify phases are taken as the end of the run-in and the four results y1 to
+    y4 (y0 the run-in's last result), each input x(k) read at the start of its phase and each
+    result at its end, as stage_figures reads them. The run-in must end with the other sign to
     x1, x2 must equal x1, and x3 and x4 must equal each other and have the other sign, so that
     the run has one change each way, each followed by a repeat. The results are taken to follow
 
@@ -234,7 +234,7 @@ def sequence_figures(table, settle_share=0.00025, least_step=0.1):
     mu (y(k) - y(k-1)), so
 
     - memory_up_pct and memory_down_pct are 100 (y2 - y1) / (y1 - y0) and
-      100 (y4 - y3) / (y3 - y2), signed, from the change from the lead-in and from the
+      100 (y4 - y3) / (y3 - y2), signed, from the change from the run-in and from the
       change in the middle. The names follow the sign of x1 (up when it is positive).
     - memory_pct is the larger of the two in magnitude, without its sign.
     - gain_error_pct is |G / 2 - 1| in percent, with G = (y2 - y4) / (x2 - x4) from the

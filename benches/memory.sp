@@ -15,9 +15,9 @@ vrst rst_source 0 pwl(0 0 5n 0 6n {vdd})
 rrst rst_source rst_n 50
 
 * inputs of +-0.25 V differential (results 1 V apart), each changed 20 ns into the amplify
-* phase before the one that takes it: a lead-in of -, +, - amplified from 610 ns, then
+* phase before the one that takes it: a run-in of -, +, - amplified from 610 ns, then
 * +, +, -, - at 1810, 2210, 2610 and 3010 ns
-* The lead-in lets the output common mode settle from its start before the four results,
+* The run-in lets the output common mode settle from its start before the four results,
 * since at the slow corners the gain at large outputs follows it.
 vinp inp_source 0 pwl(0 {vdd/2-0.125} 630n {vdd/2-0.125} 635n {vdd/2+0.125}
 + 1030n {vdd/2+0.125} 1035n {vdd/2-0.125} 1430n {vdd/2-0.125} 1435n {vdd/2+0.125}
@@ -46,7 +46,7 @@ xloadn vdd 0 outn sar_clk sar_clkb sar_ref sar_load
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 .save v(clk) v(vdd) v(inp) v(inn) v(outp) v(outn)
-* the lead-in and four amplify phases, the last ending at the rising edge at 3210 ns
+* the run-in and four amplify phases, the last ending at the rising edge at 3210 ns
 .tran 0.1n 3.22u 0 0.1n
 
 .control

@@ -15,8 +15,169 @@ four crossings where the short testbenches come nearest their rows: the slowest 
 (``fs_hot``), the lowest OTA gain (``sf_hot``) and the least CMFB headroom (``sf_cold`` and
 ``ff_cold_1v62``).
 
-On the extracted core
----------------------
+On the extracted core, after the output-range rebudget
+------------------------------------------------------
+
+The figures below come from one run of ``make crossings JOBS=3`` on the core as it stands:
+the OTA's stacks rebudgeted for the output range, the core redrawn with its sinks in four
+rows, the input clear widened and the outputs shorted before each amplify phase. Every
+testbench simulates the extracted core (capacitance only) with the switch network and the
+clock generator on the schematic. The run ended in SIGNOFF PASS, every row met. It took about
+16 minutes of wall time, beside a CI run on the same machine. The phase margins are the worse
+of the hold and amplify phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 9 9 9 9 8 9 9 8
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - ``ota_ac`` gain (dB)
+     - ``loop`` ugf (MHz)
+     - ``loop`` phase margin (deg)
+     - ``cmloop`` phase margin (deg)
+     - ``startup`` (us)
+     - ``stage`` settling (ns)
+     - ``stage`` gain error (%)
+     - ``stage`` common mode (mV)
+   * - Limit
+     -
+     - 66 min
+     - 40 min
+     - 60 min
+     - 55 min
+     - 5 max
+     - 150 max
+     - 1 max
+     - 30 max
+   * - ``ss_cold_1v98``
+     - ss, 1.98 V, -40 C, high
+     - 70.1
+     - 59.8
+     - 80.9
+     - 69.4
+     - 2.0
+     - not run
+     - not run
+     - not run
+   * - ``ss_hot_1v98``
+     - ss, 1.98 V, 85 C, high
+     - 69.4
+     - 43.9
+     - 82.7
+     - 67.6
+     - 2.8
+     - not run
+     - not run
+     - not run
+   * - ``ff_cold_1v62``
+     - ff, 1.62 V, -40 C, low
+     - 68.5
+     - 67.9
+     - 79.3
+     - 69.5
+     - 2.4
+     - 24.8
+     - 0.23
+     - 0.4
+   * - ``ff_hot_1v62``
+     - ff, 1.62 V, 85 C, low
+     - 66.6
+     - 50.2
+     - 81.7
+     - 66.5
+     - 2.8
+     - not run
+     - not run
+     - not run
+   * - ``sf_cold``
+     - sf, 1.62 V, -40 C, high
+     - 68.1
+     - 61.7
+     - 81.3
+     - 77.4
+     - 2.4
+     - 29.8
+     - 0.22
+     - 0.4
+   * - ``sf_hot``
+     - sf, 1.62 V, 85 C, high
+     - 66.7
+     - 44.3
+     - 83.1
+     - 70.1
+     - 2.8
+     - 37.6
+     - 0.31
+     - 1.2
+   * - ``fs_cold``
+     - fs, 1.62 V, -40 C, high
+     - 68.2
+     - 59.6
+     - 79.7
+     - 73.6
+     - 2.0
+     - not run
+     - not run
+     - not run
+   * - ``fs_hot``
+     - fs, 1.62 V, 85 C, high
+     - 66.5
+     - 43.5
+     - 82.1
+     - 69.5
+     - 2.8
+     - 38.9
+     - 0.31
+     - 4.3
+   * - ``ss_cold_low``
+     - ss, 1.62 V, -40 C, low
+     - 68.0
+     - 72.4
+     - 79.4
+     - 76.1
+     - 2.0
+     - not run
+     - not run
+     - not run
+   * - ``ss_hot_low``
+     - ss, 1.62 V, 85 C, low
+     - 66.7
+     - 49.4
+     - 81.2
+     - 67.1
+     - 2.8
+     - not run
+     - not run
+     - not run
+   * - ``ff_cold_high``
+     - ff, 1.98 V, -40 C, high
+     - 70.4
+     - 60.7
+     - 85.7
+     - 71.6
+     - 2.0
+     - not run
+     - not run
+     - not run
+   * - ``ff_hot_high``
+     - ff, 1.98 V, 85 C, high
+     - 69.3
+     - 44.9
+     - 87.0
+     - 69.8
+     - 2.8
+     - not run
+     - not run
+     - not run
+
+The lowest margins are the gain at ``fs_hot`` (66.5 dB, 0.5 dB over the row) and the
+unity-gain frequency there (43.5 MHz). The rebudget traded gain at the hot, low-supply
+crossings for output range, and ``sf_hot``, which the core's own configuration keeps as a
+corner, gives 66.6 dB.
+
+On the extracted core, before the rebudget
+------------------------------------------
 
 The figures below come from one run of ``make crossings JOBS=4`` with the core drawn, so
 every testbench simulates its extracted layout (capacitance only) with the switch network and

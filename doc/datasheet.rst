@@ -116,15 +116,19 @@ side is switched onto the outputs in phase 1, when the converter's array leaves 
      - Source
      - Run
    * - Falling ``clk`` to rising ``p2``
-     - 6.28 ns
+     - 6.70 ns
      - schematic
      - phases
    * - Non-overlap, ``p1`` to ``p2`` and ``p2`` to ``p1``
-     - 3.35 ns, 3.35 ns
+     - 3.40 ns, 3.59 ns
      - schematic
      - phases
    * - ``p1e`` falling ahead of ``p1``
-     - 2.05 ns
+     - 2.32 ns
+     - schematic
+     - phases
+   * - Held capacitor's summing-node side opening after its output side
+     - 0.63 ns
      - schematic
      - phases
    * - Non-overlap gaps, every corner
@@ -150,85 +154,85 @@ the row names fewer.
      - Run
    * - OTA differential DC gain
      - 66 dB min
-     - 71.7 dB
-     - 67.7 dB (ss_hot)
+     - 69.2 dB
+     - 66.7 dB (ss_hot)
      - extracted
      - CI (``ota_ac``)
    * - Loop unity-gain frequency, amplify phase
      - 40 MHz min
-     - 52.0 MHz
-     - 42.7 MHz (ss_hot)
+     - 53.1 MHz
+     - 43.7 MHz (ss_hot)
      - extracted
      - CI (``loop``)
    * - Loop phase margin, worse phase
      - 60 deg min
-     - 77.8 deg
-     - 77.0 deg (ss_cold)
+     - 81.4 deg
+     - 79.9 deg (ss_cold)
      - extracted
      - CI (``loop``)
    * - Settling of a 1 V step to 0.025%
      - 150 ns max
-     - 31.4 ns
-     - 41.9 ns (ss_hot)
+     - 29.5 ns
+     - 40.6 ns (ss_hot)
      - extracted
      - CI (``stage``)
    * - Settling of a 1 V step to 0.025%
      -
-     - 32.0 ns
-     - 41.5 ns (ss_hot)
+     - 29.2 ns
+     - 38.1 ns (ss_hot)
      - model
      - CI (``model``)
    * - Model against transistors, settling
      - 15% max
-     - 1.9%
-     - 5.7% (ss_cold)
+     - 1.0%
+     - 8.3% (ss_cold)
      - model
      - CI (``model``, tt, ss_cold and ss_hot)
    * - Closed-loop gain error against 2
      - 1% max, 0.5% at tt
-     - 0.25%
-     - 0.73% (ss_hot)
+     - 0.20%
+     - 0.31% (ss_hot)
      - extracted
      - CI (``stage``)
    * - Closed-loop gain error against 2, inputs of +-0.25 V
      -
-     - 0.12%
-     - 0.44% (ss_hot)
+     - 0.15%
+     - 0.23% (ss_hot)
      - model
      - CI (``model``)
    * - Closed-loop gain error against 2, worse feedback capacitor
      - 0.5% at tt
-     - 0.11%
+     - 0.14%
      - tt only
      - model
      - CI (``model_gain``)
    * - Output common mode against VDD/2
      - 30 mV max
-     - 4.7 mV
-     - 4.9 mV (ss_cold)
+     - 3.5 mV
+     - 3.6 mV (ss_cold)
      - extracted
      - CI (``stage``)
    * - Common-mode loop phase margin, worse phase
      - 55 deg min
-     - 68.2 deg
-     - 68.2 deg (tt)
+     - 66.8 deg
+     - 66.8 deg (tt)
      - extracted
      - CI (``cmloop``)
    * - OTA offset sigma, 30 samples
      - 1.5 mV max
-     - 1.04 mV
+     - 0.84 mV
      - tt only
      - extracted
      - CI (``offset``)
    * - OTA offset sigma, offset expression
      -
-     - 0.90 mV
+     - 0.88 mV
      - tt only
      - model
      - CI (``model``)
    * - Supply current
      - 840 uA max
-     - 801 uA
+     - 802 uA
      - tt only
      - extracted
      - CI (``stage``)
@@ -240,20 +244,20 @@ the row names fewer.
      - CI (``startup``)
    * - OTA input noise density at 1 MHz (estimate)
      - 12 nV/rtHz max (stretch)
-     - 7.66 nV/rtHz
+     - 7.26 nV/rtHz
      - tt only
      - extracted
      - CI (``noise``)
    * - Input-referred noise, kT/C and OTA (estimate)
      -
-     - 173 uV rms
+     - 167 uV rms
      -
      - model
      - CI (``model``)
    * - SFDR at 1.6 Vpp differential
      - 70 dB min (stretch)
-     - 69.1 dB
-     - 45.6 dB (ss_hot)
+     - 76.2 dB
+     - 50.2 dB (ss_hot)
      - model
      - CI (``model``)
    * - Switch on-resistance, worst switch
@@ -264,7 +268,7 @@ the row names fewer.
      - switch_ron
    * - Core area
      -
-     - 148.0 x 225.7 um
+     - 146.3 x 229.4 um
      -
      - layout
      - layout
@@ -272,6 +276,118 @@ the row names fewer.
 The short testbenches meet every row at the twelve crossings too (crossings). The model's
 settling time is held to the transistors' at tt, ss_cold and ss_hot only, where the model bench
 also runs the whole-stage transient.
+
+Full signal range
+-----------------
+
+The rows below are the project's own, in ``signoff/kaofold.toml``, at every corner. The
+``fullscale`` and ``memory`` testbenches apply a run-in of three periods and then the inputs
++, +, -, - at +-0.4 V (1.6 V output steps) and at +-0.25 V. The static gain error comes from the
+two repeated inputs, and the memory, the share of the previous result found in the next, from
+each change and the repeat after it, the worse of the two. The droop is the fall of the OTA's
+incremental gain at the given differential output against its value at zero, from the odd
+polynomial that the model fits to the DC transfer.
+
+.. list-table:: Full signal range (CI)
+   :header-rows: 1
+   :widths: 26 10 9 9 9 9 9 19
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Source, run
+   * - Static gain error, inputs of +-0.4 V
+     - 1% max
+     - 0.22%
+     - 0.24%
+     - 1.35%
+     - 0.19%
+     - 0.25%
+     - extracted, ``fullscale``
+   * - Static gain error, inputs of +-0.4 V
+     -
+     - 0.18%
+     - 0.20%
+     - 1.10%
+     - 0.14%
+     - 0.18%
+     - model, ``model``
+   * - Static gain error, inputs of +-0.25 V
+     -
+     - 0.20%
+     - 0.21%
+     - 0.30%
+     - 0.18%
+     - 0.21%
+     - extracted, ``memory``
+   * - Static gain error, inputs of +-0.25 V
+     -
+     - 0.15%
+     - 0.17%
+     - 0.23%
+     - 0.13%
+     - 0.15%
+     - model, ``model``
+   * - Settling of a 1.6 V step to 0.025%
+     - 150 ns max
+     - 30.3 ns
+     - 33.4 ns
+     - 81.0 ns
+     - 22.7 ns
+     - 29.9 ns
+     - extracted, ``fullscale``
+   * - Memory, inputs of +-0.4 V
+     - 0.025% max
+     - 0.0009%
+     - 0.0025%
+     - 0.0048%
+     - 0.0003%
+     - 0.0008%
+     - extracted, ``fullscale``
+   * - Memory, inputs of +-0.25 V
+     - 0.025% max
+     - 0.0010%
+     - 0.0025%
+     - 0.0017%
+     - 0.0019%
+     - 0.0005%
+     - extracted, ``memory``
+   * - OTA incremental-gain droop at +-0.5 V
+     -
+     - 1.6 dB
+     - 1.6 dB
+     - 9.9 dB
+     - 0.6 dB
+     - 1.5 dB
+     - model, ``model``
+   * - OTA incremental-gain droop at +-0.8 V
+     - 3 dB aim
+     - 8.9 dB
+     - 8.8 dB
+     - 32.5 dB
+     - 2.0 dB
+     - 7.3 dB
+     - model, ``model``
+   * - SFDR at 1.6 Vpp
+     - 70 dB min (stretch)
+     - 76.2 dB
+     - 72.5 dB
+     - 50.2 dB
+     - 76.1 dB
+     - 76.1 dB
+     - model, ``model``
+
+At 1.62 V and 85 C the OTA compresses near the ends of the range: the NMOS stack of the low
+output needs about 0.47 V (0.31 V for the sinks at IF 10 and 0.16 V for the cascode) against
+the 0.41 V that an output of VDD/2 - 0.4 V leaves. The full-scale gain error and the SFDR miss
+their rows there and stand on the pending list. The model's static gain error lies 18 to 21%
+below the transistors' at full scale at tt and ss_hot. At +-0.25 V it lies 26% below at tt
+(0.148% against 0.201%), because it leaves out the switches' charge injection, whose size is
+the difference, about 0.05% of gain at tt at both amplitudes.
 
 Curves
 ------
@@ -327,34 +443,34 @@ with the compression, the alternating gain of ``Cfa`` and ``Cfb`` (their differe
      - Value
      - Measured by
    * - OTA DC gain ``A0``
-     - 71.7 dB
+     - 69.2 dB
      - DC transfer
    * - Feedback factor ``beta``
-     - 0.247
+     - 0.246
      - switch network and OTA input capacitance
    * - Amplify phase unity-gain frequency and second pole
-     - 52.0 MHz, 885 MHz
+     - 53.1 MHz, 1.64 GHz
      - loop gain, Tian probes
    * - Slewing current
-     - 161 uA
+     - 171 uA
      - OTA output current
    * - Falling ``clk`` to ``p2``
-     - 6.41 ns
+     - 6.75 ns
      - clock generator with its loads
    * - ``AVT``, pfet and nfet
      - 7.15, 4.74 mV um
      - seeded device pairs
    * - ``Abeta``, pfet and nfet
-     - 0.044, 0.16 % um
+     - 0.040, 0.16 % um
      - seeded device pairs
    * - Offset sigma, pair, sinks and loads
-     - 0.78, 0.18, 0.41 mV
+     - 0.78, 0.17, 0.38 mV
      - offset expression
    * - ``Cfa`` against ``Cfb``, sigma
      - 0.031%
      - seeded capacitor pairs
    * - SFDR limited by compression, alternating gain and tracking
-     - 69.3, 76.2, 83.9 dB
+     - 79.3, 76.2, 89.9 dB
      - model
 
 Clock generator logic
@@ -403,7 +519,7 @@ Layout
 .. image:: kaofold_core_layout.png
    :width: 100%
 
-The core is 148.0 um by 225.7 um (layout) and passes DRC in KLayout and in Magic's full rules,
+The core is 146.3 um by 229.4 um (layout) and passes DRC in KLayout and in Magic's full rules,
 LVS in netgen and Magic's antenna check (core). ``doc/layout.rst`` describes it.
 
 Limitations
@@ -413,10 +529,9 @@ Limitations
   schematics, with estimated wire loads of 5 fF on the clock generator's nets and 20 fF on
   the nets between blocks.
 - Density rules are not run on the core.
-- The SFDR at 1.6 Vpp is below the 70 dB stretch row at tt and at the slow corners, on the
-  model (CI, ``model``). At tt (69.1 dB) and ss_hot (45.6 dB) the OTA's compression sets it,
-  because its cascodes leave saturation near the ends of that swing, most of all at 1.62 V and
-  85 C. At ss_cold (65.9 dB) the input switches' tracking sets it. The tone of the alternating
-  feedback capacitors lies at 76 dB at every corner.
+- The SFDR at 1.6 Vpp is below the 70 dB stretch row at ss_hot (50.2 dB, model, CI), and the
+  static gain error at full scale is above 1% there (1.35%, extracted, CI), because the OTA's
+  NMOS cascode of the low output leaves saturation near the end of the range at 1.62 V and
+  85 C. The tone of the alternating feedback capacitors lies at 76 dB at every corner.
 - The noise figures are estimates from ``.noise``, since ngspice has no periodic noise
   analysis.

@@ -272,7 +272,7 @@ the plan beyond the specification.
      - Two extra periods at +-0.4 V in the stage transient mix memory into the gain error and
        lengthen CI's longest run.
      - minor
-     - A bench of its own with a lead-in and the sequence +, +, -, -, and one at +-0.25 V, each
+     - A bench of its own with a run-in and the sequence +, +, -, -, and one at +-0.25 V, each
        about as long as ``stage``.
      - the CI time in the README
    * - 35

@@ -373,14 +373,14 @@ two changes of the sequence (``benches/measure.py``, ``sequence_figures``), at i
      - The short was moved out of phase 1 into the gap before phase 2.
    * - Block runs with the short in the gap (``xr`` from the early tap to the fifth tap of
        the phase 2 chain, three 24 um devices on ``xr``, ``p1b`` and ``xr``, hold ending one
-       stage before phase 1) and the first sequence, with one period of lead-in: 0.0017% at
+       stage before phase 1) and the first sequence, with one period of run-in: 0.0017% at
        tt, 0.0046% at ss_hot, 0.0027% at ff_hot, and 0.017% against 0.0023% for the two
        changes at ss_cold.
      - At the release the outputs were 7 mV apart at tt and 21 mV at ss_hot, the folding
        nodes 0.05 and 0.5 mV, and the common mode within the first design's. At ss_cold
        the common mode was still settling from the start of the run (-18 mV after the first
        full-scale result, -4 mV three periods later), and the gain at full scale follows it.
-     - Kept. The ``fullscale`` and ``memory`` benches have a lead-in of three periods, which
+     - Kept. The ``fullscale`` and ``memory`` benches have a run-in of three periods, which
        gave 0.0042% at ss_cold.
    * - ``memory`` at ff_hot with the short in the gap: 0.010% for both changes, against
        0.0013% at full scale there and 0.0074% or less at the other corners.

@@ -86,3 +86,9 @@ ss_cold from 847 ohm to 2.07 kohm (``switch_ron``), at the top of the range wher
 conducts alone. With both outputs moved 0.35 V up in a scratch copy of the ``loop`` testbench
 at ss_cold, the hold phase's margin is 73.5 degrees, against 73.8 with the first switches
 and the 0.5 pF hold load.
+
+The table was not measured again after two later changes that add to the outputs. The NMOS
+cascodes doubled in width for the output range, and the output short of the memory fix
+(three 24 um devices between the outputs, off in phase 2) adds about 16 fF a side, which cost
+about 0.5 MHz of the loop's unity-gain frequency at ss_hot (``signoff sim signoff/kaofold.toml
+loop --corner ss_hot``, extracted core). The loop's figures after both are in the README.

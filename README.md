@@ -40,50 +40,75 @@ inputs cleared, so that no part of one result is carried into the next.
 
 The core (bias, OTA and CMFB) is drawn, and every testbench simulates its extracted layout
 (capacitance only) with the switch network and the clock generator on the schematic, which
-are not drawn. The extracted and model figures come from `signoff run signoff/kaofold.toml` as
-`.ci/run` ran it on a clean clone. It ended in SIGNOFF PASS, and only the stretch SFDR row,
-which gates nothing, is unmet. The schematic figures come from one `signoff run` of the same
-configuration without the core's layout, on the same netlists (junction areas, no estimated
-wire loads in the core). The model figures come from the `model` command bench, which fits the
-error model (`model/`) to block simulations at its corner and runs the whole-stage transient
-at tt, ss_cold and ss_hot.
+are not drawn. Every figure in the tables below comes from `signoff run signoff/kaofold.toml`
+as `.ci/run` ran it on a clean clone (the CI run). It ended in SIGNOFF OPEN, because its one
+failure, the full-scale gain error at ss_hot, is on the pending list. The stretch SFDR row is
+unmet at ss_hot too. The model figures come from the `model` command bench, which fits the error model
+(`model/`) to block simulations at its corner and runs the whole-stage transient at tt,
+ss_cold and ss_hot.
 
-| Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Model, tt | Model, worst | Testbench |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| OTA DC gain | 66 dB min | 71.7 dB | 67.7 dB (ss_hot) | 71.7 dB | 67.7 dB (ss_hot) | | | `ota_ac` |
-| Loop unity-gain frequency, amplify phase | 40 MHz min | 55.0 MHz | 45.0 MHz (ss_hot) | 52.0 MHz | 42.7 MHz (ss_hot) | | | `loop` |
-| Loop phase margin, worst phase | 60 deg min | 80.6 deg | 79.2 deg (ss_cold) | 77.8 deg | 77.0 deg (ss_cold) | | | `loop` |
-| Settling of a 1 V step to 0.025% | 150 ns max | 30.7 ns | 41.6 ns (ss_hot) | 31.4 ns | 41.9 ns (ss_hot) | 32.0 ns | 41.5 ns (ss_hot) | `stage`, `model` |
-| Offset sigma, 30 samples | 1.5 mV max | 1.01 mV | tt only | 1.04 mV | tt only | 0.90 mV | tt only | `offset`, `model` |
-| Output common mode against VDD/2 | 30 mV max | 1.1 mV | 8.7 mV (ff_hot) | 4.7 mV | 4.9 mV (ss_cold) | | | `stage` |
-| Common-mode loop phase margin | 55 deg min | 65.1 deg | 65.1 deg (tt) | 68.2 deg | 68.2 deg (tt) | | | `cmloop` |
-| Supply current | 840 uA max | 801 uA | tt only | 801 uA | tt only | | | `stage` |
-| Gain error, typical | 0.5% max | 0.21% | tt only | 0.25% | tt only | 0.12% | tt only | `stage`, `model` |
-| Gain error | 1% max | 0.21% | 0.67% (ss_hot) | 0.25% | 0.73% (ss_hot) | 0.12% | 0.44% (ss_hot) | `stage`, `model` |
-| Start-up after a 1 us supply ramp | 5 us max | 2.4 us | 2.8 us (ss_hot) | 2.8 us | 2.8 us (tt, ss_hot) | | | `startup` |
-| Input noise at 1 MHz (stretch) | 12 nV/rtHz max | 7.66 nV/rtHz | tt only | 7.66 nV/rtHz | tt only | | | `noise` |
-| Model against transistors, settling | 15% max | | | | | 1.9% | 5.7% (ss_cold) | `model` |
-| SFDR at 1.6 Vpp (stretch) | 70 dB min | | | | | 69.1 dB | 45.6 dB (ss_hot) | `model` |
-| Model gain error, worse feedback capacitor | 0.5% max at tt | | | | | 0.11% | tt only | `model_gain` |
-| Full-scale gain error, repeated inputs of +-0.4 V (own row) | 1% max | | | 0.28% | 2.25% (ss_hot) | | | `fullscale` |
-| Settling of a 1.6 V step to 0.025% (own row) | 150 ns max | | | 30.9 ns | 94.3 ns (ss_hot) | | | `fullscale` |
-| Memory, inputs of +-0.4 V (own row) | 0.025% max | | | 0.0009% | 0.0044% (ss_hot) | | | `fullscale` |
-| Memory, inputs of +-0.25 V (own row) | 0.025% max | | | 0.0009% | 0.0025% (ss_cold) | | | `memory` |
+| Row | Limit | Extracted, tt | Extracted, worst | Model, tt | Model, worst | Testbench |
+| --- | --- | --- | --- | --- | --- | --- |
+| OTA DC gain | 66 dB min | 69.2 dB | 66.7 dB (ss_hot) | | | `ota_ac` |
+| Loop unity-gain frequency, amplify phase | 40 MHz min | 53.1 MHz | 43.7 MHz (ss_hot) | | | `loop` |
+| Loop phase margin, worst phase | 60 deg min | 81.4 deg | 79.9 deg (ss_cold) | | | `loop` |
+| Settling of a 1 V step to 0.025% | 150 ns max | 29.5 ns | 40.6 ns (ss_hot) | 29.2 ns | 38.1 ns (ss_hot) | `stage`, `model` |
+| Offset sigma, 30 samples | 1.5 mV max | 0.84 mV | tt only | 0.88 mV | tt only | `offset`, `model` |
+| Output common mode against VDD/2 | 30 mV max | 3.5 mV | 3.6 mV (ss_cold) | | | `stage` |
+| Common-mode loop phase margin | 55 deg min | 66.8 deg | 66.8 deg (tt) | | | `cmloop` |
+| Supply current | 840 uA max | 802 uA | tt only | | | `stage` |
+| Gain error, typical | 0.5% max | 0.20% | tt only | 0.15% | tt only | `stage`, `model` |
+| Gain error | 1% max | 0.20% | 0.31% (ss_hot) | 0.15% | 0.23% (ss_hot) | `stage`, `model` |
+| Start-up after a 1 us supply ramp | 5 us max | 2.8 us | 2.8 us (tt, ss_hot) | | | `startup` |
+| Input noise at 1 MHz (stretch) | 12 nV/rtHz max | 7.26 nV/rtHz | tt only | | | `noise` |
+| Model against transistors, settling | 15% max | | | 1.0% | 8.3% (ss_cold) | `model` |
+| SFDR at 1.6 Vpp (stretch) | 70 dB min | | | 76.2 dB | 50.2 dB (ss_hot) | `model` |
+| Model gain error, worse feedback capacitor | 0.5% max at tt | | | 0.14% | tt only | `model_gain` |
+| Full-scale gain error, repeated inputs of +-0.4 V (own row) | 1% max | 0.22% | 1.35% (ss_hot) | 0.18% | 1.10% (ss_hot) | `fullscale`, `model` |
+| Settling of a 1.6 V step to 0.025% (own row) | 150 ns max | 30.3 ns | 81.0 ns (ss_hot) | | | `fullscale` |
+| Memory, inputs of +-0.4 V (own row) | 0.025% max | 0.0009% | 0.0048% (ss_hot) | | | `fullscale` |
+| Memory, inputs of +-0.25 V (own row) | 0.025% max | 0.0010% | 0.0025% (ss_cold) | | | `memory` |
 
-The last four rows come from `signoff sim` runs of `fullscale` and `memory` at the five
-corners with the memory fix below, and the rows above them from the CI run before it.
-`fullscale` and `memory` apply a lead-in of three periods and then the inputs +, +, -, -, at
-+-0.4 V and +-0.25 V. The gain error is taken from the two repeated inputs. The memory is the
-share of the previous result found in the next, taken from each change and the repeat after
-it (`benches/measure.py`), the worse of the two.
+The full-scale and memory rows are the project's own, in `signoff/kaofold.toml`. `fullscale`
+and `memory` apply a run-in of three periods and then the inputs +, +, -, -, at +-0.4 V and
++-0.25 V. The static gain error is taken from the two repeated inputs. The memory is the share
+of the previous result found in the next, taken from each change and the repeat after it
+(`benches/measure.py`), the worse of the two changes. The 1.6 V settling is that of the slower
+change.
 
-The model's gain error is taken between inputs of +-0.25 V, as the `stage` testbench applies
-them, and leaves out charge injection, which the transistors include. Its offset comes from
-the offset expression of "Fully differential folded cascode OTA: Procedural sizing",
-section 1.5, with mismatch fitted to seeded device pairs. The SFDR misses its stretch row at
-tt and ss_hot because the OTA compresses at 1.6 Vpp, and at ss_cold because of the input
-switches' tracking (`doc/datasheet.rst`). The model also estimates the input-referred noise
-of the whole stage as 173 uV rms at tt, kT/C and OTA noise together.
+| Figure, CI run | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| Static gain error, inputs of +-0.4 V | 0.22% | 0.24% | 1.35% | 0.19% | 0.25% | extracted, `fullscale` |
+| Static gain error, inputs of +-0.4 V | 0.18% | 0.20% | 1.10% | 0.14% | 0.18% | model, `model` |
+| Static gain error, inputs of +-0.25 V | 0.20% | 0.21% | 0.30% | 0.18% | 0.21% | extracted, `memory` |
+| Static gain error, inputs of +-0.25 V | 0.15% | 0.17% | 0.23% | 0.13% | 0.15% | model, `model` |
+| Memory, inputs of +-0.4 V | 0.0009% | 0.0025% | 0.0048% | 0.0003% | 0.0008% | extracted, `fullscale` |
+| Memory, inputs of +-0.25 V | 0.0010% | 0.0025% | 0.0017% | 0.0019% | 0.0005% | extracted, `memory` |
+| Settling of the 1.6 V step | 30.3 ns | 33.4 ns | 81.0 ns | 22.7 ns | 29.9 ns | extracted, `fullscale` |
+| OTA incremental-gain droop at +-0.8 V | 8.9 dB | 8.8 dB | 32.5 dB | 2.0 dB | 7.3 dB | model, `model` |
+| OTA incremental-gain droop at +-0.5 V | 1.6 dB | 1.6 dB | 9.9 dB | 0.6 dB | 1.5 dB | model, `model` |
+| SFDR at 1.6 Vpp (stretch, 70 dB min) | 76.2 dB | 72.5 dB | 50.2 dB | 76.1 dB | 76.1 dB | model, `model` |
+
+Static gain error and memory are given apart. The memory is 0.005% or less at every corner,
+a fifth of a 12-bit step. The model's static gain error lies 18 to 21% below the transistors'
+at full scale (tt and ss_hot), and 24% below at +-0.25 V at ss_hot. At +-0.25 V at tt it lies
+26% below (0.148% against 0.201%), outside a quarter. The missing term is one that the model
+leaves out, the switches' charge injection, whose measured size is the difference, 0.05% of
+gain at tt at both amplitudes (0.053% at +-0.25 V and 0.046% at +-0.4 V), so it is linear in
+the signal and not a compression term.
+
+The full-scale gain error misses its own row at ss_hot (1.35% against 1%), and the SFDR its
+stretch row there (50.2 dB against 70 dB), both because the OTA compresses at 1.62 V and 85 C.
+The NMOS stack needs about 0.47 V there (0.31 V for the sinks at IF 10 and 0.16 V for the
+cascode) against the 0.41 V that an output of VDD/2 - 0.4 V leaves, so the cascode of the low
+output is about 0.1 V into triode at the end of the range. Three attempts at the stacks are
+recorded in `doc/failures.rst` (NMOS cascodes nearer weak inversion, a lower sink drain, less
+drop across the loads, and the pair's current raised to buy back the loop bandwidth). The kept
+one took the full-scale gain error at ss_hot from 2.25% to 1.35%, the SFDR at tt from 69.1 to
+76.2 dB, and the droop at +-0.8 V at tt from 20.6 to 8.9 dB, but not the 3 dB aim at ss_hot,
+for which plain cascodes leave too little room. Both rows are on the pending list with those
+figures. The input gates were doubled for the SFDR at ss_cold, where their tracking had set
+it at 67.4 dB.
 
 The stage used to carry 0.071% of each result into the next at tt, with inputs of +-0.25 V
 or +-0.4 V, and 0.31% at ss_hot at full scale. With alternating inputs the gain rows read it
@@ -93,56 +118,58 @@ left 0.27 mV of the converter's kick (131 mV differential for results of 0.8 V),
 pair sees its folding nodes through about 22 fF a side, which at the release still followed
 the held output (6.6 mV apart at tt, 1/100 of the output). The clear is now 8 um, and the
 outputs are shorted through three 24 um devices (ends on `xr`, middle on `p1b`) in the gap
-between phase 1 and the fifth tap of the phase 2 chain, where `xr` now ends. At the release
-the outputs are 7 mV apart at tt and 21 mV at ss_hot. The short stays out of phase 1, where
-the CMFB's refresh capacitors turned it into a common-mode offset of more than 100 mV. The
-held capacitor now leaves the outputs at the early tap and the summing node 0.6 ns later, so
-that `xr` pulls its input plate to vicm in between. Released the other way round, the plate
-floated just below ground and leaked from the summing node through the next amplify phase,
-0.010% at ff_hot with inputs of +-0.25 V. The attempts are in `doc/failures.rst`.
+between phase 1 and the fifth tap of the phase 2 chain, where `xr` now ends. The short stays
+out of phase 1, where the CMFB's refresh capacitors turned it into a common-mode offset of
+more than 100 mV. The held capacitor now leaves the outputs at the early tap and the summing
+node 0.6 ns later, so that `xr` pulls its input plate to vicm in between. Released the other
+way round, the plate floated just below ground and leaked from the summing node through the
+next amplify phase, 0.010% at ff_hot with inputs of +-0.25 V. Every amplify phase now starts
+from zero differential output, so the settling rows are read against the change between
+results while the output itself moves by at most one result. The attempts are in
+`doc/failures.rst`.
 
-Every amplify phase now starts from zero, so the output never steps by more than one result.
-`stage` gives 29.5 ns, 0.18% and 4.0 mV at tt (31.4 ns, 0.25% and 4.7 mV before the fix), and
-39.5 ns, 0.63% and 3.2 mV at ss_hot (41.9 ns and 0.73% before). The loop crosses over at 51.4
-MHz at tt and 42.2 MHz at ss_hot (52.0 and 42.7 MHz before) with 78.0 and 80.2 degrees, and the
-common-mode loop keeps 68.3 and 72.8 degrees. The static gain error at full scale is 0.32% or
-less at four corners, but 2.25% at ss_hot, where the OTA compresses, and `fullscale_gain`
-stands in `signoff/pending` until the OTA's stacks are rebudgeted.
+The model's gain error in the first table is taken between inputs of +-0.25 V, as the `stage`
+testbench applies them. Its offset comes from the offset expression of "Fully differential
+folded cascode OTA: Procedural sizing", section 1.5, with mismatch fitted to seeded device
+pairs. The model also estimates the input-referred noise of the whole stage as 167 uV rms at
+tt, kT/C and OTA noise together.
 
 Four planted faults, each a patch in `tests/cases/faults/` that signoff applies to a copy,
 were caught in the CI run: a sampling capacitor of four units in place of two fails
 `loop_ugf`, one feedback capacitor's length with two digits swapped fails the model's own row
-`model_gain_typical` (2.79% against 0.5%), the reset selects swapped in
-the clock generator's RTL fail `clkgen_bench`, and a typing slip in the pair's pattern in the
-layout script fails `lvs` of `signoff/kaofold_core.toml`.
+`model_gain_typical`, the reset selects swapped in the clock generator's RTL fail
+`clkgen_bench`, and a typing slip in the pair's pattern in the layout script fails `lvs` of
+`signoff/kaofold_core.toml`.
 
-The drawn core alone (`signoff/kaofold_core.toml`) passes DRC and LVS (SIGNOFF PASS), and its
-`ota_ac` gain is 67.68 dB at worst (sf_hot) over tt, ss_hot, ff_cold and the four crossings
-that it keeps. The core has since been redrawn with its sinks folded into four rows, at 148.0 um
-by 225.7 um in place of 410.8 um by 209.9 um, and the figures above predate that. On the
-redrawn core DRC, LVS and the antenna row pass (`signoff run signoff/kaofold_core.toml --only
-drawn`, `signoff sim signoff/kaofold_core.toml antenna`), and `ota_ac` gives 71.67 dB at tt and
-67.73 dB at ss_hot. The short testbenches meet every row at the twelve crossings on the extracted
-core too (`doc/crossings.rst`). The phase margins are those of the hold phase, which is the
-worse one at every corner. The non-overlap gaps printed by `stage` are 2.3 ns or more at every
-corner, and `p1e` falls 1.5 ns or more ahead of `p1`. The noise figure comes from `.noise` of
-the core alone and is an estimate, since ngspice has no periodic noise analysis.
+The drawn core alone (`signoff/kaofold_core.toml`) passes DRC, LVS and its antenna row in the
+CI run (SIGNOFF PASS), and its `ota_ac` gain is 66.6 dB at worst (ff_hot_1v62) over tt,
+ss_hot, ff_cold and the four crossings that it keeps. Its sinks lie in four rows,
+and it measures 146.3 um by 229.4 um (33,555 um2). Its folding nodes carry 101.6 and 102.5 fF
+of wiring (`signoff extract signoff/kaofold_core.toml`). Magic's antenna check with the PDK's
+rules runs on it as the command bench `antenna`, with its own row, and finds no violation.
+The short testbenches meet every row at the twelve crossings on the extracted core too
+(`make crossings`, SIGNOFF PASS, `doc/crossings.rst`), the lowest margin being the gain at
+fs_hot (66.5 dB). The phase
+margins are those of the hold phase, which is the worse one at every corner. The non-overlap
+gaps printed by `stage` are 2.3 ns or more at every corner, and `p1e` falls 1.7 ns or more
+ahead of `p1`. The noise figure comes from `.noise` of the core alone and is an estimate,
+since ngspice has no periodic noise analysis.
 
 The clock generator's source is `rtl/kaofold_clkgen.sv`. `rtl/spice.py` types the SPICE
 netlist that the transistor benches simulate out of it, and signoff holds the committed
 netlist equal to the one built in CI. `clkgen_sim` runs its Icarus testbench and reset test,
 and `clkgen_flow` takes it through the PDK's stock OpenROAD flow for sky130hd at its slow and
 fast corners with a 5% derate. In the CI run the logic bench reported no failed check, and the
-flow a worst setup slack of 198.9 ns, a worst hold slack of 0.185 ns and no routing violation.
+flow a worst setup slack of 198.9 ns, a worst hold slack of 0.205 ns and no routing violation.
 The flow keeps the delay chains as instantiated but may clone, resize and buffer other cells,
 so its routed block is a timing and routing check of the logic, not the netlist that the
 transistor benches simulate.
 
-The whole `.ci/run` on a clean clone took 18.3 minutes of wall time and 126 CPU minutes on the
-8 cores of this machine. Its longest runs are the `stage` transient and the `model` bench at
-ss_cold (about 8 CPU minutes each), and `clkgen_flow` takes about 2 minutes on 2 cores. The
-`fullscale` and `memory` benches, added since, take 4.0 to 4.8 CPU minutes a run, the longest
-being `memory` at ss_hot (4.8 CPU minutes).
+The whole `.ci/run` on a clean clone took 19.3 minutes of wall time and 103 CPU minutes on the
+8 cores of this machine, while `make crossings` ran beside it on three cores for its first 12
+minutes. Its longest runs are the `fullscale` and `memory` transients, eight periods each
+(4.8 CPU minutes for `memory` at ss_hot, timed in a `signoff sim` run of its own), and
+`clkgen_flow` takes about 2 minutes on 2 cores.
 
 ## Use
 
