@@ -262,6 +262,15 @@ Failures met while the error model (``python3 -m model``) was brought up, from
      - The servo has a loop gain near 400 and a target of +-0.97 V, and the deck runs at
        reltol 1e-5, vntol 10 nV and abstol 1 pA. The transfer reaches +-0.90 V at ss_hot,
        and its gain at zero output is 67.7 dB, as ``ota_ac`` gives.
+   * - ``model`` at ss_cold and ff_cold, in a CI run after the memory fix: "ngspice failed on
+       switches.sp (source stepping failed)", so ``model_settle`` and ``sfdr`` gave no value
+       there.
+     - The switch network deck holds every select low for its operating point. The output
+       short's two inner nodes then sit between open gates with 5 fF each, and at -40 C their
+       leakage is too small for gmin and source stepping to converge.
+     - The deck gives every node 1 Tohm to ground (``rshunt``), about six million times the
+       impedance of 1 pF at the 1 MHz where the capacitors are read. The model's figures at
+       tt, ss_hot and ff_hot came out unchanged, and both cold corners ran.
 
 Clock generator flow
 --------------------
