@@ -270,7 +270,7 @@ Failures met while the error model (``python3 -m model``) was brought up, from
        leakage is too small for gmin and source stepping to converge.
      - The deck gives every node 1 Tohm to ground (``rshunt``), about six million times the
        impedance of 1 pF at the 1 MHz where the capacitors are read. The model's figures at
-       tt, ss_hot and ff_hot came out unchanged, and both cold corners ran.
+       tt, ss_hot and ff_hot came out unchanged to four digits, and both cold corners ran.
 
 Clock generator flow
 --------------------
