@@ -165,9 +165,8 @@ The flow keeps the delay chains as instantiated but may clone, resize and buffer
 so its routed block is a timing and routing check of the logic, not the netlist that the
 transistor benches simulate.
 
-The whole `.ci/run` on a clean clone took 19.3 minutes of wall time and 103 CPU minutes on the
-8 cores of this machine, while `make crossings` ran beside it on three cores for its first 12
-minutes. Its longest runs are the `fullscale` and `memory` transients, eight periods each
+The whole `.ci/run` on a clean clone took 16.6 minutes of wall time and 97 CPU minutes on the
+8 cores of this machine, with nothing else running. Its longest runs are the `fullscale` and `memory` transients, eight periods each
 (4.8 CPU minutes for `memory` at ss_hot, timed in a `signoff sim` run of its own), and
 `clkgen_flow` takes about 2 minutes on 2 cores.
 
