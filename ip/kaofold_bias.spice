@@ -1,4 +1,4 @@
-.subckt kaofold_bias vdd vss ibias vicm vcn vcb vbp vcp vbt
+.subckt kaofold_bias vdd vss ibias vicm vcb vbp vbt vrn vrp
 
 * nmos reference, 10 uA from ibias
 xmnr ra ibias vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8.5 ps=8.5
@@ -51,4 +51,20 @@ xmt rn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=4.35 ad=0.25 as=0.25 pd=2.28
 xmnc vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=4.35 ad=0.46 as=0.46 pd=3.74 ps=3.74
 xmpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=3 ad=0.72 as=0.72 pd=5.58 ps=5.58
 * vsg of m7 plus about 0.22 V across the loads, 0.1 V over their vdsat
+
+* nmos booster reference, 2 uA
+* A branch of its own, built as the sinks' drain voltage is, so vcb keeps rn. The triode
+* device is narrower than xmt for a drop about 45 mV lower, which with the booster's own
+* 30 mV puts the folding nodes 35 to 45 mV above the sinks' vdsat at every corner.
+xmpf vcf sa vdd vdd sky130_fd_pr__pfet_01v8 w=4.67 l=1 ad=1.35 as=1.35 pd=9.92 ps=9.92
+xmdf vcf vcf vrn vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.5 ad=0.5 as=0.5 pd=4.04 ps=4.04
+* m5 at its current density, so that the triode device is gated as xmt is
+xmtf vrn vcf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pmos booster reference, 2 uA
+* The mirror image of the nmos one. The diode keeps the triode device's gate a threshold
+* below its drain, so it cannot saturate, and about 0.25 V is left across the loads.
+xmnf vcg ibias vss vss sky130_fd_pr__nfet_01v8 w=0.79 l=4.35 ad=0.23 as=0.23 pd=2.16 ps=2.16
+xmdg vcg vcg vrp vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.01 as=1.01 pd=7.58 ps=7.58
+xmtg vrp vcg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends kaofold_bias

@@ -1,4 +1,4 @@
-.subckt kaofold_ota vdd vss xp xn outp outn vbn vcn vcp vbp vbt cmi
+.subckt kaofold_ota vdd vss xp xn outp outn vbn vrn vrp vbp vbt cmi
 
 * tail
 xmb1a_1 tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
@@ -127,17 +127,19 @@ xm4_34 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8
 xm4_35 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8.5 ps=8.5
 
 * nmos cascodes, 180 uA
-xm5 outn vcn fn vss sky130_fd_pr__nfet_01v8 w=156 l=0.5 nf=4 ad=22.62 as=33.93 pd=157.16 ps=235.74
-xm6 outp vcn fp vss sky130_fd_pr__nfet_01v8 w=156 l=0.5 nf=4 ad=22.62 as=33.93 pd=157.16 ps=235.74
-* IF 0.5 and W/L 312 rather than the table's 2 and 87, for a vdsat of 0.09 V at ss_hot
-* against 0.16 V, which with the lower sink drain keeps the cascode saturated 80 mV further
-* down the low output. L 0.5 rather than 2.65 keeps the folding pole above the hold-phase
-* crossover, and twice the first cut's width is as far as the loop bandwidth allows.
+xm5 outn gn fn vss sky130_fd_pr__nfet_01v8 w=156 l=0.5 nf=4 ad=22.62 as=33.93 pd=157.16 ps=235.74
+xm6 outp gp fp vss sky130_fd_pr__nfet_01v8 w=156 l=0.5 nf=4 ad=22.62 as=33.93 pd=157.16 ps=235.74
+* IF 0.5 and W/L 312 rather than the table's 2 and 87, for a vdsat of 0.09 V at ss_hot.
+* L 0.5 rather than 2.65 keeps the folding pole above the hold-phase crossover. Each gate
+* is driven by its own booster, which holds the folding node at vrn, so the cascode may
+* enter triode at the low end of the output while the sinks stay saturated.
 
 * pmos cascodes, 180 uA
-xm7 outn vcp pn vdd sky130_fd_pr__pfet_01v8 w=158.3 l=0.5 nf=4 ad=22.95 as=34.43 pd=159.46 ps=239.19
-xm8 outp vcp pp vdd sky130_fd_pr__pfet_01v8 w=158.3 l=0.5 nf=4 ad=22.95 as=34.43 pd=159.46 ps=239.19
-* IF 0.85 against the table's 1, L 0.5 rather than 0.93 for the pole at their sources
+xm7 outn hn pn vdd sky130_fd_pr__pfet_01v8_lvt w=158.3 l=0.5 nf=4 ad=22.95 as=34.43 pd=159.46 ps=239.19
+xm8 outp hp pp vdd sky130_fd_pr__pfet_01v8_lvt w=158.3 l=0.5 nf=4 ad=22.95 as=34.43 pd=159.46 ps=239.19
+* IF 0.85 against the table's 1, L 0.5 rather than 0.93 for the pole at their sources.
+* Low threshold, so that the boosted gate sits 0.5 V or more above ground at ss_cold, where
+* a standard device's gate sat at 0.2 V and left the booster's output no room to fall.
 
 * loads, 180 uA
 * 18 fingers a side the size of the load reference, IF 0.66 against the table's 1, with
@@ -178,4 +180,10 @@ xm10_15 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47
 xm10_16 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 xm10_17 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 xm10_18 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
+
+* boosters, one a cascode, each holding its cascode's source at the reference
+xbn1 vdd vss fn vrn gn vbp kaofold_boostn
+xbn2 vdd vss fp vrn gp vbp kaofold_boostn
+xbp1 vdd vss pn vrp hn vbn kaofold_boostp
+xbp2 vdd vss pp vrp hp vbn kaofold_boostp
 .ends kaofold_ota
