@@ -24,7 +24,7 @@ INPUT_GRID = np.linspace(-0.45, 0.45, 451)
 FIT_ORDER = 11
 HALF_SCALE_STEP = 0.5
 FULL_SCALE_STEP = 0.8
-DROOP_OUTPUTS = (0.5, 0.8)
+GAIN_RANGE = 0.8
 COMMON_MODE_LIMIT_MV = 30
 
 # coherent record at about 1 MHz, 0.8 V of differential output amplitude
@@ -141,14 +141,11 @@ def static_gain_error(coefficients, halves, step):
     return worst_gain_error(errors)
 
 
-def droop_figures(coefficients):
-    """Incremental gain of the OTA at zero and at the droop outputs, and its droop there."""
-    figures = {"a_incremental_0": float(gain.incremental_gain(coefficients, 0.0))}
-    for vod in DROOP_OUTPUTS:
-        label = f"{vod:.1f}".replace(".", "p")
-        figures[f"a_incremental_{label}"] = float(gain.incremental_gain(coefficients, vod))
-        figures[f"droop_{label}_db"] = gain.droop_db(coefficients, vod)
-    return figures
+def lowest_gain_figures(coefficients, vod):
+    """Lowest incremental gain of the OTA over the whole differential output range."""
+    reach = gain.fitted_reach(vod, FIT_SPAN)
+    lowest, output = gain.lowest_incremental_gain(coefficients, reach, GAIN_RANGE)
+    return {"gain_min_db": 20 * math.log10(lowest), "gain_min_vod_v": output}
 
 
 def worst_gain_error(errors):
@@ -344,7 +341,7 @@ def gain_command(corner):
         "a0_db": 20 * math.log10(a0),
         "beta": np.mean([beta for pairs in halves.values() for _, beta in pairs]),
     }
-    figures.update(droop_figures(coefficients))
+    figures.update(lowest_gain_figures(coefficients, ota["vod"]))
     report(figures)
 
 
@@ -388,7 +385,7 @@ def bench_figures(corner, stage_run):
                                                                   HALF_SCALE_STEP) * 100
     figures["gain_error_model_fullscale_pct"] = static_gain_error(coefficients, halves,
                                                                   FULL_SCALE_STEP) * 100
-    figures.update(droop_figures(coefficients))
+    figures.update(lowest_gain_figures(coefficients, ota["vod"]))
     figures["a0_db"] = 20 * math.log10(a0)
     figures["beta"] = beta
     figures["cin_ff"] = (ota["cin_p"] + ota["cin_n"]) / 2 * 1e15

@@ -113,9 +113,38 @@ def incremental_gain(coefficients, vod):
     return 1 / slope
 
 
-def droop_db(coefficients, vod):
-    """Fall of the incremental gain at output vod against its value at zero output, in dB."""
-    return 20 * float(np.log10(incremental_gain(coefficients, 0.0) / incremental_gain(coefficients, vod)))
+def fitted_reach(vod, span):
+    """Largest output, either way, up to which the odd polynomial was fitted to measured points."""
+    vod = np.asarray(vod, dtype=float)
+    if not np.all(np.isfinite(vod)):
+        raise ModelError("the dc transfer's outputs are not finite")
+    inside = vod[np.abs(vod) <= span]
+    if inside.size == 0 or inside.min() >= 0 or inside.max() <= 0:
+        raise ModelError(f"the dc transfer has no outputs either side of zero within +-{span:g} V")
+    return float(min(-inside.min(), inside.max()))
+
+
+def lowest_incremental_gain(coefficients, reach, limit, points=801):
+    """Lowest slope dvod/dvid of the odd polynomial over |vod| <= limit, and the |vod| where it lies.
+
+    The slope dvid/dvod is a polynomial in vod^2, so its turning points are found as roots, and a
+    grid guards against a root lost to rounding.
+    """
+    if reach < limit:
+        raise ModelError(f"the dc transfer was fitted out to +-{reach:.3g} V of output, short of "
+                         f"+-{limit:g} V")
+    slope = np.polynomial.Polynomial([(2 * k + 1) * c for k, c in enumerate(coefficients)])
+    turns = slope.deriv().roots()
+    turns = turns[np.abs(turns.imag) <= 1e-9 * np.maximum(np.abs(turns.real), 1.0)].real
+    squares = np.concatenate([np.linspace(0, limit ** 2, points),
+                              turns[(turns > 0) & (turns < limit ** 2)]])
+    outputs = np.sqrt(squares)
+    try:
+        gains = incremental_gain(coefficients, outputs)
+    except ModelError:
+        raise ModelError(f"the fitted transfer folds back within +-{limit:g} V of output") from None
+    lowest = int(np.argmin(gains))
+    return float(gains[lowest]), float(outputs[lowest])
 
 
 def open_loop_gain(vid, vod, span=0.1):

@@ -386,29 +386,86 @@ def test_static_gain_error_grows_with_the_step_under_compression():
     assert 1.3 * linear < full < 2 * linear
 
 
-# incremental gain and droop
+# incremental gain
 
-def test_droop_of_a_gain_that_halves_at_full_scale():
+def test_incremental_gain_of_a_gain_that_halves_at_full_scale():
     coefficients = np.array([1e-3, 1e-3 / (3 * 0.64)])
     assert gain.incremental_gain(coefficients, 0.0) == pytest.approx(1000)
     assert gain.incremental_gain(coefficients, 0.8) == pytest.approx(500)
     assert gain.incremental_gain(coefficients, -0.8) == pytest.approx(500)
-    assert gain.droop_db(coefficients, 0.8) == pytest.approx(20 * math.log10(2), rel=1e-9)
-    figures = bench.droop_figures(coefficients)
-    assert figures["droop_0p8_db"] == pytest.approx(6.0206, rel=1e-4)
-    assert figures["droop_0p5_db"] == pytest.approx(20 * math.log10(1 + 0.25 / 0.64), rel=1e-9)
-    assert figures["a_incremental_0p8"] == pytest.approx(500)
 
 
-def test_droop_is_negative_for_an_expanding_gain():
-    coefficients = np.array([1e-3, -1e-4])
-    assert gain.droop_db(coefficients, 0.8) < 0
-
-
-def test_droop_of_a_transfer_that_folds_back_fails():
+def test_incremental_gain_of_a_transfer_that_folds_back_fails():
     coefficients = np.array([1e-3, -1e-3])
     with pytest.raises(ModelError):
         gain.incremental_gain(coefficients, 0.8)
+
+
+def test_lowest_gain_at_the_end_of_the_range():
+    # dvid/dvod = 1e-3 (1 + (vod/0.8)^2), so the gain falls from 1000 to 500 at 0.8 V
+    coefficients = np.array([1e-3, 1e-3 / (3 * 0.64)])
+    lowest, output = gain.lowest_incremental_gain(coefficients, 0.85, 0.8)
+    assert lowest == pytest.approx(500, rel=1e-9)
+    assert output == pytest.approx(0.8)
+    figures = bench.lowest_gain_figures(coefficients, bench.OUTPUT_GRID)
+    assert figures["gain_min_db"] == pytest.approx(20 * math.log10(500), abs=1e-6)
+    assert figures["gain_min_vod_v"] == pytest.approx(0.8)
+
+
+def test_lowest_gain_inside_the_range():
+    # dvid/dvod = 1e-3 + 4e-3 u (0.5 - u) with u = vod^2: largest at 0.5 V, where the gain is 800,
+    # and 1557 at 0.8 V
+    coefficients = np.array([1e-3, 2e-3 / 3, -4e-3 / 5])
+    lowest, output = gain.lowest_incremental_gain(coefficients, 0.85, 0.8)
+    assert lowest == pytest.approx(800, rel=1e-9)
+    assert output == pytest.approx(0.5, rel=1e-6)
+
+
+def test_lowest_gain_either_order_of_turn_and_end():
+    # dvid/dvod = 1e-3 + 0.1 (u^3 - 0.675 u^2 + 0.0972 u), a local maximum at 0.3 V and a minimum
+    # at 0.6 V: the end at 0.8 V is lower in gain than the turn, the end at 0.5 V higher
+    coefficients = np.array([1e-3, 0.1 * 0.0972 / 3, -0.1 * 0.675 / 5, 0.1 / 7])
+    at_end = 1 / (1e-3 + 0.1 * (0.64 ** 3 - 0.675 * 0.64 ** 2 + 0.0972 * 0.64))
+    at_turn = 1 / (1e-3 + 0.1 * (0.09 ** 3 - 0.675 * 0.09 ** 2 + 0.0972 * 0.09))
+    assert at_end < at_turn
+    lowest, output = gain.lowest_incremental_gain(coefficients, 0.85, 0.8)
+    assert (lowest, output) == pytest.approx((at_end, 0.8), rel=1e-9)
+    lowest, output = gain.lowest_incremental_gain(coefficients, 0.85, 0.5)
+    assert (lowest, output) == pytest.approx((at_turn, 0.3), rel=1e-6)
+
+
+def test_lowest_gain_of_a_fitted_cubic():
+    vid, vod = cubic_transfer()
+    coefficients, _ = gain.fit_odd_polynomial(vid, vod, span=bench.FIT_SPAN, order=5)
+    figures = bench.lowest_gain_figures(coefficients, vod)
+    assert figures["gain_min_db"] == pytest.approx(20 * math.log10(1 / 2.92e-3), abs=1e-4)
+    assert figures["gain_min_vod_v"] == pytest.approx(0.8)
+
+
+def test_lowest_gain_of_a_transfer_that_folds_back_fails():
+    with pytest.raises(ModelError):
+        gain.lowest_incremental_gain(np.array([1e-3, -1e-3]), 0.85, 0.8)
+    # rising at both ends, folding back about 0.6 V
+    coefficients = np.array([1e-3, 0.2 * 0.0972 / 3, -0.2 * 0.675 / 5, 0.2 / 7])
+    assert np.all(gain.incremental_gain(coefficients, [0.0, 0.8]) > 0)
+    with pytest.raises(ModelError):
+        gain.lowest_incremental_gain(coefficients, 0.85, 0.8)
+
+
+def test_lowest_gain_of_a_short_or_garbled_transfer_fails():
+    coefficients = np.array([1e-3, 1e-3 / (3 * 0.64)])
+    with pytest.raises(ModelError):
+        gain.lowest_incremental_gain(coefficients, 0.75, 0.8)
+    with pytest.raises(ModelError):
+        bench.lowest_gain_figures(coefficients, np.linspace(-0.75, 0.75, 151))
+    with pytest.raises(ModelError):
+        bench.lowest_gain_figures(coefficients, np.linspace(-0.85, 0.79, 165))
+    with pytest.raises(ModelError):
+        bench.lowest_gain_figures(coefficients, np.linspace(0.0, 0.85, 86))
+    broken = bench.OUTPUT_GRID.copy()
+    broken[10] = np.nan
+    with pytest.raises(ModelError):
+        bench.lowest_gain_figures(coefficients, broken)
 
 
 def test_model_step_starts_from_the_shorted_output():
@@ -423,3 +480,4 @@ def test_model_step_starts_from_the_shorted_output():
     assert step == pytest.approx(1.0, rel=1e-3)
     expected = 5e-9 + math.log(0.5 / 0.00025) / omega0
     assert settling.settling_time(time, value, step) == pytest.approx(expected, rel=0.02)
+
