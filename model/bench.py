@@ -165,7 +165,7 @@ def run_loop(corner):
                                                   differential=True)
     except measure.MeasureError as error:
         raise ModelError(str(error)) from None
-    return settling.fit_two_pole(frequency, loop_gain)
+    return settling.fit_loop(frequency, loop_gain)
 
 
 def run_noise(corner):
@@ -297,13 +297,16 @@ def model_step(ota, coefficients, loop, halves, delay, vin):
     beta = np.mean([beta for pairs in halves.values() for _, beta in pairs])
     final = gain.static_output(vin, ratio, beta, coefficients, FIT_SPAN)
     previous = gain.static_output(-vin, ratio, beta, coefficients, FIT_SPAN)
-    omega0 = 2 * math.pi * loop["t0"] * loop["fa"]
+    omega0 = 2 * math.pi * settling.crossover_gain_bandwidth(loop)
     omega2 = 2 * math.pi * loop["f2"]
+    doublet = None
+    if loop["doublet"] is not None:
+        doublet = tuple(2 * math.pi * value for value in loop["doublet"])
 
     # the outputs are shorted in the gap before phase 2, so the output starts from zero, while
     # the settling band stays a share of the change from the previous result, as on the stage
     time, value = settling.step_response(ota["current"], beta, ratio, coefficients, omega0, omega2,
-                                         vin, 0.0, delay, AMPLIFY_END)
+                                         vin, 0.0, delay, AMPLIFY_END, doublet=doublet)
     return time, value, final - previous
 
 
@@ -394,8 +397,13 @@ def bench_figures(corner, stage_run):
     figures["loop_gain_db"] = 20 * math.log10(loop["t0"])
     figures["a0_beta_db"] = 20 * math.log10(a0 * beta)
     figures["ugf_mhz"] = loop["ugf"] / 1e6
-    figures["ugf_model_mhz"] = settling.unity_gain(loop["t0"], loop["fa"], loop["f2"]) / 1e6
+    figures["ugf_model_mhz"] = settling.loop_unity_gain(loop) / 1e6
     figures["f2_mhz"] = loop["f2"] / 1e6
+    figures["loop_misfit"] = loop["wide_misfit"]
+    figures["doublet_found"] = 0 if loop["doublet"] is None else 1
+    if loop["doublet"] is not None:
+        figures["doublet_pole_mhz"] = loop["doublet"][0] / 1e6
+        figures["doublet_zero_mhz"] = loop["doublet"][1] / 1e6
     figures["pm_amplify_deg"] = loop["pm"]
     figures["slew_current_ua"] = ota["current"].slewing * 1e6
     figures["gm_ms"] = ota["current"].gm * 1e3

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import signal
 from scipy.optimize import brentq
 
 from model import bench, decks, gain, ngspice, noise, offset, settling, spectrum
@@ -200,6 +201,94 @@ def test_loop_gain_that_starts_out_of_phase_fails():
     frequency = np.logspace(3, 10, 281)
     with pytest.raises(ModelError):
         settling.fit_two_pole(frequency, -settling.two_pole(frequency, 800.0, 70e3, 300e6))
+
+
+def test_doublet_fit_recovers_its_pole_and_zero():
+    frequency = np.logspace(3, 10, 281)
+    for pole, zero in ((4.4e6, 4e6), (4e6, 5e6)):
+        loop_gain = settling.with_doublet(frequency, 800.0, 70e3, 300e6, pole, zero)
+        fit = settling.fit_loop(frequency, loop_gain)
+        assert fit["doublet"] == pytest.approx((pole, zero), rel=0.03)
+        assert fit["fa"] == pytest.approx(70e3, rel=0.03)
+        assert fit["f2"] == pytest.approx(300e6, rel=0.03)
+        assert fit["wide_misfit"] > settling.DOUBLET_MISFIT
+        assert settling.loop_unity_gain(fit) == pytest.approx(fit["ugf"], rel=0.005)
+        assert settling.crossover_gain_bandwidth(fit) == pytest.approx(800 * 70e3 * pole / zero,
+                                                                       rel=0.03)
+
+
+def test_loop_gain_without_a_doublet_keeps_the_two_pole_fit():
+    frequency = np.logspace(3, 10, 281)
+    loop_gain = settling.two_pole(frequency, 800.0, 70e3, 300e6)
+    fit = settling.fit_loop(frequency, loop_gain)
+    plain = settling.fit_two_pole(frequency, loop_gain)
+    assert fit["doublet"] is None
+    assert fit["wide_misfit"] < settling.DOUBLET_MISFIT
+    assert (fit["t0"], fit["fa"], fit["f2"]) == (plain["t0"], plain["fa"], plain["f2"])
+    assert settling.loop_unity_gain(fit) == settling.unity_gain(plain["t0"], plain["fa"], plain["f2"])
+
+
+def test_lead_above_the_crossover_is_no_doublet():
+    # a zero and pole above the crossover, as the converter's switch and array leave at the slow
+    # corners, miss two poles by more than the threshold, but no doublet below the crossover fits
+    frequency = np.logspace(3, 10, 281)
+    s = 1j * frequency
+    loop_gain = settling.two_pole(frequency, 800.0, 70e3, 1e9) * (1 + s / 150e6) / (1 + s / 450e6)
+    fit = settling.fit_loop(frequency, loop_gain)
+    assert fit["wide_misfit"] > settling.DOUBLET_MISFIT
+    assert fit["doublet"] is None
+
+
+def test_garbled_loop_gain_fails():
+    frequency = np.logspace(3, 10, 281)
+    loop_gain = settling.with_doublet(frequency, 800.0, 70e3, 300e6, 4.4e6, 4e6)
+    broken = loop_gain.copy()
+    broken[100] = np.nan
+    for arguments in ((frequency, broken), (frequency[:-1], loop_gain), (frequency[::-1], loop_gain),
+                      (frequency[:10], loop_gain[:10])):
+        with pytest.raises(ModelError):
+            settling.fit_loop(*arguments)
+        with pytest.raises(ModelError):
+            settling.fit_two_pole(*arguments)
+
+
+def test_doublet_step_has_its_slow_tail():
+    # linear loop gain (w0/s)(s + wz)/(s + wp)/(1 + s/w2), closed around a gain of two
+    omega0, omega2 = 2 * math.pi * 50e6, 2 * math.pi * 300e6
+    pole, zero = 2 * math.pi * 4.4e6, 2 * math.pi * 4e6
+    vin, ratio = 0.25, 2.0
+    time, value = settling.step_response(linear_current(), 0.25, ratio, np.array([1e-9]), omega0,
+                                         omega2, vin, 0.0, 0.0, 400e-9, points=40001,
+                                         doublet=(pole, zero))
+    numerator = ratio * vin * omega0 * np.array([1.0, zero])
+    denominator = np.polyadd(np.polymul([1 / omega2, 1.0, 0.0], [1.0, pole]),
+                             omega0 * np.array([1.0, zero]))
+    _, expected = signal.step((numerator, denominator), T=time)
+    assert np.max(np.abs(value - expected)) < 1e-6
+
+    # the slow pole lies near the zero, and its term is about 0.9% of the output, below it
+    residues, poles, _ = signal.residue(numerator, denominator)
+    slow = np.argmin(np.abs(poles))
+    assert -poles[slow].real == pytest.approx(zero, rel=0.02)
+    amplitude = (residues[slow] / poles[slow]).real
+    assert amplitude == pytest.approx(-0.0092 * ratio * vin, rel=0.01)
+    for at in (100e-9, 150e-9, 200e-9):
+        index = np.searchsorted(time, at)
+        tail = value[index] - expected[-1]
+        assert tail == pytest.approx(amplitude * math.exp(poles[slow].real * time[index]), rel=0.01)
+
+    # without the doublet the same loop settles in a fifth of the time
+    _, plain = settling.step_response(linear_current(), 0.25, ratio, np.array([1e-9]), omega0,
+                                      omega2, vin, 0.0, 0.0, 400e-9, points=40001)
+    slow_settle = settling.settling_time(time, value, 1.0)
+    assert slow_settle == pytest.approx(settling.settling_time(time, expected, 1.0), rel=0.01)
+    assert slow_settle > 5 * settling.settling_time(time, plain, 1.0)
+
+
+def test_doublet_of_no_size_fails():
+    with pytest.raises(ModelError):
+        settling.step_response(linear_current(), 0.25, 2.0, np.array([1e-9]), 1e8, 1e9, 0.25, 0.0,
+                               0.0, 200e-9, doublet=(0.0, 1e7))
 
 
 def test_output_current_of_a_tanh_pair():
@@ -473,7 +562,7 @@ def test_model_step_starts_from_the_shorted_output():
     omega0 = 2 * math.pi * 50e6
     ota = {"current": linear_current()}
     halves = {"a": [(2.0, 0.25), (2.0, 0.25)], "b": [(2.0, 0.25), (2.0, 0.25)]}
-    loop = {"t0": 1e4, "fa": 50e6 / 1e4, "f2": 50e6 * 1e4}
+    loop = {"t0": 1e4, "fa": 50e6 / 1e4, "f2": 50e6 * 1e4, "doublet": None}
     time, value, step = bench.model_step(ota, np.array([1e-9]), loop, halves, 5e-9, 0.25)
     assert value[0] == pytest.approx(0.0, abs=1e-9)
     assert value[-1] == pytest.approx(0.5, rel=1e-3)
@@ -481,3 +570,20 @@ def test_model_step_starts_from_the_shorted_output():
     expected = 5e-9 + math.log(0.5 / 0.00025) / omega0
     assert settling.settling_time(time, value, step) == pytest.approx(expected, rel=0.02)
 
+
+def test_model_step_carries_the_doublet_in_hertz():
+    # 50 MHz of gain-bandwidth above a doublet of 4.4 MHz and 4 MHz
+    ota = {"current": linear_current()}
+    halves = {"a": [(2.0, 0.25), (2.0, 0.25)], "b": [(2.0, 0.25), (2.0, 0.25)]}
+    loop = {"t0": 1e4, "fa": 50e6 / 1e4 * 4e6 / 4.4e6, "f2": 300e6, "doublet": (4.4e6, 4e6)}
+    time, value, _ = bench.model_step(ota, np.array([1e-9]), loop, halves, 5e-9, 0.25)
+    omega0, omega2 = 2 * math.pi * 50e6, 2 * math.pi * 300e6
+    pole, zero = 2 * math.pi * 4.4e6, 2 * math.pi * 4e6
+    numerator = 0.5 * omega0 * np.array([1.0, zero])
+    denominator = np.polyadd(np.polymul([1 / omega2, 1.0, 0.0], [1.0, pole]),
+                             omega0 * np.array([1.0, zero]))
+    fine = np.linspace(0, 200e-9, 200001)
+    _, response = signal.step((numerator, denominator), T=fine)
+    after = time >= 5e-9
+    assert np.max(np.abs(value[after] - np.interp(time[after] - 5e-9, fine, response))) < 1e-6
+    assert np.all(value[~after] == 0.0)
