@@ -7,7 +7,10 @@ the circuit was changed for it, and a testbench or test covers it, except rows 2
 which belong to parts that are not built yet and stand in ``signoff/pending``. Rows 12 and 13 come from
 the second review, rows 14 to 27 from the review of the first cut and of the plan for the
 remaining work, and rows 28 to 36 from the review of the drawn and modelled stage and of
-the plan beyond the specification.
+the plan beyond the specification. Rows 37 to 40 come from runs of the stage after the memory
+fix, and rows 41 to 47 from the review of the plan for gain-boosted cascodes and for CI's run
+time. Most of their fixes are still being built, so their last column names the run that is
+planned to cover them, marked as planned, until that run has been made.
 
 .. list-table::
    :header-rows: 1
@@ -250,10 +253,10 @@ the plan beyond the specification.
      - A gain that halves at +-0.8 V gives an HD3 of ``1/(4 A0 beta)``, -68 dB at ss_hot, so a
        6 dB droop target misses the 70 dB stretch row.
      - minor
-     - The droop target is 3 dB. The model prints the droop at +-0.5 and +-0.8 V at every
-       corner. After three recorded attempts the target is met only at ff_cold, and the
-       stretch row ``sfdr`` stays on the pending list at ss_hot.
-     - ``model`` and ``model_gain`` (``droop_0p8_db``), ``sfdr``
+     - The droop target was 3 dB. After three recorded attempts it was met only at ff_cold,
+       and the stretch row ``sfdr`` stays on the pending list at ss_hot. The droop has since
+       given way to the lowest incremental gain over the range (row 45).
+     - ``model`` and ``model_gain`` (``gain_min_db``), ``sfdr``
    * - 32
      - A ``gain4`` register on the rising ``clk`` edge races the end of phase 2, and a copy
        gated from ``p2`` glitches at the converter's sampling instant.
@@ -290,6 +293,131 @@ the plan beyond the specification.
        amplify phase from the same charge.
      - ``fullscale`` and ``memory`` (``memory``, ``memory_half``) at every corner,
        ``tests/test_measure.py``
+   * - 37
+     - At 1.62 V and 85 C the plain stacks cannot keep the OTA's gain over outputs of 0.41 to
+       1.21 V, because a sink at IF 10 needs 0.313 V and its cascode about 0.1 V more. After
+       three recorded rebudgets the full-scale gain error is 1.35% at ss_hot, 1.39% at sf and
+       1.41% at fs (1.62 V, 85 C, resistors and capacitors low), and the model's SFDR at
+       1.6 Vpp is 50.2 dB at ss_hot.
+     - serious
+     - Both stacks get gain-boosted cascodes, each booster holding its cascode's source at a
+       reference from a replica branch. Not built yet. ``fullscale_gain`` and ``sfdr`` stay
+       in ``signoff/pending``.
+     - planned: the full-scale rows of ``stage`` (``fullscale_gain_error_pct``) and ``model``
+       (``sfdr_db``) at every corner, and the full-scale sequence at sf and fs at 1.62 V and
+       85 C, which no configuration runs yet
+   * - 38
+     - A clean-clone CI run took 38 minutes of wall time and 239 CPU minutes on 8 cores, over
+       the 30-minute aim. Its eighteen long transients (``stage``, ``fullscale`` and
+       ``memory`` at five corners, and the model's own at three) ran in three waves of 8 to
+       14 minutes each.
+     - serious
+     - One long sequence a corner, in ``stage``, gives the half-scale, full-scale and memory
+       figures, and the maximum time step is taken from a convergence run
+       (``make convergence``). Each change is shown to move no figure by more than a stated
+       tolerance. Not built yet.
+     - planned: CI's wall and CPU time and the CPU time of every testbench at one corner,
+       recorded in the README after the merged ``stage`` and ``make convergence`` exist
+   * - 39
+     - At 1.62 V and 85 C the OTA's DC gain is 66.51 to 66.67 dB at every process (ss, sf and
+       fs with resistors and capacitors low, tt with them low), 0.5 to 0.7 dB above its row,
+       so any added load or drift there fails ``ota_gain``.
+     - minor
+     - The boosted cascodes, with an aim of 80 dB. Not built yet.
+     - ``ota_ac`` at the five corners and ``make crossings`` at the twelve crossings, which
+       run today and show the margin above
+   * - 40
+     - Every amplify phase starts from the shorted output, so the settling rows see an
+       excursion of one result (0.5 V at half scale), not the 1 V change that their band is
+       taken from, and the datasheet did not say so.
+     - minor
+     - The documents state it. A 1 V result from the shorted output (inputs of +-0.5 V at
+       1.8 V) settles to 250 uV in 32.7 ns at tt and 32.0 ns at ff_hot.
+     - planned: the datasheet's settling row for a 1 V result from the shorted output, with
+       its run. The datasheet states the short but not yet the excursion.
+   * - 41
+     - The two NMOS cascodes share one gate net today, and so do the two PMOS ones, so the
+       signal coupled through their gate-drain overlap (about 47 fF at 156 um) cancels there.
+       With a booster on each gate, a booster near 20 MHz holds its gate only in part at the
+       loop's 43.7 MHz crossover, which puts about 30 fF a cascode (12 to 75 fF) on each
+       output. That costs about 3% of ``loop_ugf`` at ss_hot and leaves about 6% of margin.
+     - serious
+     - ``loop`` runs at ss_hot with the boosters on the schematic before the core is redrawn,
+       and the drawn switch network's wiring budget is set again from what is left. Not
+       built yet. Without boosters the devices put 335.8 fF on each output at tt on the
+       schematic (Output load).
+     - planned: ``loop`` at ss_hot with the boosters on the schematic, then on the extracted
+       core, and the output load record measured again with the boosters
+   * - 42
+     - At the end of the range (0.41 V at ss_hot, 40 to 60 mV across the NMOS cascode) the
+       cascode's gate-to-source gain falls from 0.73 to about 0.35, so a booster sized for
+       20 MHz at rest runs at about 7 MHz there. Its slow tail (tau about 23 ns, 2 to 16 mV a
+       side) adds 50 to 100 ns to the 81 ns full-scale settling, against 150 ns. A testbench
+       at rest passes.
+     - serious
+     - The booster loop's unity-gain frequency and phase margin are printed at rest and at
+       the end of the range that its cascode sees, and the boosters are sized from the end of
+       the range. The model fits a doublet below the crossover where the amplify phase's loop
+       gain shows one and carries it into its step (``tests/test_model.py``). Today's loop
+       gain shows no doublet at any corner (``loop`` at each corner, extracted core). The
+       boosters are not built yet.
+     - planned: ``boost_loop`` (``boost_pm``, 60 degrees at least, at rest and at the end of
+       the range) at every corner, ``stage`` (``fullscale_settle_ns``) at every corner, and
+       ``model`` (``settle_error_pct``) with the boosters at tt, ss_cold and ss_hot
+   * - 43
+     - A half-scale sequence that also gave the full-scale memory would keep every cascode
+       0.19 V or more from triode, so a carry-over that arises only near the ends of the range
+       would not be seen.
+     - minor
+     - The memory at full scale stays a row of its own, taken from a sequence at +-0.4 V.
+     - ``fullscale`` (``memory``) and ``memory`` (``memory_half``) at every corner today, and
+       planned: ``stage`` (``memory_pct``, ``memory_half_pct``) at every corner once the
+       sequences are merged
+   * - 44
+     - Boosters and references of 40 uA on today's 802 uA give 842 uA at tt, against 840 uA.
+       Taking the current from the cascode branches leaves ``loop_ugf`` alone, because the
+       pair sets it, but erodes the sinks' margin over the whole tail, 10 uA today (350
+       against 340 uA), which a full-scale step steers almost entirely to one side.
+     - minor
+     - The boosters' current is found within the 840 uA, and the sinks stay at least 10 uA
+       above the tail at every corner. Not built yet.
+     - ``stage`` (``supply_current``) at tt today. Planned: the sinks' margin over the tail
+       at every corner, which no testbench prints yet
+   * - 45
+     - An incremental-gain aim of 73 dB mixed two definitions. HD3 is a quarter of the change
+       of the large-signal gain error over the range, and on a quadratic profile the
+       incremental error changes three times as fast, so 74 dB of SFDR needs an incremental
+       gain of about 1,600 (64 dB) at a feedback factor of 0.26, and about 2,450 (68 dB) at
+       the gain of four.
+     - minor
+     - The aim is 64 dB at the gain of two and 68 dB at the gain of four. The model prints the
+       lowest incremental gain over the whole +-0.8 V differential output in place of the
+       droop, and fails where the fitted transfer folds back or stops short of +-0.8 V. With
+       plain cascodes it is 60.4 dB at tt, 59.2 dB at ss_cold, 35.2 dB at ss_hot, 68.5 dB at
+       ff_cold and 62.0 dB at ff_hot, each at 0.8 V (``model_gain`` at each corner, extracted
+       core), so the aim is met at ff_cold alone.
+     - ``model`` and ``model_gain`` (``gain_min_db``, ``gain_min_vod_v``) at every corner,
+       ``tests/test_model.py``
+   * - 46
+     - The PMOS cascodes' gate sits at 0.197 V at ss_cold and 0.311 V at ss_hot (operating
+       point of the extracted core in ``ota_ac``), so a PMOS-side booster whose output stage
+       needs about 0.2 V cannot reach it at ss_cold. The NMOS cascodes' gate sits at 1.07 to
+       1.16 V, so the NMOS-side booster's output must reach about 1.26 V at ss_hot with its
+       input near 0.35 V.
+     - minor
+     - The PMOS-side booster's output range is checked at ss_cold as well as at ss_hot. Not
+       built yet.
+     - planned: ``boost_loop`` (``boost_pm``) at ss_cold and ss_hot, at rest and at the end of
+       the range
+   * - 47
+     - The CMFB's reference gate ``vcb`` is built on the sinks' drain node ``rn``. Moving ``rn``
+       to the sinks' saturation voltage plus 40 mV for a booster reference would take the
+       CMFB tails' margin at ss_cold from 16.4 mV to between -3.6 and -73.6 mV.
+     - minor
+     - The boosters' references are branches of their own, and ``make cmfb-range`` is run
+       again once they exist. Not built yet.
+     - ``make cmfb-range`` at ss_cold (below, 16.4 mV without boosters), planned again with
+       the boosters
 
 CMFB range at ss_cold
 ---------------------
