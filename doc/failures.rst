@@ -271,6 +271,20 @@ Failures met while the error model (``python3 -m model``) was brought up, from
      - The deck gives every node 1 Tohm to ground (``rshunt``), about six million times the
        impedance of 1 pF at the 1 MHz where the capacitors are read. The model's figures at
        tt, ss_hot and ff_hot came out unchanged to four digits, and both cold corners ran.
+   * - Doublet fit of the amplify phase's loop gain at ss_cold (``loop`` on the schematic):
+       two poles miss it by 0.115 rms about the crossover and by 0.061 from a tenth of the
+       dominant pole to twice the crossover (0.005 and 0.002 at tt, extracted core), and its
+       phase margin of 100 degrees is more than two poles can give. A doublet of 1 to 10%
+       spread at 2 to 15 MHz, multiplied into the extracted core's loop gain at ss_cold, was
+       not found.
+     - The converter's sampling switch parts its 1 pF array from the output near the crossover,
+       which puts a zero and a pole above it. In a scratch copy of ``loop`` with the array tied
+       straight to the outputs, at ss_cold on the schematic, the misfits fell to 0.013 and
+       0.0045 and the margin to 83.8 degrees.
+     - A doublet is kept only where it halves the wide-band misfit and neither its pole nor
+       its zero rests at half the crossover or at the band's low end, so the lead is never
+       taken for a doublet and ss_cold keeps its two poles about the crossover. The lead
+       itself is not in the model's step.
 
 Clock generator flow
 --------------------
