@@ -32,6 +32,9 @@ measured by block simulations at the same corner. Each figure also names its run
      - ``signoff sim signoff/kaofold.toml phases --corner tt``
    * - switch_ron
      - ``signoff sim signoff/kaofold.toml switch_ron --corner tt``
+   * - model_gain
+     - ``signoff sim signoff/kaofold.toml model_gain --corner CORNER``, at each of the five
+       corners
    * - layout
      - ``make layout``, the core's GDS, measured in KLayout
 
@@ -284,11 +287,11 @@ The rows below are the project's own, in ``signoff/kaofold.toml``, at every corn
 ``fullscale`` and ``memory`` testbenches apply a run-in of three periods and then the inputs
 +, +, -, - at +-0.4 V (1.6 V output steps) and at +-0.25 V. The static gain error comes from the
 two repeated inputs, and the memory, the share of the previous result found in the next, from
-each change and the repeat after it, the worse of the two. The droop is the fall of the OTA's
-incremental gain at the given differential output against its value at zero, from the odd
-polynomial that the model fits to the DC transfer.
+each change and the repeat after it, the worse of the two. The lowest incremental gain is
+that of the OTA over the whole +-0.8 V differential output, from the odd polynomial that the
+model fits to the DC transfer.
 
-.. list-table:: Full signal range (CI)
+.. list-table:: Full signal range (CI, except where model_gain is named)
    :header-rows: 1
    :widths: 26 10 9 9 9 9 9 19
 
@@ -356,22 +359,14 @@ polynomial that the model fits to the DC transfer.
      - 0.0019%
      - 0.0005%
      - extracted, ``memory``
-   * - OTA incremental-gain droop at +-0.5 V
-     -
-     - 1.6 dB
-     - 1.6 dB
-     - 9.9 dB
-     - 0.6 dB
-     - 1.5 dB
-     - model, ``model``
-   * - OTA incremental-gain droop at +-0.8 V
-     - 3 dB aim
-     - 8.9 dB
-     - 8.8 dB
-     - 32.5 dB
-     - 2.0 dB
-     - 7.3 dB
-     - model, ``model``
+   * - Lowest OTA incremental gain over +-0.8 V, at 0.8 V
+     - 64 dB aim
+     - 60.4 dB
+     - 59.2 dB
+     - 35.2 dB
+     - 68.5 dB
+     - 62.0 dB
+     - model, model_gain
    * - SFDR at 1.6 Vpp
      - 70 dB min (stretch)
      - 76.2 dB

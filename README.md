@@ -85,9 +85,12 @@ change.
 | Memory, inputs of +-0.4 V | 0.0009% | 0.0025% | 0.0048% | 0.0003% | 0.0008% | extracted, `fullscale` |
 | Memory, inputs of +-0.25 V | 0.0010% | 0.0025% | 0.0017% | 0.0019% | 0.0005% | extracted, `memory` |
 | Settling of the 1.6 V step | 30.3 ns | 33.4 ns | 81.0 ns | 22.7 ns | 29.9 ns | extracted, `fullscale` |
-| OTA incremental-gain droop at +-0.8 V | 8.9 dB | 8.8 dB | 32.5 dB | 2.0 dB | 7.3 dB | model, `model` |
-| OTA incremental-gain droop at +-0.5 V | 1.6 dB | 1.6 dB | 9.9 dB | 0.6 dB | 1.5 dB | model, `model` |
 | SFDR at 1.6 Vpp (stretch, 70 dB min) | 76.2 dB | 72.5 dB | 50.2 dB | 76.1 dB | 76.1 dB | model, `model` |
+
+The model now prints the OTA's lowest incremental gain over the whole +-0.8 V differential
+output (`gain_min_db`) in place of its droop. In `signoff sim signoff/kaofold.toml model_gain`
+at each corner it is 60.4 dB at tt, 59.2 dB at ss_cold, 35.2 dB at ss_hot, 68.5 dB at ff_cold
+and 62.0 dB at ff_hot, each at the end of the range, against an aim of 64 dB.
 
 Static gain error and memory are given apart. The memory is 0.005% or less at every corner,
 a fifth of a 12-bit step. The model's static gain error lies 18 to 21% below the transistors'
