@@ -84,7 +84,8 @@ def deck(folder):
     body = text[:text.index(".control")]
     relative = Path("../" * len(folder.resolve().relative_to(ROOT).parts))
     body = body.replace(".include ../ip/", f".include {relative / 'ip'}/")
-    body = body.replace(".include sar_load.spice", f".include {relative / 'benches'}/sar_load.spice")
+    body = body.replace(".include sar_load.spice",
+                        f".include {relative / 'benches'}/sar_load.spice")
     lines = [".control", "set num_threads=1", "op",
              "let vocm_error_mv = ((v(ap) + v(an))/2 - v(vcm))*1000", "print vocm_error_mv"]
     for _, instances in ROWS + CAPACITORS:

@@ -305,8 +305,11 @@ def model_step(ota, coefficients, loop, halves, delay, vin):
 
     # the outputs are shorted in the gap before phase 2, so the output starts from zero, while
     # the settling band stays a share of the change from the previous result, as on the stage
+    # A slow booster had the whole hold phase to settle at the previous result and only the few
+    # nanoseconds of the short to leave it, so a doublet's slow state starts there.
     time, value = settling.step_response(ota["current"], beta, ratio, coefficients, omega0, omega2,
-                                         vin, 0.0, delay, AMPLIFY_END, doublet=doublet)
+                                         vin, 0.0, delay, AMPLIFY_END, doublet=doublet,
+                                         held=previous)
     return time, value, final - previous
 
 

@@ -125,7 +125,8 @@ def fitted_reach(vod, span):
 
 
 def lowest_incremental_gain(coefficients, reach, limit, points=801):
-    """Lowest slope dvod/dvid of the odd polynomial over |vod| <= limit, and the |vod| where it lies.
+    """Lowest slope dvod/dvid of the odd polynomial over |vod| <= limit, and the |vod| at which
+    it lies.
 
     The slope dvid/dvod is a polynomial in vod^2, so its turning points are found as roots, and a
     grid guards against a root lost to rounding.

@@ -167,7 +167,9 @@ def loop_unity_gain(loop):
     """Unity-gain frequency of the fitted loop gain, with its doublet if it has one."""
     if loop["doublet"] is None:
         return unity_gain(loop["t0"], loop["fa"], loop["f2"])
-    excess = lambda exponent: abs(model_loop_gain(loop, 10 ** exponent)) - 1
+    def excess(exponent):
+        return abs(model_loop_gain(loop, 10 ** exponent)) - 1
+
     low, high = np.log10(loop["fa"]), np.log10(loop["ugf"] * 1e3)
     if excess(low) <= 0 or excess(high) >= 0:
         raise ModelError("the fitted loop gain does not cross unity above its dominant pole")
@@ -210,7 +212,7 @@ class OutputCurrent:
 
 
 def step_response(current, beta, ratio, coefficients, omega0, omega2, vin, v_start, delay,
-                  t_end, points=20001, doublet=None):
+                  t_end, points=20001, doublet=None, held=None):
     """Output of the amplify phase from the falling clk edge: held until the clock generator's
     delay, then slewing and two-pole linear settling in one state model.
 
@@ -218,7 +220,8 @@ def step_response(current, beta, ratio, coefficients, omega0, omega2, vin, v_sta
     The load C = 2 Gm beta / omega0 follows from the loop's gain-bandwidth above any doublet.
     A doublet (omega_p, omega_z) adds a conductance (omega_p - omega_z) C / 2 at the output
     against a third state that follows vod at omega_z, as a slow booster leaves it, so its tail
-    scales with the output's excursion and not with the time spent slewing.
+    scales with the output's excursion and not with the time spent slewing. That state starts
+    at held, the output that the booster last settled to, or else at v_start.
     """
     if not 0 <= delay < t_end:
         raise ModelError(f"clock delay {delay:.3g} s outside the amplify phase")
@@ -242,7 +245,7 @@ def step_response(current, beta, ratio, coefficients, omega0, omega2, vin, v_sta
     initial = [v_start, 0.0]
     tolerance = [1e-9, 1e-12]
     if doublet is not None:
-        initial.append(v_start)
+        initial.append(v_start if held is None else held)
         tolerance.append(1e-9)
     solution = solve_ivp(slope, (delay, t_end), initial, method="LSODA", rtol=1e-9,
                          atol=tolerance, dense_output=True, max_step=(t_end - delay) / 500)

@@ -225,7 +225,8 @@ def test_loop_gain_without_a_doublet_keeps_the_two_pole_fit():
     assert fit["doublet"] is None
     assert fit["wide_misfit"] < settling.DOUBLET_MISFIT
     assert (fit["t0"], fit["fa"], fit["f2"]) == (plain["t0"], plain["fa"], plain["f2"])
-    assert settling.loop_unity_gain(fit) == settling.unity_gain(plain["t0"], plain["fa"], plain["f2"])
+    assert settling.loop_unity_gain(fit) == settling.unity_gain(plain["t0"], plain["fa"],
+                                                                plain["f2"])
 
 
 def test_lead_above_the_crossover_is_no_doublet():
@@ -244,8 +245,8 @@ def test_garbled_loop_gain_fails():
     loop_gain = settling.with_doublet(frequency, 800.0, 70e3, 300e6, 4.4e6, 4e6)
     broken = loop_gain.copy()
     broken[100] = np.nan
-    for arguments in ((frequency, broken), (frequency[:-1], loop_gain), (frequency[::-1], loop_gain),
-                      (frequency[:10], loop_gain[:10])):
+    for arguments in ((frequency, broken), (frequency[:-1], loop_gain),
+                      (frequency[::-1], loop_gain), (frequency[:10], loop_gain[:10])):
         with pytest.raises(ModelError):
             settling.fit_loop(*arguments)
         with pytest.raises(ModelError):
@@ -571,19 +572,36 @@ def test_model_step_starts_from_the_shorted_output():
     assert settling.settling_time(time, value, step) == pytest.approx(expected, rel=0.02)
 
 
-def test_model_step_carries_the_doublet_in_hertz():
-    # 50 MHz of gain-bandwidth above a doublet of 4.4 MHz and 4 MHz
+def test_model_step_carries_the_doublet_in_hertz_from_the_previous_result():
+    # 50 MHz of gain-bandwidth above a doublet of 4.4 MHz and 4 MHz, whose slow state starts at
+    # the previous result while the output starts from the short
     ota = {"current": linear_current()}
+    coefficients = np.array([1e-9])
     halves = {"a": [(2.0, 0.25), (2.0, 0.25)], "b": [(2.0, 0.25), (2.0, 0.25)]}
     loop = {"t0": 1e4, "fa": 50e6 / 1e4 * 4e6 / 4.4e6, "f2": 300e6, "doublet": (4.4e6, 4e6)}
-    time, value, _ = bench.model_step(ota, np.array([1e-9]), loop, halves, 5e-9, 0.25)
+    time, value, step = bench.model_step(ota, coefficients, loop, halves, 5e-9, 0.25)
+
+    # the same loop as a linear state model: output, OTA current, slow state
+    gm, beta, ratio = 1e-3, 0.25, 2.0
     omega0, omega2 = 2 * math.pi * 50e6, 2 * math.pi * 300e6
     pole, zero = 2 * math.pi * 4.4e6, 2 * math.pi * 4e6
-    numerator = 0.5 * omega0 * np.array([1.0, zero])
-    denominator = np.polyadd(np.polymul([1 / omega2, 1.0, 0.0], [1.0, pole]),
-                             omega0 * np.array([1.0, zero]))
+    load = 2 * gm * beta / omega0
+    matrix = np.array([[-(pole - zero), 2 / load, pole - zero],
+                       [-omega2 * gm * (beta + 1e-9), -omega2, 0.0],
+                       [zero, 0.0, -zero]])
+    drive = np.array([[0.0], [omega2 * gm * beta * ratio], [0.0]])
+    previous = gain.static_output(-0.25, ratio, beta, coefficients, bench.FIT_SPAN)
+    assert step == pytest.approx(2 * abs(previous), rel=1e-9)
     fine = np.linspace(0, 200e-9, 200001)
-    _, response = signal.step((numerator, denominator), T=fine)
+    _, response, _ = signal.lsim((matrix, drive, np.array([[1.0, 0.0, 0.0]]), np.zeros((1, 1))),
+                                 np.full(fine.size, 0.25), fine, X0=[0.0, 0.0, previous])
     after = time >= 5e-9
     assert np.max(np.abs(value[after] - np.interp(time[after] - 5e-9, fine, response))) < 1e-6
     assert np.all(value[~after] == 0.0)
+
+    # the previous result pulls the tail back, against a slow state that starts from the short
+    _, rest = settling.step_response(ota["current"], beta, ratio, coefficients, omega0, omega2,
+                                     0.25, 0.0, 5e-9, bench.AMPLIFY_END,
+                                     doublet=(pole, zero))
+    index = np.searchsorted(time, 100e-9)
+    assert value[index] < rest[index] < value[-1]

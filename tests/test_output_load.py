@@ -29,9 +29,10 @@ def test_deck_prints_both_terminals_of_a_gate_that_is_on(tmp_path):
         output_load.ROOT = output_load.Path(ROOT)
     text = (folder / "output_load.sp").read_text()
     assert text.splitlines()[0].startswith("kaofold")
-    line = next(line for line in text.splitlines() if line.startswith("let c_xswitches_xmn_fa_out_p"))
+    lines = text.splitlines()
+    line = next(line for line in lines if line.startswith("let c_xswitches_xmn_fa_out_p"))
     assert all(name in line for name in ("[cdd]", "[capbd]", "[css]", "[capbs]"))
-    line = next(line for line in text.splitlines() if line.startswith("let c_xcore_xcmfb_xmt1n"))
+    line = next(line for line in lines if line.startswith("let c_xcore_xcmfb_xmt1n"))
     assert "[css]" in line and "[cdd]" not in line
     assert 'deck = "output_load/output_load.sp"' in (folder / "output_load.toml").read_text()
 
