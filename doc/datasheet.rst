@@ -421,7 +421,11 @@ input capacitance, as ``1 / (1 + A0 beta)``. Compression comes from an odd polyn
 to the OTA's DC transfer, and the closed-loop transfer is solved point by point. Settling is
 counted from the falling ``clk`` edge through the clock generator's delay, and is slewing on
 the OTA's measured output current followed by a two-pole linear response. The two poles are
-fitted to the amplify phase's own loop gain, measured with Tian probes. The offset comes from
+fitted to the amplify phase's own loop gain, measured with Tian probes. Where that loop gain
+shows a pole and a nearby zero below the crossover, as a booster slower than the main loop
+leaves, the model fits them as a doublet over a band from below the dominant pole to above the
+crossover and carries the doublet's slow tail into its step. The stage's present loop gain
+shows none at any corner. The offset comes from
 the offset expression of "Fully differential folded cascode OTA: Procedural sizing",
 section 1.5, with ``AVT`` and ``Abeta`` fitted to 100 seeded pairs of each device at the sizes
 used. The noise is the kT/C noise of the capacitors in both phases plus the OTA's ``.noise``
