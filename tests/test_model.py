@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import signal
 from scipy.optimize import brentq
 
 from model import bench, decks, gain, ngspice, noise, offset, settling, spectrum
@@ -202,6 +203,95 @@ def test_loop_gain_that_starts_out_of_phase_fails():
         settling.fit_two_pole(frequency, -settling.two_pole(frequency, 800.0, 70e3, 300e6))
 
 
+def test_doublet_fit_recovers_its_pole_and_zero():
+    frequency = np.logspace(3, 10, 281)
+    for pole, zero in ((4.4e6, 4e6), (4e6, 5e6)):
+        loop_gain = settling.with_doublet(frequency, 800.0, 70e3, 300e6, pole, zero)
+        fit = settling.fit_loop(frequency, loop_gain)
+        assert fit["doublet"] == pytest.approx((pole, zero), rel=0.03)
+        assert fit["fa"] == pytest.approx(70e3, rel=0.03)
+        assert fit["f2"] == pytest.approx(300e6, rel=0.03)
+        assert fit["wide_misfit"] > settling.DOUBLET_MISFIT
+        assert settling.loop_unity_gain(fit) == pytest.approx(fit["ugf"], rel=0.005)
+        assert settling.crossover_gain_bandwidth(fit) == pytest.approx(800 * 70e3 * pole / zero,
+                                                                       rel=0.03)
+
+
+def test_loop_gain_without_a_doublet_keeps_the_two_pole_fit():
+    frequency = np.logspace(3, 10, 281)
+    loop_gain = settling.two_pole(frequency, 800.0, 70e3, 300e6)
+    fit = settling.fit_loop(frequency, loop_gain)
+    plain = settling.fit_two_pole(frequency, loop_gain)
+    assert fit["doublet"] is None
+    assert fit["wide_misfit"] < settling.DOUBLET_MISFIT
+    assert (fit["t0"], fit["fa"], fit["f2"]) == (plain["t0"], plain["fa"], plain["f2"])
+    assert settling.loop_unity_gain(fit) == settling.unity_gain(plain["t0"], plain["fa"],
+                                                                plain["f2"])
+
+
+def test_lead_above_the_crossover_is_no_doublet():
+    # a zero and pole above the crossover, as the converter's switch and array leave at the slow
+    # corners, miss two poles by more than the threshold, but no doublet below the crossover fits
+    frequency = np.logspace(3, 10, 281)
+    s = 1j * frequency
+    loop_gain = settling.two_pole(frequency, 800.0, 70e3, 1e9) * (1 + s / 150e6) / (1 + s / 450e6)
+    fit = settling.fit_loop(frequency, loop_gain)
+    assert fit["wide_misfit"] > settling.DOUBLET_MISFIT
+    assert fit["doublet"] is None
+
+
+def test_garbled_loop_gain_fails():
+    frequency = np.logspace(3, 10, 281)
+    loop_gain = settling.with_doublet(frequency, 800.0, 70e3, 300e6, 4.4e6, 4e6)
+    broken = loop_gain.copy()
+    broken[100] = np.nan
+    for arguments in ((frequency, broken), (frequency[:-1], loop_gain),
+                      (frequency[::-1], loop_gain), (frequency[:10], loop_gain[:10])):
+        with pytest.raises(ModelError):
+            settling.fit_loop(*arguments)
+        with pytest.raises(ModelError):
+            settling.fit_two_pole(*arguments)
+
+
+def test_doublet_step_has_its_slow_tail():
+    # linear loop gain (w0/s)(s + wz)/(s + wp)/(1 + s/w2), closed around a gain of two
+    omega0, omega2 = 2 * math.pi * 50e6, 2 * math.pi * 300e6
+    pole, zero = 2 * math.pi * 4.4e6, 2 * math.pi * 4e6
+    vin, ratio = 0.25, 2.0
+    time, value = settling.step_response(linear_current(), 0.25, ratio, np.array([1e-9]), omega0,
+                                         omega2, vin, 0.0, 0.0, 400e-9, points=40001,
+                                         doublet=(pole, zero))
+    numerator = ratio * vin * omega0 * np.array([1.0, zero])
+    denominator = np.polyadd(np.polymul([1 / omega2, 1.0, 0.0], [1.0, pole]),
+                             omega0 * np.array([1.0, zero]))
+    _, expected = signal.step((numerator, denominator), T=time)
+    assert np.max(np.abs(value - expected)) < 1e-6
+
+    # the slow pole lies near the zero, and its term is about 0.9% of the output, below it
+    residues, poles, _ = signal.residue(numerator, denominator)
+    slow = np.argmin(np.abs(poles))
+    assert -poles[slow].real == pytest.approx(zero, rel=0.02)
+    amplitude = (residues[slow] / poles[slow]).real
+    assert amplitude == pytest.approx(-0.0092 * ratio * vin, rel=0.01)
+    for at in (100e-9, 150e-9, 200e-9):
+        index = np.searchsorted(time, at)
+        tail = value[index] - expected[-1]
+        assert tail == pytest.approx(amplitude * math.exp(poles[slow].real * time[index]), rel=0.01)
+
+    # without the doublet the same loop settles in a fifth of the time
+    _, plain = settling.step_response(linear_current(), 0.25, ratio, np.array([1e-9]), omega0,
+                                      omega2, vin, 0.0, 0.0, 400e-9, points=40001)
+    slow_settle = settling.settling_time(time, value, 1.0)
+    assert slow_settle == pytest.approx(settling.settling_time(time, expected, 1.0), rel=0.01)
+    assert slow_settle > 5 * settling.settling_time(time, plain, 1.0)
+
+
+def test_doublet_of_no_size_fails():
+    with pytest.raises(ModelError):
+        settling.step_response(linear_current(), 0.25, 2.0, np.array([1e-9]), 1e8, 1e9, 0.25, 0.0,
+                               0.0, 200e-9, doublet=(0.0, 1e7))
+
+
 def test_output_current_of_a_tanh_pair():
     vid = np.linspace(-0.5, 0.5, 501)
     current = settling.OutputCurrent(vid, 160e-6 * np.tanh(vid * 1.2e-3 / 160e-6))
@@ -386,29 +476,86 @@ def test_static_gain_error_grows_with_the_step_under_compression():
     assert 1.3 * linear < full < 2 * linear
 
 
-# incremental gain and droop
+# incremental gain
 
-def test_droop_of_a_gain_that_halves_at_full_scale():
+def test_incremental_gain_of_a_gain_that_halves_at_full_scale():
     coefficients = np.array([1e-3, 1e-3 / (3 * 0.64)])
     assert gain.incremental_gain(coefficients, 0.0) == pytest.approx(1000)
     assert gain.incremental_gain(coefficients, 0.8) == pytest.approx(500)
     assert gain.incremental_gain(coefficients, -0.8) == pytest.approx(500)
-    assert gain.droop_db(coefficients, 0.8) == pytest.approx(20 * math.log10(2), rel=1e-9)
-    figures = bench.droop_figures(coefficients)
-    assert figures["droop_0p8_db"] == pytest.approx(6.0206, rel=1e-4)
-    assert figures["droop_0p5_db"] == pytest.approx(20 * math.log10(1 + 0.25 / 0.64), rel=1e-9)
-    assert figures["a_incremental_0p8"] == pytest.approx(500)
 
 
-def test_droop_is_negative_for_an_expanding_gain():
-    coefficients = np.array([1e-3, -1e-4])
-    assert gain.droop_db(coefficients, 0.8) < 0
-
-
-def test_droop_of_a_transfer_that_folds_back_fails():
+def test_incremental_gain_of_a_transfer_that_folds_back_fails():
     coefficients = np.array([1e-3, -1e-3])
     with pytest.raises(ModelError):
         gain.incremental_gain(coefficients, 0.8)
+
+
+def test_lowest_gain_at_the_end_of_the_range():
+    # dvid/dvod = 1e-3 (1 + (vod/0.8)^2), so the gain falls from 1000 to 500 at 0.8 V
+    coefficients = np.array([1e-3, 1e-3 / (3 * 0.64)])
+    lowest, output = gain.lowest_incremental_gain(coefficients, 0.85, 0.8)
+    assert lowest == pytest.approx(500, rel=1e-9)
+    assert output == pytest.approx(0.8)
+    figures = bench.lowest_gain_figures(coefficients, bench.OUTPUT_GRID)
+    assert figures["gain_min_db"] == pytest.approx(20 * math.log10(500), abs=1e-6)
+    assert figures["gain_min_vod_v"] == pytest.approx(0.8)
+
+
+def test_lowest_gain_inside_the_range():
+    # dvid/dvod = 1e-3 + 4e-3 u (0.5 - u) with u = vod^2: largest at 0.5 V, where the gain is 800,
+    # and 1557 at 0.8 V
+    coefficients = np.array([1e-3, 2e-3 / 3, -4e-3 / 5])
+    lowest, output = gain.lowest_incremental_gain(coefficients, 0.85, 0.8)
+    assert lowest == pytest.approx(800, rel=1e-9)
+    assert output == pytest.approx(0.5, rel=1e-6)
+
+
+def test_lowest_gain_either_order_of_turn_and_end():
+    # dvid/dvod = 1e-3 + 0.1 (u^3 - 0.675 u^2 + 0.0972 u), a local maximum at 0.3 V and a minimum
+    # at 0.6 V: the end at 0.8 V is lower in gain than the turn, the end at 0.5 V higher
+    coefficients = np.array([1e-3, 0.1 * 0.0972 / 3, -0.1 * 0.675 / 5, 0.1 / 7])
+    at_end = 1 / (1e-3 + 0.1 * (0.64 ** 3 - 0.675 * 0.64 ** 2 + 0.0972 * 0.64))
+    at_turn = 1 / (1e-3 + 0.1 * (0.09 ** 3 - 0.675 * 0.09 ** 2 + 0.0972 * 0.09))
+    assert at_end < at_turn
+    lowest, output = gain.lowest_incremental_gain(coefficients, 0.85, 0.8)
+    assert (lowest, output) == pytest.approx((at_end, 0.8), rel=1e-9)
+    lowest, output = gain.lowest_incremental_gain(coefficients, 0.85, 0.5)
+    assert (lowest, output) == pytest.approx((at_turn, 0.3), rel=1e-6)
+
+
+def test_lowest_gain_of_a_fitted_cubic():
+    vid, vod = cubic_transfer()
+    coefficients, _ = gain.fit_odd_polynomial(vid, vod, span=bench.FIT_SPAN, order=5)
+    figures = bench.lowest_gain_figures(coefficients, vod)
+    assert figures["gain_min_db"] == pytest.approx(20 * math.log10(1 / 2.92e-3), abs=1e-4)
+    assert figures["gain_min_vod_v"] == pytest.approx(0.8)
+
+
+def test_lowest_gain_of_a_transfer_that_folds_back_fails():
+    with pytest.raises(ModelError):
+        gain.lowest_incremental_gain(np.array([1e-3, -1e-3]), 0.85, 0.8)
+    # rising at both ends, folding back about 0.6 V
+    coefficients = np.array([1e-3, 0.2 * 0.0972 / 3, -0.2 * 0.675 / 5, 0.2 / 7])
+    assert np.all(gain.incremental_gain(coefficients, [0.0, 0.8]) > 0)
+    with pytest.raises(ModelError):
+        gain.lowest_incremental_gain(coefficients, 0.85, 0.8)
+
+
+def test_lowest_gain_of_a_short_or_garbled_transfer_fails():
+    coefficients = np.array([1e-3, 1e-3 / (3 * 0.64)])
+    with pytest.raises(ModelError):
+        gain.lowest_incremental_gain(coefficients, 0.75, 0.8)
+    with pytest.raises(ModelError):
+        bench.lowest_gain_figures(coefficients, np.linspace(-0.75, 0.75, 151))
+    with pytest.raises(ModelError):
+        bench.lowest_gain_figures(coefficients, np.linspace(-0.85, 0.79, 165))
+    with pytest.raises(ModelError):
+        bench.lowest_gain_figures(coefficients, np.linspace(0.0, 0.85, 86))
+    broken = bench.OUTPUT_GRID.copy()
+    broken[10] = np.nan
+    with pytest.raises(ModelError):
+        bench.lowest_gain_figures(coefficients, broken)
 
 
 def test_model_step_starts_from_the_shorted_output():
@@ -416,10 +563,45 @@ def test_model_step_starts_from_the_shorted_output():
     omega0 = 2 * math.pi * 50e6
     ota = {"current": linear_current()}
     halves = {"a": [(2.0, 0.25), (2.0, 0.25)], "b": [(2.0, 0.25), (2.0, 0.25)]}
-    loop = {"t0": 1e4, "fa": 50e6 / 1e4, "f2": 50e6 * 1e4}
+    loop = {"t0": 1e4, "fa": 50e6 / 1e4, "f2": 50e6 * 1e4, "doublet": None}
     time, value, step = bench.model_step(ota, np.array([1e-9]), loop, halves, 5e-9, 0.25)
     assert value[0] == pytest.approx(0.0, abs=1e-9)
     assert value[-1] == pytest.approx(0.5, rel=1e-3)
     assert step == pytest.approx(1.0, rel=1e-3)
     expected = 5e-9 + math.log(0.5 / 0.00025) / omega0
     assert settling.settling_time(time, value, step) == pytest.approx(expected, rel=0.02)
+
+
+def test_model_step_carries_the_doublet_in_hertz_from_the_previous_result():
+    # 50 MHz of gain-bandwidth above a doublet of 4.4 MHz and 4 MHz, whose slow state starts at
+    # the previous result while the output starts from the short
+    ota = {"current": linear_current()}
+    coefficients = np.array([1e-9])
+    halves = {"a": [(2.0, 0.25), (2.0, 0.25)], "b": [(2.0, 0.25), (2.0, 0.25)]}
+    loop = {"t0": 1e4, "fa": 50e6 / 1e4 * 4e6 / 4.4e6, "f2": 300e6, "doublet": (4.4e6, 4e6)}
+    time, value, step = bench.model_step(ota, coefficients, loop, halves, 5e-9, 0.25)
+
+    # the same loop as a linear state model: output, OTA current, slow state
+    gm, beta, ratio = 1e-3, 0.25, 2.0
+    omega0, omega2 = 2 * math.pi * 50e6, 2 * math.pi * 300e6
+    pole, zero = 2 * math.pi * 4.4e6, 2 * math.pi * 4e6
+    load = 2 * gm * beta / omega0
+    matrix = np.array([[-(pole - zero), 2 / load, pole - zero],
+                       [-omega2 * gm * (beta + 1e-9), -omega2, 0.0],
+                       [zero, 0.0, -zero]])
+    drive = np.array([[0.0], [omega2 * gm * beta * ratio], [0.0]])
+    previous = gain.static_output(-0.25, ratio, beta, coefficients, bench.FIT_SPAN)
+    assert step == pytest.approx(2 * abs(previous), rel=1e-9)
+    fine = np.linspace(0, 200e-9, 200001)
+    _, response, _ = signal.lsim((matrix, drive, np.array([[1.0, 0.0, 0.0]]), np.zeros((1, 1))),
+                                 np.full(fine.size, 0.25), fine, X0=[0.0, 0.0, previous])
+    after = time >= 5e-9
+    assert np.max(np.abs(value[after] - np.interp(time[after] - 5e-9, fine, response))) < 1e-6
+    assert np.all(value[~after] == 0.0)
+
+    # the previous result pulls the tail back, against a slow state that starts from the short
+    _, rest = settling.step_response(ota["current"], beta, ratio, coefficients, omega0, omega2,
+                                     0.25, 0.0, 5e-9, bench.AMPLIFY_END,
+                                     doublet=(pole, zero))
+    index = np.searchsorted(time, 100e-9)
+    assert value[index] < rest[index] < value[-1]
