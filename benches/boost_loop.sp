@@ -1,8 +1,6 @@
 * kaofold booster loops, closed-loop response from each reference
 .include ../ip/kaofold_core.spice
 
-.param vod=0
-
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 
@@ -16,12 +14,13 @@ rp1b p1bs p1b 50
 rp2 p2s p2 50
 rp2b p2bs p2b 50
 
-* dc feedback holding the inputs at vicm and the outputs vod apart, open above a few hertz
+* dc feedback holding the inputs at vicm and the outputs where vofp and vofn put them,
+* open above a few hertz
 lfbp outp fbp 1e6
-vofp fbp fbp2 {vod/2}
+vofp fbp fbp2 0
 efbp fbp2 xn vcm vicm 1
 lfbn outn fbn 1e6
-vofn fbn fbn2 {-vod/2}
+vofn fbn fbn2 0
 efbn fbn2 xp vcm vicm 1
 
 * common-mode servo on the tail gate, open above a few hertz
@@ -43,7 +42,9 @@ choln outn 0 1u
 
 * A current into a reference moves it, and each booster takes its sensed node along. The
 * sensed node over the reference is T/(1+T) of that booster's loop, since the booster
-* compares the two directly.
+* compares the two directly. Both boosters of a stack share their reference, so they move
+* together and the capacitor between the nmos boosters' outputs carries no current. This is
+* the faster and less damped of their loops.
 iinjn 0 xdut.vrn dc 0 ac 0
 iinjp 0 xdut.vrp dc 0 ac 0
 
@@ -51,18 +52,30 @@ iinjp 0 xdut.vrp dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let vod_v = v(outp) - v(outn)
-let outn_v = v(outn)
-let outp_v = v(outp)
-print vod_v outn_v outp_v
 
+* at rest
+op
 alter @iinjn[acmag] = 1u
 ac dec 40 10k 2g
-wrdata boost_nmos.txt v(xdut.vrn) v(xdut.xota.fn)
+wrdata boost_nmos_rest.txt v(xdut.vrn) v(xdut.xota.fn)
 alter @iinjn[acmag] = 0
 alter @iinjp[acmag] = 1u
 ac dec 40 10k 2g
-wrdata boost_pmos.txt v(xdut.vrp) v(xdut.xota.pp)
+wrdata boost_pmos_rest.txt v(xdut.vrp) v(xdut.xota.pn)
+alter @iinjp[acmag] = 0
+
+* outn at vdd/2 - 0.4 V, where xm5 is in triode, and outp at vdd/2 + 0.4 V, where xm8 is
+alter vofp dc = 0.4
+alter vofn dc = -0.4
+op
+let vod_end_v = v(outp) - v(outn)
+print vod_end_v
+alter @iinjn[acmag] = 1u
+ac dec 40 10k 2g
+wrdata boost_nmos_end.txt v(xdut.vrn) v(xdut.xota.fn)
+alter @iinjn[acmag] = 0
+alter @iinjp[acmag] = 1u
+ac dec 40 10k 2g
+wrdata boost_pmos_end.txt v(xdut.vrp) v(xdut.xota.pp)
 .endc
 .end

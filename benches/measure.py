@@ -99,6 +99,19 @@ def crossover(frequency, gain):
     return ugf, 180 + phase_at
 
 
+def reference_loop_gain(reference, sensed):
+    """Loop gain of an amplifier that holds a sensed node at a reference, from the closed-loop
+    response H = sensed / reference as T = H / (1 - H)."""
+    reference = np.asarray(reference, dtype=complex)
+    sensed = np.asarray(sensed, dtype=complex)
+    if np.any(np.abs(reference) == 0):
+        raise MeasureError("the reference does not move")
+    closed = sensed / reference
+    if np.any(closed == 1):
+        raise MeasureError("the sensed node follows the reference exactly, so the loop gain is unbounded")
+    return closed / (1 - closed)
+
+
 def probe_gain(directory, stem, differential):
     """Loop gain from the two tables of one probe, named STEM_v.txt and STEM_i.txt."""
     names = ["v(bp)", "v(bn)", "i(vprobep)", "i(vproben)"] if differential else ["v(b)", "i(vprobe)"]
@@ -360,6 +373,28 @@ def cmloop_bench(directory):
     return results
 
 
+BOOSTERS = {"nmos": ("v(xdut.vrn)", "v(xdut.xota.fn)", "v(xdut.xota.fn)"),
+            "pmos": ("v(xdut.vrp)", "v(xdut.xota.pn)", "v(xdut.xota.pp)")}
+
+
+def boost_loop_bench(directory):
+    """Each stack's booster loop at rest and at the end of the output range, the worst margin
+    as pm_deg."""
+    results = {}
+    for stack, (reference, rest, end) in BOOSTERS.items():
+        for state, sensed in (("rest", rest), ("end", end)):
+            table = read_table(os.path.join(directory, f"boost_{stack}_{state}.txt"), [reference, sensed])
+            gain = reference_loop_gain(table[reference], table[sensed])
+            ugf, margin = crossover(table["frequency"], gain)
+            results[f"ugf_{stack}_{state}_mhz"] = ugf / 1e6
+            results[f"pm_{stack}_{state}_deg"] = margin
+    results["pm_deg"] = worst([value for name, value in results.items() if name.startswith("pm_")],
+                              larger_is_worse=False)
+    results["ugf_min_mhz"] = worst([value for name, value in results.items() if name.startswith("ugf_")],
+                                   larger_is_worse=False)
+    return results
+
+
 STAGE_COLUMNS = ["v(clk)", "v(vdd)", "i(vdd)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
 
 
@@ -394,7 +429,7 @@ def memory_bench(directory):
     return named
 
 
-BENCHES = {"loop": loop_bench, "cmloop": cmloop_bench, "stage": stage_bench, "startup": startup_bench,
+BENCHES = {"loop": loop_bench, "boost_loop": boost_loop_bench, "cmloop": cmloop_bench, "stage": stage_bench, "startup": startup_bench,
            "fullscale": fullscale_bench, "memory": memory_bench}
 
 

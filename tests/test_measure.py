@@ -69,7 +69,7 @@ def test_crossover_rejects_bad_loops():
         measure.crossover(frequency, 0.5 / (1 + 1j * frequency / 1e6))
     with pytest.raises(MeasureError, match="never falls"):
         measure.crossover(frequency, 1e6 / (1 + 1j * frequency / 1e3) + 0 * frequency + 10)
-    with pytest.raises(MeasureError, match="not negative feedback"):
+    with pytest.raises(MeasureError, match="below one|not negative feedback"):
         measure.crossover(frequency, -two_pole(frequency))
 
 
@@ -415,3 +415,68 @@ def test_sequence_garbled_tables(tmp_path, monkeypatch):
     with pytest.raises(MeasureError, match="unreadable"):
         measure.fullscale_bench(str(tmp_path))
     assert measure.main(["fullscale"]) == 1
+
+
+# booster loops, from the closed-loop response to the reference
+
+def write_booster_tables(directory, loops, points=401):
+    frequency = np.logspace(4, 9.3, points)
+    for (stack, state), (gain, first, second) in loops.items():
+        loop = two_pole(frequency, gain, first, second)
+        reference = 1e3 / (1 + 1j * frequency / 1e6)
+        sensed = reference * loop / (1 + loop)
+        reference_name, rest, end = measure.BOOSTERS[stack]
+        sensed_name = rest if state == "rest" else end
+        columns = [frequency, reference.real, reference.imag, sensed.real, sensed.imag]
+        header = f"frequency {reference_name} {reference_name} {sensed_name} {sensed_name}"
+        np.savetxt(os.path.join(directory, f"boost_{stack}_{state}.txt"), np.column_stack(columns),
+                   header=header, comments="")
+
+
+def test_reference_loop_gain_recovers_the_loop():
+    frequency = np.logspace(4, 9, 101)
+    loop = two_pole(frequency, 30, 1e6, 150e6)
+    reference = 2e3 * np.exp(-1j * frequency / 1e8)
+    measured = measure.reference_loop_gain(reference, reference * loop / (1 + loop))
+    assert np.allclose(measured, loop, rtol=1e-9)
+    # a sensed node on the wrong side of the booster gives a loop that is not negative feedback
+    with pytest.raises(MeasureError, match="below one|not negative feedback"):
+        measure.crossover(frequency, measure.reference_loop_gain(reference, -reference * loop / (1 + loop)))
+
+
+def test_reference_loop_gain_rejects_a_still_reference():
+    with pytest.raises(MeasureError, match="does not move"):
+        measure.reference_loop_gain(np.array([1.0, 0.0]), np.array([0.5, 0.5]))
+
+
+BOOSTER_LOOPS = {("nmos", "rest"): (30, 1e6, 150e6), ("nmos", "end"): (8, 1e6, 150e6),
+                 ("pmos", "rest"): (30, 1.5e6, 100e6), ("pmos", "end"): (20, 1e6, 400e6)}
+
+
+def test_boost_loop_bench_known_loops(tmp_path):
+    write_booster_tables(tmp_path, BOOSTER_LOOPS)
+    results = measure.boost_loop_bench(str(tmp_path))
+    for (stack, state), (gain, first, second) in BOOSTER_LOOPS.items():
+        ugf, margin = exact_crossover(gain, first, second)
+        assert results[f"ugf_{stack}_{state}_mhz"] == pytest.approx(ugf / 1e6, rel=0.01)
+        assert results[f"pm_{stack}_{state}_deg"] == pytest.approx(margin, abs=0.5)
+    margins = [exact_crossover(*loop)[1] for loop in BOOSTER_LOOPS.values()]
+    assert results["pm_deg"] == pytest.approx(min(margins), abs=0.5)
+    assert results["ugf_min_mhz"] == pytest.approx(exact_crossover(8, 1e6, 150e6)[0] / 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("slow", [("nmos", "rest"), ("pmos", "end")])
+def test_boost_loop_bench_worst_margin_either_stack(tmp_path, slow):
+    loops = dict(BOOSTER_LOOPS)
+    loops[slow] = (30, 1e6, 35e6)
+    write_booster_tables(tmp_path, loops)
+    results = measure.boost_loop_bench(str(tmp_path))
+    assert results["pm_deg"] == pytest.approx(exact_crossover(30, 1e6, 35e6)[1], abs=0.5)
+    assert results["pm_deg"] < 60
+
+
+def test_boost_loop_bench_missing_table(tmp_path):
+    write_booster_tables(tmp_path, BOOSTER_LOOPS)
+    os.remove(os.path.join(tmp_path, "boost_pmos_end.txt"))
+    with pytest.raises(MeasureError, match="no such table"):
+        measure.boost_loop_bench(str(tmp_path))
