@@ -8,7 +8,7 @@ CONFIG := signoff/kaofold.toml
 CORNER ?= tt
 JOBS ?= 3
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
-BENCHES := stage fullscale memory ota_ac loop cmloop offset startup noise phases switch_ron model model_gain
+BENCHES := stage ota_ac loop cmloop offset startup noise phases switch_ron model model_gain
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

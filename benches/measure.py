@@ -1,4 +1,4 @@
-"""Figures of the stage, loop, cmloop, startup, fullscale and memory benches, from their decks' tables."""
+"""Figures of the stage, loop, cmloop and startup benches, from their decks' tables."""
 
 import math
 import os
@@ -179,81 +179,67 @@ def stage_periods(table, vdd, quiet_share=0.001):
     return periods
 
 
-def stage_figures(table, settle_share=0.00025, settle_steps=2):
-    """Settling, gain error, output common mode and supply current of the stage transient."""
-    time = table["time"]
-    vdd = float(np.mean(table["v(vdd)"][time > time[-1] / 2]))
-    periods = stage_periods(table, vdd)
-    if len(periods) < settle_steps + 1:
-        raise MeasureError(f"{len(periods)} amplify phases, {settle_steps + 1} needed")
-    out = table["v(outp)"] - table["v(outn)"]
-    common = (table["v(outp)"] + table["v(outn)"]) / 2
-    into = table["v(inp)"] - table["v(inn)"]
-    results = {}
-
-    finals = [sample(time, out, end) for _, end in periods]
-    inputs = [sample(time, into, start) for start, _ in periods]
-    settles = []
-    for index in range(len(periods) - settle_steps, len(periods)):
-        step = finals[index] - finals[index - 1]
-        if abs(step) < 0.5:
-            raise MeasureError(f"output step of {step:.3f} V is no 1 V step")
-        start, end = periods[index]
-        settles.append(settle_time(time, out, start, end, settle_share * abs(step)))
-    results["t_settle_ns"] = worst(settles) * 1e9
-
-    input_step = inputs[-1] - inputs[-2]
-    if abs(input_step) < 0.1:
-        raise MeasureError(f"input step of {input_step:.3f} V is too small for a gain")
-    gain = (finals[-1] - finals[-2]) / input_step
-    results["gain_error_pct"] = abs(gain / 2 - 1) * 100
-
-    errors = [abs(sample(time, common, end) - vdd / 2) for _, end in periods[-settle_steps:]]
-    results["vocm_error_mv"] = worst(errors) * 1e3
-
-    start, end = periods[-2][1], periods[-1][1]
-    window = (time >= start) & (time <= end)
-    current = -np.trapezoid(table["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
-    results["idd_ua"] = current * 1e6
-    return results
+# stage sequence: a run-in, then +, +, -, - at half scale and again at full scale
+GROUP = 4
+HALF_SCALE = 0.25
+FULL_SCALE = 0.4
 
 
-def sequence_figures(table, settle_share=0.00025, least_step=0.1):
-    """Static gain error, memory and settling of the sequence run-in, +, +, -, -.
+def group_periods(periods, later=0):
+    """The amplify phase before a group of four and the group's own four.
 
-    The last five amplify phases are taken as the end of the run-in and the four results y1 to
-    y4 (y0 the run-in's last result), each input x(k) read at the start of its phase and each
-    result at its end, as stage_figures reads them. The run-in must end with the other sign to
-    x1, x2 must equal x1, and x3 and x4 must equal each other and have the other sign, so that
-    the run has one change each way, each followed by a repeat. The results are taken to follow
+    The group ends later phases before the end of the run.
+    """
+    needed = GROUP + 1 + later
+    if len(periods) < needed:
+        raise MeasureError(f"{len(periods)} amplify phases, {needed} needed")
+    end = len(periods) - later
+    return periods[end - GROUP - 1:end]
+
+
+def sequence_figures(table, later=0, scale=None, settle_share=0.00025, least_step=0.1):
+    """Static gain error, memory and settling of one group +, +, -, - of a sequence.
+
+    The group is the four amplify phases that end later phases before the end of the run, its
+    results y1 to y4 and y0 the result before it, whether the run-in's last or the last of the
+    group before. Each input x(k) is read at the start of its phase and each result at its
+    end. x0 must have the other sign to x1, x2 must equal x1, and x3 and x4 must equal each
+    other and have the other sign, so that the group has one change each way, each followed by
+    a repeat. With scale given, x1 to x4 must each be within 2% of it in magnitude. The results
+    are taken to follow
 
         y(k) = g x(k) + mu y(k-1),
 
     where mu is the memory, the share of the previous result found in the next. A positive mu
     pulls each result toward the one before it. For a repeat after a change, y(k+1) - y(k) =
-    mu (y(k) - y(k-1)), so
+    mu (y(k) - y(k-1)) whatever y(k-1) was, so
 
     - memory_up_pct and memory_down_pct are 100 (y2 - y1) / (y1 - y0) and
-      100 (y4 - y3) / (y3 - y2), signed, from the change from the run-in and from the
+      100 (y4 - y3) / (y3 - y2), signed, from the change into the group and from the
       change in the middle. The names follow the sign of x1 (up when it is positive).
     - memory_pct is the larger of the two in magnitude, without its sign.
     - gain_error_pct is |G / 2 - 1| in percent, with G = (y2 - y4) / (x2 - x4) from the
       two repeats. It is the gain to a held input, g / (1 - mu), to within mu squared.
     - t_settle_ns is the slower of the two changes (y1 and y3), each settled to settle_share
-      of its own step, from the falling clk edge to the onset of the rising one, as in
-      stage_figures.
+      of its own change, from the falling clk edge to the onset of the rising one.
+
+    The outputs are shorted before every amplify phase, so the output moves from zero to the
+    result whatever the change. When y0 is smaller than the group's results, as where a
+    full-scale group follows a half-scale one, the first change is the smaller and its band
+    the narrower.
     """
     time = table["time"]
     vdd = float(np.mean(table["v(vdd)"][time > time[-1] / 2]))
-    periods = stage_periods(table, vdd)
-    if len(periods) < 5:
-        raise MeasureError(f"{len(periods)} amplify phases, 5 needed")
-    periods = periods[-5:]
+    periods = group_periods(stage_periods(table, vdd), later)
     out = table["v(outp)"] - table["v(outn)"]
     into = table["v(inp)"] - table["v(inn)"]
     x = [sample(time, into, start) for start, _ in periods]
     y = [sample(time, out, end) for _, end in periods]
 
+    if scale is not None:
+        for index in range(1, len(x)):
+            if abs(abs(x[index]) - scale) > 0.02 * scale:
+                raise MeasureError(f"input {index} is {x[index]:.3f} V, not +-{scale:g} V")
     for change, repeat in ((1, 2), (3, 4)):
         step = x[change] - x[change - 1]
         if abs(step) < least_step or x[change] * x[change - 1] >= 0:
@@ -278,6 +264,41 @@ def sequence_figures(table, settle_share=0.00025, least_step=0.1):
         start, end = periods[change]
         settles.append(settle_time(time, out, start, end, settle_share * abs(y[change] - y[change - 1])))
     results["t_settle_ns"] = worst(settles) * 1e9
+    return results
+
+
+def stage_figures(table):
+    """Figures of the stage sequence, from its half-scale group and its full-scale group.
+
+    The specification's figures come from the half-scale group: settling, static gain error,
+    and the supply current over its four whole periods. The output common mode is the worst
+    at the sampling instants of both groups. The project's own figures come from the
+    full-scale group, named with fullscale_ where they would clash, and the half-scale
+    memory is named with _half.
+    """
+    time = table["time"]
+    vdd = float(np.mean(table["v(vdd)"][time > time[-1] / 2]))
+    half = sequence_figures(table, later=GROUP, scale=HALF_SCALE)
+    full = sequence_figures(table, scale=FULL_SCALE)
+    periods = stage_periods(table, vdd)
+    common = (table["v(outp)"] + table["v(outn)"]) / 2
+    results = {"t_settle_ns": half["t_settle_ns"], "gain_error_pct": half["gain_error_pct"]}
+
+    errors = [abs(sample(time, common, end) - vdd / 2) for _, end in periods[-2 * GROUP:]]
+    results["vocm_error_mv"] = worst(errors) * 1e3
+
+    start, end = group_periods(periods, GROUP)[0][1], periods[-GROUP - 1][1]
+    window = (time >= start) & (time <= end)
+    current = -np.trapezoid(table["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
+    results["idd_ua"] = current * 1e6
+
+    for name in ("memory_pct", "memory_up_pct", "memory_down_pct"):
+        stem, unit = name.rsplit("_", 1)
+        results[f"{stem}_half_{unit}"] = half[name]
+    results["fullscale_gain_error_pct"] = full["gain_error_pct"]
+    results["fullscale_settle_ns"] = full["t_settle_ns"]
+    for name in ("memory_pct", "memory_up_pct", "memory_down_pct"):
+        results[name] = full[name]
     return results
 
 
@@ -377,25 +398,7 @@ def startup_bench(directory):
     return {"t_start_us": startup_time(table) * 1e6}
 
 
-SEQUENCE_COLUMNS = ["v(clk)", "v(vdd)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
-
-
-def fullscale_bench(directory):
-    return sequence_figures(read_table(os.path.join(directory, "fullscale.txt"), SEQUENCE_COLUMNS))
-
-
-def memory_bench(directory):
-    """The half-scale sequence, its figures named with _half before the unit."""
-    results = sequence_figures(read_table(os.path.join(directory, "memory.txt"), SEQUENCE_COLUMNS))
-    named = {}
-    for name, value in results.items():
-        stem, unit = name.rsplit("_", 1)
-        named[f"{stem}_half_{unit}"] = value
-    return named
-
-
-BENCHES = {"loop": loop_bench, "cmloop": cmloop_bench, "stage": stage_bench, "startup": startup_bench,
-           "fullscale": fullscale_bench, "memory": memory_bench}
+BENCHES = {"loop": loop_bench, "cmloop": cmloop_bench, "stage": stage_bench, "startup": startup_bench}
 
 
 def main(arguments):

@@ -1,4 +1,4 @@
-kaofold stage, alternating half-scale inputs
+kaofold stage, half-scale and full-scale sequence
 .include ../ip/kaofold_stage.spice
 .include sar_load.spice
 
@@ -14,9 +14,19 @@ rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 5n 0 6n {vdd})
 rrst rst_source rst_n 50
 
-* inputs of +-0.25 V differential, changed 20 ns into each amplify phase
-vinp inp_source 0 pulse({vdd/2-0.125} {vdd/2+0.125} 230n 5n 5n 395n 800n)
-vinn inn_source 0 pulse({vdd/2+0.125} {vdd/2-0.125} 230n 5n 5n 395n 800n)
+* inputs, each changed 20 ns into the amplify phase before the one that takes it
+* A run-in of -, +, - at +-0.25 V is amplified from 610 ns, then +, +, -, - at +-0.25 V
+* (results 1 V apart) from 1810 ns and +, +, -, - at +-0.4 V from 3410 ns. The run-in lets
+* the output common mode settle from its start, since at the slow corners the gain at large
+* outputs follows it.
+vinp inp_source 0 pwl(0 {vdd/2-0.125} 630n {vdd/2-0.125} 635n {vdd/2+0.125}
++ 1030n {vdd/2+0.125} 1035n {vdd/2-0.125} 1430n {vdd/2-0.125} 1435n {vdd/2+0.125}
++ 2230n {vdd/2+0.125} 2235n {vdd/2-0.125} 3030n {vdd/2-0.125} 3035n {vdd/2+0.2}
++ 3830n {vdd/2+0.2} 3835n {vdd/2-0.2})
+vinn inn_source 0 pwl(0 {vdd/2+0.125} 630n {vdd/2+0.125} 635n {vdd/2-0.125}
++ 1030n {vdd/2-0.125} 1035n {vdd/2+0.125} 1430n {vdd/2+0.125} 1435n {vdd/2-0.125}
++ 2230n {vdd/2-0.125} 2235n {vdd/2+0.125} 3030n {vdd/2+0.125} 3035n {vdd/2-0.2}
++ 3830n {vdd/2-0.2} 3835n {vdd/2+0.2})
 rinp inp_source inp 100
 rinn inn_source inn 100
 
@@ -38,8 +48,8 @@ xloadn vdd 0 outn sar_clk sar_clkb sar_ref sar_load
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 .save v(clk) v(vdd) i(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.p1) v(xdut.p2) v(xdut.p1e)
-* five amplify phases, the last ending at the rising edge at 2410 ns
-.tran 0.1n 2.42u 0 0.1n
+* the run-in and eight amplify phases, the last ending at the rising edge at 5010 ns
+.tran 0.1n 5.02u 0 0.1n
 
 .control
 set num_threads=1

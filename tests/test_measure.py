@@ -158,7 +158,7 @@ def test_worst_both_orders():
 # stage
 
 def stage_table(taus, commons, gain=2 * (1 - 0.003), vdd=1.8, periods=5, current=-512e-6):
-    """Five periods of an ideal stage: clk high first, inputs alternating each period."""
+    """Periods of an ideal stage: clk high first, inputs alternating each period."""
     step = 0.05e-9
     time = np.arange(0, periods * 400e-9, step)
     phase = np.mod(time, 400e-9)
@@ -184,54 +184,6 @@ def stage_table(taus, commons, gain=2 * (1 - 0.003), vdd=1.8, periods=5, current
         "v(inp)": vdd / 2 + into / 2, "v(inn)": vdd / 2 - into / 2,
         "v(outp)": common + out / 2, "v(outn)": common - out / 2,
     }
-
-
-def exact_settle(tau, step=2 * (1 - 0.003) * 0.5):
-    band = 0.00025 * step
-    return -tau * np.log(band / step + np.exp(-200e-9 / tau))
-
-
-@pytest.mark.parametrize("taus", [(10e-9, 14e-9), (14e-9, 10e-9)])
-def test_stage_figures(taus):
-    figures = measure.stage_figures(stage_table(taus, (0.012, -0.020)))
-    assert figures["t_settle_ns"] == pytest.approx(exact_settle(14e-9) * 1e9, abs=0.1)
-    assert figures["gain_error_pct"] == pytest.approx(0.3, abs=0.01)
-    assert figures["vocm_error_mv"] == pytest.approx(20, abs=0.1)
-    assert figures["idd_ua"] == pytest.approx(512, rel=1e-3)
-
-
-def test_stage_ignores_kick_after_sampling():
-    table = stage_table((10e-9, 14e-9), (0.012, -0.020))
-    time = table["time"]
-    clk = table["v(clk)"]
-    rising = np.nonzero((clk[:-1] == 0) & (clk[1:] > 0))[0] + 1
-    for index in rising:
-        clk[index:index + 20] = np.linspace(0, 1.8, 20)
-        table["v(outp)"][index + 2:index + 40] += 0.01
-    figures = measure.stage_figures(table)
-    assert figures["t_settle_ns"] == pytest.approx(exact_settle(14e-9) * 1e9, abs=0.1)
-    assert figures["gain_error_pct"] == pytest.approx(0.3, abs=0.01)
-
-
-def test_stage_common_mode_both_orders():
-    assert measure.stage_figures(stage_table((10e-9,), (-0.020, 0.012)))["vocm_error_mv"] == pytest.approx(20, abs=0.1)
-
-
-def test_stage_gain_sign():
-    figures = measure.stage_figures(stage_table((10e-9,), (0.0,), gain=-2))
-    assert figures["gain_error_pct"] == pytest.approx(200, abs=0.1)
-
-
-def test_stage_dead_output():
-    table = stage_table((10e-9,), (0.0,))
-    table["v(outp)"] = table["v(outn)"] = np.full_like(table["time"], 0.9)
-    with pytest.raises(MeasureError, match="no 1 V step"):
-        measure.stage_figures(table)
-
-
-def test_stage_too_short():
-    with pytest.raises(MeasureError, match="amplify phases"):
-        measure.stage_figures(stage_table((10e-9,), (0.0,), periods=2))
 
 
 def phase_table(gap12, gap21, lead, lag, vdd=1.8, periods=3):
@@ -296,9 +248,10 @@ def sequence_results(inputs, gain, memory_up, memory_down):
     return results
 
 
-def sequence_table(inputs, results, taus=(10e-9,), vdd=1.8):
+def sequence_table(inputs, results, taus=(10e-9,), vdd=1.8, shorted=False):
     """An ideal stage through the given results, clk high first, each result settling in its amplify
-    phase, and the run ending 20 ns after the last rising edge."""
+    phase from the one before or, shorted, from zero, and the run ending 20 ns after the last
+    rising edge."""
     step = 0.05e-9
     time = np.arange(0, len(inputs) * 400e-9 + 20e-9, step)
     period = np.minimum(np.floor(time / 400e-9).astype(int), len(inputs) - 1)
@@ -311,7 +264,7 @@ def sequence_table(inputs, results, taus=(10e-9,), vdd=1.8):
         mask = (time >= start) & (time < start + 200e-9)
         out[mask] = target + (level - target) * np.exp(-(time[mask] - start) / taus[index % len(taus)])
         out[time >= start + 200e-9] = out[mask][-1]
-        level = out[mask][-1]
+        level = 0.0 if shorted else out[mask][-1]
     return {
         "time": time, "v(clk)": clk, "v(vdd)": np.full_like(time, vdd),
         "v(inp)": vdd / 2 + into / 2, "v(inn)": vdd / 2 - into / 2,
@@ -386,32 +339,183 @@ def test_sequence_dead_output():
         measure.sequence_figures(table)
 
 
-def write_sequence(path, table):
-    names = ["time", "v(clk)", "v(vdd)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
+# stage sequence, a run-in and then a half-scale and a full-scale group
+
+RUN_IN = (-0.25, 0.25, -0.25)
+HALF = (0.25, 0.25, -0.25, -0.25)
+FULL = (0.4, 0.4, -0.4, -0.4)
+STAGE_SEQUENCE = RUN_IN + HALF + FULL
+
+
+def chained(inputs, gains, memories):
+    """Results of y(k) = g(k) x(k) + mu(k) y(k-1), from rest."""
+    results = []
+    previous = 0.0
+    for value, gain, memory in zip(inputs, gains, memories):
+        previous = gain * value + memory * previous
+        results.append(previous)
+    return results
+
+
+def stage_results(half_gain=2.0, full_gain=2.0, half_memory=(0.0, 0.0), full_memory=(0.0, 0.0)):
+    """Results of the stage sequence, each memory held over a change and the repeat after it."""
+    gains = [half_gain] * 7 + [full_gain] * 4
+    memories = [0.0] * 3
+    for up, down in (half_memory, full_memory):
+        memories += [up, up, down, down]
+    return chained(STAGE_SEQUENCE, gains, memories)
+
+
+def stage_sequence_table(results, inputs=STAGE_SEQUENCE, taus=(10e-9,), commons=None, currents=None,
+                         vdd=1.8):
+    """The stage sequence from a shorted output in every amplify phase, with a common-mode offset
+    and a supply current for each period and the three clock phases."""
+    table = sequence_table(inputs, results, taus, vdd, shorted=True)
+    time = table["time"]
+    period = np.minimum(np.floor(time / 400e-9).astype(int), len(inputs) - 1)
+    commons = np.zeros(len(inputs)) if commons is None else np.asarray(commons)
+    currents = np.full(len(inputs), 500e-6) if currents is None else np.asarray(currents)
+    out = table["v(outp)"] - table["v(outn)"]
+    common = vdd / 2 + commons[period]
+    table["v(outp)"], table["v(outn)"] = common + out / 2, common - out / 2
+    table["i(vdd)"] = -currents[period]
+    phase = np.mod(time, 400e-9)
+    as_volts = lambda logic: np.where(logic, vdd, 0.0)
+    table["v(xdut.p1)"] = as_volts((phase >= 2e-9) & (phase < 199e-9))
+    table["v(xdut.p2)"] = as_volts((phase >= 203e-9) & (phase < 398e-9))
+    table["v(xdut.p1e)"] = as_volts((phase >= 4e-9) & (phase < 197e-9))
+    return table
+
+
+def shorted_settle(tau, result, change):
+    """Settling from zero to result, to 0.025% of the change from the result before."""
+    return -tau * np.log(0.00025 * abs(change) / abs(result) + np.exp(-200e-9 / tau)) * 1e9
+
+
+def test_stage_known_gains_at_both_scales():
+    results = stage_results(2 * (1 - 0.002), 2 * (1 - 0.009))
+    figures = measure.stage_figures(stage_sequence_table(results))
+    assert figures["gain_error_pct"] == pytest.approx(0.2, abs=1e-5)
+    assert figures["fullscale_gain_error_pct"] == pytest.approx(0.9, abs=1e-5)
+    assert figures["memory_half_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["memory_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("half,full", [
+    ((0.0003, -0.0007), (0.0009, 0.0002)),
+    ((-0.0007, 0.0003), (0.0002, 0.0009)),
+])
+def test_stage_memory_of_each_group_both_orders(half, full):
+    figures = measure.stage_figures(stage_sequence_table(stage_results(half_memory=half, full_memory=full)))
+    assert figures["memory_up_half_pct"] == pytest.approx(half[0] * 100, abs=1e-6)
+    assert figures["memory_down_half_pct"] == pytest.approx(half[1] * 100, abs=1e-6)
+    assert figures["memory_half_pct"] == pytest.approx(0.07, abs=1e-6)
+    # the first full-scale change follows a half-scale result, and the fit still finds its memory
+    assert figures["memory_up_pct"] == pytest.approx(full[0] * 100, abs=1e-6)
+    assert figures["memory_down_pct"] == pytest.approx(full[1] * 100, abs=1e-6)
+    assert figures["memory_pct"] == pytest.approx(0.09, abs=1e-6)
+
+
+@pytest.mark.parametrize("slow_half,slow_full", [(3, 7), (5, 9), (3, 9), (5, 7)])
+def test_stage_settling_slower_change_of_each_group(slow_half, slow_full):
+    taus = [10e-9] * len(STAGE_SEQUENCE)
+    taus[slow_half] = 14e-9
+    taus[slow_full] = 16e-9
+    figures = measure.stage_figures(stage_sequence_table(stage_results(), taus=taus))
+    assert figures["t_settle_ns"] == pytest.approx(shorted_settle(14e-9, 0.5, 1.0), abs=0.1)
+    # the first full-scale change is 1.3 V, from a half-scale result, and the second 1.6 V
+    change = 1.3 if slow_full == 7 else 1.6
+    assert figures["fullscale_settle_ns"] == pytest.approx(shorted_settle(16e-9, 0.8, change), abs=0.1)
+
+
+@pytest.mark.parametrize("half,full", [(-0.020, 0.012), (0.012, -0.020)])
+def test_stage_common_mode_worst_of_both_groups(half, full):
+    commons = [0.040] * 3 + [0.0, half, 0.0, 0.0] + [0.0, 0.0, 0.0, full]
+    figures = measure.stage_figures(stage_sequence_table(stage_results(), commons=commons))
+    assert figures["vocm_error_mv"] == pytest.approx(20, abs=0.01)
+
+
+def test_stage_current_over_the_half_scale_group():
+    currents = [700e-6] * 3 + [480e-6, 520e-6, 480e-6, 520e-6] + [900e-6] * 4
+    figures = measure.stage_figures(stage_sequence_table(stage_results(), currents=currents))
+    assert figures["idd_ua"] == pytest.approx(500, rel=1e-3)
+
+
+def test_stage_ignores_kick_after_sampling():
+    taus = [10e-9, 14e-9] * 6
+    table = stage_sequence_table(stage_results(2 * (1 - 0.003)), taus=taus)
+    clk = table["v(clk)"]
+    rising = np.nonzero((clk[:-1] == 0) & (clk[1:] > 0))[0] + 1
+    for index in rising:
+        clk[index:index + 20] = np.linspace(0, 1.8, 20)
+        table["v(outp)"][index + 2:index + 40] += 0.01
+    figures = measure.stage_figures(table)
+    assert figures["t_settle_ns"] == pytest.approx(shorted_settle(14e-9, 0.5 * (1 - 0.003), 1 - 0.003),
+                                                   abs=0.1)
+    assert figures["gain_error_pct"] == pytest.approx(0.3, abs=1e-5)
+    assert figures["vocm_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_stage_gain_sign():
+    figures = measure.stage_figures(stage_sequence_table(stage_results(-2.0, -2.0)))
+    assert figures["gain_error_pct"] == pytest.approx(200, abs=1e-4)
+    assert figures["fullscale_gain_error_pct"] == pytest.approx(200, abs=1e-4)
+
+
+@pytest.mark.parametrize("inputs,message", [
+    (RUN_IN + FULL + HALF, "not \\+-0.25 V"),
+    (RUN_IN + HALF + HALF, "not \\+-0.4 V"),
+    (RUN_IN + HALF + (0.4, -0.4, 0.4, -0.4), "does not repeat"),
+    (HALF + FULL, "amplify phases"),
+])
+def test_stage_wrong_sequence(inputs, message):
+    results = chained(inputs, [2.0] * len(inputs), [0.0] * len(inputs))
+    with pytest.raises(MeasureError, match=message):
+        measure.stage_figures(stage_sequence_table(results, inputs))
+
+
+def test_stage_dead_output():
+    table = stage_sequence_table(stage_results())
+    table["v(outp)"] = table["v(outn)"] = np.full_like(table["time"], 0.9)
+    with pytest.raises(MeasureError, match="output step"):
+        measure.stage_figures(table)
+
+
+STAGE_NAMES = ["time", "v(clk)", "v(vdd)", "i(vdd)", "v(inp)", "v(inn)", "v(outp)", "v(outn)",
+               "v(xdut.p1)", "v(xdut.p2)", "v(xdut.p1e)"]
+
+
+def write_stage(path, table, names=STAGE_NAMES):
     data = np.column_stack([table[name] for name in names])
     np.savetxt(path, data, header=" ".join(names), comments="")
 
 
-def test_memory_bench_names(tmp_path, monkeypatch, capsys):
-    results = sequence_results(SEQUENCE, 2 * (1 - 0.003), 0.0005, 0.0005)
-    write_sequence(tmp_path / "memory.txt", sequence_table(SEQUENCE, results))
+def test_stage_bench_names(tmp_path, monkeypatch, capsys):
+    results = stage_results(2 * (1 - 0.002), 2 * (1 - 0.009), (0.0005, 0.0005), (0.0008, 0.0008))
+    write_stage(tmp_path / "stage.txt", stage_sequence_table(results))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["memory"]) == 0
+    assert measure.main(["stage"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"gain_error_half_pct", "memory_up_half_pct", "memory_down_half_pct",
-                            "memory_half_pct", "t_settle_half_ns"}
+    assert set(printed) == {"t_settle_ns", "gain_error_pct", "vocm_error_mv", "idd_ua",
+                            "memory_half_pct", "memory_up_half_pct", "memory_down_half_pct",
+                            "fullscale_gain_error_pct", "fullscale_settle_ns",
+                            "memory_pct", "memory_up_pct", "memory_down_pct",
+                            "gap12_ns", "gap21_ns", "p1e_lead_ns", "p1e_lag_ns"}
     assert float(printed["memory_half_pct"]) == pytest.approx(0.05, abs=1e-5)
-    assert measure.main(["fullscale"]) == 1
+    assert float(printed["memory_pct"]) == pytest.approx(0.08, abs=1e-5)
+    assert float(printed["gap12_ns"]) == pytest.approx(4, abs=0.06)
+    assert float(printed["idd_ua"]) == pytest.approx(500, rel=1e-3)
 
 
-def test_sequence_garbled_tables(tmp_path, monkeypatch):
+def test_stage_bench_garbled_tables(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "fullscale.txt").write_text(" time v(clk) v(vdd) v(inp) v(inn) v(outp)\n"
-                                            " 0 1 1 1 1 1\n 1e-9 1 1 1 1 1\n")
-    with pytest.raises(MeasureError, match="no column v\\(outn\\)"):
-        measure.fullscale_bench(str(tmp_path))
-    (tmp_path / "fullscale.txt").write_text(" time v(clk) v(vdd) v(inp) v(inn) v(outp) v(outn)\n"
-                                            " 0 1 1 1 1 1 1\n 1e-9 1 1 1 1 1 -\n")
+    table = stage_sequence_table(stage_results())
+    write_stage(tmp_path / "stage.txt", table, STAGE_NAMES[:-1])
+    with pytest.raises(MeasureError, match="no column v\\(xdut.p1e\\)"):
+        measure.stage_bench(str(tmp_path))
+    assert measure.main(["stage"]) == 1
+    (tmp_path / "stage.txt").write_text(" ".join(STAGE_NAMES) + "\n" + " 0" * 11 + "\n"
+                                        + " 1e-9" + " 1" * 9 + " -\n")
     with pytest.raises(MeasureError, match="unreadable"):
-        measure.fullscale_bench(str(tmp_path))
-    assert measure.main(["fullscale"]) == 1
+        measure.stage_bench(str(tmp_path))
+    assert measure.main(["stage"]) == 1
