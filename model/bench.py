@@ -448,17 +448,24 @@ def stage_comparison(corner, ota, coefficients, loop, halves, delay):
     try:
         transistors = measure.stage_figures(table)
         vdd = float(np.mean(table["v(vdd)"][table["time"] > table["time"][-1] / 2]))
-        periods = measure.stage_periods(table, vdd)
+        group = measure.group_periods(measure.stage_periods(table, vdd), measure.GROUP)
     except measure.MeasureError as error:
         raise ModelError(f"stage: {error}") from None
-    start, end = periods[-1]
     time = table["time"]
     into = table["v(inp)"] - table["v(inn)"]
-    vin = measure.sample(time, into, start)
-    model_time, model_value, step = model_step(ota, coefficients, loop, halves, delay, vin)
-    t_model = settling.settling_time(model_time, model_value, step)
+
+    # both half-scale changes, the slower against the transistors' slower
+    changes = []
+    for start, end in (group[1], group[3]):
+        vin = measure.sample(time, into, start)
+        model_time, model_value, step = model_step(ota, coefficients, loop, halves, delay, vin)
+        changes.append((start, end, model_time, model_value,
+                        settling.settling_time(model_time, model_value, step)))
+    t_model = max(change[-1] for change in changes)
     t_transistors = transistors["t_settle_ns"] * 1e-9
 
+    # the last 1 V change, which the datasheet plots
+    start, end, model_time, model_value, _ = changes[-1]
     inside = (time >= start) & (time <= end)
     since = time[inside] - start
     out = (table["v(outp)"] - table["v(outn)"])[inside]
@@ -467,11 +474,12 @@ def stage_comparison(corner, ota, coefficients, loop, halves, delay):
     p2 = measure.crossings(time, table["v(xdut.p2)"], vdd / 2, rising=True)
     p2 = p2[p2 > start]
     if not p2.size:
-        raise ModelError("stage: p2 does not rise in the last amplify phase")
+        raise ModelError("stage: p2 does not rise in the last half-scale change")
     return {
         "settle_error_pct": abs(t_model - t_transistors) / t_transistors * 100,
         "t_settle_model_ns": t_model * 1e9,
         "t_settle_transistors_ns": t_transistors * 1e9,
-        "gain_error_transistors_pct": transistors["gain_error_pct"],
+        "gain_error_transistors_halfscale_pct": transistors["gain_error_pct"],
+        "gain_error_transistors_fullscale_pct": transistors["fullscale_gain_error_pct"],
         "clk_to_p2_transistors_ns": (p2[0] - start) * 1e9,
     }

@@ -423,3 +423,67 @@ def test_model_step_starts_from_the_shorted_output():
     assert step == pytest.approx(1.0, rel=1e-3)
     expected = 5e-9 + math.log(0.5 / 0.00025) / omega0
     assert settling.settling_time(time, value, step) == pytest.approx(expected, rel=0.02)
+
+
+def stage_sequence(folder, taus, half_gain, full_gain, vdd=1.8):
+    """stage.txt of an ideal stage through the run-in and both groups, from a shorted output."""
+    inputs = (-0.25, 0.25, -0.25, 0.25, 0.25, -0.25, -0.25, 0.4, 0.4, -0.4, -0.4)
+    time = np.arange(0, len(inputs) * 400e-9 + 20e-9, 0.05e-9)
+    period = np.minimum(np.floor(time / 400e-9).astype(int), len(inputs) - 1)
+    phase = np.mod(time, 400e-9)
+    into = np.array(inputs)[period]
+    out = np.zeros_like(time)
+    for index, value in enumerate(inputs):
+        target = (half_gain if index < 7 else full_gain) * value
+        start = index * 400e-9 + 200e-9
+        inside = (time >= start) & (time < start + 200e-9)
+        out[inside] = target * (1 - np.exp(-(time[inside] - start) / taus[index]))
+        out[time >= start + 200e-9] = out[inside][-1]
+    columns = {
+        "time": time, "v(clk)": np.where(phase < 200e-9, vdd, 0.0), "v(vdd)": np.full_like(time, vdd),
+        "i(vdd)": np.full_like(time, -500e-6), "v(inp)": vdd / 2 + into / 2,
+        "v(inn)": vdd / 2 - into / 2, "v(outp)": vdd / 2 + out / 2, "v(outn)": vdd / 2 - out / 2,
+        "v(xdut.p1)": np.where((phase >= 2e-9) & (phase < 199e-9), vdd, 0.0),
+        "v(xdut.p2)": np.where((phase >= 203e-9) & (phase < 398e-9), vdd, 0.0),
+        "v(xdut.p1e)": np.where((phase >= 4e-9) & (phase < 197e-9), vdd, 0.0),
+    }
+    np.savetxt(folder / "stage.txt", np.column_stack(list(columns.values())),
+               header=" ".join(columns), comments="")
+
+
+@pytest.mark.parametrize("slower", [3, 5])
+def test_stage_comparison_takes_the_half_scale_group(tmp_path, slower):
+    taus = [10e-9] * 11
+    taus[slower] = 12e-9
+    taus[9] = 20e-9
+    stage_sequence(tmp_path, taus, 2 * (1 - 0.002), 2 * (1 - 0.009))
+    omega0 = 2 * math.pi * 50e6
+    ota = {"current": linear_current()}
+    halves = {"a": [(2.0, 0.25), (2.0, 0.25)], "b": [(2.0, 0.25), (2.0, 0.25)]}
+    loop = {"t0": 1e4, "fa": 50e6 / 1e4, "f2": 50e6 * 1e4}
+    corner = type("Corner", (), {"folder": tmp_path})()
+    figures = bench.stage_comparison(corner, ota, np.array([1e-9]), loop, halves, 5e-9)
+
+    # transistors from zero to 0.5 V within 0.025% of the 1 V change, the model as a single pole
+    transistors = 12e-9 * math.log(0.5 / 0.00025)
+    model = 5e-9 + math.log(0.5 / 0.00025) / omega0
+    assert figures["t_settle_transistors_ns"] == pytest.approx(transistors * 1e9, abs=0.1)
+    assert figures["t_settle_model_ns"] == pytest.approx(model * 1e9, rel=0.02)
+    assert figures["settle_error_pct"] == pytest.approx(abs(model - transistors) / transistors * 100,
+                                                        rel=0.02)
+    assert figures["gain_error_transistors_halfscale_pct"] == pytest.approx(0.2, abs=1e-5)
+    assert figures["gain_error_transistors_fullscale_pct"] == pytest.approx(0.9, abs=1e-5)
+    assert figures["clk_to_p2_transistors_ns"] == pytest.approx(3, abs=0.06)
+    step = ngspice.table(tmp_path / "model_step.txt", ["vod_model", "vod_transistors"])
+    assert step["vod_transistors"][-1] == pytest.approx(-0.5 * (1 - 0.002), abs=1e-6)
+
+
+def test_stage_comparison_without_both_groups_fails(tmp_path):
+    stage_sequence(tmp_path, [10e-9] * 11, 2.0, 2.0)
+    table = (tmp_path / "stage.txt").read_text().splitlines()
+    (tmp_path / "stage.txt").write_text("\n".join(table[:len(table) // 2]) + "\n")
+    corner = type("Corner", (), {"folder": tmp_path})()
+    with pytest.raises(ModelError, match="stage: "):
+        bench.stage_comparison(corner, {"current": linear_current()}, np.array([1e-9]),
+                               {"t0": 1e4, "fa": 5e3, "f2": 5e11},
+                               {"a": [(2.0, 0.25)] * 2, "b": [(2.0, 0.25)] * 2}, 5e-9)
