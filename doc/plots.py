@@ -99,18 +99,20 @@ def read_offsets(folder, corner):
 
 
 def last_step(table):
-    """The last amplify phase of the stage transient, from its falling clk edge."""
+    """The last 1 V change of the stage sequence, the second of its half-scale group, from its
+    falling clk edge."""
     time = table["time"]
     vdd = float(np.mean(table["v(vdd)"][time > time[-1] / 2]))
-    periods = measure.stage_periods(table, vdd)
-    if len(periods) < 2:
-        raise PlotError(f"{len(periods)} amplify phases, two needed for a step")
+    try:
+        group = measure.group_periods(measure.stage_periods(table, vdd), measure.GROUP)
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
     out = table["v(outp)"] - table["v(outn)"]
-    finals = [measure.sample(time, out, end) for _, end in periods[-2:]]
+    finals = [measure.sample(time, out, end) for _, end in group[2:4]]
     step = finals[1] - finals[0]
     if abs(step) < 0.5:
         raise PlotError(f"output step of {step:.3f} V is no 1 V step")
-    start, end = periods[-1]
+    start, end = group[3]
     inside = (time >= start) & (time <= end)
     band = SETTLE_SHARE * abs(step)
     settle = measure.settle_time(time, out, start, end, band)

@@ -131,19 +131,28 @@ def stage_table(tau, finals, vdd=1.8, period=400e-9, edge=1e-9, step=0.05e-9):
             "v(outp)": 0.9 + out / 2, "v(outn)": 0.9 - out / 2}
 
 
-@pytest.mark.parametrize("finals", [[0.5, -0.5, 0.5], [-0.5, 0.5, -0.5, 0.5, -0.5]])
+HALF = [0.5, 0.5, -0.5, -0.5]
+FULL = [0.8, 0.8, -0.8, -0.8]
+
+
+@pytest.mark.parametrize("finals", [[-0.5, 0.5, -0.5] + HALF + FULL, [0.5, -0.5] + HALF + FULL])
 def test_last_step_settling_known_answer(finals):
     tau = 3e-9
     step = plots.last_step(stage_table(tau, finals))
-    assert step["step"] == pytest.approx(finals[-1] - finals[-2], rel=1e-3)
-    assert step["final"] == pytest.approx(finals[-1], abs=1e-6)
+    assert step["step"] == pytest.approx(-1.0, rel=1e-3)
+    assert step["final"] == pytest.approx(-0.5, abs=1e-6)
     assert step["settle"] == pytest.approx(tau * np.log(1 / plots.SETTLE_SHARE), rel=0.01)
     assert step["time"][0] >= 0 and step["time"][-1] < 200e-9
 
 
 def test_small_step_fails():
     with pytest.raises(PlotError, match="no 1 V step"):
-        plots.last_step(stage_table(3e-9, [0.1, -0.1, 0.1]))
+        plots.last_step(stage_table(3e-9, [-0.1, 0.1, -0.1, 0.1, 0.1, -0.1, -0.1] + FULL))
+
+
+def test_short_sequence_fails():
+    with pytest.raises(PlotError, match="amplify phases"):
+        plots.last_step(stage_table(3e-9, HALF + FULL))
 
 
 # command
