@@ -6,6 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 ENVIRONMENT := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 CONFIG := signoff/kaofold.toml
 CORNER ?= tt
+CORNERS ?= tt,ss_hot
 JOBS ?= 3
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
 BENCHES := stage ota_ac loop cmloop offset startup noise phases switch_ron model model_gain
@@ -17,7 +18,7 @@ RUN_LABEL ?= $(RUN)
 PLOTS ?=
 
 .PHONY: all sizing check test signoff layout picture plots venv cmfb-range crossings rtl \
-  clkgen-sim clkgen-flow $(BENCHES)
+  clkgen-sim clkgen-flow convergence $(BENCHES)
 
 all: check
 
@@ -93,3 +94,7 @@ cmfb-range: $(ENVIRONMENT)
 # outside CI, which runs every configuration under signoff/
 crossings: build/layout/kaofold_core.gds
 	signoff run benches/crossings.toml -j $(JOBS)
+
+# the stage's figures against the transient's maximum step, two runs at a time
+convergence: $(ENVIRONMENT) build/layout/kaofold_core.gds
+	$(PYTHON) benches/convergence.py --corners $(CORNERS)
