@@ -281,12 +281,14 @@ Full signal range
 -----------------
 
 The rows below are the project's own, in ``signoff/kaofold.toml``, at every corner. The
-``fullscale`` and ``memory`` testbenches apply a run-in of three periods and then the inputs
-+, +, -, - at +-0.4 V (1.6 V output steps) and at +-0.25 V. The static gain error comes from the
-two repeated inputs, and the memory, the share of the previous result found in the next, from
-each change and the repeat after it, the worse of the two. The droop is the fall of the OTA's
-incremental gain at the given differential output against its value at zero, from the odd
-polynomial that the model fits to the DC transfer.
+``stage`` testbench applies a run-in of three periods and then the inputs +, +, -, - at
++-0.25 V and again at +-0.4 V (1 V output changes, then 1.3 V and 1.6 V). The static gain error of
+each group comes from its two repeated inputs, and the memory, the share of the previous result
+found in the next, from each change and the repeat after it, the worse of the two. In the CI
+run the two groups were testbenches of their own, ``fullscale`` and ``memory``, which the
+sources below name. The droop is the fall of the OTA's incremental gain at the given
+differential output against its value at zero, from the odd polynomial that the model fits to
+the DC transfer.
 
 .. list-table:: Full signal range (CI)
    :header-rows: 1

@@ -228,7 +228,7 @@ the plan beyond the specification.
        (NMOS cascodes near weak inversion, a lower sink drain, less drop across the loads),
        which took the full-scale gain error at ss_hot from 2.25% to 1.35%. The gain row stays
        in ``signoff/pending`` at ss_hot with that figure.
-     - ``fullscale`` (``fullscale_gain``, ``fullscale_settle``) at every corner
+     - ``stage`` (``fullscale_gain``, ``fullscale_settle``) at every corner
    * - 29
      - In an offset-storage mode with a level-shift capacitor, the summing node has no DC path in
        phase 1, so the tracking input's charge moves the output by ``(Cs/Cls) vin``, -0.4 V a
@@ -288,7 +288,7 @@ the plan beyond the specification.
      - Static gain error and memory are measured apart. The inputs are cleared through wider
        switches and the outputs are shorted in the gap before phase 2, so both start every
        amplify phase from the same charge.
-     - ``fullscale`` and ``memory`` (``memory``, ``memory_half``) at every corner,
+     - ``stage`` (``memory``, ``memory_half``) at every corner,
        ``tests/test_measure.py``
 
 CMFB range at ss_cold

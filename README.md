@@ -64,17 +64,19 @@ ss_cold and ss_hot.
 | Model against transistors, settling | 15% max | | | 1.0% | 8.3% (ss_cold) | `model` |
 | SFDR at 1.6 Vpp (stretch) | 70 dB min | | | 76.2 dB | 50.2 dB (ss_hot) | `model` |
 | Model gain error, worse feedback capacitor | 0.5% max at tt | | | 0.14% | tt only | `model_gain` |
-| Full-scale gain error, repeated inputs of +-0.4 V (own row) | 1% max | 0.22% | 1.35% (ss_hot) | 0.18% | 1.10% (ss_hot) | `fullscale`, `model` |
-| Settling of a 1.6 V step to 0.025% (own row) | 150 ns max | 30.3 ns | 81.0 ns (ss_hot) | | | `fullscale` |
-| Memory, inputs of +-0.4 V (own row) | 0.025% max | 0.0009% | 0.0048% (ss_hot) | | | `fullscale` |
-| Memory, inputs of +-0.25 V (own row) | 0.025% max | 0.0010% | 0.0025% (ss_cold) | | | `memory` |
+| Full-scale gain error, repeated inputs of +-0.4 V (own row) | 1% max | 0.22% | 1.35% (ss_hot) | 0.18% | 1.10% (ss_hot) | `stage`, `model` |
+| Settling of a 1.6 V step to 0.025% (own row) | 150 ns max | 30.3 ns | 81.0 ns (ss_hot) | | | `stage` |
+| Memory, inputs of +-0.4 V (own row) | 0.025% max | 0.0009% | 0.0048% (ss_hot) | | | `stage` |
+| Memory, inputs of +-0.25 V (own row) | 0.025% max | 0.0010% | 0.0025% (ss_cold) | | | `stage` |
 
-The full-scale and memory rows are the project's own, in `signoff/kaofold.toml`. `fullscale`
-and `memory` apply a run-in of three periods and then the inputs +, +, -, -, at +-0.4 V and
-+-0.25 V. The static gain error is taken from the two repeated inputs. The memory is the share
-of the previous result found in the next, taken from each change and the repeat after it
-(`benches/measure.py`), the worse of the two changes. The 1.6 V settling is that of the slower
-change.
+The full-scale and memory rows are the project's own, in `signoff/kaofold.toml`. `stage`
+applies a run-in of three periods and then the inputs +, +, -, -, at +-0.25 V and again at
++-0.4 V, in one transient. The static gain error of each group is taken from its two repeated
+inputs. The memory is the share of the previous result found in the next, taken from each
+change and the repeat after it (`benches/measure.py`), the worse of the two changes. The first
+full-scale change starts from a half-scale result, so it is 1.3 V, and the full-scale settling
+is that of the slower change, each to 0.025% of its size. In the CI run the two groups were
+still testbenches of their own, `fullscale` and `memory`, whose names the second table keeps.
 
 | Figure, CI run | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -165,10 +167,13 @@ The flow keeps the delay chains as instantiated but may clone, resize and buffer
 so its routed block is a timing and routing check of the logic, not the netlist that the
 transistor benches simulate.
 
-The whole `.ci/run` on a clean clone took 16.6 minutes of wall time and 97 CPU minutes on the
-8 cores of this machine, with nothing else running. Its longest runs are the `fullscale` and `memory` transients, eight periods each
-(4.8 CPU minutes for `memory` at ss_hot, timed in a `signoff sim` run of its own), and
-`clkgen_flow` takes about 2 minutes on 2 cores.
+The whole `.ci/run` on a clean clone took 16.6 minutes of wall time and 97 CPU minutes on the 8
+cores of this machine, with nothing else running. Its longest runs were the `fullscale` and
+`memory` transients, eight periods each, and `clkgen_flow` takes about 2 minutes on 2 cores.
+Those two and the old `stage` of five amplify phases are now one `stage` transient of eleven
+amplify phases a corner. Timed with `/usr/bin/time` in `signoff sim` runs of their own, with
+other simulations on the machine, the three old transients took 11.9 CPU minutes at tt and 12.3
+at ss_hot together, and the merged one 6.4 and 6.8.
 
 ## Use
 
@@ -176,7 +181,7 @@ The stage is simulated with ngspice on the PDK under `$PDK_ROOT` (sky130A), and 
 drawn with Magic. On a fresh clone each of these works alone, and makes the Python
 environment (`.venv`, from `requirements.txt`) and the core's GDS that it needs:
 
-    make stage      # the whole stage at typical, five periods of alternating half-scale inputs
+    make stage      # the whole stage at typical, the half-scale and full-scale sequence
     make check      # the tests, then signoff run on every configuration in signoff/
 
 `make BENCH CORNER=ss_hot` runs one testbench at one corner, `make layout` draws the core into
