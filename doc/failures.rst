@@ -402,6 +402,17 @@ two changes of the sequence (``benches/measure.py``, ``sequence_figures``), at i
        ``xr`` pulls the input plate to vicm in between. The plates float at 0.17 V, and a
        block run gave 0.0016% at ff_hot. The switches and the clock generator as committed,
        with the figures at the five corners in the README.
+   * - ``stage`` at ss_hot, with both groups in one sequence: 0.051% for the change from the
+       last half-scale result to the first full-scale one, against 0.0030% for the change in
+       the middle (0.0055% and 0.0012% at tt). That first result is 0.66 mV short of its
+       repeat and still rises by 98 uV in the last 20 ns of its phase, against about 50 uV
+       for the other full-scale results, and its 1.3 V change settles in 135 ns.
+     - Not separated in a block run yet. The likely cause is the output common mode, which
+       is 6.3 mV below VDD/2 at that result and 1.3 to 1.5 mV below at the next three, since
+       at the slow corners the OTA's gain at +-0.8 V follows it (the ss_cold row above). The
+       full-scale bench ran its run-in at full scale, so its first result never followed a
+       half-scale one.
+     - Not fixed. The ``memory`` row misses at ss_hot on the stage sequence.
 
 Spectrum at full scale
 ----------------------
