@@ -48,8 +48,8 @@ xloadn vdd 0 outn sar_clk sar_clkb sar_ref sar_load
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 .save v(clk) v(vdd) i(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.p1) v(xdut.p2) v(xdut.p1e)
-* the run-in and eight amplify phases, the last ending at the rising edge at 5010 ns
-.tran 0.1n 5.02u 0 0.1n
+* the run-in and eight amplify phases, the last ending at the rising edge at 4810 ns
+.tran 0.1n 4.82u 0 0.1n
 
 .control
 set num_threads=1
