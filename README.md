@@ -173,7 +173,7 @@ cores of this machine, with nothing else running. Its longest runs were the `ful
 Those two and the old `stage` of five amplify phases are now one `stage` transient of eleven
 amplify phases a corner. Timed with `/usr/bin/time` in `signoff sim` runs of their own, with
 other simulations on the machine, the three old transients took 11.9 CPU minutes at tt and 12.3
-at ss_hot together, and the merged one 6.4 and 6.8.
+at ss_hot together, and the merged one 6.7 and 6.8.
 
 ## Use
 
