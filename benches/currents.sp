@@ -13,7 +13,7 @@ vp2b p2b 0 0
 * The core's blocks are placed one by one, as kaofold_core places them, because the
 * extracted core keeps no device names to read currents from.
 xbias vdd 0 ibias vicm vcb vbp vbt vrn vrp kaofold_bias
-xota vdd 0 xp xn outp outn ibias vrn vrp vbp vbt cmi kaofold_ota
+xota vdd 0 xp xn outp outn ibias vrn vrp vbp vbt cmi p1 p2 kaofold_ota
 xcmfb vdd 0 outp outn vcm vicm cmo vcb ibias p1 p1b p2 p2b sa kaofold_cmfb
 
 * dc feedback holding the inputs at vicm and the outputs at vcm, and a servo on the tail gate

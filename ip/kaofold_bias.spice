@@ -3,22 +3,22 @@
 * nmos reference, 10 uA from ibias
 xmnr ra ibias vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8.5 ps=8.5
 * one finger of a sink
-xmnrc ibias vcn ra vss sky130_fd_pr__nfet_01v8 w=8.67 l=0.5 ad=2.51 as=2.51 pd=17.92 ps=17.92
-* 1/18 of m5, same current density
+xmnrc ibias vcf ra vss sky130_fd_pr__nfet_01v8 w=8.67 l=0.5 ad=2.51 as=2.51 pd=17.92 ps=17.92
+* at the current density of xmdf, so ra sits at vrn, where the boosters hold the sinks' drains
 
 * load reference, 10 uA
 xmnp rb ibias vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8.5 ps=8.5
-xmnpc vbp vcn rb vss sky130_fd_pr__nfet_01v8 w=8.67 l=0.5 ad=2.51 as=2.51 pd=17.92 ps=17.92
+xmnpc vbp vcf rb vss sky130_fd_pr__nfet_01v8 w=8.67 l=0.5 ad=2.51 as=2.51 pd=17.92 ps=17.92
 xmpr pa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 * one finger of m9
-xmprc vbp vcp pa vdd sky130_fd_pr__pfet_01v8 w=8.79 l=0.5 nf=2 ad=1.27 as=2.55 pd=9.37 ps=18.74
-* 1/18 of m7, same current density
+xmprc vbp vcg pa vdd sky130_fd_pr__pfet_01v8 w=8.79 l=0.5 nf=2 ad=1.27 as=2.55 pd=9.37 ps=18.74
+* at the current density of xmdg, so pa sits at vrp, where the boosters hold the loads' drains
 
 * tail reference, 10 uA
 * The replica of the input pair, gated by vicm, gives this branch the drain voltage of
 * the tail, so the fixed part of mb1 mirrors without error down to 1.62 V and -40 C.
 xmnt rt ibias vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8.5 ps=8.5
-xmntc vbt vcn rt vss sky130_fd_pr__nfet_01v8 w=8.67 l=0.5 ad=2.51 as=2.51 pd=17.92 ps=17.92
+xmntc vbt vcf rt vss sky130_fd_pr__nfet_01v8 w=8.67 l=0.5 ad=2.51 as=2.51 pd=17.92 ps=17.92
 xmpt pt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 * 1/20 of mb1a
 xmptp vbt vicm pt vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -47,24 +47,20 @@ xmbd vcb vcb rn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10
 * ss_hot falls under 66.5 dB, because the sinks' output resistance drops fast near vdsat.
 xmt rn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=4.35 ad=0.25 as=0.25 pd=2.28 ps=2.28
 
-* pmos cascode gate, 4 uA
-xmnc vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=4.35 ad=0.46 as=0.46 pd=3.74 ps=3.74
-xmpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=3 ad=0.72 as=0.72 pd=5.58 ps=5.58
-* vsg of m7 plus about 0.22 V across the loads, 0.1 V over their vdsat
-
 * nmos booster reference, 2 uA
 * A branch of its own, built as the sinks' drain voltage is, so vcb keeps rn. The triode
-* device is narrower than xmt for a drop about 45 mV lower, which with the booster's own
-* 30 mV puts the folding nodes 35 to 45 mV above the sinks' vdsat at every corner.
+* device sets vrn about 60 mV above the sinks' vdsat, which leaves the nmos cascode 40 mV
+* at an output of 0.41 V at ss_hot. Lower, the sinks near triode turn the boosters'
+* mismatch into offset (2.4 mV sigma at 40 mV above vdsat).
 xmpf vcf sa vdd vdd sky130_fd_pr__pfet_01v8 w=4.67 l=1 ad=1.35 as=1.35 pd=9.92 ps=9.92
 xmdf vcf vcf vrn vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.5 ad=0.5 as=0.5 pd=4.04 ps=4.04
 * m5 at its current density, so that the triode device is gated as xmt is
-xmtf vrn vcf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtf vrn vcf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pmos booster reference, 2 uA
 * The mirror image of the nmos one. The diode keeps the triode device's gate a threshold
 * below its drain, so it cannot saturate, and about 0.25 V is left across the loads.
 xmnf vcg ibias vss vss sky130_fd_pr__nfet_01v8 w=0.79 l=4.35 ad=0.23 as=0.23 pd=2.16 ps=2.16
-xmdg vcg vcg vrp vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.01 as=1.01 pd=7.58 ps=7.58
+xmdg vcg vcg vrp vdd sky130_fd_pr__pfet_01v8 w=1.76 l=0.5 ad=0.51 as=0.51 pd=4.1 ps=4.1
 xmtg vrp vcg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends kaofold_bias

@@ -19,16 +19,17 @@ xr8 vicm vss vss sky130_fd_pr__res_high_po w=0.35 l=15.3
 * vicm at vdd/8 keeps 0.2 V across the tail at 1.62 V and -40 C
 
 * averaging capacitors
-xcap outp sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcan outn sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* 0.1 pF a side, one sense node for both pairs, so each output carries only 0.1 pF of
-* it in the amplify phase
+xcap outp sa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcan outn sa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 0.07 pF a side, one sense node for both pairs, so each output carries only 0.07 pF of
+* it in the amplify phase. At 0.1 pF they cost loop_ugf 0.6 MHz at ss_hot once the boosters
+* had taken their share.
 
 * level shift, refreshed in phase 2
 * With five times the averaging capacitance, a wrong charge decays to under a third in one
 * period.
-xsap oap sap sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xsan oan san sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsap oap sap sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+xsan oan san sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
 
 * output-side gates
 * Wide. With minimum-size gates here the output common mode at the sampling instant came

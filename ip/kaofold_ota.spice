@@ -1,4 +1,4 @@
-.subckt kaofold_ota vdd vss xp xn outp outn vbn vrn vrp vbp vbt cmi
+.subckt kaofold_ota vdd vss xp xn outp outn vbn vrn vrp vbp vbt cmi p1 p2
 
 * tail
 xmb1a_1 tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
@@ -127,12 +127,14 @@ xm4_34 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8
 xm4_35 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8.5 ps=8.5
 
 * nmos cascodes, 180 uA
-xm5 outn gn fn vss sky130_fd_pr__nfet_01v8 w=156 l=0.5 nf=4 ad=22.62 as=33.93 pd=157.16 ps=235.74
-xm6 outp gp fp vss sky130_fd_pr__nfet_01v8 w=156 l=0.5 nf=4 ad=22.62 as=33.93 pd=157.16 ps=235.74
-* IF 0.5 and W/L 312 rather than the table's 2 and 87, for a vdsat of 0.09 V at ss_hot.
-* L 0.5 rather than 2.65 keeps the folding pole above the hold-phase crossover. Each gate
-* is driven by its own booster, which holds the folding node at vrn, so the cascode may
-* enter triode at the low end of the output while the sinks stay saturated.
+xm5 outn gn fn vss sky130_fd_pr__nfet_01v8 w=52 l=0.5 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74
+xm6 outp gp fp vss sky130_fd_pr__nfet_01v8 w=52 l=0.5 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74
+* IF 1.5 and W/L 104 rather than the table's 2 and 87. L 0.5 rather than 2.65 keeps the
+* folding pole above the hold-phase crossover. Each gate is driven by its own booster, which
+* holds the folding node at vrn, so the cascode may enter triode at the low end of the output
+* while the sinks stay saturated. A third of the plain cascode's width, because with boosted
+* gates the width no longer buys headroom, and the smaller gate and drain gave 4 MHz of
+* loop_ugf at ss_hot and a booster twice as fast at the end of the range.
 
 * pmos cascodes, 180 uA
 xm7 outn hn pn vdd sky130_fd_pr__pfet_01v8_lvt w=158.3 l=0.5 nf=4 ad=22.95 as=34.43 pd=159.46 ps=239.19
@@ -186,4 +188,10 @@ xbn1 vdd vss fn vrn gn vbp kaofold_boostn
 xbn2 vdd vss fp vrn gp vbp kaofold_boostn
 xbp1 vdd vss pn vrp hn vbn kaofold_boostp
 xbp2 vdd vss pp vrp hp vbn kaofold_boostp
+* gate equaliser, on in both gaps
+* Each amplify phase starts with the two gates at their mean, whatever the last result. A
+* gate left where the hold phase put it carried 0.26% of the last result into the next at
+* ss_hot, while the booster of the low side pulled it back.
+xeq1 gn p1 geq vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xeq2 geq p2 gp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends kaofold_ota

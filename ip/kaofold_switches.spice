@@ -93,11 +93,13 @@ xmp_rb_out_n cfb_out_n rbb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.
 xmn_rb_x_n cfb_x_n rb vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 480 ohm at worst, ss_hot
 
 * hold-phase load
-* The converter's array leaves the outputs in phase 1, so 0.75 pF a side is switched on in its
-* place to keep the hold loop's crossover below the folding pole. It is returned to vcm in
-* phase 2, where its kick on vcm cancels between the two sides.
-xcd_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w=19.18 l=19.18 $ 0.75 pf
-xcd_n hold_n vss sky130_fd_pr__cap_mim_m3_1 w=19.18 l=19.18 $ 0.75 pf
+* The converter's array leaves the outputs in phase 1, so 1.68 pF a side is switched on in its
+* place to keep the hold loops' crossovers below the folding pole and the boosters' own
+* loops. It is returned to vcm in phase 2, where its kick on vcm cancels between the two
+* sides. With 0.75 pF the common-mode loop kept 49 degrees at tt in the hold phase once the
+* cascodes were boosted, and 54 at ff_cold with 1.25 pF.
+xcd_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.68 pf
+xcd_n hold_n vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.68 pf
 xmn_hold_p hold_p p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mid-rail gate at ss_cold
 xmp_hold_p hold_p p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mid-rail gate at ss_cold
 xmn_hold_n hold_n p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mid-rail gate at ss_cold
