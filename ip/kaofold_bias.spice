@@ -47,15 +47,17 @@ xmbd vcb vcb rn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10
 * ss_hot falls under 66.5 dB, because the sinks' output resistance drops fast near vdsat.
 xmt rn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=4.35 ad=0.25 as=0.25 pd=2.28 ps=2.28
 
-* nmos booster reference, 2 uA
-* A branch of its own, built as the sinks' drain voltage is, so vcb keeps rn. The triode
-* device sets vrn about 60 mV above the sinks' vdsat, which leaves the nmos cascode 40 mV
-* at an output of 0.41 V at ss_hot. Lower, the sinks near triode turn the boosters'
-* mismatch into offset (2.4 mV sigma at 40 mV above vdsat).
-xmpf vcf sa vdd vdd sky130_fd_pr__pfet_01v8 w=4.67 l=1 ad=1.35 as=1.35 pd=9.92 ps=9.92
+* nmos booster reference, 2 uA at tt
+* A branch of its own, built as the sinks' drain voltage is, so vcb keeps rn. Part of its
+* current comes from a pfet gated at ground, which grows with the supply, so vrn sits about
+* 60 mV higher at 1.8 V than at 1.62 V while the triode device tracks the sinks. At 1.62 V and
+* 85 C the nmos cascode keeps 40 to 60 mV at an output of 0.41 V, and at 1.8 V the sinks sit
+* far enough above saturation that the boosters' mismatch adds little offset.
+xmpf vcf sa vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xmpg vcf vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmdf vcf vcf vrn vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.5 ad=0.5 as=0.5 pd=4.04 ps=4.04
 * m5 at its current density, so that the triode device is gated as xmt is
-xmtf vrn vcf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtf vrn vcf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pmos booster reference, 2 uA
 * The mirror image of the nmos one. The diode keeps the triode device's gate a threshold
