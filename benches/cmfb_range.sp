@@ -12,7 +12,7 @@ kaofold cmfb pair and tail regions over the output swing, ss_cold
 * supply, bias and cmfb, wired as in the core
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias vdd 0 ibias vicm vcn vcb vbp vcp vbt kaofold_bias
+xbias vdd 0 ibias vicm vcb vbp vbt vrn vrp kaofold_bias
 xcmfb vdd 0 outp outn vcm vicm cmo vcb ibias p1 p1b p2 p2b sa kaofold_cmfb
 
 * outputs through 100 ohm, bench fixtures

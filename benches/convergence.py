@@ -79,7 +79,7 @@ def read_figures(path):
     return figures
 
 
-def simulate(corner, step_ns):
+def simulate(corner, step_ns, schematic=False):
     """One signoff sim of the stage at corner with the given maximum step: figures and CPU seconds."""
     decks = os.path.join(ROOT, FOLDER, "decks")
     os.makedirs(decks, exist_ok=True)
@@ -91,6 +91,8 @@ def simulate(corner, step_ns):
     out = os.path.join(FOLDER, f"{corner}_{label(step_ns)}")
     command = ["signoff", "sim", CONFIG, "stage", "--corner", corner, "--out", out, "-j", "1",
                "-D", f"stage_deck={os.path.relpath(deck, ROOT)}"]
+    if schematic:
+        command.append("--schematic")
     log = os.path.join(FOLDER, f"{corner}_{label(step_ns)}.log")
 
     # wait4 gives the CPU time of this run alone, ngspice and the extraction included
@@ -160,16 +162,17 @@ def main(arguments):
     parser.add_argument("--corners", default="tt,ss_hot")
     parser.add_argument("--steps", default="0.1,0.2,0.3,0.5", help="maximum steps in ns")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--schematic", action="store_true", help="the core's schematic in place of its layout")
     options = parser.parse_args(arguments)
     corners = options.corners.split(",")
     steps = sorted(float(step) for step in options.steps.split(","))
-    if options.jobs > 2:
-        print("convergence: at most two simulations at once", file=sys.stderr)
+    if not 1 <= options.jobs <= 4:
+        print("convergence: one to four simulations at once", file=sys.stderr)
         return 2
 
     jobs = [(corner, step) for corner in corners for step in steps]
     with ThreadPoolExecutor(options.jobs) as pool:
-        futures = {job: pool.submit(simulate, *job) for job in jobs}
+        futures = {job: pool.submit(simulate, *job, options.schematic) for job in jobs}
     try:
         chosen = []
         for corner in corners:

@@ -453,3 +453,84 @@ held at 0.031%, on the schematic.
        72.6 dB at ss_cold. At ss_hot the row stays at 50.4 dB, set by compression, and the
        input gates' extra charge lands on the bottom plates after the top plates have opened,
        so the result does not see it.
+
+Gain-boosted cascodes
+---------------------
+
+Failures met while the boosters were brought up on the schematic. The short testbenches ran
+through ``signoff sim`` at one corner. The full-scale figures come from the full-scale
+sequence of the time (a run-in of three periods, then +, +, -, - at +-0.4 V, 1.6 V changes),
+and the offset from 30 seeded samples at tt. ``vrn`` is the nmos boosters' reference, set by
+the length of ``xmtf``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First cut at ss_hot: the folding nodes held at 0.19 V and the supply current at
+       682 uA, against 791 uA without boosters.
+     - ``vrn`` sat below the sinks' saturation voltage, so the sinks ran in triode and the
+       common-mode servo cut the tail to match them.
+     - ``xmtf`` lengthened from 4.35 to 5.5 um.
+   * - At the next length, ``vrn`` at 1.44 V and ``vrp`` at 0.17 V at ss_hot, with every
+       cascode gate at a rail.
+     - Each reference was a current into a triode device gated from elsewhere (``vcn`` or
+       ``vcp``). Once its drain passed the gate's overdrive the device saturated, and the
+       branch had a second operating point at the far rail.
+     - A diode of its own above each triode device gates it (``xmdf``, ``xmdg``), so its
+       gate stays a threshold above its drain and it cannot saturate.
+   * - The pmos boosters could not hold ``pn``: 0.25 V below ``vrp`` at ss_cold, with the
+       cascode gate at 0.02 V.
+     - The standard pfet diodes of the boosters' loads need 1.0 to 1.2 V of vsg at 1 uA,
+       which left the nmos input pair in triode, and the standard pmos cascodes needed a
+       gate under 0.2 V at ss_cold.
+     - Low-threshold loads in both boosters and low-threshold pmos cascodes (gate 0.5 to
+       0.9 V at rest).
+   * - ``boost_loop``: 31 degrees for the pmos boosters at ss_hot.
+     - Mirrors of L 1 and a ratio of four at the output put two poles near 70 and 130 MHz
+       under a 39 MHz crossover.
+     - L 0.5 mirrors and a ratio of two with twice the tail: 67 degrees.
+   * - ``boost_loop`` read 5 to 12 dB of low-frequency loop gain.
+     - The converter's capacitors alone loaded the outputs, so at low frequency the cascode
+       could not move the folding node, whatever its gate did.
+     - The bench holds the outputs at ac ground with 1 uF, where the booster loop is
+       fastest.
+   * - ``loop`` at ss_cold: 61.4 MHz and a hold-phase margin of 62.9 degrees, against
+       69.2 MHz and 80.2 degrees without boosters.
+     - The two gates of each stack had shared one bias net, on which the differential
+       signal cancelled. Each boosted gate floats above its booster's crossover. The sinks,
+       closer to triode, also lost 2% of their current and doubled their drain capacitance.
+     - A gate-to-gate capacitor restored the margin but took the bandwidth, so none was
+       kept. The hold load grew to 1.68 pF (below), the nmos cascodes were narrowed to
+       52 um and the reference cascodes were gated from the boosters' references, so the
+       sinks mirror at their own drain voltage. 73.9 and 62.7 degrees at the worst corners,
+       47.2 MHz at ss_hot.
+   * - Full scale at ss_hot: memory -0.51% to -0.67%, settling 99 to 169 ns.
+     - Replacing each stack's boosters with fixed gate voltages gave -0.265% with the nmos
+       boosters alone and 0.0075% with the pmos ones alone. The gate of the low side ended
+       each hold phase high and was pulled back by a booster slowed by the cascode's triode
+       end. A 0.5 pF gate-to-gate capacitor halved the memory (-0.10%).
+     - Two series pfets short the nmos gates in both gaps (``xeq1``, ``xeq2``), so each
+       amplify phase starts from their mean: -0.0185% at ss_hot. Without them, -0.78% at tt.
+   * - ``offset`` at tt: 3.62 mV sigma, against 0.84 mV without boosters.
+     - The nmos boosters' own mismatch moves the folding nodes 36 mV sigma apart. Near
+       triode the sinks turn that into current. Without the nmos boosters, 0.98 mV.
+     - ``vrn`` raised (8 um: 1.4 mV, but no booster left at the end of the range at ss_hot),
+       then mirrors of 1 um2 (1.34 mV), then 1:1 mirrors of 2 um2 carrying the whole tail,
+       so their poles stay near 250 MHz: 1.21 to 1.28 mV.
+   * - ``cmloop`` at tt: 49 degrees in the hold phase.
+     - The boosters' common-mode loops cross over at 40 to 60 MHz, near the common-mode
+       loop's own crossover. A capacitor on the tail gate made it worse (38 degrees), and
+       gate capacitors of 0.2 pF to ground gave 59 degrees but boosters so slow that the
+       full-scale settling took 176 ns and the memory 0.07%.
+     - The hold load from 0.75 to 1.68 pF a side, which moves the hold loops' crossovers
+       down and leaves the amplify phase alone: 59.6 degrees at worst (ff_cold).
+   * - Full scale at ss_hot with ``xmtf`` at 5.5 and 6 um: settling 155 and 172 ns, and at tt
+       a memory of 0.029%.
+     - The nmos booster's loop at the end of the range fell to 1 to 4 MHz, because the
+       cascode's drain-source voltage shrinks as ``vrn`` rises.
+     - ``xmtf`` at 4.8 um and the cascodes at 52 um: 5.6 MHz at the end of the range,
+       134 ns at ss_hot and 0.020% at tt.

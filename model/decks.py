@@ -258,12 +258,14 @@ xcore vdd 0 ibias xp xn ap an vcm vicm cmfb cmfb p1 p1b p2 p2b kaofold_core
 xswitches vdd 0 inp inn xp xn bp bn vcm vicm p1 p1b p1e p1eb p2 p2b fa fab fb fbb fa fb 0 ra rab rb
 + rbb kaofold_switches
 
-* floating inputs and the cmfb sense node set through 1 Gohm, the sense node where the
-* refresh leaves it in steady state
+* the cmfb sense node set through 1 Gohm where the refresh leaves it in steady state, and
+* the floating inputs through 1 Tohm
+* The boosted OTA puts the loop's dominant pole near 1 kHz, so the sweep starts at 100 Hz, and
+* the inputs' bias must stay open down there.
 bsense sense_level 0 v=v(xcore.vcb)+(v(ap)+v(an))/2-v(vcm)
 rsensea sense_level xcore.sa 1e9
-rdcp xp vicm 1e9
-rdcn xn vicm 1e9
+rdcp xp vicm 1e12
+rdcn xn vicm 1e12
 
 * converter array, tracking
 vsar sar_clk 0 0
@@ -280,13 +282,13 @@ iproben 0 bn dc 0 ac 0 180
 
 {CONTROL_START}
 {operating_point('ap', 'an')}
-ac dec 40 1k 10g
+ac dec 40 100 10g
 wrdata loop_amplify_v.txt v(bp) v(bn) i(vprobep) i(vproben)
 alter @vprobep[acmag]=0
 alter @vproben[acmag]=0
 alter @iprobep[acmag]=1
 alter @iproben[acmag]=1
-ac dec 40 1k 10g
+ac dec 40 100 10g
 wrdata loop_amplify_i.txt v(bp) v(bn) i(vprobep) i(vproben)
 .endc
 .end
