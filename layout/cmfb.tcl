@@ -27,6 +27,12 @@ array set cmfb_size {
     xmbd       {w 5 l 0.5 nf 2}
     xmt        {w 0.85 l 4.35}
     xmpb       {w 4.67 l 1}
+    xmpf       {w 4.67 l 1}
+    xmdf       {w 1.73 l 0.5}
+    xmtf       {w 0.42 l 5.5}
+    xmnf       {w 0.79 l 4.35}
+    xmdg       {w 3.5 l 0.5}
+    xmtg       {w 0.42 l 1.5}
 }
 
 # lowest row and gate track pitch
@@ -88,6 +94,19 @@ proc cmfb_mos {name model size x ybottom ygate {tie 0} {mirror 0}} {
     set right [lsort -real $right]
     array set cmfb_at [list $name,g $x $name,l0 [lindex $left 0] $name,l1 [lindex $left end] $name,ly $ylow \
         $name,r0 [lindex $right 0] $name,r1 [lindex $right end] $name,ry $yhigh]
+}
+
+# centres of single-finger devices in a row from x, their guard rings 0.3 apart, and the
+# row's right end; each ring reaches 0.3 past the generator's box
+proc cmfb_row {x names} {
+    global cmfb_size
+    set centres {}
+    foreach name $names {
+        set half [expr {[dict get $cmfb_size($name) l] / 2.0 + 1.015}]
+        lappend centres [expr {$x + $half}]
+        set x [expr {$x + 2 * $half + 0.3}]
+    }
+    return [concat $centres [expr {$x - 0.3}]]
 }
 
 proc cmfb_pin {net x y {width 1.0}} {
@@ -386,7 +405,7 @@ proc draw_cmfb {} {
         cmfb_mos $name pfet_01v8 $cmfb_size($name) $x $base(p1) $ygate $tie
     }
 
-    # bias drains and sources to their pins
+    # bias drains and sources to their pins, and vcn and vcp to their gate tracks
     foreach {net name end xpin} {
         ra xmnrc l 20.0 ibias xmnrc r 23.0 pa xmprc l 26.0 rb xmnpc l 29.0 vbp xmnpc r 32.0
         vbp xmprc r 32.0 rt xmntc l 35.0 vbt xmntc r 38.0 vbt xmptp r 38.0 pt xmptp l 41.0
@@ -396,8 +415,12 @@ proc draw_cmfb {} {
         wire metal2 0.37 $cmfb_at($name,${end}0) $y $xpin $y
         wire metal2 0.37 $cmfb_at($name,${end}1) $y $xpin $y
         via 2 $xpin $y
-        wire metal3 0.4 $xpin $y $xpin 0.5
-        cmfb_pin $net $xpin 0.5
+        if {$net in {vcn vcp}} {
+            wire metal3 0.4 $xpin $y $xpin [set $net]
+        } else {
+            wire metal3 0.4 $xpin $y $xpin 0.5
+            cmfb_pin $net $xpin 0.5
+        }
     }
 
     # bias gates
@@ -407,9 +430,7 @@ proc draw_cmfb {} {
     via 2 23.0 $ibias
     wire metal3 0.4 23.0 0.5 23.0 $ibias
     via 2 44.0 $vcn
-    wire metal3 0.4 44.0 0.5 44.0 $vcn
     via 2 47.0 $vcp
-    wire metal3 0.4 47.0 0.5 47.0 $vcp
 
     # diode-connected xmnd on vcn and xmbd on vcb
     foreach {name y} [list xmnd $vcn xmbd $vcb] {
@@ -444,6 +465,60 @@ proc draw_cmfb {} {
     via 2 $x $cmfb_at(xmpa,ry)
     wire metal3 0.4 $x $cmfb_at(xmpa,ry) $x $start
     via 2 $x $start
-    wire metal2 0.37 $cmfb_at(xmpn,g) $start $cmfb_at(xmpb,g) $start
+
+    # booster references right of xmpb, an nmos row on its own vss rail over the pmos
+    # row's rail and a pmos row on its own vdd rail above it, partly under the supply trunks
+    # Every vertical of theirs is metal3 at one of these x, all left of the trunks.
+    array set rise {vrp 61.55 vcf 62.57 vrn 64.1 vcg 65.4 ibias 66.8}
+    set nbottom [expr {$base(p1) + 0.9}]
+    set widest [tcl::mathfunc::max {*}[lmap key {xmdf xmtf xmnf} {dict get $cmfb_size($key) w}]]
+    set tie_ibias [expr {$nbottom + 1.26 + $widest + 0.6}]
+    set tie_vcf [expr {$tie_ibias + $cmfb_pitch}]
+    set pbottom [expr {$tie_vcf + 0.89}]
+    set vcg $track(p1,4)
+    set first 61.7
+    lassign [cmfb_row $first {xmdf xmnf xmtf}] x1 x2 x3 nright
+    cmfb_mos xmdf nfet_01v8 $cmfb_size(xmdf) $x1 $nbottom $tie_vcf
+    cmfb_mos xmnf nfet_01v8 $cmfb_size(xmnf) $x2 $nbottom $tie_ibias 1 1
+    cmfb_mos xmtf nfet_01v8 $cmfb_size(xmtf) $x3 $nbottom $tie_vcf 1 1
+    lassign [cmfb_row $first {xmpf xmdg xmtg}] x1 x2 x3 pright
+    cmfb_mos xmpf pfet_01v8 $cmfb_size(xmpf) $x1 $pbottom $start 1 1
+    cmfb_mos xmdg pfet_01v8 $cmfb_size(xmdg) $x2 $pbottom $vcg
+    cmfb_mos xmtg pfet_01v8 $cmfb_size(xmtg) $x3 $pbottom $vcg 1 1
+    set ptop [expr {$pbottom + 1.31 + [dict get $cmfb_size(xmpf) w]}]
+    paint_rect nwell [expr {$first - 0.6}] [expr {$pbottom - 0.7}] [expr {$pright + 0.4}] [expr {$ptop + 0.4}]
+    wire metal1 0.3 $first $nbottom $vss $nbottom
+    via 12 $vss $nbottom
+    wire metal1 0.3 $first $pbottom $vdd2 $pbottom
+    via 12 $vdd1 $pbottom
+    via 12 $vdd2 $pbottom
+
+    # ibias from the bias gates' track, vcf and vcg between the rows
+    wire metal2 0.37 49.0 $ibias $rise(ibias) $ibias
+    wire metal2 0.37 $rise(ibias) $tie_ibias $cmfb_at(xmnf,g) $tie_ibias
+    wire metal2 0.37 $rise(vcf) $tie_vcf $cmfb_at(xmtf,g) $tie_vcf
+    wire metal2 0.37 $rise(vcg) $vcg $cmfb_at(xmtg,g) $vcg
+    foreach {net ys} [list ibias [list $ibias $tie_ibias] \
+        vcf [list $cmfb_at(xmdf,ly) $tie_vcf $cmfb_at(xmpf,ry)] \
+        vcg [list $cmfb_at(xmnf,ry) $cmfb_at(xmdg,ly) $vcg]] {
+        foreach y $ys {via 2 $rise($net) $y}
+        wire metal3 0.4 $rise($net) [lindex $ys 0] $rise($net) [lindex $ys end]
+    }
+    foreach {net name end} {vcf xmdf l vcf xmpf r vcg xmnf r vcg xmdg l} {
+        set y $cmfb_at($name,${end}y)
+        wire metal2 0.37 $rise($net) $y $cmfb_at($name,${end}0) $y
+    }
+
+    # vrn and vrp to their pins
+    foreach {net source drain} {vrn xmdf xmtf vrp xmdg xmtg} {
+        set y $cmfb_at($source,ry)
+        set x $cmfb_at($drain,r0)
+        wire metal2 0.37 [expr {min($rise($net), $cmfb_at($source,r0))}] $y $x $y
+        wire metal2 0.37 $x $y $x $cmfb_at($drain,ry)
+        via 2 $rise($net) $y
+        wire metal3 0.4 $rise($net) $y $rise($net) 0.5
+        cmfb_pin $net $rise($net) 0.5
+    }
+    wire metal2 0.37 $cmfb_at(xmpn,g) $start $cmfb_at(xmpf,g) $start
     return
 }

@@ -6,8 +6,12 @@ source [file join $layout_dir ota.tcl]
 source [file join $layout_dir cmfb.tcl]
 
 # nets between the two parts, a pair on one track row
-set crossing {vdd vss ibias vcn vcp vbp vbt ra rb rt pa pt ca cb {outp outn}}
+set crossing {vdd vss ibias vrn vrp vbp vbt ra rb rt pa pt ca cb {outp outn}}
 set ports {vdd vss ibias outp outn xp xn cmi vcm vicm cmo p1 p1b p2 p2b sa}
+
+# inner nets that testbenches probe, named as on the schematic (xdut.xota.fn is xota_fn)
+set probes {vrn vrp}
+set ota_probes {fn fp pn pp tail gn gp hn hp}
 set track_space 0.5
 set track_margin 2.0
 set signal_track 0.8
@@ -153,7 +157,7 @@ foreach row $order {
         set left [tcl::mathfunc::min {*}$spans]
         set right [tcl::mathfunc::max {*}$spans]
         paint_rect metal4 $left $t1 $right $t2
-        if {$net in $ports} {
+        if {$net in $ports || $net in $probes} {
             lappend labelled $net
             box [um $left] [um $t1] [um [expr {$left + 1}]] [um $t2]
             label $net FreeSans 0.4um 0 0 0 c metal4
@@ -171,8 +175,14 @@ foreach {pins dx dy} [list $ota_pins 0 0 $cmfb_pins $shift $channel] {
         lappend labelled $net
     }
 }
-foreach net $ports {
+foreach net [concat $ports $probes] {
     if {$net ni $labelled} {error "port $net has no pin"}
+}
+foreach net $ota_probes {
+    if {![dict exists $ota_pins $net]} {error "OTA part: $net has no label"}
+    lassign [lindex [dict get $ota_pins $net] 0] layer x1 y1 x2 y2
+    paint_rect $layer $x1 $y1 $x2 $y2
+    label xota_$net FreeSans 0.4um 0 0 0 c $layer
 }
 
 select top cell

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] boost.tcl]
 
 # device sizes in um, w summed over the fingers
 set ota_pair_w 30
@@ -38,16 +39,22 @@ set ota_sink_rows {
     {fn 9 {{cb out} {ca in -0.28}}}
 }
 
-# row pitches, the gap between the load row and its cascodes, and pin places (the outputs'
-# and the reference drains' pins are placed where those nets rise)
+# row pitches, the gap between the load row and its cascodes, the vss straps' distance from
+# the axis, and pin places (the outputs' and the reference drains' pins are placed where those
+# nets rise)
 set ota_sink_pitch [expr {$ota_sink_l + 0.85}]
 set ota_load_pitch 2.0
 set ota_pair_pitch 1.4
 set ota_cascode_gap 1.0
+set ota_vss_strap 48
 set ota_top_pins {
-    vss -48 vcp -40 vbp -34 ibias -29 vdd -24 pa -9.1
-    pt 9.1 vcn 13 vdd 24 vbt 34 vss 48
+    vss -48 vrn -44 vrp -40 ibias -38 vbp -34 ibias -29 vdd -24 pa -9.1
+    pt 9.1 vdd 24 vbt 34 ibias 38 vrp 40 vrn 44 vss 48
 }
+
+# boosters' distance from their cascodes, and the risers of their reference and bias gates
+set ota_booster_gap 0.9
+set ota_booster_risers {vrn 44 vbp 42 vrp 40 ibias 38}
 
 # Place a transistor by the centre of its diffusion in x and the top of its diffusion in y,
 # and return the finger width and the span in y of its gate contact bar.
@@ -58,8 +65,10 @@ proc ota_fet {name type w l nf gate x top {extra {}}} {
     set finger [format %.2f [expr {round($w / $nf * 100.0) / 100.0}]]
     set bottom [expr {$top - $finger}]
     set width [expr {$nf * ($l + 0.29) + 0.29}]
-    set near [expr {$type eq "pfet" ? 0.205 : 0.16}]
-    if {$type eq "pfet"} {
+    set pmos [string match pfet* $type]
+    set device sky130::sky130_fd_pr__[string map {fet fet_01v8} $type]
+    set near [expr {$pmos ? 0.205 : 0.16}]
+    if {$pmos} {
         set width [expr {$width + 0.36}]
         set below [expr {$gate eq "top" ? 0.31 : 0.5}]
     } else {
@@ -68,15 +77,19 @@ proc ota_fet {name type w l nf gate x top {extra {}}} {
     set_box [expr {$x - $width / 2.0}] [expr {$bottom - $below}] \
         [expr {$x - $width / 2.0}] [expr {$bottom - $below}]
     if {$gate eq "top"} {
-        magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $finger l $l nf $nf \
-            guard 0 topc 1 botc 0 {*}$extra
+        magic::gencell $device $name w $finger l $l nf $nf guard 0 topc 1 botc 0 {*}$extra
         set low [expr {$bottom + $finger + $near}]
     } else {
-        magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $finger l $l nf $nf \
-            guard 0 topc 0 botc 1 {*}$extra
+        magic::gencell $device $name w $finger l $l nf $nf guard 0 topc 0 botc 1 {*}$extra
         set low [expr {$bottom - $near - 0.23}]
     }
     return [list $finger $low [expr {$low + 0.23}]]
+}
+
+# label of a net that testbenches probe, copied to the top cell
+proc ota_probe {net layer x y} {
+    set_box [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    label $net c $layer
 }
 
 # x of source or drain column k of a device centred on x
@@ -86,6 +99,8 @@ proc ota_column {x l nf k} {
 
 # well or substrate tie, with local interconnect and, if asked, metal1 over it
 proc ota_tap {type x1 y1 x2 y2 {metal 0}} {
+    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
     set diff [dict get {n nsubstratendiff p psubstratepdiff} $type]
     set contact [dict get {n nsubstratencontact p psubstratepcontact} $type]
     paint_rect $diff $x1 $y1 $x2 $y2
@@ -103,7 +118,7 @@ proc draw_ota {} {
     edit
 
     # rows from the top edge down
-    set track {vcn -2.2 vcp -3.0 vbt -3.8 vbp -4.6}
+    set track {vbt -3.8 vbp -4.6}
     set load_top -6.2
     set load_bottom [expr {$load_top - $ota_load_w}]
     set load_tap [expr {$load_bottom - 0.7}]
@@ -187,27 +202,28 @@ proc draw_ota {} {
     set pcascode_edge [expr {$ota_pcascode_nf * ($ota_pcascode_l + 0.29) / 2.0 + 0.145}]
     set cascode_x [expr {$load_edge + $ota_cascode_gap + $pcascode_edge}]
     set ncascode_edge [expr {$ota_ncascode_nf * ($ota_ncascode_l + 0.29) / 2.0 + 0.145}]
-    set vcn_x [expr {$cascode_x + $ncascode_edge + 1.265}]
     dict lappend pins outn -$cascode_x
     dict lappend pins outp $cascode_x
 
     # pmos cascodes beside the load row
     foreach side {-1 1} name {xm7 xm8} source_net {pn pp} {
         set x [expr {$side * $cascode_x}]
-        lassign [ota_fet $name pfet $ota_pcascode_w $ota_pcascode_l $ota_pcascode_nf top $x $load_top] w low high
+        lassign [ota_fet $name pfet_lvt $ota_pcascode_w $ota_pcascode_l $ota_pcascode_nf bottom $x $load_top] w low high
         set pcascode_bottom [expr {$load_top - $w}]
         set out_y [expr {$pcascode_bottom + 2.5}]
         set first [ota_column $x $ota_pcascode_l $ota_pcascode_nf 0]
         set last [ota_column $x $ota_pcascode_l $ota_pcascode_nf $ota_pcascode_nf]
         paint_rect metal1 [expr {$first + 0.2}] $low [expr {$last - 0.2}] $high
-        paint_rect metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [dict get $track vcp]
-        via_stack $x [dict get $track vcp] 1 2 0.46 0.46
+        set pcascode_gate($side) [list $low $high [expr {$side < 0 ? $last - 0.2 : $first + 0.2}]]
         lassign [dict get $rail $source_net] y1 y2
         for {set k 0} {$k <= $ota_pcascode_nf} {incr k} {
             set column [ota_column $x $ota_pcascode_l $ota_pcascode_nf $k]
             if {$k % 2 == 0} {
                 via_stack $column [expr {$load_top + ($y1 + $y2) / 2.0}] 1 2 0.46 [expr {$y2 - $y1}]
                 dict lappend span $source_net $column
+                if {$column == $x} {
+                    ota_probe $source_net metal2 $x [expr {$load_top + ($y1 + $y2) / 2.0}]
+                }
             } else {
                 via_stack $column $out_y 1 2 0.46 1.0
             }
@@ -241,10 +257,6 @@ proc draw_ota {} {
             set y [dict get $track $net]
             paint_rect metal2 [expr {-$x2}] [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
         }
-    }
-    foreach net {vcn vcp} reach [list [expr {$vcn_x + 0.3}] [expr {$cascode_x + 0.3}]] {
-        set y [dict get $track $net]
-        paint_rect metal2 [expr {-$reach}] [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
     }
     foreach net {pa pt} {
         set x [dict get $pins $net]
@@ -360,12 +372,8 @@ proc draw_ota {} {
             [list viadrn +$ota_ncascode_band viasrc -$ota_ncascode_band]] w low high
         set first [ota_column $x $ota_ncascode_l $ota_ncascode_nf 0]
         set last [ota_column $x $ota_ncascode_l $ota_ncascode_nf $ota_ncascode_nf]
-        set gate_x [expr {$side * $vcn_x}]
-        set gate_y [expr {($low + $high) / 2.0}]
-        paint_rect metal1 [expr {$side < 0 ? $gate_x : $first + 0.2}] $low [expr {$side < 0 ? $last - 0.2 : $gate_x}] $high
-        via_stack $gate_x $gate_y 1 4
-        paint_rect metal4 [expr {$gate_x - 0.3}] $gate_y [expr {$gate_x + 0.3}] [dict get $track vcn]
-        via_stack $gate_x [dict get $track vcn] 2 4
+        paint_rect metal1 [expr {$first + 0.2}] $low [expr {$last - 0.2}] $high
+        set ncascode_gate($side) [list $low $high [expr {$side < 0 ? $last - 0.2 : $first + 0.2}]]
 
         # Source columns carry metal1 in a band at the bottom and one above the middle, drain
         # columns in one below the middle and one at the top, each band with its own metal2
@@ -396,6 +404,7 @@ proc draw_ota {} {
         }
         set join_x [expr {$x - $side * 1.3}]
         foreach y $source_y {via_stack $join_x $y 2 3}
+        ota_probe [dict get {-1 fn 1 fp} $side] metal2 $x [lindex $source_y 1]
         paint_rect metal3 [expr {$join_x - 0.2}] [lindex $source_y 0] [expr {$join_x + 0.2}] [lindex $source_y 1]
         via_stack $x [lindex $source_y 0] 2 3
 
@@ -410,6 +419,72 @@ proc draw_ota {} {
         set tap_x [expr {$x + $side * ($ncascode_edge + 0.6)}]
         ota_tap p [expr {$tap_x - 0.25}] [expr {$sink_tap + 0.25}] [expr {$tap_x + 0.25}] $ncascode_top
         paint_rect locali [expr {$tap_x - 0.165}] $sink_tap [expr {$tap_x + 0.165}] [expr {$sink_tap + 0.5}]
+    }
+
+    # boosters beside their cascodes
+    # The nmos booster's sense gate contact lines up with the folding node's upper metal1
+    # band, which it meets in metal1 alone. The pmos booster ends 1.3 um above its cascode's
+    # gate contact, which is at the bottom.
+    set outer [expr {$cascode_x - $ncascode_edge - $ota_booster_gap}]
+    set sense_x [expr {$cascode_x - $ota_ncascode_nf * ($ota_ncascode_l + 0.29) / 2.0 + 0.1}]
+    set boost_y(n) [expr {[lindex $source_y 1] + 0.32}]
+    set boost_y(p) [expr {$pcascode_bottom + [booster_depth p] + 1.3}]
+    foreach side {-1 1} n_name {bn1_ bn2_} p_name {bp1_ bp2_} {
+        set x [expr {$side * $sense_x}]
+        lassign [lmap {net at} $ota_booster_risers {expr {$side * $at}}] vrn_x vbp_x vrp_x ibias_x
+        set nmos [draw_booster n $n_name $side $outer $boost_y(n) 1 $x $vrn_x $vbp_x]
+        set pmos [draw_booster p $p_name $side $outer $boost_y(p) -1 $x $vrp_x $ibias_x]
+
+        # outputs straight onto the cascodes' gate bars
+        foreach booster [list $nmos $pmos] gate [list $ncascode_gate($side) $pcascode_gate($side)] \
+                net [dict get {-1 {gn hn} 1 {gp hp}} $side] {
+            lassign [dict get $booster out] x y
+            lassign $gate low high end
+            set y_gate [expr {($low + $high) / 2.0}]
+            via 2 $x $y
+            paint_rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $y_gate
+            via 12 $x $y_gate
+            paint_rect metal1 $x $low $end $high
+            ota_probe $net metal3 $x [expr {($y + $y_gate) / 2.0}]
+        }
+
+        # reference and bias risers, vbp from the load gates' track
+        foreach {net at} $ota_booster_risers booster [list $nmos $nmos $pmos $pmos] \
+                key {ref bias ref bias} {
+            lassign [dict get $booster $key] x y
+            via_stack $x $y 2 4
+            if {$net eq "vbp"} {
+                via_stack $x [dict get $track vbp] 2 4
+                paint_rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [dict get $track vbp]
+            } else {
+                paint_rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] -1.5
+            }
+        }
+
+        # ties, vss from the strap above them and vdd from the load row's tie down a feeder
+        set strap [expr {$side * $ota_vss_strap}]
+        foreach booster [list $nmos $pmos] {
+            lassign [dict get $booster ties vss] x1 x2 y
+            set left [expr {max(min($x1, $x2), $strap - 2)}]
+            set right [expr {min(max($x1, $x2), $strap + 2)}]
+            if {$right - $left < 0.6} {error "booster: its vss tie misses the strap at x = $strap"}
+            via_stack [expr {($left + $right) / 2.0}] $y 1 4
+        }
+        set feeder [expr {[dict get $pmos inner] - $side * 0.6}]
+        set feeder_low [expr {[lindex [dict get $nmos ties vdd] 2] + 1.05}]
+        lassign [dict get $pmos ties vdd] x1 x2 y
+        paint_rect metal1 $feeder [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+        via_stack $feeder $y 1 3
+        via_stack $feeder $load_tap 2 3
+        paint_rect metal3 [expr {$feeder - 0.2}] $load_tap [expr {$feeder + 0.2}] $feeder_low
+        via 2 $feeder $feeder_low
+        lassign [dict get $nmos ties vdd] x1 x2 y
+        set far [expr {$side * max(abs($x1), abs($x2))}]
+        paint_rect metal2 $feeder [expr {$feeder_low - 0.15}] $far [expr {$feeder_low + 0.15}]
+        set near [expr {$side * min(abs($x1), abs($x2))}]
+        set span [expr {abs($far - $near) - 0.6}]
+        via_stack [expr {($far + $near) / 2.0}] $y 1 2 $span 0.5
+        paint_rect metal2 [expr {$near + $side * 0.3}] $y [expr {$far - $side * 0.3}] $feeder_low
     }
 
     # sink array, sources to the tie beside their row, drains to the rail of their half
@@ -558,7 +633,9 @@ proc draw_ota {} {
     }
 
     # sink gates, two rows to a bar, and ibias rising from both bars
-    set ibias_x [dict get $pins ibias]
+    foreach x [dict get $pins ibias] {
+        if {abs($x) != [dict get $ota_booster_risers ibias]} {set ibias_x $x}
+    }
     set bar_y {}
     foreach {upper lower} {0 1 2 3} {
         set a [dict get $gate_span $upper]
@@ -651,6 +728,7 @@ proc draw_ota {} {
         via_stack $x $tail_top 2 3 $width 5.6
         paint_rect metal3 [expr {$x - $width / 2.0}] $tail_low [expr {$x + $width / 2.0}] $tail_top
     }
+    ota_probe tail metal3 0 $tail_top
     foreach net {xp xn} {
         set x [dict get $riser $net]
         paint_rect metal3 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$row1_top + 1.9}]
@@ -663,7 +741,7 @@ proc draw_ota {} {
         via_stack $x $load_tap 1 4 4.0 0.5
         via_stack $x $pair_tap 1 4 4.0 0.5
         paint_rect metal4 [expr {$x - 2}] $pair_tap [expr {$x + 2}] -1.5
-        set x [expr {$side * 48}]
+        set x [expr {$side * $ota_vss_strap}]
         foreach tie $sink_ties {via_stack $x $tie 1 4 4.0 0.5}
         paint_rect metal4 [expr {$x - 2}] [lindex $sink_ties end] [expr {$x + 2}] -1.5
     }
