@@ -569,7 +569,7 @@ proc draw_ota {} {
             dict set contact $row [list $low $high]
             paint_rect metal1 [expr {$source - 0.115}] [expr {$edge - $toward * 0.5}] [expr {$source + 0.115}] $tie_far
             if {$net in {fn fp}} {
-                via_stack $drain [dict get $rail_y $row] 1 2 0.46 0.5
+                via 1 $drain [dict get $rail_y $row]
                 dict lappend rails [list $row $net] $drain
             } else {
                 set rise [lindex $centre $slot 2]
@@ -607,8 +607,8 @@ proc draw_ota {} {
             via_stack $x $y 2 3 0.6 0.5
             paint_rect metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$ncascode_bottom + 1.0}]
         }
-        paint_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.1}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.1}]
+        paint_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.07}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.07}]
         via_stack $spine $y 2 3 0.6 0.5
         set xs [lsort -real $xs]
         foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
