@@ -428,3 +428,42 @@ held at 0.031%, on the schematic.
        72.6 dB at ss_cold. At ss_hot the row stays at 50.4 dB, set by compression, and the
        input gates' extra charge lands on the bottom plates after the top plates have opened,
        so the result does not see it.
+
+Layout of the boosters
+----------------------
+
+Failures met while the boosters and their references were drawn into the core, from
+``signoff run signoff/kaofold_core.toml --only drc,lvs`` and ``signoff extract
+signoff/kaofold_core.toml`` (tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Failure
+     - Cause
+     - Fix
+   * - DRC of the core: tap contacts and local interconnect outside the ties of the right-hand
+       boosters and of the PMOS boosters (KLayout li.5 and m1.4, Magic licon.7 and
+       diff/tap.10).
+     - A booster is drawn outwards from the axis and in the direction of its row, so its ties'
+       corners reached the tap helper in reverse order there, and the helper insets the
+       contacts from the first corner.
+     - The tap helper orders the corners it is given.
+   * - LVS of the core: the gates of the three diodes in each booster open, and DRC found
+       metal2 0.035 um apart at each of them (KLayout m2.2).
+     - A diode's gate rises in metal3 at the middle of its device, 0.4 um beyond its drain
+       column, where each drain track ended.
+     - Each drain track reaches over the rises of its diodes.
+   * - DRC of the core: diffusion, contact and local interconnect spacing between the guard
+       rings of the booster references (KLayout difftap.3, licon.2 and li.3), and the CMFB part
+       0.15 um wider than its supply pins.
+     - The references were spaced by the generator's box, but each guard ring reaches 0.3 um
+       beyond it.
+     - The references are placed in rows with their rings 0.3 um apart.
+   * - ``fn`` and ``fp`` at 102.4 and 103.3 fF on the extracted core against 103 fF, once the
+       NMOS boosters sensed them.
+     - Each sense gate and its metal1 bar add 0.77 fF, mostly beside the booster's own drain
+       and tail and over its n-well.
+     - The sink rails went from 0.2 to 0.14 um and the sink drains from via stacks of 0.46 by
+       0.5 um to single vias, which gives 101.3 and 102.1 fF.

@@ -15,12 +15,12 @@ The picture is drawn from the GDS by ``make picture`` (``layout/picture.py`` in 
 Arrangement
 -----------
 
-The core is 146.3 um by 229.4 um (33,555 um2, the ``kaofold_core.area_um2`` figure of
-``signoff run signoff/kaofold_core.toml --only drawn``). The OTA part (``layout/ota.tcl``) lies
-below the channel and the CMFB and bias part (``layout/cmfb.tcl``) above it. Both are mirrored
-about one vertical axis, so that ``outp`` and ``outn``, ``fn`` and ``fp``, and ``xp`` and ``xn``
-carry equal wiring. The paint, via and placement helpers that both parts and the top level use
-are in ``layout/common.tcl``.
+The core is 146.0 um by 229.4 um (33,494 um2, the ``kaofold_core.area_um2`` figure of
+``signoff run signoff/kaofold_core.toml``). The OTA part (``layout/ota.tcl``, with its boosters
+drawn by ``layout/boost.tcl``) lies below the channel and the CMFB and bias part
+(``layout/cmfb.tcl``) above it. Both are mirrored about one vertical axis, so that ``outp`` and
+``outn``, ``fn`` and ``fp``, and ``xp`` and ``xn`` carry equal wiring. The paint, via and
+placement helpers that both parts and the top level use are in ``layout/common.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -51,14 +51,28 @@ are in ``layout/common.tcl``.
    * - Cascodes
      - Multi-finger devices beside the rows they serve, at the same distance from the axis on
        both sides. The NMOS cascodes (``xm5``, ``xm6``) have four fingers of 39 um, with the
-       folding node on the two outer columns and the middle one.
+       folding node on the two outer columns and the middle one. The PMOS cascodes (``xm7``,
+       ``xm8``) are low-threshold devices with their gate contact at the bottom, facing their
+       boosters.
+   * - Boosters
+     - Each booster is one row of its nine devices on the inner side of its cascode, 0.9 um
+       from it. The NMOS boosters (``xbn1``, ``xbn2``) lie level with the upper half of
+       the NMOS cascodes and are mirrored about the axis, and so are the PMOS boosters
+       (``xbp1``, ``xbp2``) below the load row, beside the lower end of the PMOS
+       cascodes. From the cascode inwards a row holds the pair, its tail, the diode of
+       the crossing mirror and the output device of one type, then the other output
+       device and the mirrors. The PMOS devices and their tie have an n-well of their
+       own.
    * - CMFB
      - Pairs cross-coupled, averaging and level-shift capacitors of each side mirrored about
        the axis. The loads are drawn in fingers of the same width as ``xmb1b``.
    * - Divider
      - Eight equal res_high_po segments side by side, with a dummy at each end.
    * - Bias
-     - Beside the CMFB, with the vcb decoupling capacitor on the other side.
+     - Beside the CMFB, with the vcb decoupling capacitor on the other side. The booster
+       references lie right of ``xmpb``, partly under the supply trunks: an NMOS row
+       (``xmdf``, ``xmnf``, ``xmtf``) on a vss rail of its own just above the PMOS row's rail,
+       and a PMOS row (``xmpf``, ``xmdg``, ``xmtg``) on a vdd rail of its own above it.
 
 Every dummy has its gate, source and drain (or both ends) on one rail, so LVS drops it. The
 end dummies of the sink array stand 0.6 um further off than the sinks' pitch, since the
@@ -66,13 +80,13 @@ outermost drain of a half of nine faces them.
 
 Rows 0 and 1 of the sink array share one gate bar, rows 1 and 2 one substrate tie, and rows 2
 and 3 another gate bar, and ``ibias`` rises in metal4 from both bars. Each half row's drains
-meet on a metal2 rail 0.2 um wide. The halves of rows 0 and 3 join on the inner spines
-(metal3, 3.4 um from the axis), which rise through the pair to both of its rows, and those of
-rows 1 and 2 on the outer spines (6.3 um from the axis), which rise to the lower row of the
-pair. The rail of row 0 reaches on to the NMOS cascode of its side. Each substrate tie of the
-array carries a metal4 strap to the ``vss`` risers, split where ``ibias`` and the references'
-drains rise. The references' drains rise in metal4 straight to the channel, and their pins on
-the OTA part's edge are placed where they arrive.
+meet, each through a single via, on a metal2 rail 0.14 um wide. The halves of rows 0 and 3 join
+on the inner spines (metal3, 3.4 um from the axis), which rise through the pair to both of its
+rows, and those of rows 1 and 2 on the outer spines (6.3 um from the axis), which rise to the
+lower row of the pair. The rail of row 0 reaches on to the NMOS cascode of its side. Each
+substrate tie of the array carries a metal4 strap to the ``vss`` risers, split where ``ibias``
+and the references' drains rise. The references' drains rise in metal4 straight to the channel,
+and their pins on the OTA part's edge are placed where they arrive.
 
 The contacts of a drain carry metal1 only over the part of the column that reaches its own
 rail, and those of a sink's source only towards its tie, because a full column of metal1
@@ -88,24 +102,50 @@ the source current over more than half of the finger. With the bands, the longes
 local interconnect without metal1 is 12 um, which costs the folding node an estimated 5 mV
 at the source side. The extraction carries no resistance, so this drop is not simulated.
 
+Each booster's gates face its cascode's sense point. The drains and sources rise in metal1
+to metal2 tracks beyond the row (``tail``, ``da``, ``db``, the crossing mirror's node and the
+output, the output farthest out), and the ties lie beyond the tracks. Gates of a mirror are
+joined at their contacts, and a diode's gate rises in metal3 over its device to its track.
+The NMOS booster's sense gate contact lies level with the folding node's upper metal1 band on
+the cascode's inner source column, and a metal1 bar of 1.7 um joins the two, so the folding
+node gains no wire beyond that bar and the gate. The PMOS booster's sense gate meets its
+cascode's inner source column (``pn`` or ``pp``) the same way. Each output rises in metal3
+from its track over the outermost device straight onto the cascode's gate bar, 6 um on the
+NMOS side and 3 um on the PMOS side. The sense bar lies at the gate contacts and the output
+beyond the far side of the row, so the two never run side by side.
+
+The reference and bias gates run in metal2 beyond the gate contacts to metal4 risers at 38
+to 44 um from the axis (``ota_booster_risers``). ``vrn``, ``vrp`` and ``ibias`` rise to pins of
+their own on the OTA part's edge, and ``vbp`` to the load gates' track. Every booster tie takes
+vss through a via stack from the vss strap 48 um from the axis, and vdd comes from the load
+row's tie down a metal3 feeder just inside the PMOS booster's inner end. In the bias part the
+references' verticals are metal3 at fixed x left of the vdd trunk at 69.5 um, and ``vrn`` and
+``vrp`` end in pins where theirs reach the lower edge.
+
 Nets that cross between the parts end in metal3 pins on the facing edges. In the channel each
 net runs down or up in metal3 from its pins to a metal4 track of its own. A net whose lower pin
 lies under another net's upper pin takes the lower track, so two verticals never meet, and the
-script stops with an error where no such order exists. Two pins of one net that lie closer
-than the metal3 spacing are joined along their track. Every port and the CMFB sense node
-(``sa``) are labelled on metal in the top cell. The sense node is a net of the core, so the
-testbenches reach it by the same name on the schematic and on the extracted layout.
+script stops with an error where no such order exists. Two pins of one net that lie closer than
+the metal3 spacing are joined along their track. Every port and the CMFB sense node (``sa``)
+are labelled on metal in the top cell. The sense node is a net of the core, so the testbenches
+reach it by the same name on the schematic and on the extracted layout. ``vrn`` and ``vrp`` are
+nets of the core too, labelled on their channel tracks. The OTA's ``fn``, ``fp``, ``pn``,
+``pp``, ``tail``, ``gn``, ``gp``, ``hn`` and ``hp`` are labelled in the top cell on copies of
+the OTA part's metal as ``xota_fn`` and so on, the names that ``xdut.xota.fn`` takes on the
+extracted layout. LVS gives them those names anyway, but the labels keep them on a layout that
+fails LVS.
 
 Sizes and placement
 -------------------
 
 Every device size is a variable at the top of its script (``ota_*`` in ``layout/ota.tcl``,
-``cmfb_size`` in ``layout/cmfb.tcl``). The rows of the OTA part, the cascodes' wells and ties,
-the sink array's rows, ties and bars, the sinks' pitch and contact cover, and the NMOS
-cascodes' gate contact follow from those sizes and finger counts. The sink array is described by ``ota_sink_rows``, each row as the net of its left
-half, its sinks a half and its reference fingers, and the script stops with an error where
-that table does not hold ``ota_sink_fingers`` sinks a side or the finger counts of the
-references. The following still need an edit when sizes change:
+``boost_devices`` in ``layout/boost.tcl``, ``cmfb_size`` in ``layout/cmfb.tcl``). The rows of
+the OTA part, the cascodes' wells and ties, the sink array's rows, ties and bars, the sinks'
+pitch and contact cover, and the NMOS cascodes' gate contact follow from those sizes and finger
+counts. The sink array is described by ``ota_sink_rows``, each row as the net of its left half,
+its sinks a half and its reference fingers, and the script stops with an error where that table
+does not hold ``ota_sink_fingers`` sinks a side or the finger counts of the references. The
+following still need an edit when sizes change:
 
 .. list-table::
    :header-rows: 1
@@ -116,11 +156,17 @@ references. The following still need an edit when sizes change:
    * - ``ota_sink_rows``
      - The number of sinks a side and of reference fingers, and the finger width of the
        references, which must equal the sinks'.
-   * - ``ota_top_pins``
-     - The x of the pins on the OTA part's edge. The cascodes (``xm5`` to ``xm8``) and the
-       output pins lie ``ota_cascode_gap`` beyond the load row and move out as the load row or
-       ``xm7``, ``xm8`` grow, but the supply and bias pins stay where they are listed. The
-       script stops with an error where a listed pin overlaps one placed where its net rises.
+   * - ``ota_top_pins``, ``ota_booster_risers``
+     - The x of the pins on the OTA part's edge and of the boosters' risers. The cascodes
+       (``xm5`` to ``xm8``) and the output pins lie ``ota_cascode_gap`` beyond the load row and
+       move out as the load row or ``xm7``, ``xm8`` grow, but the supply, bias and reference
+       pins and the risers stay where they are listed. The script stops with an error where a
+       listed pin overlaps one placed where its net rises.
+   * - ``boost_devices``
+     - The boosters' devices in row order with their terminals. The rows' length, tracks and
+       ties follow from them. Each tie must still cross the vss strap (``ota_vss_strap``) by
+       0.6 um, and the script stops with an error where one does not. A wider booster moves its
+       inner end towards the risers and the vdd feeder.
    * - Pair rails in ``draw_ota``
      - The rails' heights and the drains' metal1 cover assume fingers of 30 um.
    * - ``draw_cmfb``
@@ -128,7 +174,9 @@ references. The following still need an edit when sizes change:
        ``xmpb`` from 21.5 to 64 um), sized for today's devices. A wider bias device, or an extra
        one, needs its x and its neighbours' moved. A taller one raises its whole row, since
        each row of the CMFB part is as tall as its widest finger (today the 8.67 um of
-       ``xmnrc``, ``xmnpc`` and ``xmntc``).
+       ``xmnrc``, ``xmnpc`` and ``xmntc``). The booster references are placed in a row from
+       61.7 um, with their verticals at the x listed in ``rise``, which must stay left of the
+       vdd trunk and clear of the drain verticals of ``xmt`` and ``xmpb``.
    * - ``ota_ncascode_band``
      - The metal1 bands of the NMOS cascodes, in percent of the finger width. The bars at
        the bottom and the top need a band of at least 1.5 um.
@@ -147,6 +195,12 @@ prints the count of violations as ``violations``. The row ``antenna`` holds it t
 missing GDS or log, a check that did not finish, a report line that cannot be read, or a count
 that disagrees with Magic's feedback areas fails the bench without a figure.
 
+The core with its boosters was checked by one whole ``signoff run
+signoff/kaofold_core.toml`` (SIGNOFF PASS), whose figures are in the first five rows. The last
+two rows come from single ``signoff sim`` runs of the stage's testbenches on the extracted core
+and, with ``--schematic``, on the schematic. The other testbenches of ``signoff/kaofold.toml``
+were not rerun on this core.
+
 .. list-table::
    :header-rows: 1
 
@@ -155,25 +209,30 @@ that disagrees with Magic's feedback areas fails the bench without a figure.
      - Run
    * - DRC, KLayout deck and Magic's full rules
      - clean
-     - ``signoff run signoff/kaofold_core.toml --only drawn``
+     - ``signoff run signoff/kaofold_core.toml``
    * - LVS
      - match
-     - ``signoff run signoff/kaofold_core.toml --only drawn``
+     - ``signoff run signoff/kaofold_core.toml``
    * - Antenna
      - 0 violations
-     - ``signoff sim signoff/kaofold_core.toml antenna``
+     - ``signoff run signoff/kaofold_core.toml``
    * - Planted pair pattern slip
      - fails LVS
-     - ``signoff run signoff/kaofold_core.toml --only faults``
+     - ``signoff run signoff/kaofold_core.toml``
    * - OTA DC gain, extracted core
-     - 69.25 dB at tt, 66.66 dB at ss_hot (66 dB min)
-     - ``signoff sim signoff/kaofold_core.toml ota_ac --corner tt`` and ``--corner ss_hot``
-   * - Offset sigma of 30 samples, extracted core with the pair's facing fingers
-     - 0.84 mV at tt (1.5 mV max)
-     - ``signoff sim signoff/kaofold.toml offset --corner tt``
-   * - Loop unity-gain frequency, amplify phase, extracted core
-     - 44.2 MHz at ss_hot (40 MHz min)
-     - ``signoff sim signoff/kaofold.toml loop --corner ss_hot``
+     - 91.13 dB at tt, 88.43 dB at ss_hot, 87.17 dB at worst (ff_hot_1v62) over the seven
+       corners (66 dB min)
+     - ``signoff run signoff/kaofold_core.toml``
+   * - Offset sigma of 30 samples
+     - 2.28 mV at tt on the extracted core and 2.64 mV on the schematic (1.5 mV max), both
+       missed. It was 0.84 mV before the boosters, so the miss belongs to the boosted
+       schematic, not to the drawing.
+     - ``signoff sim signoff/kaofold.toml offset --corner tt``, with and without
+       ``--schematic``
+   * - Loop unity-gain frequency, amplify phase
+     - 40.13 MHz at ss_hot on the extracted core and 42.53 MHz on the schematic (40 MHz min)
+     - ``signoff sim signoff/kaofold.toml loop --corner ss_hot``, with and without
+       ``--schematic``
 
 Wiring capacitance
 ------------------
@@ -188,11 +247,11 @@ between the core, the switches and the clock generator, which are not drawn.
 The core was first drawn with the sinks in one row of 79 fingers, 410 um long, at 410.8 um by
 209.9 um (86,202 um2). That row put 206 fF on each folding node. The sink array, the pair's
 facing fingers and the drains' partial metal1 were drawn to hold each folding node to at most
-103 fF, half of that. The last column is the folded array redrawn at the output-range sizes
-(NMOS cascodes of 156/0.5 in four fingers, 18 loads a side, seven fingers in ``xmb1b``) with
-the NMOS cascodes' banded metal1. Every column of extracted figures comes from ``signoff
-extract signoff/kaofold_core.toml`` (tt), on the single row, on the folded array and on the
-redrawn array.
+103 fF, half of that. The output-range column is the folded array redrawn at the output-range
+sizes (NMOS cascodes of 156/0.5 in four fingers, 18 loads a side, seven fingers in ``xmb1b``)
+with the NMOS cascodes' banded metal1, and the last one is the core with its boosters. Every
+column of extracted figures comes from ``signoff extract signoff/kaofold_core.toml`` (tt), on
+the single row, on the folded array, on the redrawn array and on the core with boosters.
 
 .. list-table::
    :header-rows: 1
@@ -202,18 +261,21 @@ redrawn array.
      - Single sink row (fF)
      - Folded array (fF)
      - Output-range sizes (fF)
+     - Boosters (fF)
      - Main parts on the folded array
    * - ``outp``, ``outn``
      - 20
      - 67.5, 64.1
      - 67.4, 64.1
      - 72.0, 68.7
+     - 72.1, 68.4
      - cascode drains' wiring, the CMFB's output-side connections, the channel
    * - ``fn``, ``fp``
      - 5
      - 206.1, 207.8
      - 100.5, 101.3
      - 101.6, 102.5
+     - 101.3, 102.1
      - the pair's drain columns beside their sources (25 fF to the tail), the sink rails over
        the sink gates (21 fF to ``ibias``), the substrate (19 fF)
    * - ``tail``
@@ -221,23 +283,27 @@ redrawn array.
      - 431.4
      - 365.6
      - 371.4
+     - 374.0
      - 20 fixed tail fingers in the load row, to vdd
    * - ``pn``, ``pp``
      - 5
      - 186.8, 186.6
      - 186.7, 186.5
      - 180.7, 180.4
+     - 182.0, 181.8
      - the load fingers spread over the load row (19 a side, 18 at the output-range sizes)
    * - ``xp``, ``xn``
      - 20
      - 34.3, 34.9
      - 36.6, 36.7
      - 36.6, 37.0
+     - 36.6, 36.9
      - gate risers and tracks of the pair, which now also cross the sink array to the pins
    * - ``sa``
      - 5
      - 33.1
      - 33.1
+     - 33.6
      - 33.6
      - sense-side gates, 7 fF to each output in parallel with the averaging capacitors
 
@@ -249,7 +315,38 @@ reference's drain, which rises beside the inner spine of ``fp``.
 
 
 At the output-range sizes each output carries 4.6 fF more, from the wider NMOS cascodes, and
-the tail 5.8 fF more, from the seventh finger of ``xmb1b``. The folding nodes keep 0.5 fF of
-margin under 103 fF. The loop's unity-gain frequency at ss_hot is 44.2 MHz on the extracted
+the tail 5.8 fF more, from the seventh finger of ``xmb1b``. The folding nodes kept 0.5 fF of
+margin under 103 fF. The loop's unity-gain frequency at ss_hot was 44.2 MHz on the extracted
 core (``signoff sim signoff/kaofold.toml loop --corner ss_hot``), against 46.4 MHz on the
 schematic.
+
+With the boosters each folding node also carries its booster's sense gate and the metal1 bar
+to it, 0.77 fF in all: 0.34 fF to the booster's own drain beside the gate, 0.15 fF to its
+tail and 0.32 fF to its n-well. Sink rails of 0.14 um in place of 0.2 um took 0.54 fF off each
+folding node, and single vias on the sink drains in place of stacks of 0.46 by 0.5 um another
+0.57 fF, so ``fn`` and ``fp`` carry 101.3 and 102.1 fF, 0.9 fF under 103 fF at the worse one.
+The outputs keep their wiring, because each cascode gate's bar was there before as ``vcn`` or
+``vcp``. ``pn`` and ``pp`` carry 1.3 fF more, from the PMOS boosters' sense gates, and the tail
+2.6 fF more, where the boosters' risers cross the load row's tail rail. The new nets carry:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Boosters (fF)
+     - Main parts
+   * - ``gn``, ``gp``
+     - 16.2, 16.2
+     - the NMOS cascode's gate beside its columns, 5.1 fF to the output and 5.0 fF to the
+       folding node, as ``vcn`` had
+   * - ``hn``, ``hp``
+     - 18.7, 18.8
+     - the PMOS cascode's gate beside its columns, 7.1 fF to the output and 5.9 fF to ``pn``
+       or ``pp``, as ``vcp`` had
+   * - ``vrn``, ``vrp``
+     - 54.3, 48.6
+     - the metal4 risers down to the boosters, the channel and the references' wiring in the
+       bias part
+
+At ss_hot the loop's unity-gain frequency loses 2.4 MHz to the wiring of the core with
+boosters (see Checks), where the core without them lost 2.2 MHz.
