@@ -271,6 +271,20 @@ Failures met while the error model (``python3 -m model``) was brought up, from
      - The deck gives every node 1 Tohm to ground (``rshunt``), about six million times the
        impedance of 1 pF at the 1 MHz where the capacitors are read. The model's figures at
        tt, ss_hot and ff_hot came out unchanged to four digits, and both cold corners ran.
+   * - Doublet fit of the amplify phase's loop gain at ss_cold (``loop`` on the schematic):
+       two poles miss it by 0.115 rms about the crossover and by 0.061 from a tenth of the
+       dominant pole to twice the crossover (0.005 and 0.002 at tt, extracted core), and its
+       phase margin of 100 degrees is more than two poles can give. A doublet of 1 to 10%
+       spread at 2 to 15 MHz, multiplied into the extracted core's loop gain at ss_cold, was
+       not found.
+     - The converter's sampling switch parts its 1 pF array from the output near the crossover,
+       which puts a zero and a pole above it. In a scratch copy of ``loop`` with the array tied
+       straight to the outputs, at ss_cold on the schematic, the misfits fell to 0.013 and
+       0.0045 and the margin to 83.8 degrees.
+     - A doublet is kept only where it halves the wide-band misfit and neither its pole nor
+       its zero rests at half the crossover or at the band's low end, so the lead is never
+       taken for a doublet and ss_cold keeps its two poles about the crossover. The lead
+       itself is not in the model's step.
 
 Clock generator flow
 --------------------
@@ -402,6 +416,17 @@ two changes of the sequence (``benches/measure.py``, ``sequence_figures``), at i
        ``xr`` pulls the input plate to vicm in between. The plates float at 0.17 V, and a
        block run gave 0.0016% at ff_hot. The switches and the clock generator as committed,
        with the figures at the five corners in the README.
+   * - ``stage`` at ss_hot, with both groups in one sequence: 0.051% for the change from the
+       last half-scale result to the first full-scale one, against 0.0030% for the change in
+       the middle (0.0055% and 0.0012% at tt). That first result is 0.66 mV short of its
+       repeat and still rises by 98 uV in the last 20 ns of its phase, against about 50 uV
+       for the other full-scale results, and its 1.3 V change settles in 135 ns.
+     - Not separated in a block run yet. The likely cause is the output common mode, which
+       is 6.3 mV below VDD/2 at that result and 1.3 to 1.5 mV below at the next three, since
+       at the slow corners the OTA's gain at +-0.8 V follows it (the ss_cold row above). The
+       full-scale bench ran its run-in at full scale, so its first result never followed a
+       half-scale one.
+     - Not fixed. The ``memory`` row misses at ss_hot on the stage sequence.
 
 Spectrum at full scale
 ----------------------

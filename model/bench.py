@@ -24,7 +24,7 @@ INPUT_GRID = np.linspace(-0.45, 0.45, 451)
 FIT_ORDER = 11
 HALF_SCALE_STEP = 0.5
 FULL_SCALE_STEP = 0.8
-DROOP_OUTPUTS = (0.5, 0.8)
+GAIN_RANGE = 0.8
 COMMON_MODE_LIMIT_MV = 30
 
 # coherent record at about 1 MHz, 0.8 V of differential output amplitude
@@ -141,14 +141,11 @@ def static_gain_error(coefficients, halves, step):
     return worst_gain_error(errors)
 
 
-def droop_figures(coefficients):
-    """Incremental gain of the OTA at zero and at the droop outputs, and its droop there."""
-    figures = {"a_incremental_0": float(gain.incremental_gain(coefficients, 0.0))}
-    for vod in DROOP_OUTPUTS:
-        label = f"{vod:.1f}".replace(".", "p")
-        figures[f"a_incremental_{label}"] = float(gain.incremental_gain(coefficients, vod))
-        figures[f"droop_{label}_db"] = gain.droop_db(coefficients, vod)
-    return figures
+def lowest_gain_figures(coefficients, vod):
+    """Lowest incremental gain of the OTA over the whole differential output range."""
+    reach = gain.fitted_reach(vod, FIT_SPAN)
+    lowest, output = gain.lowest_incremental_gain(coefficients, reach, GAIN_RANGE)
+    return {"gain_min_db": 20 * math.log10(lowest), "gain_min_vod_v": output}
 
 
 def worst_gain_error(errors):
@@ -168,7 +165,7 @@ def run_loop(corner):
                                                   differential=True)
     except measure.MeasureError as error:
         raise ModelError(str(error)) from None
-    return settling.fit_two_pole(frequency, loop_gain)
+    return settling.fit_loop(frequency, loop_gain)
 
 
 def run_noise(corner):
@@ -300,13 +297,19 @@ def model_step(ota, coefficients, loop, halves, delay, vin):
     beta = np.mean([beta for pairs in halves.values() for _, beta in pairs])
     final = gain.static_output(vin, ratio, beta, coefficients, FIT_SPAN)
     previous = gain.static_output(-vin, ratio, beta, coefficients, FIT_SPAN)
-    omega0 = 2 * math.pi * loop["t0"] * loop["fa"]
+    omega0 = 2 * math.pi * settling.crossover_gain_bandwidth(loop)
     omega2 = 2 * math.pi * loop["f2"]
+    doublet = None
+    if loop["doublet"] is not None:
+        doublet = tuple(2 * math.pi * value for value in loop["doublet"])
 
     # the outputs are shorted in the gap before phase 2, so the output starts from zero, while
     # the settling band stays a share of the change from the previous result, as on the stage
+    # A slow booster had the whole hold phase to settle at the previous result and only the few
+    # nanoseconds of the short to leave it, so a doublet's slow state starts there.
     time, value = settling.step_response(ota["current"], beta, ratio, coefficients, omega0, omega2,
-                                         vin, 0.0, delay, AMPLIFY_END)
+                                         vin, 0.0, delay, AMPLIFY_END, doublet=doublet,
+                                         held=previous)
     return time, value, final - previous
 
 
@@ -344,7 +347,7 @@ def gain_command(corner):
         "a0_db": 20 * math.log10(a0),
         "beta": np.mean([beta for pairs in halves.values() for _, beta in pairs]),
     }
-    figures.update(droop_figures(coefficients))
+    figures.update(lowest_gain_figures(coefficients, ota["vod"]))
     report(figures)
 
 
@@ -388,7 +391,7 @@ def bench_figures(corner, stage_run):
                                                                   HALF_SCALE_STEP) * 100
     figures["gain_error_model_fullscale_pct"] = static_gain_error(coefficients, halves,
                                                                   FULL_SCALE_STEP) * 100
-    figures.update(droop_figures(coefficients))
+    figures.update(lowest_gain_figures(coefficients, ota["vod"]))
     figures["a0_db"] = 20 * math.log10(a0)
     figures["beta"] = beta
     figures["cin_ff"] = (ota["cin_p"] + ota["cin_n"]) / 2 * 1e15
@@ -397,8 +400,13 @@ def bench_figures(corner, stage_run):
     figures["loop_gain_db"] = 20 * math.log10(loop["t0"])
     figures["a0_beta_db"] = 20 * math.log10(a0 * beta)
     figures["ugf_mhz"] = loop["ugf"] / 1e6
-    figures["ugf_model_mhz"] = settling.unity_gain(loop["t0"], loop["fa"], loop["f2"]) / 1e6
+    figures["ugf_model_mhz"] = settling.loop_unity_gain(loop) / 1e6
     figures["f2_mhz"] = loop["f2"] / 1e6
+    figures["loop_misfit"] = loop["wide_misfit"]
+    figures["doublet_found"] = 0 if loop["doublet"] is None else 1
+    if loop["doublet"] is not None:
+        figures["doublet_pole_mhz"] = loop["doublet"][0] / 1e6
+        figures["doublet_zero_mhz"] = loop["doublet"][1] / 1e6
     figures["pm_amplify_deg"] = loop["pm"]
     figures["slew_current_ua"] = ota["current"].slewing * 1e6
     figures["gm_ms"] = ota["current"].gm * 1e3
@@ -448,17 +456,24 @@ def stage_comparison(corner, ota, coefficients, loop, halves, delay):
     try:
         transistors = measure.stage_figures(table)
         vdd = float(np.mean(table["v(vdd)"][table["time"] > table["time"][-1] / 2]))
-        periods = measure.stage_periods(table, vdd)
+        group = measure.group_periods(measure.stage_periods(table, vdd), measure.GROUP)
     except measure.MeasureError as error:
         raise ModelError(f"stage: {error}") from None
-    start, end = periods[-1]
     time = table["time"]
     into = table["v(inp)"] - table["v(inn)"]
-    vin = measure.sample(time, into, start)
-    model_time, model_value, step = model_step(ota, coefficients, loop, halves, delay, vin)
-    t_model = settling.settling_time(model_time, model_value, step)
+
+    # both half-scale changes, the slower against the transistors' slower
+    changes = []
+    for start, end in (group[1], group[3]):
+        vin = measure.sample(time, into, start)
+        model_time, model_value, step = model_step(ota, coefficients, loop, halves, delay, vin)
+        changes.append((start, end, model_time, model_value,
+                        settling.settling_time(model_time, model_value, step)))
+    t_model = max(change[-1] for change in changes)
     t_transistors = transistors["t_settle_ns"] * 1e-9
 
+    # the last 1 V change, which the datasheet plots
+    start, end, model_time, model_value, _ = changes[-1]
     inside = (time >= start) & (time <= end)
     since = time[inside] - start
     out = (table["v(outp)"] - table["v(outn)"])[inside]
@@ -467,11 +482,12 @@ def stage_comparison(corner, ota, coefficients, loop, halves, delay):
     p2 = measure.crossings(time, table["v(xdut.p2)"], vdd / 2, rising=True)
     p2 = p2[p2 > start]
     if not p2.size:
-        raise ModelError("stage: p2 does not rise in the last amplify phase")
+        raise ModelError("stage: p2 does not rise in the last half-scale change")
     return {
         "settle_error_pct": abs(t_model - t_transistors) / t_transistors * 100,
         "t_settle_model_ns": t_model * 1e9,
         "t_settle_transistors_ns": t_transistors * 1e9,
-        "gain_error_transistors_pct": transistors["gain_error_pct"],
+        "gain_error_transistors_halfscale_pct": transistors["gain_error_pct"],
+        "gain_error_transistors_fullscale_pct": transistors["fullscale_gain_error_pct"],
         "clk_to_p2_transistors_ns": (p2[0] - start) * 1e9,
     }
