@@ -1,20 +1,20 @@
 # booster devices from the outer end in, each as name, type, w, l, drain, gate and source
 # The pair and its tail come first and the mirrors last, with the type changing once.
 set boost_devices(n) {
-    xma pfet_lvt 4 0.5 da sense tail
-    xmb pfet_lvt 4 0.5 db ref tail
-    xmt pfet 3.5 1 tail bias vdd
-    xmpm pfet_lvt 1 0.5 cross cross vdd
-    xmup pfet_lvt 4 0.5 out cross vdd
-    xmdn nfet 2 0.5 out db vss
-    xmdb nfet 0.5 0.5 db db vss
-    xmfa nfet 0.5 0.5 cross da vss
-    xmda nfet 0.5 0.5 da da vss
+    xma pfet_lvt 8 0.5 da sense tail
+    xmb pfet_lvt 8 0.5 db ref tail
+    xmt pfet 7 1 tail bias vdd
+    xmpm pfet_lvt 2 1 cross cross vdd
+    xmup pfet_lvt 2 1 out cross vdd
+    xmdn nfet 1.4 1.4 out db vss
+    xmdb nfet 1.4 1.4 db db vss
+    xmfa nfet 1.4 1.4 cross da vss
+    xmda nfet 1.4 1.4 da da vss
 }
 set boost_devices(p) {
     xma nfet 4 0.5 da sense tail
     xmb nfet 4 0.5 db ref tail
-    xmt nfet 1.58 4.35 tail bias vss
+    xmt nfet 1.2 4.35 tail bias vss
     xmnm nfet 0.5 0.5 cross cross vss
     xmdn nfet 1 0.5 out cross vss
     xmup pfet_lvt 2 0.5 out db vdd

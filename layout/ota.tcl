@@ -11,10 +11,10 @@ set ota_tail_cmfb_l 0.35
 set ota_tail_cmfb_nf 7
 set ota_sink_w 3.96
 set ota_sink_l 4.35
-set ota_ncascode_w 156
+set ota_ncascode_w 52
 set ota_ncascode_l 0.5
 set ota_ncascode_nf 4
-set ota_ncascode_band 6
+set ota_ncascode_band 12
 set ota_pcascode_w 158.3
 set ota_pcascode_l 0.5
 set ota_pcascode_nf 4
@@ -436,15 +436,25 @@ proc draw_ota {} {
         set pmos [draw_booster p $p_name $side $outer $boost_y(p) -1 $x $vrp_x $ibias_x]
 
         # outputs straight onto the cascodes' gate bars
+        # A gate bar level with the booster's own devices is reached in metal2 across the gap
+        # between the two, since metal1 there would meet the outer device's columns.
         foreach booster [list $nmos $pmos] gate [list $ncascode_gate($side) $pcascode_gate($side)] \
-                net [dict get {-1 {gn hn} 1 {gp hp}} $side] {
+                net [dict get {-1 {gn hn} 1 {gp hp}} $side] start [list $boost_y(n) $boost_y(p)] {
             lassign [dict get $booster out] x y
             lassign $gate low high end
             set y_gate [expr {($low + $high) / 2.0}]
             via 2 $x $y
             paint_rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $y_gate
-            via 12 $x $y_gate
-            paint_rect metal1 $x $low $end $high
+            if {($y_gate - $start) * ($y_gate - $y) < 0} {
+                set x_gap [expr {$side * ($outer + $ota_booster_gap / 2.0)}]
+                via 2 $x $y_gate
+                paint_rect metal2 $x [expr {$y_gate - 0.15}] $x_gap [expr {$y_gate + 0.15}]
+                via 1 $x_gap $y_gate
+                paint_rect metal1 $x_gap $low $end $high
+            } else {
+                via 12 $x $y_gate
+                paint_rect metal1 $x $low $end $high
+            }
             ota_probe $net metal3 $x [expr {($y + $y_gate) / 2.0}]
         }
 
