@@ -9,19 +9,17 @@ array set cmfb_size {
     switch_p   {w 4 l 0.35 nf 2}
     gate_n     {w 0.42 l 0.15 nf 1}
     gate_p     {w 0.42 l 0.35 nf 1}
-    average    {w 7 l 7}
-    shift      {w 15.66 l 15.66}
+    average    {w 6 l 6}
+    shift      {w 13.4 l 13.4}
     decouple   {w 15.66 l 15.66}
     divider    {l 15.3}
     xmnrc      {w 8.67 l 0.5}
     xmnpc      {w 8.67 l 0.5}
     xmntc      {w 8.67 l 0.5}
-    xmnc       {w 1.58 l 4.35}
     xmna       {w 0.79 l 4.35}
     xmnd       {w 3.47 l 0.5}
     xmprc      {w 4.395 l 0.5 nf 2}
     xmptp      {w 4 l 0.35 nf 4}
-    xmpd       {w 2.5 l 3}
     xmpn       {w 12.8 l 1 nf 1}
     xmpa       {w 4.67 l 1}
     xmbd       {w 5 l 0.5 nf 2}
@@ -29,9 +27,9 @@ array set cmfb_size {
     xmpb       {w 4.67 l 1}
     xmpf       {w 4.67 l 1}
     xmdf       {w 1.73 l 0.5}
-    xmtf       {w 0.42 l 5.5}
+    xmtf       {w 0.42 l 4.8}
     xmnf       {w 0.79 l 4.35}
-    xmdg       {w 3.5 l 0.5}
+    xmdg       {w 1.76 l 0.5}
     xmtg       {w 0.42 l 1.5}
 }
 
@@ -123,8 +121,8 @@ proc draw_cmfb {} {
     # rows, each as tall as its widest finger and followed by its gate tracks
     set bottom $cmfb_bottom
     foreach {row keys margin used gap} {
-        n1 {pair switch_n xmnrc xmnpc xmntc xmnc xmna xmnd xmbd xmt} 1.26 6 0.89
-        p1 {load load_casc switch_p xmprc xmptp xmpd xmpn xmpa xmpb} 1.31 6 0.94
+        n1 {pair switch_n xmnrc xmnpc xmntc xmna xmnd xmbd xmt} 1.26 6 0.89
+        p1 {load load_casc switch_p xmprc xmptp xmpn xmpa xmpb} 1.31 6 0.94
         n2 {gate_n} 1.26 2 2.07
         p2 {gate_p} 1.31 4 1.72
     } {
@@ -172,10 +170,14 @@ proc draw_cmfb {} {
     paint_rect nwell -11.6 [expr {$base(p2) - 0.4}] 11.6 [expr {$top(p2) + 0.37}]
 
     # capacitors, bottom-plate contacts facing the axis
-    place_cell xcap cap_mim_m3_1 $cmfb_size(average) 10.0 $base(cap) bottom 1
-    place_cell xcan cap_mim_m3_1 $cmfb_size(average) -10.0 $base(cap) bottom 0
-    place_cell xsap cap_mim_m3_1 $cmfb_size(shift) 26.0 $base(cap) bottom 0
-    place_cell xsan cap_mim_m3_1 $cmfb_size(shift) -26.0 $base(cap) bottom 1
+    # The averaging pair keeps its outer edge, where the outputs land, and the level-shift
+    # pair its inner edge, where both of its plates are reached.
+    set xavg [expr {13.5 - $wavg / 2.0}]
+    set xshift [expr {18.17 + $wshift / 2.0}]
+    place_cell xcap cap_mim_m3_1 $cmfb_size(average) $xavg $base(cap) bottom 1
+    place_cell xcan cap_mim_m3_1 $cmfb_size(average) -$xavg $base(cap) bottom 0
+    place_cell xsap cap_mim_m3_1 $cmfb_size(shift) $xshift $base(cap) bottom 0
+    place_cell xsan cap_mim_m3_1 $cmfb_size(shift) -$xshift $base(cap) bottom 1
     place_cell xcvcb cap_mim_m3_1 $cmfb_size(decouple) -30.0 2.5 bottom 1
 
     # divider, eight segments and a dummy at each end
@@ -233,7 +235,7 @@ proc draw_cmfb {} {
     foreach y [list $track(n1,0) $yn $yp] {via 2 0 $y}
     wire metal3 0.3 0 $track(n1,0) 0 $ypin
     set yavg [expr {$base(cap) + $wavg / 2.0 + 0.2}]
-    set xplate [expr {10.0 - $wavg / 2.0 - 0.67}]
+    set xplate [expr {$xavg - $wavg / 2.0 - 0.67}]
     via 3 0 $yavg
     wire metal4 0.4 -$xplate $yavg $xplate $yavg
     cmfb_pin sa 0 $ypin
@@ -387,35 +389,40 @@ proc draw_cmfb {} {
         cmfb_pin $net $xpin $ypin
     }
 
+    # verticals of the booster references, all metal3 and left of the trunks
+    # vcf reaches down to the reference cascodes' gates and vcg across to that of xmprc.
+    array set rise {vrp 61.55 vcf 62.57 vrn 64.1 vcg 65.4 ibias 66.8}
+
     # bias nmos row
     set vcb $track(n1,1)
     set ibias $track(n1,4)
     set vcn $track(n1,5)
-    foreach {name x ygate tie} [list xmnrc 21.5 $vcn 0 xmnpc 30.5 $vcn 0 xmntc 36.5 $vcn 0 \
-        xmnc 42.5 $ibias 1 xmna 49.0 $ibias 1 xmnd 54.0 $vcn 0 xmbd 58.5 $vcb 0 xmt 64.0 $vcn 1] {
+    set vcf $track(n1,2)
+    foreach {name x ygate tie} [list xmnrc 21.5 $vcf 0 xmnpc 30.5 $vcf 0 xmntc 36.5 $vcf 0 \
+        xmna 49.0 $ibias 1 xmnd 54.0 $vcn 0 xmbd 58.5 $vcb 0 xmt 64.0 $vcn 1] {
         cmfb_mos $name nfet_01v8 $cmfb_size($name) $x $base(n1) $ygate $tie
     }
 
     # bias pmos row
-    set vcp $track(p1,0)
     set vicm $track(p1,1)
     set start $track(p1,3)
-    foreach {name x ygate tie} [list xmprc 31.0 $vcp 0 xmptp 37.5 $vicm 0 xmpd 43.5 $vcp 1 \
+    set vcg $track(p1,4)
+    foreach {name x ygate tie} [list xmprc 31.0 $vcg 0 xmptp 37.5 $vicm 0 \
         xmpn 50.5 $start 1 xmpa 55.5 $start 1 xmpb 59.5 $start 1] {
         cmfb_mos $name pfet_01v8 $cmfb_size($name) $x $base(p1) $ygate $tie
     }
 
-    # bias drains and sources to their pins, and vcn and vcp to their gate tracks
+    # bias drains and sources to their pins, and vcn to its gate track
     foreach {net name end xpin} {
         ra xmnrc l 20.0 ibias xmnrc r 23.0 pa xmprc l 26.0 rb xmnpc l 29.0 vbp xmnpc r 32.0
         vbp xmprc r 32.0 rt xmntc l 35.0 vbt xmntc r 38.0 vbt xmptp r 38.0 pt xmptp l 41.0
-        vcn xmpn r 44.0 vcp xmnc r 47.0 vcp xmpd r 47.0
+        vcn xmpn r 44.0
     } {
         set y $cmfb_at($name,${end}y)
         wire metal2 0.37 $cmfb_at($name,${end}0) $y $xpin $y
         wire metal2 0.37 $cmfb_at($name,${end}1) $y $xpin $y
         via 2 $xpin $y
-        if {$net in {vcn vcp}} {
+        if {$net eq "vcn"} {
             wire metal3 0.4 $xpin $y $xpin [set $net]
         } else {
             wire metal3 0.4 $xpin $y $xpin 0.5
@@ -424,13 +431,12 @@ proc draw_cmfb {} {
     }
 
     # bias gates
-    foreach {y x1 x2} [list $ibias 23.0 49.0 $vcn 21.5 64.0 $vcp 31.0 47.0] {
+    foreach {y x1 x2} [list $ibias 23.0 49.0 $vcn 44.0 64.0 $vcf 21.5 $rise(vcf) $vcg 31.0 $rise(vcg)] {
         wire metal2 0.37 $x1 $y $x2 $y
     }
     via 2 23.0 $ibias
     wire metal3 0.4 23.0 0.5 23.0 $ibias
     via 2 44.0 $vcn
-    via 2 47.0 $vcp
 
     # diode-connected xmnd on vcn and xmbd on vcb
     foreach {name y} [list xmnd $vcn xmbd $vcb] {
@@ -468,14 +474,11 @@ proc draw_cmfb {} {
 
     # booster references right of xmpb, an nmos row on its own vss rail over the pmos
     # row's rail and a pmos row on its own vdd rail above it, partly under the supply trunks
-    # Every vertical of theirs is metal3 at one of these x, all left of the trunks.
-    array set rise {vrp 61.55 vcf 62.57 vrn 64.1 vcg 65.4 ibias 66.8}
     set nbottom [expr {$base(p1) + 0.9}]
     set widest [tcl::mathfunc::max {*}[lmap key {xmdf xmtf xmnf} {dict get $cmfb_size($key) w}]]
     set tie_ibias [expr {$nbottom + 1.26 + $widest + 0.6}]
     set tie_vcf [expr {$tie_ibias + $cmfb_pitch}]
     set pbottom [expr {$tie_vcf + 0.89}]
-    set vcg $track(p1,4)
     set first 61.7
     lassign [cmfb_row $first {xmdf xmnf xmtf}] x1 x2 x3 nright
     cmfb_mos xmdf nfet_01v8 $cmfb_size(xmdf) $x1 $nbottom $tie_vcf
@@ -499,7 +502,7 @@ proc draw_cmfb {} {
     wire metal2 0.37 $rise(vcf) $tie_vcf $cmfb_at(xmtf,g) $tie_vcf
     wire metal2 0.37 $rise(vcg) $vcg $cmfb_at(xmtg,g) $vcg
     foreach {net ys} [list ibias [list $ibias $tie_ibias] \
-        vcf [list $cmfb_at(xmdf,ly) $tie_vcf $cmfb_at(xmpf,ry)] \
+        vcf [list $vcf $cmfb_at(xmdf,ly) $tie_vcf $cmfb_at(xmpf,ry)] \
         vcg [list $cmfb_at(xmnf,ry) $cmfb_at(xmdg,ly) $vcg]] {
         foreach y $ys {via 2 $rise($net) $y}
         wire metal3 0.4 $rise($net) [lindex $ys 0] $rise($net) [lindex $ys end]
