@@ -389,6 +389,12 @@ proc draw_cmfb {} {
         cmfb_pin $net $xpin $ypin
     }
 
+    # p1 and p2 down to the lower edge as well, for the OTA's gate equaliser
+    foreach {net x from} [list p1 -2.0 $track(n1,3) p2 -3.0 $track(n2,1)] {
+        wire metal3 0.4 $x 0.5 $x $from
+        cmfb_pin $net $x 0.5 0.6
+    }
+
     # verticals of the booster references, all metal3 and left of the trunks
     # vcf reaches down to the reference cascodes' gates and vcg across to that of xmprc.
     array set rise {vrp 61.55 vcf 62.57 vrn 64.1 vcg 65.4 ibias 66.8}

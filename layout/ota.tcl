@@ -27,6 +27,8 @@ set ota_cmfb_tail_l 4.35
 set ota_cmfb_tail_nf 2
 set ota_pmos_reference_w 23.33
 set ota_pmos_reference_l 1
+set ota_equaliser_w 4
+set ota_equaliser_l 0.15
 
 # sink array rows from the top down, each as the net of its left half, the sinks in a half
 # and the reference fingers between the halves, each as {net drain ?x?}, with its drain
@@ -48,8 +50,8 @@ set ota_pair_pitch 1.4
 set ota_cascode_gap 1.0
 set ota_vss_strap 48
 set ota_top_pins {
-    vss -48 vrn -44 vrp -40 ibias -38 vbp -34 ibias -29 vdd -24 pa -9.1
-    pt 9.1 vdd 24 vbt 34 ibias 38 vrp 40 vrn 44 vss 48
+    vss -48 vrn -44 vrp -40 ibias -38 vbp -34 ibias -29 vdd -24 p1 -16 pa -9.1
+    pt 9.1 p2 16 vdd 24 vbt 34 ibias 38 vrp 40 vrn 44 vss 48
 }
 
 # boosters' distance from their cascodes, and the risers of their reference and bias gates
@@ -361,7 +363,7 @@ proc draw_ota {} {
     ota_tap n $tie_right [expr {$pair_bottom - 0.3}] [expr {$tie_right + 0.5}] [expr {$row1_top + 0.3}]
     ota_tap n $tie_left [expr {$pair_tap - 0.25}] $tie_right [expr {$pair_tap + 0.25}] 1
     paint_rect metal1 -26 [expr {$pair_tap - 0.25}] 26 [expr {$pair_tap + 0.25}]
-    paint_rect nwell [expr {$tie_left - 0.7}] [expr {$pair_bottom - 0.5}] [expr {$tie_right + 0.7}] [expr {$row1_top + 0.5}]
+    paint_rect nwell [expr {-$tie_right - 0.7}] [expr {$pair_bottom - 0.5}] [expr {$tie_right + 0.7}] [expr {$row1_top + 0.5}]
 
     # nmos cascodes under the pmos cascodes
     set ncascode_bottom [expr {$sink_tap + 1.25}]
@@ -434,6 +436,7 @@ proc draw_ota {} {
         lassign [lmap {net at} $ota_booster_risers {expr {$side * $at}}] vrn_x vbp_x vrp_x ibias_x
         set nmos [draw_booster n $n_name $side $outer $boost_y(n) 1 $x $vrn_x $vbp_x]
         set pmos [draw_booster p $p_name $side $outer $boost_y(p) -1 $x $vrp_x $ibias_x]
+        set gate_out($side) [dict get $nmos out]
 
         # outputs straight onto the cascodes' gate bars
         # A gate bar level with the booster's own devices is reached in metal2 across the gap
@@ -496,6 +499,38 @@ proc draw_ota {} {
         via_stack [expr {($far + $near) / 2.0}] $y 1 2 $span 0.5
         paint_rect metal2 [expr {$near + $side * 0.3}] $y [expr {$far - $side * 0.3}] $feeder_low
     }
+
+    # gate equaliser in the pair's well, xeq2 under xmb1b and xeq1 at its mirror image
+    # gn and gp come in on metal2 from the NMOS boosters' output tracks and turn down 18 um
+    # from the axis. The gates rise in metal4 to the p1 and p2 pins, and the two inner
+    # columns (geq) meet in metal1 below the pair's gate tracks.
+    set eq_top [expr {$row2_top - $ota_tail_cmfb_w / $ota_tail_cmfb_nf - 2.0}]
+    set eq_middle [expr {$eq_top - $ota_equaliser_w / 2.0}]
+    set geq_y [expr {($row2_bottom - 2.13 + $sink_tap + 0.25) / 2.0}]
+    set reach [expr {$ota_equaliser_l / 2.0 + 0.145}]
+    foreach side {-1 1} name {xeq1 xeq2} gate {p1 p2} {
+        set x [expr {$side * $tail_cmfb_x}]
+        lassign [ota_fet $name pfet $ota_equaliser_w $ota_equaliser_l 1 top $x $eq_top] w low high
+        set far [expr {$x + $side * $reach}]
+        set near [expr {$x - $side * $reach}]
+
+        set gate_x [dict get $pins $gate]
+        set y [expr {($low + $high) / 2.0}]
+        paint_rect metal1 $x $low $gate_x $high
+        via_stack $gate_x $y 1 4
+        paint_rect metal4 [expr {$gate_x - 0.3}] $y [expr {$gate_x + 0.3}] -1.5
+
+        lassign $gate_out($side) x_out y_out
+        set turn [expr {$side * 18.0}]
+        paint_rect metal2 $x_out [expr {$y_out - 0.15}] $turn [expr {$y_out + 0.15}]
+        paint_rect metal2 [expr {$turn - 0.15}] $eq_middle [expr {$turn + 0.15}] $y_out
+        paint_rect metal2 $turn [expr {$eq_middle - 0.15}] $far [expr {$eq_middle + 0.15}]
+        via 1 $far $eq_middle
+
+        paint_rect metal1 [expr {$near - 0.115}] $geq_y [expr {$near + 0.115}] [expr {$eq_top - $w + 0.1}]
+    }
+    paint_rect metal1 [expr {$reach - $tail_cmfb_x - 0.115}] [expr {$geq_y - 0.15}] \
+        [expr {$tail_cmfb_x - $reach + 0.115}] [expr {$geq_y + 0.15}]
 
     # sink array, sources to the tie beside their row, drains to the rail of their half
     set sinks 0
