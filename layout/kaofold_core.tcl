@@ -6,7 +6,7 @@ source [file join $layout_dir ota.tcl]
 source [file join $layout_dir cmfb.tcl]
 
 # nets between the two parts, a pair on one track row
-set crossing {vdd vss ibias vrn vrp vbp vbt ra rb rt pa pt ca cb {outp outn} p1 p2}
+set crossing {p1 p2 vdd vss ibias vrn vrp vbp vbt ra rb rt pa pt ca cb {outp outn}}
 set ports {vdd vss ibias outp outn xp xn cmi vcm vicm cmo p1 p1b p2 p2b sa}
 
 # inner nets that testbenches probe, named as on the schematic (xdut.xota.fn is xota_fn)
