@@ -457,9 +457,10 @@ held at 0.031%, on the schematic.
 Layout of the boosters
 ----------------------
 
-Failures met while the boosters and their references were drawn into the core, from
-``signoff run signoff/kaofold_core.toml --only drc,lvs`` and ``signoff extract
-signoff/kaofold_core.toml`` (tt).
+Failures met while the boosters and their references were drawn into the core, and while the
+core was redrawn at the revised booster sizes with the gate equaliser, from ``signoff run
+signoff/kaofold_core.toml --only drc,lvs`` and ``signoff extract signoff/kaofold_core.toml``
+(tt).
 
 .. list-table::
    :header-rows: 1
@@ -492,3 +493,18 @@ signoff/kaofold_core.toml`` (tt).
        and tail and over its n-well.
      - The sink rails went from 0.2 to 0.14 um and the sink drains from via stacks of 0.46 by
        0.5 um to single vias, which gives 101.3 and 102.1 fF.
+   * - LVS of the revised core: the gates of the CMFB's ``p1`` and ``p2`` switches on two nets
+       of their own, apart from the ports, once the equaliser took its clocks from the CMFB's
+       lower edge.
+     - The new lower pins of ``p1`` and ``p2`` were 0.4 um wide, so that they would fit 1 um
+       apart. The channel draws its via3 0.2 um narrower than the pin, and Magic writes no cut
+       for a via3 under 0.32 um.
+     - The two pins are 0.6 um wide, which leaves 0.4 um of metal3 between them.
+   * - ``p1`` 1.04 fF to ``outn`` and ``p2`` 0.73 fF to ``outp`` on the extracted revised core,
+       against 0.22 fF from ``p1`` to each output before, so every clock edge kicked the outputs
+       apart.
+     - The two clocks were last in the crossing list and took the top channel tracks, so the
+       vertical from each OTA pin rose past the outputs' track on its own side.
+     - ``p1`` and ``p2`` come first in the crossing list and take the lowest tracks. Each output
+       sees 0.22 fF of ``p1`` and 0.01 fF or less of ``p2``, and carries 1.4 fF more from its
+       longer channel vertical.
