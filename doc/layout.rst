@@ -15,12 +15,13 @@ The picture is drawn from the GDS by ``make picture`` (``layout/picture.py`` in 
 Arrangement
 -----------
 
-The core is 146.0 um by 229.4 um (33,494 um2, the ``kaofold_core.area_um2`` figure of
+The core is 146.0 um by 232.4 um (33,932 um2, the ``kaofold_core.area_um2`` figure of
 ``signoff run signoff/kaofold_core.toml``). The OTA part (``layout/ota.tcl``, with its boosters
 drawn by ``layout/boost.tcl``) lies below the channel and the CMFB and bias part
 (``layout/cmfb.tcl``) above it. Both are mirrored about one vertical axis, so that ``outp`` and
-``outn``, ``fn`` and ``fp``, and ``xp`` and ``xn`` carry equal wiring. The paint, via and
-placement helpers that both parts and the top level use are in ``layout/common.tcl``.
+``outn``, ``fn`` and ``fp``, ``gn`` and ``gp``, and ``xp`` and ``xn`` carry equal wiring. The
+paint, via and placement helpers that both parts and the top level use are in
+``layout/common.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -50,22 +51,27 @@ placement helpers that both parts and the top level use are in ``layout/common.t
        each load lies a ninth of the finger pitch (0.2 um) off the axis.
    * - Cascodes
      - Multi-finger devices beside the rows they serve, at the same distance from the axis on
-       both sides. The NMOS cascodes (``xm5``, ``xm6``) have four fingers of 39 um, with the
+       both sides. The NMOS cascodes (``xm5``, ``xm6``) have four fingers of 13 um, with the
        folding node on the two outer columns and the middle one. The PMOS cascodes (``xm7``,
        ``xm8``) are low-threshold devices with their gate contact at the bottom, facing their
        boosters.
    * - Boosters
      - Each booster is one row of its nine devices on the inner side of its cascode, 0.9 um
-       from it. The NMOS boosters (``xbn1``, ``xbn2``) lie level with the upper half of
-       the NMOS cascodes and are mirrored about the axis, and so are the PMOS boosters
-       (``xbp1``, ``xbp2``) below the load row, beside the lower end of the PMOS
-       cascodes. From the cascode inwards a row holds the pair, its tail, the diode of
-       the crossing mirror and the output device of one type, then the other output
-       device and the mirrors. The PMOS devices and their tie have an n-well of their
-       own.
+       from it. The NMOS boosters (``xbn1``, ``xbn2``) start level with the upper half of
+       the NMOS cascodes and reach 8.2 um above them, since their input pair is 8 um wide.
+       They are mirrored about the axis, and so are the PMOS boosters (``xbp1``, ``xbp2``)
+       below the load row, beside the lower end of the PMOS cascodes. From the cascode
+       inwards a row holds the pair, its tail, the diode of the crossing mirror and the
+       output device of one type, then the other output device and the mirrors. The PMOS
+       devices and their tie have an n-well of their own.
+   * - Gate equaliser
+     - ``xeq2`` 2 um below ``xmb1b`` and ``xeq1`` at its mirror image, 9.5 um from the axis
+       in the pair's n-well, between the NMOS boosters.
    * - CMFB
      - Pairs cross-coupled, averaging and level-shift capacitors of each side mirrored about
-       the axis. The loads are drawn in fingers of the same width as ``xmb1b``.
+       the axis. The loads are drawn in fingers of the same width as ``xmb1b``. The averaging
+       capacitors are placed by their outer edge and the level-shift capacitors by their inner
+       edge, where their wires land, so either can change size in ``cmfb_size`` alone.
    * - Divider
      - Eight equal res_high_po segments side by side, with a dummy at each end.
    * - Bias
@@ -93,14 +99,16 @@ rail, and those of a sink's source only towards its tie, because a full column o
 beside the gate and under the other rails loads the folding nodes. The sources of the pair and
 of the PMOS cascodes keep full columns, since their currents run along them.
 
-The NMOS cascodes' columns carry metal1 in four bands of 2.3 um (``ota_ncascode_band``, 6% of
-the finger), each with its own metal2 bar: the folding node's at the bottom and above the
-middle, the output's below the middle and at the top. Full columns put 15 fF between each
-folding node and its output and 112 fF on each folding node. A single band a net from the
-generator would reach the same capacitance, but it leaves the local interconnect alone to carry
-the source current over more than half of the finger. With the bands, the longest run of
-local interconnect without metal1 is 12 um, which costs the folding node an estimated 5 mV
-at the source side. The extraction carries no resistance, so this drop is not simulated.
+The NMOS cascodes' columns carry metal1 in four bands of 1.56 um (``ota_ncascode_band``, 12%
+of the finger), each with its own metal2 bar: the folding node's at the bottom and above the
+middle, the output's below the middle and at the top. In fingers of 39 um, full columns put
+15 fF between each folding node and its output and 112 fF on each folding node. A single band
+a net from the generator would reach the same capacitance, but it leaves the local
+interconnect alone to carry the source current over more than half of the finger. With the
+bands, the longest run of local interconnect without metal1 is 3.8 um in fingers of 13 um
+(12 um in fingers of 39 um, estimated to cost the folding node 5 mV at the source side). At
+three times the current per um of finger, the same estimate gives about 1.5 mV. The extraction
+carries no resistance, so this drop is not simulated.
 
 Each booster's gates face its cascode's sense point. The drains and sources rise in metal1
 to metal2 tracks beyond the row (``tail``, ``da``, ``db``, the crossing mirror's node and the
@@ -109,10 +117,13 @@ joined at their contacts, and a diode's gate rises in metal3 over its device to 
 The NMOS booster's sense gate contact lies level with the folding node's upper metal1 band on
 the cascode's inner source column, and a metal1 bar of 1.7 um joins the two, so the folding
 node gains no wire beyond that bar and the gate. The PMOS booster's sense gate meets its
-cascode's inner source column (``pn`` or ``pp``) the same way. Each output rises in metal3
-from its track over the outermost device straight onto the cascode's gate bar, 6 um on the
-NMOS side and 3 um on the PMOS side. The sense bar lies at the gate contacts and the output
-beyond the far side of the row, so the two never run side by side.
+cascode's inner source column (``pn`` or ``pp``) the same way. Each output runs in metal3
+from its track over the outermost device to the level of the cascode's gate bar. The PMOS
+booster's output falls 3 um to a via on the bar. The NMOS cascode's gate bar lies level with
+its booster's outer device, 6.9 um below the output's track, so that output crosses the
+0.9 um gap in metal2 to a via at the end of the bar, since metal1 there would meet the outer
+device's columns. The sense bar lies at the gate contacts and the output beyond the far side of
+the row or 4.6 um above the gate contacts, so the two never run side by side.
 
 The reference and bias gates run in metal2 beyond the gate contacts to metal4 risers at 38
 to 44 um from the axis (``ota_booster_risers``). ``vrn``, ``vrp`` and ``ibias`` rise to pins of
@@ -120,13 +131,26 @@ their own on the OTA part's edge, and ``vbp`` to the load gates' track. Every bo
 vss through a via stack from the vss strap 48 um from the axis, and vdd comes from the load
 row's tie down a metal3 feeder just inside the PMOS booster's inner end. In the bias part the
 references' verticals are metal3 at fixed x left of the vdd trunk at 69.5 um, and ``vrn`` and
-``vrp`` end in pins where theirs reach the lower edge.
+``vrp`` end in pins where theirs reach the lower edge. The vertical of ``vcf`` reaches down to
+the third gate track of the NMOS bias row, on which it gates the reference cascodes
+(``xmnrc``, ``xmnpc``, ``xmntc``), and ``vcg`` runs along the fifth track of the PMOS row to
+the gate of ``xmprc``.
+
+The gate equaliser's devices lie 9.5 um from the axis, each in one finger of 4 um with its gate
+contact at the top. ``gn`` and ``gp`` leave the NMOS boosters' output tracks, which run on in
+metal2 towards the axis and turn down 18 um from it, and reach the equaliser's outer columns,
+so each carries the same 50 um of metal2 beyond its booster. The inner columns (``geq``) meet
+in metal1 below the pair's lower gate tracks. ``p1`` and ``p2`` leave the CMFB's clock wiring
+at its lower edge (x = -2 and -3 um), cross the channel and come down metal4 risers 16 um from
+the axis to the gates.
 
 Nets that cross between the parts end in metal3 pins on the facing edges. In the channel each
 net runs down or up in metal3 from its pins to a metal4 track of its own. A net whose lower pin
 lies under another net's upper pin takes the lower track, so two verticals never meet, and the
-script stops with an error where no such order exists. Two pins of one net that lie closer than
-the metal3 spacing are joined along their track. Every port and the CMFB sense node (``sa``)
+script stops with an error where no such order exists. Otherwise the tracks follow the order of
+the crossing list, which starts with ``p1`` and ``p2``, so those two clocks take the lowest
+tracks and cross no output's vertical. Two pins of one net that lie closer than the metal3
+spacing are joined along their track. Every port and the CMFB sense node (``sa``)
 are labelled on metal in the top cell. The sense node is a net of the core, so the testbenches
 reach it by the same name on the schematic and on the extracted layout. ``vrn`` and ``vrp`` are
 nets of the core too, labelled on their channel tracks. The OTA's ``fn``, ``fp``, ``pn``,
@@ -160,8 +184,9 @@ following still need an edit when sizes change:
      - The x of the pins on the OTA part's edge and of the boosters' risers. The cascodes
        (``xm5`` to ``xm8``) and the output pins lie ``ota_cascode_gap`` beyond the load row and
        move out as the load row or ``xm7``, ``xm8`` grow, but the supply, bias and reference
-       pins and the risers stay where they are listed. The script stops with an error where a
-       listed pin overlaps one placed where its net rises.
+       pins and the risers stay where they are listed. The equaliser's gates rise at the x of
+       the ``p1`` and ``p2`` pins. The script stops with an error where a listed pin overlaps
+       one placed where its net rises.
    * - ``boost_devices``
      - The boosters' devices in row order with their terminals. The rows' length, tracks and
        ties follow from them. Each tie must still cross the vss strap (``ota_vss_strap``) by
@@ -169,6 +194,11 @@ following still need an edit when sizes change:
        inner end towards the risers and the vdd feeder.
    * - Pair rails in ``draw_ota``
      - The rails' heights and the drains' metal1 cover assume fingers of 30 um.
+   * - Equaliser in ``draw_ota``
+     - The devices hang 2 um below ``xmb1b`` and the ``geq`` bar runs midway between the
+       pair's lower gate tracks and the first sink tie. ``gn`` and ``gp`` turn down at 18 um
+       from the axis, clear of the ``cmi`` riser and the supply straps. A wider equaliser or a
+       longer ``xmb1b`` must still leave the devices above the pair's lower gate tracks.
    * - ``draw_cmfb``
      - The bias devices and their pins and gate tracks are placed at fixed x (``xmnrc`` to
        ``xmpb`` from 21.5 to 64 um), sized for today's devices. A wider bias device, or an extra
@@ -195,11 +225,11 @@ prints the count of violations as ``violations``. The row ``antenna`` holds it t
 missing GDS or log, a check that did not finish, a report line that cannot be read, or a count
 that disagrees with Magic's feedback areas fails the bench without a figure.
 
-The core with its boosters was checked by one whole ``signoff run
-signoff/kaofold_core.toml`` (SIGNOFF PASS), whose figures are in the first five rows. The last
-two rows come from single ``signoff sim`` runs of the stage's testbenches on the extracted core
-and, with ``--schematic``, on the schematic. The other testbenches of ``signoff/kaofold.toml``
-were not rerun on this core.
+The core at the revised booster sizes was checked by one whole ``signoff run
+signoff/kaofold_core.toml`` (SIGNOFF PASS), whose figures are in the first five rows. The
+other rows come from single ``signoff sim`` runs of the stage's testbenches on the extracted
+core and, with ``--schematic``, on the schematic. The other testbenches of
+``signoff/kaofold.toml`` were not rerun on this core.
 
 .. list-table::
    :header-rows: 1
@@ -220,19 +250,31 @@ were not rerun on this core.
      - fails LVS
      - ``signoff run signoff/kaofold_core.toml``
    * - OTA DC gain, extracted core
-     - 91.13 dB at tt, 88.43 dB at ss_hot, 87.17 dB at worst (ff_hot_1v62) over the seven
+     - 94.31 dB at tt, 91.06 dB at ss_hot, 88.88 dB at worst (ff_hot_1v62) over the seven
        corners (66 dB min)
      - ``signoff run signoff/kaofold_core.toml``
-   * - Offset sigma of 30 samples
-     - 2.28 mV at tt on the extracted core and 2.64 mV on the schematic (1.5 mV max), both
-       missed. It was 0.84 mV before the boosters, so the miss belongs to the boosted
-       schematic, not to the drawing.
+   * - Offset sigma
+     - 1.59 mV at tt on the extracted core (missed) and 1.28 mV on the schematic (1.5 mV
+       max), 30 samples. With 100 samples the two gave 1.51 and 1.20 mV at seed 1 and 1.47
+       and 1.54 mV at seed 2, so the draws, not the drawing, set the difference.
      - ``signoff sim signoff/kaofold.toml offset --corner tt``, with and without
-       ``--schematic``
+       ``--schematic``, and with ``--samples 100`` and ``--seed 2``
    * - Loop unity-gain frequency, amplify phase
-     - 40.13 MHz at ss_hot on the extracted core and 42.53 MHz on the schematic (40 MHz min)
+     - 42.45 MHz at ss_hot on the extracted core and 47.17 MHz on the schematic (40 MHz min)
      - ``signoff sim signoff/kaofold.toml loop --corner ss_hot``, with and without
        ``--schematic``
+   * - Booster loops' phase margin, worst
+     - 61.4 degrees at tt and 60.7 at ss_hot on the extracted core (PMOS booster at rest),
+       61.9 and 62.4 degrees on the schematic (NMOS booster at rest), 60 degrees min
+     - ``signoff sim signoff/kaofold.toml boost_loop --corner tt`` and ``--corner ss_hot``,
+       with and without ``--schematic``
+
+On the extracted core the post step of ``boost_loop`` stops without a figure, because the
+extracted netlist writes the sensed nodes' columns as ``v(xdut.xota_fn)`` and so on, where the
+measure looks for ``v(xdut.xota.fn)``. The extracted figures above come from the measure's own
+``boost_loop_bench`` read with those column names. On the extracted core the PMOS boosters'
+loops cross over at 45.5 MHz at tt against 53.5 MHz on the schematic and lose 10 degrees.
+``pn`` and ``pp``, which those loops sense, carry the load row's 182 fF of wiring.
 
 Wiring capacitance
 ------------------
@@ -249,9 +291,11 @@ The core was first drawn with the sinks in one row of 79 fingers, 410 um long, a
 facing fingers and the drains' partial metal1 were drawn to hold each folding node to at most
 103 fF, half of that. The output-range column is the folded array redrawn at the output-range
 sizes (NMOS cascodes of 156/0.5 in four fingers, 18 loads a side, seven fingers in ``xmb1b``)
-with the NMOS cascodes' banded metal1, and the last one is the core with its boosters. Every
-column of extracted figures comes from ``signoff extract signoff/kaofold_core.toml`` (tt), on
-the single row, on the folded array, on the redrawn array and on the core with boosters.
+with the NMOS cascodes' banded metal1, the next one is the core with its boosters, and the last
+one the core redrawn at the revised booster sizes, with NMOS cascodes of 52/0.5 and the gate
+equaliser. Every column of extracted figures comes from ``signoff extract
+signoff/kaofold_core.toml`` (tt), on the single row, on the folded array, on the redrawn array,
+on the core with boosters and on the revised core.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +306,7 @@ the single row, on the folded array, on the redrawn array and on the core with b
      - Folded array (fF)
      - Output-range sizes (fF)
      - Boosters (fF)
+     - Revised (fF)
      - Main parts on the folded array
    * - ``outp``, ``outn``
      - 20
@@ -269,6 +314,7 @@ the single row, on the folded array, on the redrawn array and on the core with b
      - 67.4, 64.1
      - 72.0, 68.7
      - 72.1, 68.4
+     - 65.1, 61.3
      - cascode drains' wiring, the CMFB's output-side connections, the channel
    * - ``fn``, ``fp``
      - 5
@@ -276,6 +322,7 @@ the single row, on the folded array, on the redrawn array and on the core with b
      - 100.5, 101.3
      - 101.6, 102.5
      - 101.3, 102.1
+     - 91.0, 91.8
      - the pair's drain columns beside their sources (25 fF to the tail), the sink rails over
        the sink gates (21 fF to ``ibias``), the substrate (19 fF)
    * - ``tail``
@@ -284,6 +331,7 @@ the single row, on the folded array, on the redrawn array and on the core with b
      - 365.6
      - 371.4
      - 374.0
+     - 375.4
      - 20 fixed tail fingers in the load row, to vdd
    * - ``pn``, ``pp``
      - 5
@@ -291,6 +339,7 @@ the single row, on the folded array, on the redrawn array and on the core with b
      - 186.7, 186.5
      - 180.7, 180.4
      - 182.0, 181.8
+     - 182.4, 182.2
      - the load fingers spread over the load row (19 a side, 18 at the output-range sizes)
    * - ``xp``, ``xn``
      - 20
@@ -298,6 +347,7 @@ the single row, on the folded array, on the redrawn array and on the core with b
      - 36.6, 36.7
      - 36.6, 37.0
      - 36.6, 36.9
+     - 37.0, 37.3
      - gate risers and tracks of the pair, which now also cross the sink array to the pins
    * - ``sa``
      - 5
@@ -305,6 +355,7 @@ the single row, on the folded array, on the redrawn array and on the core with b
      - 33.1
      - 33.6
      - 33.6
+     - 30.9
      - sense-side gates, 7 fF to each output in parallel with the averaging capacitors
 
 The folding nodes carried the largest new load of the single row. The loop's unity-gain
@@ -327,26 +378,55 @@ folding node, and single vias on the sink drains in place of stacks of 0.46 by 0
 0.57 fF, so ``fn`` and ``fp`` carry 101.3 and 102.1 fF, 0.9 fF under 103 fF at the worse one.
 The outputs keep their wiring, because each cascode gate's bar was there before as ``vcn`` or
 ``vcp``. ``pn`` and ``pp`` carry 1.3 fF more, from the PMOS boosters' sense gates, and the tail
-2.6 fF more, where the boosters' risers cross the load row's tail rail. The new nets carry:
+2.6 fF more, where the boosters' risers cross the load row's tail rail. The nets that the
+boosters and the equaliser brought carry:
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Boosters (fF)
-     - Main parts
+     - Revised (fF)
+     - Main parts on the revised core
    * - ``gn``, ``gp``
      - 16.2, 16.2
-     - the NMOS cascode's gate beside its columns, 5.1 fF to the output and 5.0 fF to the
-       folding node, as ``vcn`` had
+     - 17.2, 17.3
+     - the NMOS cascode's gate beside its columns (2.2 fF to the output and 2.1 fF to the
+       folding node), and the route to the equaliser over the substrate and the pair's well
    * - ``hn``, ``hp``
      - 18.7, 18.8
+     - 18.8, 18.8
      - the PMOS cascode's gate beside its columns, 7.1 fF to the output and 5.9 fF to ``pn``
        or ``pp``, as ``vcp`` had
    * - ``vrn``, ``vrp``
      - 54.3, 48.6
-     - the metal4 risers down to the boosters, the channel and the references' wiring in the
-       bias part
+     - 60.4, 48.9
+     - the metal4 risers down to the boosters (``vrn`` 16.8 fF to ``vbp`` beside it), the
+       channel and the references' wiring in the bias part
+   * - ``geq``
+     -
+     - 6.1
+     - the bar below the pair and the inner columns, 0.7 fF to each of ``gn`` and ``gp``
+   * - ``p1``, ``p2``
+     -
+     - 38.2, 37.6
+     - the CMFB's clock wiring and the leads down to its lower edge, side by side (9.5 fF
+       between the two), the channel and the risers to the equaliser
 
-At ss_hot the loop's unity-gain frequency loses 2.4 MHz to the wiring of the core with
-boosters (see Checks), where the core without them lost 2.2 MHz.
+At ss_hot the loop's unity-gain frequency lost 2.4 MHz to the wiring of the core with
+boosters (40.13 MHz on the extracted core against 42.53 MHz on the schematic), where the core
+without them lost 2.2 MHz.
+
+On the revised core the NMOS cascodes' columns are a third as long, which takes 4.3 fF to the
+output, 2.9 fF to the gate and 3.4 fF to the substrate off each folding node, so ``fn`` and
+``fp`` carry 91.0 and 91.8 fF, 11.2 fF under 103 fF at the worse one. The outputs lose the same
+4.3 and 3.0 fF to the folding node and the gate and 1.2 fF to ``sa``, from the smaller
+averaging capacitors, and gain 1.4 fF to the substrate, since ``p1`` and ``p2`` take the two
+lowest channel tracks and lengthen the outputs' channel verticals. Those two clocks were first
+drawn on the top tracks, where each crossed one output's vertical (Design failures, Layout of
+the boosters). ``gn`` and ``gp`` lose their coupling to the narrower cascode and gain the
+equaliser's wiring, 1.0 fF net. ``vrn`` carries 6.0 fF more, because the NMOS boosters'
+reference track moved 17.2 um down with the booster and its riser now runs that much longer
+beside that of ``vbp``. The revised core's loop loses 4.7 MHz at ss_hot to its wiring (see
+Checks), although its outputs and folding nodes carry less than before. The cause was not
+separated.
