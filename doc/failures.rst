@@ -534,3 +534,58 @@ the length of ``xmtf``.
        cascode's drain-source voltage shrinks as ``vrn`` rises.
      - ``xmtf`` at 4.8 um and the cascodes at 52 um: 5.6 MHz at the end of the range,
        134 ns at ss_hot and 0.020% at tt.
+
+Layout of the boosters
+----------------------
+
+Failures met while the boosters and their references were drawn into the core, and while the
+core was redrawn at the revised booster sizes with the gate equaliser, from ``signoff run
+signoff/kaofold_core.toml --only drc,lvs`` and ``signoff extract signoff/kaofold_core.toml``
+(tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Failure
+     - Cause
+     - Fix
+   * - DRC of the core: tap contacts and local interconnect outside the ties of the right-hand
+       boosters and of the PMOS boosters (KLayout li.5 and m1.4, Magic licon.7 and
+       diff/tap.10).
+     - A booster is drawn outwards from the axis and in the direction of its row, so its ties'
+       corners reached the tap helper in reverse order there, and the helper insets the
+       contacts from the first corner.
+     - The tap helper orders the corners it is given.
+   * - LVS of the core: the gates of the three diodes in each booster open, and DRC found
+       metal2 0.035 um apart at each of them (KLayout m2.2).
+     - A diode's gate rises in metal3 at the middle of its device, 0.4 um beyond its drain
+       column, where each drain track ended.
+     - Each drain track reaches over the rises of its diodes.
+   * - DRC of the core: diffusion, contact and local interconnect spacing between the guard
+       rings of the booster references (KLayout difftap.3, licon.2 and li.3), and the CMFB part
+       0.15 um wider than its supply pins.
+     - The references were spaced by the generator's box, but each guard ring reaches 0.3 um
+       beyond it.
+     - The references are placed in rows with their rings 0.3 um apart.
+   * - ``fn`` and ``fp`` at 102.4 and 103.3 fF on the extracted core against 103 fF, once the
+       NMOS boosters sensed them.
+     - Each sense gate and its metal1 bar add 0.77 fF, mostly beside the booster's own drain
+       and tail and over its n-well.
+     - The sink rails went from 0.2 to 0.14 um and the sink drains from via stacks of 0.46 by
+       0.5 um to single vias, which gives 101.3 and 102.1 fF.
+   * - LVS of the revised core: the gates of the CMFB's ``p1`` and ``p2`` switches on two nets
+       of their own, apart from the ports, once the equaliser took its clocks from the CMFB's
+       lower edge.
+     - The new lower pins of ``p1`` and ``p2`` were 0.4 um wide, so that they would fit 1 um
+       apart. The channel draws its via3 0.2 um narrower than the pin, and Magic writes no cut
+       for a via3 under 0.32 um.
+     - The two pins are 0.6 um wide, which leaves 0.4 um of metal3 between them.
+   * - ``p1`` 1.04 fF to ``outn`` and ``p2`` 0.73 fF to ``outp`` on the extracted revised core,
+       against 0.22 fF from ``p1`` to each output before, so every clock edge kicked the outputs
+       apart.
+     - The two clocks were last in the crossing list and took the top channel tracks, so the
+       vertical from each OTA pin rose past the outputs' track on its own side.
+     - ``p1`` and ``p2`` come first in the crossing list and take the lowest tracks. Each output
+       sees 0.22 fF of ``p1`` and 0.01 fF or less of ``p2``, and carries 1.4 fF more from its
+       longer channel vertical.
