@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -398,14 +399,24 @@ BOOSTERS = {"nmos": ("v(xdut.vrn)", "v(xdut.xota.fn)", "v(xdut.xota.fn)"),
             "pmos": ("v(xdut.vrp)", "v(xdut.xota.pn)", "v(xdut.xota.pp)")}
 
 
+def extracted_column(table, name):
+    """A column by its schematic name, or by the name that the extracted core gives the same
+    net, whose label joins the instance and the net with an underscore (v(xdut.xota_fn))."""
+    flat = re.sub(r"\.(\w+)\)$", r"_\1)", name)
+    found = [column for column in (name, flat) if column in table]
+    if len(found) != 1:
+        raise MeasureError(f"no single column {name} or {flat}")
+    return table[found[0]]
+
+
 def boost_loop_bench(directory):
     """Each stack's booster loop at rest and at the end of the output range, the worst margin
     as pm_deg."""
     results = {}
     for stack, (reference, rest, end) in BOOSTERS.items():
         for state, sensed in (("rest", rest), ("end", end)):
-            table = read_table(os.path.join(directory, f"boost_{stack}_{state}.txt"), [reference, sensed])
-            gain = reference_loop_gain(table[reference], table[sensed])
+            table = read_table(os.path.join(directory, f"boost_{stack}_{state}.txt"), [reference])
+            gain = reference_loop_gain(table[reference], extracted_column(table, sensed))
             ugf, margin = crossover(table["frequency"], gain)
             results[f"ugf_{stack}_{state}_mhz"] = ugf / 1e6
             results[f"pm_{stack}_{state}_deg"] = margin

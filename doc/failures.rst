@@ -534,6 +534,15 @@ the length of ``xmtf``.
        cascode's drain-source voltage shrinks as ``vrn`` rises.
      - ``xmtf`` at 4.8 um and the cascodes at 52 um: 5.6 MHz at the end of the range,
        134 ns at ss_hot and 0.020% at tt.
+   * - ``offset`` of the extracted core at tt: 1.59 mV sigma over 30 samples, against 1.5 mV.
+       Over 100 samples of the schematic, 1.20 and 1.54 mV with two seeds (0.98 and 1.06 mV
+       without boosters).
+     - The nmos boosters still move the folding nodes 14 mV sigma apart, and with the sinks
+       about 50 mV above saturation at tt the draws in the tails reached far.
+     - Part of the reference branch's current comes from a pfet gated at ground (``xmpg``),
+       so ``vrn`` rises with the supply. The folding nodes sit at 0.36 V at tt instead of
+       0.30 V and at 0.35 V at ss_hot: 1.18 and 1.24 mV over 100 samples, and a full-scale
+       memory of 0.0008% at tt.
 
 Layout of the boosters
 ----------------------

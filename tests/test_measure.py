@@ -523,7 +523,7 @@ def test_stage_bench_garbled_tables(tmp_path, monkeypatch):
 
 # booster loops, from the closed-loop response to the reference
 
-def write_booster_tables(directory, loops, points=401):
+def write_booster_tables(directory, loops, points=401, flat=False):
     frequency = np.logspace(4, 9.3, points)
     for (stack, state), (gain, first, second) in loops.items():
         loop = two_pole(frequency, gain, first, second)
@@ -531,6 +531,8 @@ def write_booster_tables(directory, loops, points=401):
         sensed = reference * loop / (1 + loop)
         reference_name, rest, end = measure.BOOSTERS[stack]
         sensed_name = rest if state == "rest" else end
+        if flat:
+            sensed_name = sensed_name.replace("xota.", "xota_")
         columns = [frequency, reference.real, reference.imag, sensed.real, sensed.imag]
         header = f"frequency {reference_name} {reference_name} {sensed_name} {sensed_name}"
         np.savetxt(os.path.join(directory, f"boost_{stack}_{state}.txt"), np.column_stack(columns),
@@ -584,3 +586,19 @@ def test_boost_loop_bench_missing_table(tmp_path):
     os.remove(os.path.join(tmp_path, "boost_pmos_end.txt"))
     with pytest.raises(MeasureError, match="no such table"):
         measure.boost_loop_bench(str(tmp_path))
+
+
+def test_boost_loop_bench_extracted_names(tmp_path):
+    write_booster_tables(tmp_path, BOOSTER_LOOPS, flat=True)
+    results = measure.boost_loop_bench(str(tmp_path))
+    ugf, margin = exact_crossover(*BOOSTER_LOOPS["nmos", "end"])
+    assert results["pm_nmos_end_deg"] == pytest.approx(margin, abs=0.5)
+    assert results["ugf_nmos_end_mhz"] == pytest.approx(ugf / 1e6, rel=0.01)
+
+
+def test_extracted_column_refuses_both_names():
+    table = {"v(xdut.xota.fn)": np.ones(3), "v(xdut.xota_fn)": np.zeros(3)}
+    with pytest.raises(MeasureError, match="no single column"):
+        measure.extracted_column(table, "v(xdut.xota.fn)")
+    with pytest.raises(MeasureError, match="no single column"):
+        measure.extracted_column({"v(xdut.vrn)": np.ones(3)}, "v(xdut.xota.fn)")
