@@ -9,7 +9,7 @@ CORNER ?= tt
 CORNERS ?= tt,ss_hot
 JOBS ?= 3
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
-BENCHES := stage ota_ac loop cmloop offset startup noise phases switch_ron model model_gain
+BENCHES := stage ota_ac loop cmloop boost_loop currents offset startup noise phases switch_ron model model_gain
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -18,7 +18,7 @@ RUN_LABEL ?= $(RUN)
 PLOTS ?=
 
 .PHONY: all sizing check test signoff layout picture plots venv cmfb-range crossings rtl \
-  clkgen-sim clkgen-flow convergence $(BENCHES)
+  clkgen-sim clkgen-flow convergence shorted-step $(BENCHES)
 
 all: check
 
@@ -90,6 +90,10 @@ cmfb-range: $(ENVIRONMENT)
 	cd build/cmfb_range && ngspice -b ../../benches/cmfb_range.sp > ngspice.log 2>&1 \
 	  || { tail -n 20 ngspice.log; exit 1; }
 	$(PYTHON) benches/cmfb_range.py build/cmfb_range
+
+# a 1 V result from the shorted output at tt, outside CI
+shorted-step: $(ENVIRONMENT) build/layout/kaofold_core.gds
+	signoff sim benches/shorted_step.toml shorted_step --corner tt
 
 # outside CI, which runs every configuration under signoff/
 crossings: build/layout/kaofold_core.gds

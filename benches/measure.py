@@ -439,12 +439,34 @@ def stage_bench(directory):
     return results
 
 
+def shorted_step_figures(table, result=1.0, settle_share=0.00025, tolerance=0.05):
+    """Settling of the last result, which starts from the shorted output, to settle_share of
+    its nominal size, from the falling clk edge."""
+    time = table["time"]
+    vdd = float(np.mean(table["v(vdd)"][time > time[-1] / 2]))
+    periods = stage_periods(table, vdd)
+    if len(periods) < 2:
+        raise MeasureError(f"{len(periods)} amplify phases, 2 needed")
+    start, end = periods[-1]
+    out = table["v(outp)"] - table["v(outn)"]
+    final = sample(time, out, end)
+    if abs(final - result) > tolerance * result:
+        raise MeasureError(f"the last result is {final:.3f} V, not about {result:g} V")
+    return {"result_v": final,
+            "t_settle_ns": settle_time(time, out, start, end, settle_share * result) * 1e9}
+
+
+def shorted_step_bench(directory):
+    return shorted_step_figures(read_table(os.path.join(directory, "shorted_step.txt"),
+                                           ["v(clk)", "v(vdd)", "v(outp)", "v(outn)"]))
+
+
 def startup_bench(directory):
     table = read_table(os.path.join(directory, "startup.txt"), STAGE_COLUMNS)
     return {"t_start_us": startup_time(table) * 1e6}
 
 
-BENCHES = {"loop": loop_bench, "boost_loop": boost_loop_bench, "cmloop": cmloop_bench, "stage": stage_bench, "startup": startup_bench}
+BENCHES = {"loop": loop_bench, "boost_loop": boost_loop_bench, "cmloop": cmloop_bench, "stage": stage_bench, "shorted_step": shorted_step_bench, "startup": startup_bench}
 
 
 def main(arguments):

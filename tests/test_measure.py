@@ -602,3 +602,30 @@ def test_extracted_column_refuses_both_names():
         measure.extracted_column(table, "v(xdut.xota.fn)")
     with pytest.raises(MeasureError, match="no single column"):
         measure.extracted_column({"v(xdut.vrn)": np.ones(3)}, "v(xdut.xota.fn)")
+
+
+# a result from the shorted output
+
+def shorted_table(tau, result=1.0, vdd=1.8, periods=3):
+    time = np.arange(0, periods * 400e-9 + 20e-9, 0.05e-9)
+    phase = np.mod(time - 10e-9, 400e-9)
+    clk = np.where(phase < 200e-9, vdd, 0.0)
+    amplify = phase >= 200e-9
+    since = np.clip(phase - 200e-9, 0, None)
+    out = np.where(amplify, result * (1 - np.exp(-since / tau)), 0.0)
+    return {"time": time, "v(clk)": clk, "v(vdd)": np.full(time.size, vdd),
+            "v(outp)": 0.9 + out / 2, "v(outn)": 0.9 - out / 2}
+
+
+@pytest.mark.parametrize("tau", [3e-9, 6e-9])
+def test_shorted_step_known_settling(tau):
+    results = measure.shorted_step_figures(shorted_table(tau))
+    assert results["result_v"] == pytest.approx(1.0, rel=1e-3)
+    assert results["t_settle_ns"] == pytest.approx(tau * np.log(1 / 0.00025) * 1e9, rel=0.01)
+
+
+def test_shorted_step_wrong_result_and_missing_table(tmp_path):
+    with pytest.raises(MeasureError, match="not about 1 V"):
+        measure.shorted_step_figures(shorted_table(3e-9, result=0.5))
+    with pytest.raises(MeasureError, match="no such table"):
+        measure.shorted_step_bench(str(tmp_path))
