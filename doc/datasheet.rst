@@ -107,8 +107,38 @@ capacitor leaves the outputs, the outputs are shorted together and the amplifier
 tied to ``vicm``, so every amplify phase starts from zero differential output and no part of
 the last result is carried into the next. In phase 2 the sampling capacitor's charge moves
 onto the freshly reset feedback capacitor, so ``outp - outn = 2 (inp - inn)`` at the end of
-the phase. The converter samples the output at the rising ``clk`` edge. A 0.75 pF hold load a
+the phase. The converter samples the output at the rising ``clk`` edge. A 1.68 pF hold load a
 side is switched onto the outputs in phase 1, when the converter's array leaves them.
+
+The amplify phase moves the output from zero by at most one result (0.8 V differential at
+full scale), while the settling rows hold it to 0.025% of the change between results, which
+is the error that the converter sees. A 1 V result from the shorted output is given under
+Performance.
+
+Each cascode of the OTA has a gain booster of its own. The NMOS boosters hold the folding
+nodes ``fn`` and ``fp`` at ``vrn``, and the PMOS boosters hold the loads' drains ``pn`` and
+``pp`` at ``vrp``. Both references are branches of the bias generator built like the devices
+below the sensed nodes: a triode device gated a diode above its drain, which tracks the sinks'
+(or the loads') saturation voltage over process and temperature. Part of ``vrn``'s current
+rises with the supply, so the folding nodes sit about 60 mV higher at 1.8 V than at 1.62 V,
+where an output of 0.41 V leaves the NMOS cascode 40 to 60 mV. In both gaps two series pfets
+short the two NMOS cascode gates, so that every amplify phase starts with them at their mean
+and no booster carries the last result into the next one.
+
+.. list-table:: Gain boosters
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Booster
+     - Senses, drives
+     - Circuit
+   * - ``xbn1``, ``xbn2``
+     - ``fn``, ``fp``; ``gn``, ``gp``
+     - Low-threshold pfet pair, 1:1 nfet and low-threshold pfet mirrors of 2 um2, about 7.5 uA
+   * - ``xbp1``, ``xbp2``
+     - ``pn``, ``pp``; ``hn``, ``hp``
+     - nfet pair, low-threshold pfet loads, output ratio of two, about 6 uA
+
 
 .. list-table:: Clock phases at tt
    :header-rows: 1

@@ -426,7 +426,8 @@ CMFB range at ss_cold
 with the outputs driven from sources, and the sense node at the level that the refresh
 leaves it. The pairs run below threshold by design (gm/ID near 20). Every pair and tail
 device has its drain-source voltage above its saturation voltage over the whole range. The
-figures are from the schematic as it stands, after the output-range rebudget.
+figures are from the schematic as it stands, with the boosters and their references, whose
+branches leave ``rn`` and ``vcb`` as they were.
 
 .. list-table::
    :header-rows: 1
@@ -436,15 +437,15 @@ figures are from the schematic as it stands, after the output-range rebudget.
      - Smallest pair margin (vds - vdsat)
      - Smallest tail margin (vds - vdsat)
    * - 0.41 to 1.21 V per side, common mode VDD/2
-     - 0.988 V
-     - 148 mV
-     - 38.5 mV
+     - 0.989 V
+     - 146.9 mV
+     - 38.7 mV
    * - common mode VDD/2 - 100 mV
-     - 0.888 V
-     - 119.6 mV
-     - 16.4 mV
+     - 0.889 V
+     - 118.4 mV
+     - 16.6 mV
    * - common mode VDD/2 + 100 mV
-     - 1.088 V
-     - 35.5 mV
-     - 97.0 mV
+     - 1.089 V
+     - 34.3 mV
+     - 97.1 mV
 

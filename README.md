@@ -7,6 +7,10 @@ PMOS-input folded-cascode OTA whose tail is trimmed by a switched-capacitor comm
 feedback of two NMOS pairs. Its devices were first sized by the inversion-coefficient
 procedure of "Fully differential folded cascode OTA: Procedural sizing", ported to
 nfet_01v8 and pfet_01v8 with EKV parameters fitted to the PDK's models (`sizing/`).
+Each of the OTA's four cascodes has a gain booster, after Bult and Geelen ("A fast-settling
+CMOS op amp for SC circuits with 90-dB DC gain"), which holds the cascode's source at a
+reference that tracks the devices below it. The OTA's gain then holds over the whole output
+range at 1.62 V and 85 C, where a plain cascode leaves saturation.
 
 Each output is held through the sample phase by one of two feedback capacitors, which take
 turns from one period to the next, so consecutive results of +0.5 V and -0.5 V differential
