@@ -78,7 +78,8 @@ paint, via and placement helpers that both parts and the top level use are in
      - Beside the CMFB, with the vcb decoupling capacitor on the other side. The booster
        references lie right of ``xmpb``, partly under the supply trunks: an NMOS row
        (``xmdf``, ``xmnf``, ``xmtf``) on a vss rail of its own just above the PMOS row's rail,
-       and a PMOS row (``xmpf``, ``xmdg``, ``xmtg``) on a vdd rail of its own above it.
+       and a PMOS row (``xmpf``, ``xmdg``, ``xmtg``, ``xmpg``) on a vdd rail of its own above
+       it.
 
 Every dummy has its gate, source and drain (or both ends) on one rail, so LVS drops it. The
 end dummies of the sink array stand 0.6 um further off than the sinks' pitch, since the
@@ -134,7 +135,10 @@ references' verticals are metal3 at fixed x left of the vdd trunk at 69.5 um, an
 ``vrp`` end in pins where theirs reach the lower edge. The vertical of ``vcf`` reaches down to
 the third gate track of the NMOS bias row, on which it gates the reference cascodes
 (``xmnrc``, ``xmnpc``, ``xmntc``), and ``vcg`` runs along the fifth track of the PMOS row to
-the gate of ``xmprc``.
+the gate of ``xmprc``. ``xmpg`` stands at the right end of the PMOS reference row, because
+left of ``xmdg`` its drain would lie under that device's metal2 bars. Its drain falls in metal2
+to the ``vcf`` track between the two reference rows, and its gate rises to a metal2 jumper
+above the row that ends on the vss trunk.
 
 The gate equaliser's devices lie 9.5 um from the axis, each in one finger of 4 um with its gate
 contact at the top. ``gn`` and ``gp`` leave the NMOS boosters' output tracks, which run on in
@@ -206,7 +210,10 @@ following still need an edit when sizes change:
        each row of the CMFB part is as tall as its widest finger (today the 8.67 um of
        ``xmnrc``, ``xmnpc`` and ``xmntc``). The booster references are placed in a row from
        61.7 um, with their verticals at the x listed in ``rise``, which must stay left of the
-       vdd trunk and clear of the drain verticals of ``xmt`` and ``xmpb``.
+       vdd trunk and clear of the drain verticals of ``xmt`` and ``xmpb``. Each reference row
+       is as tall as its widest device. The drain of ``xmpg`` must lie over the ``vcf`` track,
+       which ends at the gate of ``xmtf``, and the script stops with an error where it does
+       not.
    * - ``ota_ncascode_band``
      - The metal1 bands of the NMOS cascodes, in percent of the finger width. The bars at
        the bottom and the top need a band of at least 1.5 um.
@@ -225,10 +232,12 @@ prints the count of violations as ``violations``. The row ``antenna`` holds it t
 missing GDS or log, a check that did not finish, a report line that cannot be read, or a count
 that disagrees with Magic's feedback areas fails the bench without a figure.
 
-The core at the revised booster sizes was checked by one whole ``signoff run
-signoff/kaofold_core.toml`` (SIGNOFF PASS), whose figures are in the first five rows. The
-other rows come from single ``signoff sim`` runs of the stage's testbenches on the extracted
-core and, with ``--schematic``, on the schematic. The other testbenches of
+The core with the current NMOS booster reference (``xmpf`` of 1.2/1, ``xmpg`` of 0.42/5 and
+``xmtf`` of 0.42/4) was checked by one whole ``signoff run signoff/kaofold_core.toml`` (SIGNOFF
+PASS), whose figures are in the first five rows. The other rows come from single ``signoff
+sim`` runs of the stage's testbenches on the extracted core and, with ``--schematic``, on the
+schematic. Those runs were made on the revised core before ``xmpg`` was added and ``xmpf`` and
+``xmtf`` were resized, and they were not repeated. The other testbenches of
 ``signoff/kaofold.toml`` were not rerun on this core.
 
 .. list-table::
@@ -250,7 +259,7 @@ core and, with ``--schematic``, on the schematic. The other testbenches of
      - fails LVS
      - ``signoff run signoff/kaofold_core.toml``
    * - OTA DC gain, extracted core
-     - 94.31 dB at tt, 91.06 dB at ss_hot, 88.88 dB at worst (ff_hot_1v62) over the seven
+     - 96.01 dB at tt, 91.00 dB at ss_hot, 89.64 dB at worst (ff_hot_1v62) over the seven
        corners (66 dB min)
      - ``signoff run signoff/kaofold_core.toml``
    * - Offset sigma
@@ -430,3 +439,7 @@ reference track moved 17.2 um down with the booster and its riser now runs that 
 beside that of ``vbp``. The revised core's loop loses 4.7 MHz at ss_hot to its wiring (see
 Checks), although its outputs and folding nodes carry less than before. The cause was not
 separated.
+
+The later change of the NMOS booster reference (``xmpg`` added, ``xmpf`` and ``xmtf``
+resized) lies entirely in the bias part. ``signoff extract signoff/kaofold_core.toml`` (tt) on
+that core gives every net of the tables above within 0.1 fF of the revised column.

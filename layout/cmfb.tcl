@@ -25,9 +25,10 @@ array set cmfb_size {
     xmbd       {w 5 l 0.5 nf 2}
     xmt        {w 0.85 l 4.35}
     xmpb       {w 4.67 l 1}
-    xmpf       {w 4.67 l 1}
+    xmpf       {w 1.2 l 1}
+    xmpg       {w 0.42 l 5}
     xmdf       {w 1.73 l 0.5}
-    xmtf       {w 0.42 l 4.8}
+    xmtf       {w 0.42 l 4}
     xmnf       {w 0.79 l 4.35}
     xmdg       {w 1.76 l 0.5}
     xmtg       {w 0.42 l 1.5}
@@ -490,15 +491,19 @@ proc draw_cmfb {} {
     cmfb_mos xmdf nfet_01v8 $cmfb_size(xmdf) $x1 $nbottom $tie_vcf
     cmfb_mos xmnf nfet_01v8 $cmfb_size(xmnf) $x2 $nbottom $tie_ibias 1 1
     cmfb_mos xmtf nfet_01v8 $cmfb_size(xmtf) $x3 $nbottom $tie_vcf 1 1
-    lassign [cmfb_row $first {xmpf xmdg xmtg}] x1 x2 x3 pright
+    # xmpg goes last, since left of xmdg its drain would sit under that device's bars
+    set widest [tcl::mathfunc::max {*}[lmap key {xmpf xmdg xmtg xmpg} {dict get $cmfb_size($key) w}]]
+    set ptop [expr {$pbottom + 1.31 + $widest}]
+    set tie_vss [expr {$ptop + 0.6}]
+    lassign [cmfb_row $first {xmpf xmdg xmtg xmpg}] x1 x2 x3 x4 pright
     cmfb_mos xmpf pfet_01v8 $cmfb_size(xmpf) $x1 $pbottom $start 1 1
     cmfb_mos xmdg pfet_01v8 $cmfb_size(xmdg) $x2 $pbottom $vcg
     cmfb_mos xmtg pfet_01v8 $cmfb_size(xmtg) $x3 $pbottom $vcg 1 1
-    set ptop [expr {$pbottom + 1.31 + [dict get $cmfb_size(xmpf) w]}]
+    cmfb_mos xmpg pfet_01v8 $cmfb_size(xmpg) $x4 $pbottom $tie_vss 1 1
     paint_rect nwell [expr {$first - 0.6}] [expr {$pbottom - 0.7}] [expr {$pright + 0.4}] [expr {$ptop + 0.4}]
     wire metal1 0.3 $first $nbottom $vss $nbottom
     via 12 $vss $nbottom
-    wire metal1 0.3 $first $pbottom $vdd2 $pbottom
+    wire metal1 0.3 $first $pbottom [expr {max($vdd2, $pright)}] $pbottom
     via 12 $vdd1 $pbottom
     via 12 $vdd2 $pbottom
 
@@ -517,6 +522,13 @@ proc draw_cmfb {} {
         set y $cmfb_at($name,${end}y)
         wire metal2 0.37 $rise($net) $y $cmfb_at($name,${end}0) $y
     }
+
+    # xmpg drain down to the vcf track between the rows, gate across to the vss trunk
+    set x $cmfb_at(xmpg,r0)
+    if {$x > $cmfb_at(xmtf,g)} {error "xmpg drain at $x um lies beyond the vcf track"}
+    wire metal2 0.37 $x $cmfb_at(xmpg,ry) $x $tie_vcf
+    wire metal2 0.37 $cmfb_at(xmpg,g) $tie_vss $vss $tie_vss
+    via 2 $vss $tie_vss
 
     # vrn and vrp to their pins
     foreach {net source drain} {vrn xmdf xmtf vrp xmdg xmtg} {
