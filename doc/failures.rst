@@ -543,6 +543,14 @@ the length of ``xmtf``.
        so ``vrn`` rises with the supply. The folding nodes sit at 0.36 V at tt instead of
        0.30 V and at 0.35 V at ss_hot: 1.18 and 1.24 mV over 100 samples, and a full-scale
        memory of 0.0008% at tt.
+   * - ``boost_loop`` for the nmos boosters at the fast corners: 58.0 degrees at ff_cold on
+       the schematic with the supply-fed reference, 57.9 degrees on the extracted core, against
+       60 degrees.
+     - The folding nodes sit higher at 1.98 V, so the cascode follows its gate more closely
+       and the booster's loop crosses over near 47 MHz, under mirror poles near 150 MHz.
+     - Not fixed. A tail of 5.5 um gave 59.5 degrees and slower full-scale settling. Gate
+       capacitors of 40 fF to ground gave 69 degrees but cost 2.9 MHz of ``loop_ugf`` at
+       ss_hot, which the extracted core could not spare. The row is on the pending list.
 
 Layout of the boosters
 ----------------------
