@@ -27,12 +27,23 @@ def checked_loop_gain(frequency, loop_gain):
     return frequency, loop_gain
 
 
-def low_frequency_gain(frequency, loop_gain, points=5):
-    """Loop gain well below the dominant pole, which must be real and positive."""
-    start = np.asarray(loop_gain[:points])
-    if np.any(np.abs(np.angle(start, deg=True)) > 10):
+def low_frequency_gain(frequency, loop_gain, within=10.0, span=0.3):
+    """Loop gain on its low-frequency plateau, where it is real and positive.
+
+    The plateau lies below the dominant pole and above the lead that the bias resistors and the
+    switches' leakage put at the lowest frequencies, which at 85 C reaches some hundred hertz.
+    The points before the phase first falls past 45 degrees that lie within `within` degrees
+    of zero are taken, and they must span `span` decades, or the lead and the pole overlap and
+    leave no plateau to read.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    phase = np.angle(np.asarray(loop_gain), deg=True)
+    lagging = np.nonzero(phase < -45)[0]
+    end = lagging[0] if lagging.size else phase.size
+    flat = np.nonzero(np.abs(phase[:end]) <= within)[0]
+    if flat.size < 2 or np.log10(frequency[flat[-1]] / frequency[flat[0]]) < span:
         raise ModelError("the loop gain is not in phase at the lowest frequencies")
-    return float(np.median(np.abs(start)))
+    return float(np.median(np.abs(np.asarray(loop_gain)[flat])))
 
 
 def two_pole(frequency, t0, fa, fb):

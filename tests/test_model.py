@@ -669,3 +669,24 @@ def test_stage_comparison_without_both_groups_fails(tmp_path):
         bench.stage_comparison(corner, {"current": linear_current()}, np.array([1e-9]),
                                {"t0": 1e4, "fa": 5e3, "f2": 5e11, "doublet": None},
                                {"a": [(2.0, 0.25)] * 2, "b": [(2.0, 0.25)] * 2}, 5e-9)
+
+
+# the loop gain's low-frequency plateau
+
+def test_low_frequency_gain_above_a_leakage_lead():
+    frequency = np.logspace(2, 9, 281)
+    s = 1j * frequency
+    plateau = settling.two_pole(frequency, 8000.0, 3e3, 200e6)
+    led = plateau * (s / 30.0) / (1 + s / 30.0)
+    assert settling.low_frequency_gain(frequency, led) == pytest.approx(8000.0, rel=0.02)
+    assert settling.low_frequency_gain(frequency, plateau) == pytest.approx(8000.0, rel=0.02)
+
+
+def test_low_frequency_gain_without_a_plateau_fails():
+    frequency = np.logspace(2, 9, 281)
+    s = 1j * frequency
+    led = settling.two_pole(frequency, 8000.0, 300.0, 200e6) * (s / 300.0) / (1 + s / 300.0)
+    with pytest.raises(ModelError, match="not in phase"):
+        settling.low_frequency_gain(frequency, led)
+    with pytest.raises(ModelError, match="not in phase"):
+        settling.low_frequency_gain(frequency, -settling.two_pole(frequency, 8000.0, 3e3, 2e8))
