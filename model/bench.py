@@ -21,7 +21,9 @@ CURRENT_SCALES = (0.1, 4.1)
 FIT_SPAN = 0.85
 OUTPUT_GRID = np.linspace(-0.88, 0.88, 177)
 INPUT_GRID = np.linspace(-0.45, 0.45, 451)
-FIT_ORDER = 11
+# The boosted OTA's transfer is flat over most of the range and turns sharply at its ends at
+# 1.62 V and 85 C, where an 11th-order fit missed it by 2.5% of its span.
+FIT_ORDER = 15
 HALF_SCALE_STEP = 0.5
 FULL_SCALE_STEP = 0.8
 GAIN_RANGE = 0.8
