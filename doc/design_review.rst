@@ -301,11 +301,10 @@ planned to cover them, marked as planned, until that run has been made.
        1.6 Vpp is 50.2 dB at ss_hot.
      - serious
      - Both stacks get gain-boosted cascodes, each booster holding its cascode's source at a
-       reference from a replica branch. Not built yet. ``fullscale_gain`` and ``sfdr`` stay
-       in ``signoff/pending``.
-     - planned: the full-scale rows of ``stage`` (``fullscale_gain_error_pct``) and ``model``
-       (``sfdr_db``) at every corner, and the full-scale sequence at sf and fs at 1.62 V and
-       85 C, which no configuration runs yet
+       reference from a replica branch, and the two NMOS gates are equalised in the gaps.
+       ``fullscale_gain`` left the pending list (CI figures in the README).
+     - ``stage`` (``fullscale_gain_error_pct``) and ``model`` (``sfdr_db``) at every corner.
+       The full-scale sequence at sf and fs at 1.62 V and 85 C is not run
    * - 38
      - A clean-clone CI run took 38 minutes of wall time and 239 CPU minutes on 8 cores, over
        the 30-minute aim. Its eighteen long transients (``stage``, ``fullscale`` and
@@ -313,28 +312,27 @@ planned to cover them, marked as planned, until that run has been made.
        14 minutes each.
      - serious
      - One long sequence a corner, in ``stage``, gives the half-scale, full-scale and memory
-       figures, and the maximum time step is taken from a convergence run
-       (``make convergence``). Each change is shown to move no figure by more than a stated
-       tolerance. Not built yet.
-     - planned: CI's wall and CPU time and the CPU time of every testbench at one corner,
-       recorded in the README after the merged ``stage`` and ``make convergence`` exist
+       figures. ``make convergence`` (schematic, with the boosters, tt and ss_hot) kept the
+       0.1 ns step: at tt the full-scale settling moved 18% at 0.2 ns and 14% at 0.5 ns, while
+       every figure at ss_hot held to 0.5 ns.
+     - CI's wall and CPU time and the CPU time of every testbench at one corner, in the README
    * - 39
      - At 1.62 V and 85 C the OTA's DC gain is 66.51 to 66.67 dB at every process (ss, sf and
        fs with resistors and capacitors low, tt with them low), 0.5 to 0.7 dB above its row,
        so any added load or drift there fails ``ota_gain``.
      - minor
-     - The boosted cascodes, with an aim of 80 dB. Not built yet.
-     - ``ota_ac`` at the five corners and ``make crossings`` at the twelve crossings, which
-       run today and show the margin above
+     - The boosted cascodes, with an aim of 80 dB: 89.6 dB at worst over the core's seven
+       corners (``signoff run signoff/kaofold_core.toml``, extracted core).
+     - ``ota_ac`` at the five corners and ``make crossings`` at the twelve crossings
    * - 40
      - Every amplify phase starts from the shorted output, so the settling rows see an
        excursion of one result (0.5 V at half scale), not the 1 V change that their band is
        taken from, and the datasheet did not say so.
      - minor
-     - The documents state it. A 1 V result from the shorted output (inputs of +-0.5 V at
-       1.8 V) settles to 250 uV in 32.7 ns at tt and 32.0 ns at ff_hot.
-     - planned: the datasheet's settling row for a 1 V result from the shorted output, with
-       its run. The datasheet states the short but not yet the excursion.
+     - The README and the datasheet state it. A 1 V result from the shorted output settles to
+       250 uV in 67.5 ns at tt on the extracted core, against 32.7 ns before the boosters,
+       because the boosters recover from the slew in its tail.
+     - ``make shorted-step`` (``benches/shorted_step.sp``, tt, outside CI)
    * - 41
      - The two NMOS cascodes share one gate net today, and so do the two PMOS ones, so the
        signal coupled through their gate-drain overlap (about 47 fF at 156 um) cancels there.
@@ -342,12 +340,13 @@ planned to cover them, marked as planned, until that run has been made.
        loop's 43.7 MHz crossover, which puts about 30 fF a cascode (12 to 75 fF) on each
        output. That costs about 3% of ``loop_ugf`` at ss_hot and leaves about 6% of margin.
      - serious
-     - ``loop`` runs at ss_hot with the boosters on the schematic before the core is redrawn,
-       and the drawn switch network's wiring budget is set again from what is left. Not
-       built yet. Without boosters the devices put 335.8 fF on each output at tt on the
-       schematic (Output load).
-     - planned: ``loop`` at ss_hot with the boosters on the schematic, then on the extracted
-       core, and the output load record measured again with the boosters
+     - ``loop`` ran at ss_hot with the boosters on the schematic before the redraw. Separate
+       gates floated above the boosters' crossover and cost 5 to 11% of ``loop_ugf``, which
+       the narrower NMOS cascodes, the smaller CMFB averaging capacitors and sinks mirrored at
+       their own drain voltage bought back: 46.9 MHz on the schematic and 42.2 MHz on the
+       extracted core at ss_hot, 5.6% above the row. The drawn switch network's wiring budget
+       is not set again yet, because the network is not drawn.
+     - ``loop`` at ss_hot, schematic and extracted core (``doc/failures.rst``)
    * - 42
      - At the end of the range (0.41 V at ss_hot, 40 to 60 mV across the NMOS cascode) the
        cascode's gate-to-source gain falls from 0.73 to about 0.35, so a booster sized for
@@ -355,34 +354,34 @@ planned to cover them, marked as planned, until that run has been made.
        side) adds 50 to 100 ns to the 81 ns full-scale settling, against 150 ns. A testbench
        at rest passes.
      - serious
-     - The booster loop's unity-gain frequency and phase margin are printed at rest and at
-       the end of the range that its cascode sees, and the boosters are sized from the end of
-       the range. The model fits a doublet below the crossover where the amplify phase's loop
-       gain shows one and carries it into its step (``tests/test_model.py``). Today's loop
-       gain shows no doublet at any corner (``loop`` at each corner, extracted core). The
-       boosters are not built yet.
-     - planned: ``boost_loop`` (``boost_pm``, 60 degrees at least, at rest and at the end of
-       the range) at every corner, ``stage`` (``fullscale_settle_ns``) at every corner, and
-       ``model`` (``settle_error_pct``) with the boosters at tt, ss_cold and ss_hot
+     - ``boost_loop`` prints each stack's loop at rest and with the outputs at VDD/2 +- 0.4 V,
+       from the sensed node's response to a current into its reference. At ss_hot the NMOS
+       loop falls to about 6 MHz at the end of the range, and the full-scale settling at
+       ss_hot is about 130 ns against 81 ns before the boosters. The model fits a doublet below
+       the crossover where the loop gain shows one, and none shows. Its settling leaves out the
+       boosters' recovery after slewing, so ``model_settle`` is on the pending list.
+     - ``boost_loop`` (``boost_pm``) and ``stage`` (``fullscale_settle_ns``) at every corner,
+       ``model`` (``settle_error_pct``) at tt, ss_cold and ss_hot
    * - 43
      - A half-scale sequence that also gave the full-scale memory would keep every cascode
        0.19 V or more from triode, so a carry-over that arises only near the ends of the range
        would not be seen.
      - minor
-     - The memory at full scale stays a row of its own, taken from a sequence at +-0.4 V.
-     - ``fullscale`` (``memory``) and ``memory`` (``memory_half``) at every corner today, and
-       planned: ``stage`` (``memory_pct``, ``memory_half_pct``) at every corner once the
-       sequences are merged
+     - The memory at full scale stays a row of its own, from the full-scale group of the one
+       sequence.
+     - ``stage`` (``memory_pct``, ``memory_half_pct``) at every corner
    * - 44
      - Boosters and references of 40 uA on today's 802 uA give 842 uA at tt, against 840 uA.
        Taking the current from the cascode branches leaves ``loop_ugf`` alone, because the
        pair sets it, but erodes the sinks' margin over the whole tail, 10 uA today (350
        against 340 uA), which a full-scale step steers almost entirely to one side.
      - minor
-     - The boosters' current is found within the 840 uA, and the sinks stay at least 10 uA
-       above the tail at every corner. Not built yet.
-     - ``stage`` (``supply_current``) at tt today. Planned: the sinks' margin over the tail
-       at every corner, which no testbench prints yet
+     - The boosters and references take about 31 uA. The CMFB's share of the tail and the
+       branches are unchanged, and the vcp branch of the bias went. The sinks are mirrored at
+       their own drain voltage, so the pair keeps its current. ``currents`` prints the sinks'
+       margin over the whole tail on the schematic, 12.6 uA at worst (ff_hot).
+     - ``stage`` (``supply_current``) at tt, ``currents`` (``sink_margin``, 10 uA at least) at
+       every corner
    * - 45
      - An incremental-gain aim of 73 dB mixed two definitions. HD3 is a quarter of the change
        of the large-signal gain error over the range, and on a quadratic profile the
@@ -391,11 +390,8 @@ planned to cover them, marked as planned, until that run has been made.
        the gain of four.
      - minor
      - The aim is 64 dB at the gain of two and 68 dB at the gain of four. The model prints the
-       lowest incremental gain over the whole +-0.8 V differential output in place of the
-       droop, and fails where the fitted transfer folds back or stops short of +-0.8 V. With
-       plain cascodes it is 60.4 dB at tt, 59.2 dB at ss_cold, 35.2 dB at ss_hot, 68.5 dB at
-       ff_cold and 62.0 dB at ff_hot, each at 0.8 V (``model_gain`` at each corner, extracted
-       core), so the aim is met at ff_cold alone.
+       lowest incremental gain over the whole +-0.8 V differential output, and fails where the
+       fitted transfer folds back or stops short of +-0.8 V (README for the CI figures).
      - ``model`` and ``model_gain`` (``gain_min_db``, ``gain_min_vod_v``) at every corner,
        ``tests/test_model.py``
    * - 46
@@ -405,19 +401,17 @@ planned to cover them, marked as planned, until that run has been made.
        1.16 V, so the NMOS-side booster's output must reach about 1.26 V at ss_hot with its
        input near 0.35 V.
      - minor
-     - The PMOS-side booster's output range is checked at ss_cold as well as at ss_hot. Not
-       built yet.
-     - planned: ``boost_loop`` (``boost_pm``) at ss_cold and ss_hot, at rest and at the end of
-       the range
+     - The PMOS cascodes are low-threshold devices, so their boosted gate sits at 0.5 to
+       0.9 V, and the PMOS booster's output reaches it at ss_cold as well as at ss_hot.
+     - ``boost_loop`` (``boost_pm``) at ss_cold and ss_hot, at rest and at the end of the range
    * - 47
      - The CMFB's reference gate ``vcb`` is built on the sinks' drain node ``rn``. Moving ``rn``
        to the sinks' saturation voltage plus 40 mV for a booster reference would take the
        CMFB tails' margin at ss_cold from 16.4 mV to between -3.6 and -73.6 mV.
      - minor
-     - The boosters' references are branches of their own, and ``make cmfb-range`` is run
-       again once they exist. Not built yet.
-     - ``make cmfb-range`` at ss_cold (below, 16.4 mV without boosters), planned again with
-       the boosters
+     - The boosters' references are branches of their own. ``make cmfb-range`` with them gives
+       16.6 mV of tail margin at ss_cold (below).
+     - ``make cmfb-range`` at ss_cold
 
 CMFB range at ss_cold
 ---------------------

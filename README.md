@@ -199,6 +199,11 @@ locked five (`benches/crossings.toml`, outside CI, about 25 minutes on four core
 `bash layout/antenna.sh` runs Magic's antenna check on the core's GDS and prints its violations.
 `make model CORNER=ss_hot` fits and prints the error model at one corner (about 8 CPU minutes
 where it runs the stage transient), and `make model_gain` prints its gain error alone.
+`make boost_loop CORNER=ff_cold` prints the boosters' loops at rest and at the end of the
+range, and `make currents` the sinks' margin over the whole tail. `make convergence` runs the
+stage sequence at four maximum time steps at tt and ss_hot and names the coarsest one that
+moves no figure beyond its tolerance, and `make shorted-step` settles a 1 V result from the
+shorted output at tt (`benches/shorted_step.toml`, outside CI).
 `make rtl` types the clock generator's netlist out of its RTL into `build/rtl/`,
 `make clkgen-sim` runs its Icarus testbench and `make clkgen-flow` its OpenROAD flow (about
 2 minutes). `make plots RUN=build/signoff/kaofold` draws the datasheet's curves into `doc/`
