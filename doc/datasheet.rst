@@ -172,8 +172,8 @@ and no booster carries the last result into the next one.
 Performance
 -----------
 
-The limits are those of the specification. Worst means the worst of the five corners unless
-the row names fewer.
+The limits are those of the specification unless a row names its own. Worst means the worst
+of the five corners unless the row names fewer.
 
 .. list-table::
    :header-rows: 1
@@ -187,77 +187,83 @@ the row names fewer.
      - Run
    * - OTA differential DC gain
      - 66 dB min
-     - 69.2 dB
-     - 66.7 dB (ss_hot)
+     - 96.0 dB
+     - 91.0 dB (ss_hot)
      - extracted
      - CI (``ota_ac``)
    * - Loop unity-gain frequency, amplify phase
      - 40 MHz min
-     - 53.1 MHz
-     - 43.7 MHz (ss_hot)
+     - 52.7 MHz
+     - 42.2 MHz (ss_hot)
      - extracted
      - CI (``loop``)
    * - Loop phase margin, worse phase
      - 60 deg min
-     - 81.4 deg
-     - 79.9 deg (ss_cold)
+     - 77.9 deg
+     - 77.0 deg (ff_cold)
      - extracted
      - CI (``loop``)
    * - Settling of a 1 V step to 0.025%
      - 150 ns max
-     - 29.5 ns
-     - 40.6 ns (ss_hot)
+     - 36.5 ns
+     - 45.7 ns (ss_cold)
      - extracted
      - CI (``stage``)
    * - Settling of a 1 V step to 0.025%
      -
-     - 29.2 ns
-     - 38.1 ns (ss_hot)
+     - 26.3 ns
+     - 34.8 ns (ss_hot)
      - model
      - CI (``model``)
    * - Model against transistors, settling
      - 15% max
-     - 1.0%
-     - 8.3% (ss_cold)
+     - 27.9%, missed
+     - 36.4% (ss_cold), missed
      - model
      - CI (``model``, tt, ss_cold and ss_hot)
+   * - Settling of a 1 V result from the shorted output to 250 uV
+     -
+     - 67.5 ns
+     - tt only
+     - extracted
+     - make shorted-step
    * - Closed-loop gain error against 2
      - 1% max, 0.5% at tt
-     - 0.20%
-     - 0.31% (ss_hot)
+     - 0.018%
+     - 0.047% (ss_cold)
      - extracted
      - CI (``stage``)
    * - Closed-loop gain error against 2, inputs of +-0.25 V
      -
-     - 0.15%
-     - 0.23% (ss_hot)
+     - 0.006%
+     - 0.013% (ss_hot)
      - model
      - CI (``model``)
    * - Closed-loop gain error against 2, worse feedback capacitor
-     - 0.5% at tt
-     - 0.14%
+     - 0.5% max at tt
+     - 0.006%
      - tt only
      - model
      - CI (``model_gain``)
    * - Output common mode against VDD/2
      - 30 mV max
-     - 3.5 mV
-     - 3.6 mV (ss_cold)
+     - 11.1 mV
+     - 11.1 mV (tt)
      - extracted
      - CI (``stage``)
    * - Common-mode loop phase margin, worse phase
      - 55 deg min
-     - 66.8 deg
-     - 66.8 deg (tt)
+     - 67.7 deg
+     - 67.7 deg (tt)
      - extracted
      - CI (``cmloop``)
    * - OTA offset sigma, 30 samples
      - 1.5 mV max
-     - 0.84 mV
+     - 1.42 mV
      - tt only
      - extracted
      - CI (``offset``)
-   * - OTA offset sigma, offset expression
+   * - OTA offset sigma, offset expression, without the boosters
      -
      - 0.88 mV
      - tt only
@@ -265,65 +271,70 @@ the row names fewer.
      - CI (``model``)
    * - Supply current
      - 840 uA max
-     - 802 uA
+     - 827.9 uA
      - tt only
      - extracted
      - CI (``stage``)
    * - Start-up after a 1 us supply ramp
      - 5 us max
-     - 2.8 us
-     - 2.8 us (tt, ss_hot)
+     - 3.2 us
+     - 3.6 us (ss_hot)
      - extracted
      - CI (``startup``)
    * - OTA input noise density at 1 MHz (estimate)
      - 12 nV/rtHz max (stretch)
-     - 7.26 nV/rtHz
+     - 8.82 nV/rtHz
      - tt only
      - extracted
      - CI (``noise``)
    * - Input-referred noise, kT/C and OTA (estimate)
      -
-     - 167 uV rms
+     - 223 uV rms
      -
      - model
      - CI (``model``)
    * - SFDR at 1.6 Vpp differential
      - 70 dB min (stretch)
      - 76.2 dB
-     - 50.2 dB (ss_hot)
+     - 73.8 dB (ss_cold)
      - model
      - CI (``model``)
-   * - Switch on-resistance, worst switch
-     -
-     - 758 ohm
-     - tt only
+   * - Boosters' loop phase margin, worst of both stacks
+     - 60 deg min (own row)
+     - 59.7 deg, missed
+     - 57.9 deg (ff_cold), missed
+     - extracted
+     - CI (``boost_loop``)
+   * - Sinks above the whole tail
+     - 10 uA min (own row)
+     - 13.2 uA
+     - 12.6 uA (ff_hot)
      - schematic
-     - switch_ron
+     - CI (``currents``)
    * - Core area
      -
-     - 146.3 x 229.4 um
+     - 146.0 x 232.4 um
      -
      - layout
-     - layout
+     - CI (``signoff/kaofold_core.toml``)
 
 The short testbenches meet every row at the twelve crossings too (crossings). The model's
 settling time is held to the transistors' at tt, ss_cold and ss_hot only, where the model bench
-also runs the whole-stage transient.
+also runs the whole-stage transient. It misses there because it leaves out the boosters'
+recovery after the slew, which the transistors show as a slow, slightly ringing tail.
 
 Full signal range
 -----------------
 
 The rows below are the project's own, in ``signoff/kaofold.toml``, at every corner. The
 ``stage`` testbench applies a run-in of three periods and then the inputs +, +, -, - at
-+-0.25 V and again at +-0.4 V (1 V output changes, then 1.3 V and 1.6 V). The static gain error of
-each group comes from its two repeated inputs, and the memory, the share of the previous result
-found in the next, from each change and the repeat after it, the worse of the two. In the CI
-run the two groups were testbenches of their own, ``fullscale`` and ``memory``, which the
-sources below name. The lowest incremental gain is
-that of the OTA over the whole +-0.8 V differential output, from the odd polynomial that the
-model fits to the DC transfer.
++-0.25 V and again at +-0.4 V (1 V output changes, then 1.3 V and 1.6 V). The static gain error
+of each group comes from its two repeated inputs, and the memory, the share of the previous
+result found in the next, from each change and the repeat after it, the worse of the two. The
+lowest incremental gain is that of the OTA over the whole +-0.8 V differential output, from the
+odd polynomial that the model fits to the DC transfer.
 
-.. list-table:: Full signal range (CI, except where model_gain is named)
+.. list-table:: Full signal range (CI)
    :header-rows: 1
    :widths: 26 10 9 9 9 9 9 19
 
@@ -337,84 +348,84 @@ model fits to the DC transfer.
      - Source, run
    * - Static gain error, inputs of +-0.4 V
      - 1% max
-     - 0.22%
-     - 0.24%
-     - 1.35%
-     - 0.19%
-     - 0.25%
-     - extracted, ``fullscale``
+     - 0.008%
+     - 0.014%
+     - 0.052%
+     - 0.018%
+     - 0.019%
+     - extracted, ``stage``
    * - Static gain error, inputs of +-0.4 V
      -
-     - 0.18%
-     - 0.20%
-     - 1.10%
-     - 0.14%
-     - 0.18%
+     - 0.008%
+     - 0.009%
+     - 0.062%
+     - 0.005%
+     - 0.008%
      - model, ``model``
    * - Static gain error, inputs of +-0.25 V
      -
-     - 0.20%
-     - 0.21%
-     - 0.30%
-     - 0.18%
-     - 0.21%
-     - extracted, ``memory``
+     - 0.018%
+     - 0.047%
+     - 0.023%
+     - 0.010%
+     - 0.017%
+     - extracted, ``stage``
    * - Static gain error, inputs of +-0.25 V
      -
-     - 0.15%
-     - 0.17%
-     - 0.23%
-     - 0.13%
-     - 0.15%
+     - 0.006%
+     - 0.008%
+     - 0.013%
+     - 0.005%
+     - 0.006%
      - model, ``model``
-   * - Settling of a 1.6 V step to 0.025%
+   * - Settling of the full-scale changes to 0.025%
      - 150 ns max
-     - 30.3 ns
-     - 33.4 ns
-     - 81.0 ns
-     - 22.7 ns
+     - 38.2 ns
+     - 41.1 ns
+     - 131.3 ns
      - 29.9 ns
-     - extracted, ``fullscale``
+     - 38.7 ns
+     - extracted, ``stage``
    * - Memory, inputs of +-0.4 V
      - 0.025% max
-     - 0.0009%
-     - 0.0025%
-     - 0.0048%
-     - 0.0003%
-     - 0.0008%
-     - extracted, ``fullscale``
+     - 0.0066%
+     - 0.0097%
+     - 0.0035%
+     - 0.031%
+     - 0.0016%
+     - extracted, ``stage``
    * - Memory, inputs of +-0.25 V
      - 0.025% max
-     - 0.0010%
-     - 0.0025%
-     - 0.0017%
-     - 0.0019%
-     - 0.0005%
-     - extracted, ``memory``
+     - 0.0027%
+     - 0.034%
+     - 0.0008%
+     - 0.025%
+     - 0.0011%
+     - extracted, ``stage``
    * - Lowest OTA incremental gain over +-0.8 V, at 0.8 V
      - 64 dB aim
-     - 60.4 dB
-     - 59.2 dB
-     - 35.2 dB
-     - 68.5 dB
-     - 62.0 dB
-     - model, model_gain
+     - 86.5 dB
+     - 86.6 dB
+     - 55.0 dB
+     - 97.3 dB
+     - 83.6 dB
+     - model, ``model``
    * - SFDR at 1.6 Vpp
      - 70 dB min (stretch)
      - 76.2 dB
-     - 72.5 dB
-     - 50.2 dB
+     - 73.8 dB
+     - 76.0 dB
      - 76.1 dB
      - 76.1 dB
      - model, ``model``
 
-At 1.62 V and 85 C the OTA compresses near the ends of the range: the NMOS stack of the low
-output needs about 0.47 V (0.31 V for the sinks at IF 10 and 0.16 V for the cascode) against
-the 0.41 V that an output of VDD/2 - 0.4 V leaves. The full-scale gain error and the SFDR miss
-their rows there and stand on the pending list. The model's static gain error lies 18 to 21%
-below the transistors' at full scale at tt and ss_hot. At +-0.25 V it lies 26% below at tt
-(0.148% against 0.201%), because it leaves out the switches' charge injection, whose size is
-the difference, about 0.05% of gain at tt at both amplitudes.
+The boosters hold the OTA's gain at 91 dB or more at every corner, so the full-scale gain
+error is 0.052% at worst (ss_hot) and the SFDR meets its stretch row everywhere. At 1.62 V and
+85 C the NMOS cascode of the low output is still in triode at the end of the range, which sets
+the lowest incremental gain there (55 dB, under the 64 dB aim) and slows the NMOS booster to
+about 6 MHz, so the full-scale settling takes 131 ns. The memory misses its rows at ss_cold
+(half scale) and ff_cold (both), which stand on the pending list with the model's settling and
+the boosters' phase margin at tt, ff_cold and ff_hot.
 
 Curves
 ------
@@ -474,13 +485,13 @@ with the compression, the alternating gain of ``Cfa`` and ``Cfb`` (their differe
      - Value
      - Measured by
    * - OTA DC gain ``A0``
-     - 69.2 dB
+     - 97.2 dB
      - DC transfer
    * - Feedback factor ``beta``
-     - 0.246
+     - 0.248
      - switch network and OTA input capacitance
    * - Amplify phase unity-gain frequency and second pole
-     - 53.1 MHz, 1.64 GHz
+     - 52.9 MHz, 343 MHz
      - loop gain, Tian probes
    * - Slewing current
      - 171 uA
@@ -501,7 +512,7 @@ with the compression, the alternating gain of ``Cfa`` and ``Cfb`` (their differe
      - 0.031%
      - seeded capacitor pairs
    * - SFDR limited by compression, alternating gain and tracking
-     - 79.3, 76.2, 89.9 dB
+     - 105.6, 76.2, 89.9 dB
      - model
 
 Clock generator logic
@@ -532,7 +543,7 @@ benches.
      - CI (``clkgen_flow``)
    * - Hold slack, slow and fast, 5% derate
      - 0 ns min
-     - 0.185 ns
+     - 0.205 ns
      - CI (``clkgen_flow``)
    * - Routing violations
      - 0
@@ -550,7 +561,7 @@ Layout
 .. image:: kaofold_core_layout.png
    :width: 100%
 
-The core is 146.3 um by 229.4 um (layout) and passes DRC in KLayout and in Magic's full rules,
+The core is 146.0 um by 232.4 um (layout) and passes DRC in KLayout and in Magic's full rules,
 LVS in netgen and Magic's antenna check (core). ``doc/layout.rst`` describes it.
 
 Limitations
@@ -560,9 +571,14 @@ Limitations
   schematics, with estimated wire loads of 5 fF on the clock generator's nets and 20 fF on
   the nets between blocks.
 - Density rules are not run on the core.
-- The SFDR at 1.6 Vpp is below the 70 dB stretch row at ss_hot (50.2 dB, model, CI), and the
-  static gain error at full scale is above 1% there (1.35%, extracted, CI), because the OTA's
-  NMOS cascode of the low output leaves saturation near the end of the range at 1.62 V and
-  85 C. The tone of the alternating feedback capacitors lies at 76 dB at every corner.
+- The model's settling misses its row at tt, ss_cold and ss_hot (22.6 to 36.4% against 15%,
+  CI), because it leaves out the boosters' recovery after the slew.
+- The memory misses its rows at ss_cold (half scale, 0.034%) and ff_cold (0.031% and 0.025%),
+  and the NMOS boosters' loops keep 57.9 to 59.7 degrees at tt, ff_cold and ff_hot against the
+  project's 60 degrees (extracted, CI).
+- At 1.62 V and 85 C the NMOS cascode of the low output is in triode at the end of the range,
+  so the lowest incremental gain there is 55 dB (model, CI) and the full-scale settling takes
+  131 ns (extracted, CI). The tone of the alternating feedback capacitors lies at 76 dB at
+  every corner.
 - The noise figures are estimates from ``.noise``, since ngspice has no periodic noise
   analysis.

@@ -42,106 +42,96 @@ inputs cleared, so that no part of one result is carried into the next.
 
 ## Results
 
-The core (bias, OTA and CMFB) is drawn, and every testbench simulates its extracted layout
-(capacitance only) with the switch network and the clock generator on the schematic, which
-are not drawn. Every figure in the tables below comes from `signoff run signoff/kaofold.toml`
-as `.ci/run` ran it on a clean clone (the CI run). It ended in SIGNOFF OPEN, because its one
-failure, the full-scale gain error at ss_hot, is on the pending list. The stretch SFDR row is
-unmet at ss_hot too. The model figures come from the `model` command bench, which fits the error model
+The core (bias, OTA with its boosters, and CMFB) is drawn, and every testbench simulates its
+extracted layout (capacitance only) with the switch network and the clock generator on the
+schematic, which are not drawn. Every figure in the tables below comes from
+`signoff run signoff/kaofold.toml` as `.ci/run` ran it on a clean clone (the CI run). It ended
+in SIGNOFF OPEN: four rows missed, each on the pending list, one of them binding (the model's
+settling). The model figures come from the `model` command bench, which fits the error model
 (`model/`) to block simulations at its corner and runs the whole-stage transient at tt,
 ss_cold and ss_hot.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Model, tt | Model, worst | Testbench |
 | --- | --- | --- | --- | --- | --- | --- |
-| OTA DC gain | 66 dB min | 69.2 dB | 66.7 dB (ss_hot) | | | `ota_ac` |
-| Loop unity-gain frequency, amplify phase | 40 MHz min | 53.1 MHz | 43.7 MHz (ss_hot) | | | `loop` |
-| Loop phase margin, worst phase | 60 deg min | 81.4 deg | 79.9 deg (ss_cold) | | | `loop` |
-| Settling of a 1 V step to 0.025% | 150 ns max | 29.5 ns | 40.6 ns (ss_hot) | 29.2 ns | 38.1 ns (ss_hot) | `stage`, `model` |
-| Offset sigma, 30 samples | 1.5 mV max | 0.84 mV | tt only | 0.88 mV | tt only | `offset`, `model` |
-| Output common mode against VDD/2 | 30 mV max | 3.5 mV | 3.6 mV (ss_cold) | | | `stage` |
-| Common-mode loop phase margin | 55 deg min | 66.8 deg | 66.8 deg (tt) | | | `cmloop` |
-| Supply current | 840 uA max | 802 uA | tt only | | | `stage` |
-| Gain error, typical | 0.5% max | 0.20% | tt only | 0.15% | tt only | `stage`, `model` |
-| Gain error | 1% max | 0.20% | 0.31% (ss_hot) | 0.15% | 0.23% (ss_hot) | `stage`, `model` |
-| Start-up after a 1 us supply ramp | 5 us max | 2.8 us | 2.8 us (tt, ss_hot) | | | `startup` |
-| Input noise at 1 MHz (stretch) | 12 nV/rtHz max | 7.26 nV/rtHz | tt only | | | `noise` |
-| Model against transistors, settling | 15% max | | | 1.0% | 8.3% (ss_cold) | `model` |
-| SFDR at 1.6 Vpp (stretch) | 70 dB min | | | 76.2 dB | 50.2 dB (ss_hot) | `model` |
-| Model gain error, worse feedback capacitor | 0.5% max at tt | | | 0.14% | tt only | `model_gain` |
-| Full-scale gain error, repeated inputs of +-0.4 V (own row) | 1% max | 0.22% | 1.35% (ss_hot) | 0.18% | 1.10% (ss_hot) | `stage`, `model` |
-| Settling of a 1.6 V step to 0.025% (own row) | 150 ns max | 30.3 ns | 81.0 ns (ss_hot) | | | `stage` |
-| Memory, inputs of +-0.4 V (own row) | 0.025% max | 0.0009% | 0.0048% (ss_hot) | | | `stage` |
-| Memory, inputs of +-0.25 V (own row) | 0.025% max | 0.0010% | 0.0025% (ss_cold) | | | `stage` |
+| OTA DC gain | 66 dB min | 96.0 dB | 91.0 dB (ss_hot) | | | `ota_ac` |
+| Loop unity-gain frequency, amplify phase | 40 MHz min | 52.7 MHz | 42.2 MHz (ss_hot) | | | `loop` |
+| Loop phase margin, worst phase | 60 deg min | 77.9 deg | 77.0 deg (ff_cold) | | | `loop` |
+| Settling of a 1 V step to 0.025% | 150 ns max | 36.5 ns | 45.7 ns (ss_cold) | 26.3 ns | 34.8 ns (ss_hot) | `stage`, `model` |
+| Offset sigma, 30 samples | 1.5 mV max | 1.42 mV | tt only | 0.88 mV | tt only | `offset`, `model` |
+| Output common mode against VDD/2 | 30 mV max | 11.1 mV | 11.1 mV (tt) | | | `stage` |
+| Common-mode loop phase margin | 55 deg min | 67.7 deg | 67.7 deg (tt) | | | `cmloop` |
+| Supply current | 840 uA max | 827.9 uA | tt only | | | `stage` |
+| Gain error, typical | 0.5% max | 0.018% | tt only | 0.006% | tt only | `stage`, `model` |
+| Gain error | 1% max | 0.018% | 0.047% (ss_cold) | 0.006% | 0.013% (ss_hot) | `stage`, `model` |
+| Start-up after a 1 us supply ramp | 5 us max | 3.2 us | 3.6 us (ss_hot) | | | `startup` |
+| Input noise at 1 MHz (stretch) | 12 nV/rtHz max | 8.82 nV/rtHz | tt only | | | `noise` |
+| Model against transistors, settling | 15% max | | | 27.9% | 36.4% (ss_cold), missed | `model` |
+| SFDR at 1.6 Vpp (stretch) | 70 dB min | | | 76.2 dB | 73.8 dB (ss_cold) | `model` |
+| Model gain error, worse feedback capacitor | 0.5% max at tt | | | 0.006% | tt only | `model_gain` |
 
-The full-scale and memory rows are the project's own, in `signoff/kaofold.toml`. `stage`
-applies a run-in of three periods and then the inputs +, +, -, -, at +-0.25 V and again at
-+-0.4 V, in one transient. The static gain error of each group is taken from its two repeated
-inputs. The memory is the share of the previous result found in the next, taken from each
-change and the repeat after it (`benches/measure.py`), the worse of the two changes. The first
-full-scale change starts from a half-scale result, so it is 1.3 V, and the full-scale settling
-is that of the slower change, each to 0.025% of its size. In the CI run the two groups were
-still testbenches of their own, `fullscale` and `memory`, whose names the second table keeps.
+The rows below are the project's own, in `signoff/kaofold.toml`. The `stage` testbench applies
+a run-in of three periods and then the inputs +, +, -, - at +-0.25 V and again at +-0.4 V. The
+static gain error of each group is taken from its repeated inputs, and the memory, the share
+of the previous result found in the next, from each change and the repeat after it, the
+worse of the two (`benches/measure.py`). The full-scale settling is that of the slower of the
+group's changes, 1.3 V from the last half-scale result and 1.6 V, each to 0.025% of its size.
 
-| Figure, CI run | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
-| --- | --- | --- | --- | --- | --- | --- |
-| Static gain error, inputs of +-0.4 V | 0.22% | 0.24% | 1.35% | 0.19% | 0.25% | extracted, `fullscale` |
-| Static gain error, inputs of +-0.4 V | 0.18% | 0.20% | 1.10% | 0.14% | 0.18% | model, `model` |
-| Static gain error, inputs of +-0.25 V | 0.20% | 0.21% | 0.30% | 0.18% | 0.21% | extracted, `memory` |
-| Static gain error, inputs of +-0.25 V | 0.15% | 0.17% | 0.23% | 0.13% | 0.15% | model, `model` |
-| Memory, inputs of +-0.4 V | 0.0009% | 0.0025% | 0.0048% | 0.0003% | 0.0008% | extracted, `fullscale` |
-| Memory, inputs of +-0.25 V | 0.0010% | 0.0025% | 0.0017% | 0.0019% | 0.0005% | extracted, `memory` |
-| Settling of the 1.6 V step | 30.3 ns | 33.4 ns | 81.0 ns | 22.7 ns | 29.9 ns | extracted, `fullscale` |
-| SFDR at 1.6 Vpp (stretch, 70 dB min) | 76.2 dB | 72.5 dB | 50.2 dB | 76.1 dB | 76.1 dB | model, `model` |
+| Figure, CI run | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Static gain error, inputs of +-0.4 V | 1% max | 0.008% | 0.014% | 0.052% | 0.018% | 0.019% | extracted, `stage` |
+| Static gain error, inputs of +-0.4 V | | 0.008% | 0.009% | 0.062% | 0.005% | 0.008% | model, `model` |
+| Settling of the full-scale changes | 150 ns max | 38.2 ns | 41.1 ns | 131.3 ns | 29.9 ns | 38.7 ns | extracted, `stage` |
+| Memory, inputs of +-0.4 V | 0.025% max | 0.0066% | 0.0097% | 0.0035% | 0.031%, missed | 0.0016% | extracted, `stage` |
+| Memory, inputs of +-0.25 V | 0.025% max | 0.0027% | 0.034%, missed | 0.0008% | 0.025%, missed | 0.0011% | extracted, `stage` |
+| Boosters' loop phase margin, worst | 60 deg min | 59.7 deg, missed | 61.9 deg | 60.7 deg | 57.9 deg, missed | 58.3 deg, missed | extracted, `boost_loop` |
+| Sinks above the whole tail | 10 uA min | 13.2 uA | 15.2 uA | 13.0 uA | 13.9 uA | 12.6 uA | schematic, `currents` |
+| Lowest OTA incremental gain over +-0.8 V (aim 64 dB) | | 86.5 dB | 86.6 dB | 55.0 dB | 97.3 dB | 83.6 dB | model, `model` |
+| SFDR at 1.6 Vpp (stretch, aim 74 dB) | 70 dB min | 76.2 dB | 73.8 dB | 76.0 dB | 76.1 dB | 76.1 dB | model, `model` |
 
-The model now prints the OTA's lowest incremental gain over the whole +-0.8 V differential
-output (`gain_min_db`) in place of its droop. In `signoff sim signoff/kaofold.toml model_gain`
-at each corner it is 60.4 dB at tt, 59.2 dB at ss_cold, 35.2 dB at ss_hot, 68.5 dB at ff_cold
-and 62.0 dB at ff_hot, each at the end of the range, against an aim of 64 dB.
+Each of the OTA's four cascodes has a booster that holds its source at a reference from a
+branch of the bias generator. The NMOS boosters compare the folding nodes with `vrn`, the PMOS
+ones the loads' drains with `vrp`, and each reference is a triode device gated a diode above
+its drain, so it follows the sinks' (or the loads') saturation voltage. Part of `vrn`'s current
+grows with the supply, which puts the folding nodes 50 to 60 mV higher at 1.8 V than at
+1.62 V: at 1.62 V and 85 C an output of 0.41 V still leaves the NMOS cascode 40 to 60 mV, and
+at 1.8 V the sinks sit far enough above saturation that the boosters' own mismatch adds
+little to the offset. The OTA's gain is 91 dB or more at every corner, and the full-scale
+gain error at ss_hot fell from 1.35% to 0.052%, so `fullscale_gain` left the pending list and
+the SFDR meets its stretch row at every corner. The lowest incremental gain at ss_hot (55 dB
+at the end of the range) stays under its 64 dB aim, because the NMOS cascode there is in
+triode whatever its gate does.
 
-Static gain error and memory are given apart. The memory is 0.005% or less at every corner,
-a fifth of a 12-bit step. The model's static gain error lies 18 to 21% below the transistors'
-at full scale (tt and ss_hot), and 24% below at +-0.25 V at ss_hot. At +-0.25 V at tt it lies
-26% below (0.148% against 0.201%), outside a quarter. The missing term is one that the model
-leaves out, the switches' charge injection, whose measured size is the difference, 0.05% of
-gain at tt at both amplitudes (0.053% at +-0.25 V and 0.046% at +-0.4 V), so it is linear in
-the signal and not a compression term.
+Between the phases two series pfets short the NMOS cascodes' gates (`xeq1`, `xeq2`), so each
+amplify phase starts with them at their mean. Without them the gate of the low side carried
+0.78% of the last result into the next at tt. With them the full-scale memory is 0.0016 to
+0.0097% at four corners, but 0.031% at ff_cold, and the half-scale memory 0.034% at ss_cold
+and 0.025% at ff_cold, so `memory` and `memory_half` are on the pending list. The nmos
+boosters' loops keep 57.9 to 61.9 degrees of phase margin on the extracted core, under the
+project's 60 degrees at tt, ff_cold and ff_hot (pending), and at ss_hot they slow to about
+6 MHz at the end of the range, which gives the full-scale settling its 131 ns there.
 
-The full-scale gain error misses its own row at ss_hot (1.35% against 1%), and the SFDR its
-stretch row there (50.2 dB against 70 dB), both because the OTA compresses at 1.62 V and 85 C.
-The NMOS stack needs about 0.47 V there (0.31 V for the sinks at IF 10 and 0.16 V for the
-cascode) against the 0.41 V that an output of VDD/2 - 0.4 V leaves, so the cascode of the low
-output is about 0.1 V into triode at the end of the range. Three attempts at the stacks are
-recorded in `doc/failures.rst` (NMOS cascodes nearer weak inversion, a lower sink drain, less
-drop across the loads, and the pair's current raised to buy back the loop bandwidth). The kept
-one took the full-scale gain error at ss_hot from 2.25% to 1.35%, the SFDR at tt from 69.1 to
-76.2 dB, and the droop at +-0.8 V at tt from 20.6 to 8.9 dB, but not the 3 dB aim at ss_hot,
-for which plain cascodes leave too little room. Both rows are on the pending list with those
-figures. The input gates were doubled for the SFDR at ss_cold, where their tracking had set
-it at 67.4 dB.
+The model's settling misses its row at all three corners (27.9% at tt, 36.4% at ss_cold,
+22.6% at ss_hot), which the specification binds. The transistors settle 36.5 ns at tt against
+the model's 26.3 ns: after the slew the boosters recover with a slow, slightly ringing tail,
+which the model's loop gain, measured with the OTA at rest, does not show, and the model has
+no term for it yet. The row is on the pending list. Its static gain error lies within 0.011
+points of the transistors' at full scale, and 0.04 points below at half scale at ss_cold,
+where the transistors' half-scale gain error carries the memory above.
 
-The stage used to carry 0.071% of each result into the next at tt, with inputs of +-0.25 V
-or +-0.4 V, and 0.31% at ss_hot at full scale. With alternating inputs the gain rows read it
-as gain error. Block runs with more nodes saved found two paths of about equal size at tt,
-both through the charge left on the amplifier inputs when `xr` released them. The 2 um clear
-left 0.27 mV of the converter's kick (131 mV differential for results of 0.8 V), and the input
-pair sees its folding nodes through about 22 fF a side, which at the release still followed
-the held output (6.6 mV apart at tt, 1/100 of the output). The clear is now 8 um, and the
-outputs are shorted through three 24 um devices (ends on `xr`, middle on `p1b`) in the gap
-between phase 1 and the fifth tap of the phase 2 chain, where `xr` now ends. The short stays
-out of phase 1, where the CMFB's refresh capacitors turned it into a common-mode offset of
-more than 100 mV. The held capacitor now leaves the outputs at the early tap and the summing
-node 0.6 ns later, so that `xr` pulls its input plate to vicm in between. Released the other
-way round, the plate floated just below ground and leaked from the summing node through the
-next amplify phase, 0.010% at ff_hot with inputs of +-0.25 V. Every amplify phase now starts
-from zero differential output, so the settling rows are read against the change between
-results while the output itself moves by at most one result. The attempts are in
+Every amplify phase starts from the shorted output, so the output moves from zero by at most
+one result (0.8 V differential at full scale), while the settling rows hold it to 0.025% of
+the change between results, which is the error that the converter sees. A 1 V result from the
+shorted output settles to 250 uV in 67.5 ns at tt on the extracted core (`make shorted-step`).
+The review of the stage before the boosters gave 32.7 ns for the same result, so most of the
+difference is the boosters' recovery after the slew. The attempts behind these choices are in
 `doc/failures.rst`.
 
 The model's gain error in the first table is taken between inputs of +-0.25 V, as the `stage`
 testbench applies them. Its offset comes from the offset expression of "Fully differential
 folded cascode OTA: Procedural sizing", section 1.5, with mismatch fitted to seeded device
-pairs. The model also estimates the input-referred noise of the whole stage as 167 uV rms at
-tt, kT/C and OTA noise together.
+pairs, and leaves out the boosters, which the transistors' 1.42 mV includes. The model also
+estimates the input-referred noise of the whole stage as 223 uV rms at tt, kT/C and OTA noise
+together.
 
 Four planted faults, each a patch in `tests/cases/faults/` that signoff applies to a copy,
 were caught in the CI run: a sampling capacitor of four units in place of two fails
@@ -151,18 +141,13 @@ were caught in the CI run: a sampling capacitor of four units in place of two fa
 `signoff/kaofold_core.toml`.
 
 The drawn core alone (`signoff/kaofold_core.toml`) passes DRC, LVS and its antenna row in the
-CI run (SIGNOFF PASS), and its `ota_ac` gain is 66.6 dB at worst (ff_hot_1v62) over tt,
-ss_hot, ff_cold and the four crossings that it keeps. Its sinks lie in four rows,
-and it measures 146.3 um by 229.4 um (33,555 um2). Its folding nodes carry 101.6 and 102.5 fF
-of wiring (`signoff extract signoff/kaofold_core.toml`). Magic's antenna check with the PDK's
-rules runs on it as the command bench `antenna`, with its own row, and finds no violation.
-The short testbenches meet every row at the twelve crossings on the extracted core too
-(`make crossings`, SIGNOFF PASS, `doc/crossings.rst`), the lowest margin being the gain at
-fs_hot (66.5 dB). The phase
-margins are those of the hold phase, which is the worse one at every corner. The non-overlap
-gaps printed by `stage` are 2.3 ns or more at every corner, and `p1e` falls 1.7 ns or more
-ahead of `p1`. The noise figure comes from `.noise` of the core alone and is an estimate,
-since ngspice has no periodic noise analysis.
+CI run (SIGNOFF PASS), and its `ota_ac` gain is 89.6 dB at worst over tt, ss_hot, ff_cold and
+the four crossings that it keeps. It measures 146.0 um by 232.4 um (33,932 um2), with the
+boosters beside their cascodes, and its folding nodes carry 91.0 and 91.8 fF of wiring
+(`signoff extract signoff/kaofold_core.toml`). Magic's antenna check with the PDK's rules
+finds no violation. The phase margins are those of the amplify phase, the worse one at every
+corner once the hold load grew to 1.68 pF. The noise figure comes from `.noise` of the core
+alone and is an estimate, since ngspice has no periodic noise analysis.
 
 The clock generator's source is `rtl/kaofold_clkgen.sv`. `rtl/spice.py` types the SPICE
 netlist that the transistor benches simulate out of it, and signoff holds the committed
@@ -174,13 +159,32 @@ The flow keeps the delay chains as instantiated but may clone, resize and buffer
 so its routed block is a timing and routing check of the logic, not the netlist that the
 transistor benches simulate.
 
-The whole `.ci/run` on a clean clone took 16.6 minutes of wall time and 97 CPU minutes on the 8
-cores of this machine, with nothing else running. Its longest runs were the `fullscale` and
-`memory` transients, eight periods each, and `clkgen_flow` takes about 2 minutes on 2 cores.
-Those two and the old `stage` of five amplify phases are now one `stage` transient of eleven
-amplify phases a corner. Timed with `/usr/bin/time` in `signoff sim` runs of their own, with
-other simulations on the machine, the three old transients took 11.9 CPU minutes at tt and 12.3
-at ss_hot together, and the merged one 6.7 and 6.8.
+The whole `.ci/run` on a clean clone took 12.6 minutes of wall time and 85.6 CPU minutes on
+the 8 cores of this machine, with nothing else running, against 38 and 239 before the stage,
+full-scale and memory transients became one `stage` sequence a corner. The convergence run
+(`make convergence`, schematic with the boosters) kept the 0.1 ns maximum step, because at tt
+the full-scale settling moved by 18% at 0.2 ns and 14% at 0.5 ns, while every figure at ss_hot
+held to 0.5 ns. The CPU time of each testbench at ss_hot, from `/usr/bin/time` around
+`signoff sim signoff/kaofold.toml BENCH --corner ss_hot` with other simulations running beside
+it, is:
+
+| Testbench | CPU time at ss_hot |
+| --- | --- |
+| `model` (block runs and its own stage transient) | 576 s |
+| `stage` | 453 s |
+| `loop` | 82 s |
+| `cmloop` | 78 s |
+| `startup` | 58 s |
+| `offset` (30 samples) | 56 s |
+| `phases` | 31 s |
+| `model_gain` | 23 s |
+| `boost_loop` | 11 s |
+| `noise` | 9 s |
+| `ota_ac` | 8 s |
+| `switch_ron` | 2 s |
+| `currents` | 2 s |
+
+`clkgen_flow` takes about 2 minutes on 2 cores.
 
 ## Use
 
