@@ -346,6 +346,16 @@ Plain cascodes cannot meet the 3 dB aim at 1.62 V and 85 C. The sink takes 0.313
 cascode. A gain-boosted NMOS cascode, whose booster holds the folding node while the sinks sit
 at vdsat, is the remaining option.
 
+That option is now built. Each cascode has a booster, and the NMOS cascodes went to 52 um, a
+third of the plain width, because a boosted gate no longer buys headroom with width and the
+smaller gate left the boosters and the loop faster. ``xmt`` keeps its role for ``vcb``. The
+``vcp`` branch (``xmpd``) went, because the load reference's cascode is gated from the PMOS
+boosters' reference branch now, and the boosters' references are branches of their own
+(``xmtf``, ``xmtg``). The droop figure gave way to the lowest incremental gain over the range,
+86 dB or more at four corners and 55 dB at ss_hot, where the NMOS cascode is still in triode at
+0.41 V (model, CI run). The procedure has no term for a booster, so these sizes come from the
+runs recorded in the design failures and not from its guidelines.
+
 Tail and common-mode feedback
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
