@@ -10,7 +10,7 @@ LOOP_DECK = ROOT / "benches" / "loop.sp"
 # the output: d or s, both for a gate that is on, c for a capacitor
 ROWS = [
     ("OTA cascode drains (``xm6``, ``xm8``)",
-     [("xcore.xota.xm6", "nfet_01v8", "d"), ("xcore.xota.xm8", "pfet_01v8", "d")]),
+     [("xcore.xota.xm6", "nfet_01v8", "d"), ("xcore.xota.xm8", "pfet_01v8_lvt", "d")]),
     ("CMFB averaging capacitor (``xcap``)", [("xcore.xcmfb.xcap", "cap_mim_m3_1", "c")]),
     ("CMFB output-side gate, off (``xmt1n``, ``xmt1p``)",
      [("xcore.xcmfb.xmt1n", "nfet_01v8_lvt", "s"), ("xcore.xcmfb.xmt1p", "pfet_01v8_lvt", "s")]),
