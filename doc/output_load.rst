@@ -14,8 +14,8 @@ the node) of each transistor and ``@c[capacitance]`` of each capacitor. A gate t
 both of its terminals, because the plate of the feedback capacitor behind it moves with the
 output. "First switches" is the schematic with the sinks' bias repaired and the switch network
 as first built, "lighter outputs" the schematic once the outputs were made lighter, and "now"
-the schematic as it stands, with the NMOS cascodes widened for the output range and the output
-short of the memory fix. The "now" column was printed by ``doc/output_load.py``, which writes
+the schematic as it stands, with the boosted cascodes (NMOS at 52 um, PMOS of low threshold),
+the CMFB's averaging capacitors at 0.07 pF and the hold load at 1.68 pF. The "now" column was printed by ``doc/output_load.py``, which writes
 the deck and a configuration of one testbench into a scratch folder and reads the run's log:
 
 .. code-block:: sh
@@ -36,13 +36,13 @@ the deck and a configuration of one testbench into a scratch folder and reads th
    * - OTA cascode drains (``xm6``, ``xm8``)
      - 53.0
      - 53.0
-     - 80.3
-     - 156/0.5, 158.3/0.5
+     - 52.2
+     - 52/0.5, 158.3/0.5 low threshold
    * - CMFB averaging capacitor (``xcap``)
      - 150.0
      - 102.2
-     - 102.2
-     - 7 x 7 um
+     - 75.6
+     - 6 x 6 um
    * - CMFB output-side gate, off (``xmt1n``, ``xmt1p``)
      - 4.7
      - 4.7
@@ -61,7 +61,7 @@ the deck and a configuration of one testbench into a scratch folder and reads th
    * - Feedback gate ``a`` pfet, on (``xmp_fa_out_p``)
      - 79.2
      - 26.4
-     - 26.5
+     - 26.6
      - 9/0.35
    * - Feedback gate ``b``, off (``xmn_fb_out_p``, ``xmp_fb_out_p``)
      - 17.6
@@ -81,12 +81,12 @@ the deck and a configuration of one testbench into a scratch folder and reads th
    * - Converter sampling switch, on
      - 58.7
      - 58.7
-     - 58.8
+     - 58.9
      - 8/0.15, 16/0.35, fixed by the converter
    * - Total of the devices above
      - 422.3
      - 299.1
-     - 335.8
+     - 281.2
      -
    * - Converter array
      - 999.8
@@ -101,8 +101,8 @@ the deck and a configuration of one testbench into a scratch folder and reads th
    * - Hold load ``xcd_p``, phase 1 only
      - 499.9
      - 747.3
-     - 747.3
-     - 19.18 x 19.18 um
+     - 1699.4
+     - 29 x 29 um
 
 The estimated wire loads (20 fF on each output in the stage, 5 fF on each feedback plate) are
 not in the table. Making the outputs lighter took 123 fF off each, which raised the loop's
@@ -124,3 +124,11 @@ unity-gain frequency at ss_hot is now 45.9 MHz on the schematic
 before the output short was added, and 43.7 MHz on the extracted core in the CI run. The
 rebudget that widened the cascodes also gave the input pair 10 uA more a side, so the
 schematic figures before and after it do not isolate the load.
+
+With the boosters the devices put 281.2 fF on each output, 54.6 fF less than with the widened
+plain cascodes: the NMOS cascode's drain at 52 um gives back 28.1 fF and the smaller CMFB
+averaging capacitor 26.6 fF. The boosted gates are not in the table, because the cascode's
+gate-drain overlap now reaches a node that its booster moves, and an operating point cannot
+show how far. ``loop`` at ss_hot gives 46.9 MHz on the schematic and 42.2 MHz on the extracted
+core in the CI run of the boosted stage. The hold load grew to 1.68 pF a side, which keeps the
+hold loops' crossovers under the boosters' and leaves the amplify phase alone.
