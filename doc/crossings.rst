@@ -15,6 +15,168 @@ four crossings where the short testbenches come nearest their rows: the slowest 
 (``fs_hot``), the lowest OTA gain (``sf_hot``) and the least CMFB headroom (``sf_cold`` and
 ``ff_cold_1v62``).
 
+On the extracted core, with the boosted cascodes
+------------------------------------------------
+
+The figures below come from one run of ``make crossings JOBS=4`` on the core as it stands,
+with the gain boosters, their references and the gate equaliser drawn, the NMOS cascodes at
+52 um and the hold load at 1.68 pF. Every testbench simulates the extracted core (capacitance
+only) with the switch network and the clock generator on the schematic. The run took 13.0
+minutes of wall time and 50.8 CPU minutes, with little else running. It ended in SIGNOFF FAIL:
+``loop_ugf`` is 39.4 MHz at ``fs_hot`` against 40 MHz, the only row missed, which stands on
+the pending list. At ss_hot, the locked corner nearest it, the CI run gave 42.2 MHz. The
+phase margins are the worse of the hold and amplify phases. The OTA's gain is 86.4 dB at
+worst, against 66.5 dB before the boosters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 9 9 9 9 8 9 9 8
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - ``ota_ac`` gain (dB)
+     - ``loop`` ugf (MHz)
+     - ``loop`` phase margin (deg)
+     - ``cmloop`` phase margin (deg)
+     - ``startup`` (us)
+     - ``stage`` settling (ns)
+     - ``stage`` gain error (%)
+     - ``stage`` common mode (mV)
+   * - Limit
+     -
+     - 66 min
+     - 40 min
+     - 60 min
+     - 55 min
+     - 5 max
+     - 150 max
+     - 1 max
+     - 30 max
+   * - ``ss_cold_1v98``
+     - ss, 1.98 V, -40 C, high
+     - 98.2
+     - 61.7
+     - 80.5
+     - 72.4
+     - 2.8
+     - not run
+     - not run
+     - not run
+   * - ``ss_hot_1v98``
+     - ss, 1.98 V, 85 C, high
+     - 96.9
+     - 45.2
+     - 80.7
+     - 72.2
+     - 3.2
+     - not run
+     - not run
+     - not run
+   * - ``ff_cold_1v62``
+     - ff, 1.62 V, -40 C, low
+     - 93.5
+     - 61.7
+     - 71.1
+     - 62.3
+     - 2.0
+     - 35.3
+     - 0.077
+     - 7.9
+   * - ``ff_hot_1v62``
+     - ff, 1.62 V, 85 C, low
+     - 89.6
+     - 44.8
+     - 76.1
+     - 65.0
+     - 3.2
+     - not run
+     - not run
+     - not run
+   * - ``sf_cold``
+     - sf, 1.62 V, -40 C, high
+     - 91.5
+     - 56.4
+     - 72.0
+     - 67.9
+     - 3.2
+     - 40.1
+     - 0.637
+     - 12.7
+   * - ``sf_hot``
+     - sf, 1.62 V, 85 C, high
+     - 90.1
+     - 41.3
+     - 75.5
+     - 66.9
+     - 3.6
+     - 45.4
+     - 0.011
+     - 10.9
+   * - ``fs_cold``
+     - fs, 1.62 V, -40 C, high
+     - 94.2
+     - 56.9
+     - 78.7
+     - 71.3
+     - 3.6
+     - not run
+     - not run
+     - not run
+   * - ``fs_hot``
+     - fs, 1.62 V, 85 C, high
+     - 86.4
+     - 39.4
+     - 82.2
+     - 72.1
+     - 3.6
+     - 38.0
+     - 0.041
+     - 2.4
+   * - ``ss_cold_low``
+     - ss, 1.62 V, -40 C, low
+     - 93.9
+     - 65.6
+     - 75.8
+     - 69.8
+     - 2.0
+     - not run
+     - not run
+     - not run
+   * - ``ss_hot_low``
+     - ss, 1.62 V, 85 C, low
+     - 91.0
+     - 45.8
+     - 74.8
+     - 64.3
+     - 3.2
+     - not run
+     - not run
+     - not run
+   * - ``ff_cold_high``
+     - ff, 1.98 V, -40 C, high
+     - 97.9
+     - 62.0
+     - 79.4
+     - 73.0
+     - 2.8
+     - not run
+     - not run
+     - not run
+   * - ``ff_hot_high``
+     - ff, 1.98 V, 85 C, high
+     - 95.9
+     - 45.4
+     - 80.5
+     - 73.0
+     - 3.2
+     - not run
+     - not run
+     - not run
+
+The gain error of ``sf_cold`` (0.64%) is the static gain error of the half-scale group of the
+stage sequence, against 0.01 to 0.08% at the other three crossings and 0.05% or less at the
+five corners. It meets its row, and its cause was not looked into in this session.
+
 On the extracted core, after the output-range rebudget
 ------------------------------------------------------
 

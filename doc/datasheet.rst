@@ -318,7 +318,8 @@ of the five corners unless the row names fewer.
      - layout
      - CI (``signoff/kaofold_core.toml``)
 
-The short testbenches meet every row at the twelve crossings too (crossings). The model's
+The short testbenches meet every row at the twelve crossings but one (crossings):
+``loop_ugf`` is 39.4 MHz at fs, 1.62 V, 85 C with the passives high, against 40 MHz. The model's
 settling time is held to the transistors' at tt, ss_cold and ss_hot only, where the model bench
 also runs the whole-stage transient. It misses there because it leaves out the boosters'
 recovery after the slew, which the transistors show as a slow, slightly ringing tail.

@@ -344,7 +344,8 @@ planned to cover them, marked as planned, until that run has been made.
        gates floated above the boosters' crossover and cost 5 to 11% of ``loop_ugf``, which
        the narrower NMOS cascodes, the smaller CMFB averaging capacitors and sinks mirrored at
        their own drain voltage bought back: 46.9 MHz on the schematic and 42.2 MHz on the
-       extracted core at ss_hot, 5.6% above the row. The drawn switch network's wiring budget
+       extracted core at ss_hot, 5.6% above the row, but 39.4 MHz at the fs_hot crossing
+       (``make crossings``), which is on the pending list. The drawn switch network's wiring budget
        is not set again yet, because the network is not drawn.
      - ``loop`` at ss_hot, schematic and extracted core (``doc/failures.rst``)
    * - 42

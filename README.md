@@ -145,7 +145,10 @@ CI run (SIGNOFF PASS), and its `ota_ac` gain is 89.6 dB at worst over tt, ss_hot
 the four crossings that it keeps. It measures 146.0 um by 232.4 um (33,932 um2), with the
 boosters beside their cascodes, and its folding nodes carry 91.0 and 91.8 fF of wiring
 (`signoff extract signoff/kaofold_core.toml`). Magic's antenna check with the PDK's rules
-finds no violation. The phase margins are those of the amplify phase, the worse one at every
+finds no violation. At the twelve crossings outside the locked five (`make crossings`,
+`doc/crossings.rst`) the short testbenches meet every row but one: `loop_ugf` is 39.4 MHz at
+fs, 1.62 V, 85 C with the passives high, which stands on the pending list. The phase margins
+in the tables are those of the amplify phase, the worse one at every
 corner once the hold load grew to 1.68 pF. The noise figure comes from `.noise` of the core
 alone and is an estimate, since ngspice has no periodic noise analysis.
 
@@ -199,7 +202,7 @@ environment (`.venv`, from `requirements.txt`) and the core's GDS that it needs:
 `build/layout/kaofold_core.gds`, `make picture` draws `doc/kaofold_core_layout.png` from it,
 `make sizing` prints the ported sizing table, `make cmfb-range` runs the CMFB over the output
 swing at ss_cold, and `make crossings` runs the short testbenches at the corners outside the
-locked five (`benches/crossings.toml`, outside CI, about 25 minutes on four cores).
+locked five (`benches/crossings.toml`, outside CI, about 13 minutes on four cores).
 `bash layout/antenna.sh` runs Magic's antenna check on the core's GDS and prints its violations.
 `make model CORNER=ss_hot` fits and prints the error model at one corner (about 8 CPU minutes
 where it runs the stage transient), and `make model_gain` prints its gain error alone.
