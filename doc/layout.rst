@@ -234,11 +234,8 @@ that disagrees with Magic's feedback areas fails the bench without a figure.
 
 The core with the current NMOS booster reference (``xmpf`` of 1.2/1, ``xmpg`` of 0.42/5 and
 ``xmtf`` of 0.42/4) was checked by one whole ``signoff run signoff/kaofold_core.toml`` (SIGNOFF
-PASS), whose figures are in the first five rows. The other rows come from single ``signoff
-sim`` runs of the stage's testbenches on the extracted core and, with ``--schematic``, on the
-schematic. Those runs were made on the revised core before ``xmpg`` was added and ``xmpf`` and
-``xmtf`` were resized, and they were not repeated. The other testbenches of
-``signoff/kaofold.toml`` were not rerun on this core.
+PASS), whose figures are in the first five rows, and the stage's rows by the CI run of
+``signoff/kaofold.toml`` on a clean clone, whose figures are in the last three.
 
 .. list-table::
    :header-rows: 1
@@ -262,28 +259,24 @@ schematic. Those runs were made on the revised core before ``xmpg`` was added an
      - 96.01 dB at tt, 91.00 dB at ss_hot, 89.64 dB at worst (ff_hot_1v62) over the seven
        corners (66 dB min)
      - ``signoff run signoff/kaofold_core.toml``
-   * - Offset sigma
-     - 1.59 mV at tt on the extracted core (missed) and 1.28 mV on the schematic (1.5 mV
-       max), 30 samples. With 100 samples the two gave 1.51 and 1.20 mV at seed 1 and 1.47
-       and 1.54 mV at seed 2, so the draws, not the drawing, set the difference.
-     - ``signoff sim signoff/kaofold.toml offset --corner tt``, with and without
-       ``--schematic``, and with ``--samples 100`` and ``--seed 2``
+   * - Offset sigma, 30 samples
+     - 1.42 mV at tt (1.5 mV max)
+     - CI run, ``offset``
    * - Loop unity-gain frequency, amplify phase
-     - 42.45 MHz at ss_hot on the extracted core and 47.17 MHz on the schematic (40 MHz min)
-     - ``signoff sim signoff/kaofold.toml loop --corner ss_hot``, with and without
-       ``--schematic``
+     - 42.2 MHz at ss_hot (40 MHz min), 4.7 MHz under the schematic's 46.9 MHz
+     - CI run, ``loop``
    * - Booster loops' phase margin, worst
-     - 61.4 degrees at tt and 60.7 at ss_hot on the extracted core (PMOS booster at rest),
-       61.9 and 62.4 degrees on the schematic (NMOS booster at rest), 60 degrees min
-     - ``signoff sim signoff/kaofold.toml boost_loop --corner tt`` and ``--corner ss_hot``,
-       with and without ``--schematic``
+     - 57.9 degrees at ff_cold, 59.7 at tt, 60.7 at ss_hot (60 degrees min, missed at tt,
+       ff_cold and ff_hot)
+     - CI run, ``boost_loop``
 
-On the extracted core the post step of ``boost_loop`` stops without a figure, because the
-extracted netlist writes the sensed nodes' columns as ``v(xdut.xota_fn)`` and so on, where the
-measure looks for ``v(xdut.xota.fn)``. The extracted figures above come from the measure's own
-``boost_loop_bench`` read with those column names. On the extracted core the PMOS boosters'
-loops cross over at 45.5 MHz at tt against 53.5 MHz on the schematic and lose 10 degrees.
-``pn`` and ``pp``, which those loops sense, carry the load row's 182 fF of wiring.
+On the revised core before ``xmpg`` the offset was 1.59 mV at tt over 30 samples (1.28 mV on
+the schematic), and with 100 samples the two gave 1.51 and 1.20 mV at seed 1 and 1.47 and
+1.54 mV at seed 2, so the draws, not the drawing, set that difference. The extracted netlist
+writes the sensed nodes' columns as ``v(xdut.xota_fn)`` and so on, which the measure reads as
+well as the schematic's names. On the extracted core the PMOS boosters' loops cross over at
+45.5 MHz at tt against 53.5 MHz on the schematic and lose 10 degrees, because ``pn`` and
+``pp``, which those loops sense, carry the load row's 182 fF of wiring.
 
 Wiring capacitance
 ------------------
