@@ -282,8 +282,8 @@ Failures met while the error model (``python3 -m model``) was brought up, from
        straight to the outputs, at ss_cold on the schematic, the misfits fell to 0.013 and
        0.0045 and the margin to 83.8 degrees.
      - A doublet is kept only where it halves the wide-band misfit and neither its pole nor
-       its zero rests at half the crossover or at the band's low end, so the lead is never
-       taken for a doublet and ss_cold keeps its two poles about the crossover. The lead
+       its zero rests at half the crossover or at the band's low end, so the phase lead is never
+       taken for a doublet and ss_cold keeps its two poles about the crossover. The phase lead
        itself is not in the model's step.
 
 Clock generator flow

@@ -30,11 +30,11 @@ def checked_loop_gain(frequency, loop_gain):
 def low_frequency_gain(frequency, loop_gain, within=10.0, span=0.3):
     """Loop gain on its low-frequency plateau, where it is real and positive.
 
-    The plateau lies below the dominant pole and above the lead that the bias resistors and the
-    switches' leakage put at the lowest frequencies, which at 85 C reaches some hundred hertz.
-    The points before the phase first falls past 45 degrees that lie within `within` degrees
-    of zero are taken, and they must span `span` decades, or the lead and the pole overlap and
-    leave no plateau to read.
+    The plateau lies below the dominant pole and above the phase lead that the bias resistors
+    and the switches' leakage put at the lowest frequencies, which at 85 C reaches some hundred
+    hertz. The points before the phase first falls past 45 degrees that lie within `within`
+    degrees of zero are taken, and they must span `span` decades, or the phase lead and the
+    pole overlap and leave no plateau to read.
     """
     frequency = np.asarray(frequency, dtype=float)
     phase = np.angle(np.asarray(loop_gain), deg=True)
