@@ -4,7 +4,7 @@
 xmnr ra ibias vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8.5 ps=8.5
 * one finger of a sink
 xmnrc ibias vcf ra vss sky130_fd_pr__nfet_01v8 w=8.67 l=0.5 ad=2.51 as=2.51 pd=17.92 ps=17.92
-* at the current density of xmdf, so ra sits at vrn, where the boosters hold the sinks' drains
+* gated from vcf, so ra sits near vrn, where the boosters hold the sinks' drains
 
 * load reference, 10 uA
 xmnp rb ibias vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=4.35 ad=1.15 as=1.15 pd=8.5 ps=8.5
@@ -12,7 +12,7 @@ xmnpc vbp vcf rb vss sky130_fd_pr__nfet_01v8 w=8.67 l=0.5 ad=2.51 as=2.51 pd=17.
 xmpr pa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=23.33 l=1 ad=6.77 as=6.77 pd=47.24 ps=47.24
 * one finger of m9
 xmprc vbp vcg pa vdd sky130_fd_pr__pfet_01v8 w=8.79 l=0.5 nf=2 ad=1.27 as=2.55 pd=9.37 ps=18.74
-* at the current density of xmdg, so pa sits at vrp, where the boosters hold the loads' drains
+* gated from vcg, so pa sits near vrp, where the boosters hold the loads' drains
 
 * tail reference, 10 uA
 * The replica of the input pair, gated by vicm, gives this branch the drain voltage of
@@ -47,19 +47,19 @@ xmbd vcb vcb rn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10
 * ss_hot falls under 66.5 dB, because the sinks' output resistance drops fast near vdsat.
 xmt rn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=4.35 ad=0.25 as=0.25 pd=2.28 ps=2.28
 
-* nmos booster reference, 2 uA at tt
-* A branch of its own, built as the sinks' drain voltage is, so vcb keeps rn. Part of its
-* current comes from a pfet gated at ground, which grows with the supply, so vrn sits about
-* 60 mV higher at 1.8 V than at 1.62 V while the triode device tracks the sinks. At 1.62 V and
-* 85 C the nmos cascode keeps 40 to 60 mV at an output of 0.41 V, and at 1.8 V the sinks sit
-* far enough above saturation that the boosters' mismatch adds little offset.
+* nmos booster reference, 3.0 uA at tt and 2.0 uA at ss_hot
+* A branch of its own, built as the sinks' drain voltage is, so vcb keeps rn. Two thirds
+* of its current at tt come from a pfet gated at ground, which grows with the supply, so vrn
+* sits about 60 mV higher at 1.8 V than at 1.62 V while the triode device tracks the sinks.
+* At 1.62 V and 85 C the nmos cascode keeps 40 to 60 mV at an output of 0.41 V, and at 1.8 V
+* the sinks sit far enough above saturation that the boosters' mismatch adds little offset.
 xmpf vcf sa vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
 xmpg vcf vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmdf vcf vcf vrn vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.5 ad=0.5 as=0.5 pd=4.04 ps=4.04
-* m5 at its current density, so that the triode device is gated as xmt is
+* a diode above the triode device, as xmnd is above xmt
 xmtf vrn vcf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pmos booster reference, 2 uA
+* pmos booster reference, 1.7 uA
 * The mirror image of the nmos one. The diode keeps the triode device's gate a threshold
 * below its drain, so it cannot saturate, and about 0.25 V is left across the loads.
 xmnf vcg ibias vss vss sky130_fd_pr__nfet_01v8 w=0.79 l=4.35 ad=0.23 as=0.23 pd=2.16 ps=2.16
