@@ -424,7 +424,7 @@ The boosters hold the OTA's gain at 91 dB or more at every corner, so the full-s
 error is 0.052% at worst (ss_hot) and the SFDR meets its stretch row everywhere. At 1.62 V and
 85 C the NMOS cascode of the low output is still in triode at the end of the range, which sets
 the lowest incremental gain there (55 dB, under the 64 dB aim) and slows the NMOS booster to
-about 6 MHz, so the full-scale settling takes 131 ns. The memory misses its rows at ss_cold
+about 5 MHz, so the full-scale settling takes 131 ns. The memory misses its rows at ss_cold
 (half scale) and ff_cold (both), which stand on the pending list with the model's settling and
 the boosters' phase margin at tt, ff_cold and ff_hot.
 

@@ -357,7 +357,7 @@ planned to cover them, marked as planned, until that run has been made.
      - serious
      - ``boost_loop`` prints each stack's loop at rest and with the outputs at VDD/2 +- 0.4 V,
        from the sensed node's response to a current into its reference. At ss_hot the NMOS
-       loop falls to about 6 MHz at the end of the range, and the full-scale settling at
+       loop falls to about 5 MHz at the end of the range, and the full-scale settling at
        ss_hot is about 130 ns against 81 ns before the boosters. The model fits a doublet below
        the crossover where the loop gain shows one, and none shows. Its settling leaves out the
        boosters' recovery after slewing, so ``model_settle`` is on the pending list.

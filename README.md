@@ -105,10 +105,10 @@ Between the phases two series pfets short the NMOS cascodes' gates (`xeq1`, `xeq
 amplify phase starts with them at their mean. Without them the gate of the low side carried
 0.78% of the last result into the next at tt. With them the full-scale memory is 0.0016 to
 0.0097% at four corners, but 0.031% at ff_cold, and the half-scale memory 0.034% at ss_cold
-and 0.025% at ff_cold, so `memory` and `memory_half` are on the pending list. The nmos
-boosters' loops keep 57.9 to 61.9 degrees of phase margin on the extracted core, under the
-project's 60 degrees at tt, ff_cold and ff_hot (pending), and at ss_hot they slow to about
-6 MHz at the end of the range, which gives the full-scale settling its 131 ns there.
+and 0.025% at ff_cold, so `memory` and `memory_half` are on the pending list. At rest the
+NMOS boosters' loops keep 57.9 to 62.1 degrees of phase margin on the extracted core, under
+the project's 60 degrees at tt, ff_cold and ff_hot (pending). At ss_hot they slow to 5.1 MHz
+at the end of the range, which gives the full-scale settling its 131 ns there.
 
 The model's settling misses its row at all three corners (27.9% at tt, 36.4% at ss_cold,
 22.6% at ss_hot), which the specification binds. The transistors settle 36.5 ns at tt against
