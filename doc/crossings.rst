@@ -173,9 +173,54 @@ worst, against 66.5 dB before the boosters.
      - not run
      - not run
 
-The gain error of ``sf_cold`` (0.64%) is the static gain error of the half-scale group of the
-stage sequence, against 0.01 to 0.08% at the other three crossings and 0.05% or less at the
-five corners. It meets its row, and its cause was not looked into in this session.
+The ``stage`` testbench also prints the figures of the project's own full-scale and memory
+rows, which are not rows of this configuration. The memory misses its 0.025% row at
+``ff_cold_1v62`` and, many times over, at ``sf_cold``, and the full-scale settling misses its
+150 ns row at ``fs_hot``. The figures below are as ``signoff sim benches/crossings.toml stage
+--corner CORNER`` printed them on the same core, a run that gave the table's settling, gain
+error and common mode at all four crossings. Both misses stand on the pending list, and their
+causes have not been separated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Full-scale static gain error (%)
+     - Full-scale settling (ns)
+     - Memory, inputs of +-0.4 V (%)
+     - Memory, inputs of +-0.25 V (%)
+   * - Limit
+     - 1 max
+     - 150 max
+     - 0.025 max
+     - 0.025 max
+   * - ``ff_cold_1v62``
+     - 0.016
+     - 36.8
+     - 0.026, missed
+     - 0.055, missed
+   * - ``sf_cold``
+     - 0.518
+     - 41.9
+     - 0.538, missed
+     - 0.599, missed
+   * - ``sf_hot``
+     - 0.028
+     - 45.1
+     - 0.0088
+     - 0.0064
+   * - ``fs_hot``
+     - 0.278
+     - 168.5, missed
+     - 0.0077
+     - 0.0007
+
+The static gain errors are taken from each group's repeated inputs, so they are the gain to a
+held input, g / (1 - mu) with mu the memory. The half-scale gain error of 0.64% at
+``sf_cold`` in the first table, and its full-scale one of 0.52%, are therefore nearly all
+memory, against 0.01 to 0.08% at half scale at the other three crossings and 0.05% or less at
+the five corners. Both meet their rows.
 
 On the extracted core, after the output-range rebudget
 ------------------------------------------------------

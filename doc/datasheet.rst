@@ -28,6 +28,9 @@ measured by block simulations at the same corner. Each figure also names its run
    * - crossings
      - ``make crossings``, the short testbenches at twelve corners outside the five
        (``doc/crossings.rst``)
+   * - crossings stage
+     - ``signoff sim benches/crossings.toml stage --corner CORNER``, at the four crossings
+       where ``make crossings`` runs the ``stage`` testbench
    * - phases
      - ``signoff sim signoff/kaofold.toml phases --corner tt``
    * - switch_ron
@@ -104,16 +107,18 @@ capacitor and two 0.5 pF feedback capacitors (``Cfa`` and ``Cfb``), which take t
 period to the next. In phase 1 the capacitor that amplified last holds the output through the
 converter's sampling instant while the other one is reset. In the gap after phase 1 the held
 capacitor leaves the outputs, the outputs are shorted together and the amplifier inputs are
-tied to ``vicm``, so every amplify phase starts from zero differential output and no part of
-the last result is carried into the next. In phase 2 the sampling capacitor's charge moves
-onto the freshly reset feedback capacitor, so ``outp - outn = 2 (inp - inn)`` at the end of
-the phase. The converter samples the output at the rising ``clk`` edge. A 1.68 pF hold load a
-side is switched onto the outputs in phase 1, when the converter's array leaves them.
+tied to ``vicm``, so every amplify phase starts from zero differential output and only the
+memory given under Full signal range is carried into the next result. In phase 2 the
+sampling capacitor's charge moves onto the freshly reset feedback capacitor, so
+``outp - outn = 2 (inp - inn)`` at the end of the phase. The converter samples the output at
+the rising ``clk`` edge. A 1.68 pF hold load a side is switched onto the outputs in phase 1,
+when the converter's array leaves them.
 
 The amplify phase moves the output from zero by at most one result (0.8 V differential at
-full scale), while the settling rows hold it to 0.025% of the change between results, which
-is the error that the converter sees. A 1 V result from the shorted output is given under
-Performance.
+full scale), while the settling rows hold it to 0.025% of the change between results, around
+the output's own value at the end of the same amplify phase. The first result after a change
+also carries the memory (Full signal range). A 1 V result from the shorted output is given
+under Performance.
 
 Each cascode of the OTA has a gain booster of its own. The NMOS boosters hold the folding
 nodes ``fn`` and ``fp`` at ``vrn``, and the PMOS boosters hold the loads' drains ``pn`` and
@@ -122,8 +127,8 @@ below the sensed nodes: a triode device gated a diode above its drain, which tra
 (or the loads') saturation voltage over process and temperature. Part of ``vrn``'s current
 rises with the supply, so the folding nodes sit about 60 mV higher at 1.8 V than at 1.62 V,
 where an output of 0.41 V leaves the NMOS cascode 40 to 60 mV. In both gaps two series pfets
-short the two NMOS cascode gates, so that every amplify phase starts with them at their mean
-and no booster carries the last result into the next one.
+short the two NMOS cascode gates, so that every amplify phase starts with them at their
+mean.
 
 .. list-table:: Gain boosters
    :header-rows: 1
@@ -203,13 +208,13 @@ of the five corners unless the row names fewer.
      - 77.0 deg (ff_cold)
      - extracted
      - CI (``loop``)
-   * - Settling of a 1 V step to 0.025%
+   * - Settling of a 1 V step to 0.025%, around its value at the phase's end
      - 150 ns max
      - 36.5 ns
      - 45.7 ns (ss_cold)
      - extracted
      - CI (``stage``)
-   * - Settling of a 1 V step to 0.025%
+   * - Settling of a 1 V step to 0.025%, around its value at the phase's end
      -
      - 26.3 ns
      - 34.8 ns (ss_hot)
@@ -245,7 +250,7 @@ of the five corners unless the row names fewer.
      - tt only
      - model
      - CI (``model_gain``)
-   * - Output common mode against VDD/2
+   * - Output common mode against VDD/2, results of +-0.5 V and +-0.8 V
      - 30 mV max
      - 11.1 mV
      - 11.1 mV (tt)
@@ -317,6 +322,10 @@ of the five corners unless the row names fewer.
      -
      - layout
      - CI (``signoff/kaofold_core.toml``)
+
+The output common mode is read at the end of the last eight amplify phases of the ``stage``
+sequence (Full signal range), whose results are all +-0.5 V or +-0.8 V. At the cold corners a
+result near zero after larger ones leaves it further from VDD/2.
 
 The short testbenches meet every row at the twelve crossings but one (crossings):
 ``loop_ugf`` is 39.4 MHz at fs, 1.62 V, 85 C with the passives high, against 40 MHz. The model's
@@ -574,12 +583,19 @@ Limitations
 - Density rules are not run on the core.
 - The model's settling misses its row at tt, ss_cold and ss_hot (22.6 to 36.4% against 15%,
   CI), because it leaves out the boosters' recovery after the slew.
-- The memory misses its rows at ss_cold (half scale, 0.034%) and ff_cold (0.031% and 0.025%),
-  and the NMOS boosters' loops keep 57.9 to 59.7 degrees at tt, ff_cold and ff_hot against the
+- The memory misses its rows at ss_cold (half scale, 0.034%) and ff_cold (0.031% and 0.025%)
+  (extracted, CI). It also misses them at two crossings outside the five, ``sf_cold`` (sf,
+  1.62 V, -40 C, passives high) with 0.599% at half scale and 0.538% at full scale, and
+  ``ff_cold_1v62`` (ff, 1.62 V, -40 C, passives low) with 0.055% and 0.026% (extracted,
+  crossings stage).
+- The NMOS boosters' loops keep 57.9 to 59.7 degrees at tt, ff_cold and ff_hot against the
   project's 60 degrees (extracted, CI).
 - At 1.62 V and 85 C the NMOS cascode of the low output is in triode at the end of the range,
   so the lowest incremental gain there is 55 dB (model, CI) and the full-scale settling takes
   131 ns (extracted, CI). The tone of the alternating feedback capacitors lies at 76 dB at
   every corner.
+- At the crossing ``fs_hot`` (fs, 1.62 V, 85 C, passives high) the full-scale settling takes
+  168.5 ns, over the project's 150 ns (extracted, crossings stage). Its cause has not been
+  separated.
 - The noise figures are estimates from ``.noise``, since ngspice has no periodic noise
   analysis.

@@ -16,7 +16,8 @@ Each output is held through the sample phase by one of two feedback capacitors, 
 turns from one period to the next, so consecutive results of +0.5 V and -0.5 V differential
 keep each output within 0.25 V of VDD/2. The converter samples the output on the rising
 `clk` edge. In the gap before each amplify phase the outputs are shorted and the amplifier
-inputs cleared, so that no part of one result is carried into the next.
+inputs cleared, so that only the memory given in the second table below is carried into the
+next result.
 
 ```
                 +------------------------------ kaofold_stage ------------------------------+
@@ -56,9 +57,9 @@ ss_cold and ss_hot.
 | OTA DC gain | 66 dB min | 96.0 dB | 91.0 dB (ss_hot) | | | `ota_ac` |
 | Loop unity-gain frequency, amplify phase | 40 MHz min | 52.7 MHz | 42.2 MHz (ss_hot) | | | `loop` |
 | Loop phase margin, worst phase | 60 deg min | 77.9 deg | 77.0 deg (ff_cold) | | | `loop` |
-| Settling of a 1 V step to 0.025% | 150 ns max | 36.5 ns | 45.7 ns (ss_cold) | 26.3 ns | 34.8 ns (ss_hot) | `stage`, `model` |
+| Settling of a 1 V step to 0.025%, around its value at the phase's end | 150 ns max | 36.5 ns | 45.7 ns (ss_cold) | 26.3 ns | 34.8 ns (ss_hot) | `stage`, `model` |
 | Offset sigma, 30 samples | 1.5 mV max | 1.42 mV | tt only | 0.88 mV | tt only | `offset`, `model` |
-| Output common mode against VDD/2 | 30 mV max | 11.1 mV | 11.1 mV (tt) | | | `stage` |
+| Output common mode against VDD/2, results of +-0.5 V and +-0.8 V | 30 mV max | 11.1 mV | 11.1 mV (tt) | | | `stage` |
 | Common-mode loop phase margin | 55 deg min | 67.7 deg | 67.7 deg (tt) | | | `cmloop` |
 | Supply current | 840 uA max | 827.9 uA | tt only | | | `stage` |
 | Gain error, typical | 0.5% max | 0.018% | tt only | 0.006% | tt only | `stage`, `model` |
@@ -120,18 +121,21 @@ where the transistors' half-scale gain error carries the memory above.
 
 Every amplify phase starts from the shorted output, so the output moves from zero by at most
 one result (0.8 V differential at full scale), while the settling rows hold it to 0.025% of
-the change between results, which is the error that the converter sees. A 1 V result from the
-shorted output settles to 250 uV in 67.5 ns at tt on the extracted core (`make shorted-step`).
-The review of the stage before the boosters gave 32.7 ns for the same result, so most of the
-difference is the boosters' recovery after the slew. The attempts behind these choices are in
-`doc/failures.rst`.
+the change between results, around the output's own value at the end of the same amplify
+phase. The first result after a change also carries the memory (second table). A 1 V result
+from the shorted output settles to 250 uV in 67.5 ns at tt on the extracted core
+(`make shorted-step`). The review of the stage before the boosters gave 32.7 ns for the same
+result, so most of the difference is the boosters' recovery after the slew. The attempts
+behind these choices are in `doc/failures.rst`.
 
 The model's gain error in the first table is taken between inputs of +-0.25 V, as the `stage`
-testbench applies them. Its offset comes from the offset expression of "Fully differential
-folded cascode OTA: Procedural sizing", section 1.5, with mismatch fitted to seeded device
-pairs, and leaves out the boosters, which the transistors' 1.42 mV includes. The model also
-estimates the input-referred noise of the whole stage as 223 uV rms at tt, kT/C and OTA noise
-together.
+testbench applies them. The output common mode is read at the end of the last eight amplify
+phases of the same sequence. At the cold corners a result near zero after larger ones, which
+the sequence does not hold, leaves the common mode further from VDD/2. The model's offset
+comes from the offset expression of "Fully differential folded cascode OTA: Procedural
+sizing", section 1.5, with mismatch fitted to seeded device pairs, and leaves out the
+boosters, which the transistors' 1.42 mV includes. The model also estimates the
+input-referred noise of the whole stage as 223 uV rms at tt, kT/C and OTA noise together.
 
 Four planted faults, each a patch in `tests/cases/faults/` that signoff applies to a copy,
 were caught in the CI run: a sampling capacitor of four units in place of two fails
@@ -147,10 +151,13 @@ boosters beside their cascodes, and its folding nodes carry 91.0 and 91.8 fF of 
 (`signoff extract signoff/kaofold_core.toml`). Magic's antenna check with the PDK's rules
 finds no violation. At the twelve crossings outside the locked five (`make crossings`,
 `doc/crossings.rst`) the short testbenches meet every row but one: `loop_ugf` is 39.4 MHz at
-fs, 1.62 V, 85 C with the passives high, which stands on the pending list. The phase margins
-in the tables are those of the amplify phase, the worse one at every
-corner once the hold load grew to 1.68 pF. The noise figure comes from `.noise` of the core
-alone and is an estimate, since ngspice has no periodic noise analysis.
+fs, 1.62 V, 85 C with the passives high, which stands on the pending list. The `stage`
+testbench there (`signoff sim benches/crossings.toml stage --corner CORNER`) gives a memory
+above its 0.025% row at `sf_cold` (0.599% at half scale) and `ff_cold_1v62` (0.055%), and a
+full-scale settling of 168.5 ns at `fs_hot`, over its 150 ns row, also on the pending list.
+The phase margins in the tables are those of the amplify phase, the worse one at every corner
+once the hold load grew to 1.68 pF. The noise figure comes from `.noise` of the core alone
+and is an estimate, since ngspice has no periodic noise analysis.
 
 The clock generator's source is `rtl/kaofold_clkgen.sv`. `rtl/spice.py` types the SPICE
 netlist that the transistor benches simulate out of it, and signoff holds the committed
