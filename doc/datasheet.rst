@@ -325,7 +325,8 @@ of the five corners unless the row names fewer.
 
 The output common mode is read at the end of the last eight amplify phases of the ``stage``
 sequence (Full signal range), whose results are all +-0.5 V or +-0.8 V. At the cold corners a
-result near zero after larger ones leaves it further from VDD/2.
+result near zero after larger ones, which no testbench here applies, leaves it further from
+VDD/2.
 
 The short testbenches meet every row at the twelve crossings but one (crossings):
 ``loop_ugf`` is 39.4 MHz at fs, 1.62 V, 85 C with the passives high, against 40 MHz. The model's

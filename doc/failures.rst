@@ -606,3 +606,31 @@ signoff/kaofold_core.toml --only drc,lvs`` and ``signoff extract signoff/kaofold
      - ``p1`` and ``p2`` come first in the crossing list and take the lowest tracks. Each output
        sees 0.22 fF of ``p1`` and 0.01 fF or less of ``p2``, and carries 1.4 fF more from its
        longer channel vertical.
+
+Crossings with the boosted core
+-------------------------------
+
+Misses of the project's own full-scale and memory rows at the crossings outside the five
+corners, from ``signoff sim benches/crossings.toml stage --corner CORNER`` on the extracted
+core with the boosters, their references and the gate equaliser. Neither has a fix yet, and
+both stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``stage`` at ``sf_cold`` (sf, 1.62 V, -40 C, passives high): memory 0.599% at half
+       scale and 0.538% at full scale, and at ``ff_cold_1v62`` (ff, 1.62 V, -40 C, passives
+       low) 0.055% and 0.026%, against 0.025%.
+     - Not separated yet. The memory is negative at both scales, each result pushed away from
+       the one before, and at ``sf_cold`` it shows as a static gain error of 0.64% at half
+       scale and 0.52% at full scale, since a gain taken from repeated inputs is
+       g / (1 - mu).
+     - None yet.
+   * - ``stage`` at ``fs_hot`` (fs, 1.62 V, 85 C, passives high): full-scale settling
+       168.5 ns against 150 ns, with the half-scale changes settled in 38.0 ns.
+     - Not separated yet.
+     - None yet.

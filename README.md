@@ -131,7 +131,7 @@ behind these choices are in `doc/failures.rst`.
 The model's gain error in the first table is taken between inputs of +-0.25 V, as the `stage`
 testbench applies them. The output common mode is read at the end of the last eight amplify
 phases of the same sequence. At the cold corners a result near zero after larger ones, which
-the sequence does not hold, leaves the common mode further from VDD/2. The model's offset
+no testbench here applies, leaves the common mode further from VDD/2. The model's offset
 comes from the offset expression of "Fully differential folded cascode OTA: Procedural
 sizing", section 1.5, with mismatch fitted to seeded device pairs, and leaves out the
 boosters, which the transistors' 1.42 mV includes. The model also estimates the
@@ -152,12 +152,12 @@ boosters beside their cascodes, and its folding nodes carry 91.0 and 91.8 fF of 
 finds no violation. At the twelve crossings outside the locked five (`make crossings`,
 `doc/crossings.rst`) the short testbenches meet every row but one: `loop_ugf` is 39.4 MHz at
 fs, 1.62 V, 85 C with the passives high, which stands on the pending list. The `stage`
-testbench there (`signoff sim benches/crossings.toml stage --corner CORNER`) gives a memory
-above its 0.025% row at `sf_cold` (0.599% at half scale) and `ff_cold_1v62` (0.055%), and a
-full-scale settling of 168.5 ns at `fs_hot`, over its 150 ns row, also on the pending list.
-The phase margins in the tables are those of the amplify phase, the worse one at every corner
-once the hold load grew to 1.68 pF. The noise figure comes from `.noise` of the core alone
-and is an estimate, since ngspice has no periodic noise analysis.
+testbench there (`signoff sim benches/crossings.toml stage --corner CORNER`, extracted core)
+gives a memory above its 0.025% row at `sf_cold` (0.599% at half scale) and `ff_cold_1v62`
+(0.055%), and a full-scale settling of 168.5 ns at `fs_hot`, over its 150 ns row, also on the
+pending list. The phase margins in the tables are those of the amplify phase, the worse one at
+every corner once the hold load grew to 1.68 pF. The noise figure comes from `.noise` of the
+core alone and is an estimate, since ngspice has no periodic noise analysis.
 
 The clock generator's source is `rtl/kaofold_clkgen.sv`. `rtl/spice.py` types the SPICE
 netlist that the transistor benches simulate out of it, and signoff holds the committed
@@ -169,32 +169,41 @@ The flow keeps the delay chains as instantiated but may clone, resize and buffer
 so its routed block is a timing and routing check of the logic, not the netlist that the
 transistor benches simulate.
 
-The whole `.ci/run` on a clean clone took 12.6 minutes of wall time and 85.6 CPU minutes on
-the 8 cores of this machine, with nothing else running, against 38 and 239 before the stage,
-full-scale and memory transients became one `stage` sequence a corner. The convergence run
-(`make convergence`, schematic with the boosters) kept the 0.1 ns maximum step, because at tt
-the full-scale settling moved by 18% at 0.2 ns and 14% at 0.5 ns, while every figure at ss_hot
-held to 0.5 ns. The CPU time of each testbench at ss_hot, from `/usr/bin/time` around
-`signoff sim signoff/kaofold.toml BENCH --corner ss_hot` with other simulations running beside
-it, is:
+The whole `.ci/run` on a clean clone took 33.5 minutes of wall time and 240.9 CPU minutes
+(`/usr/bin/time`) on the 8 cores of this machine, with nothing else running. An earlier
+clean-clone run of the same design on a machine of the same size with faster cores took 12.6
+and 85.6 minutes, against 38 and 239 there before the stage, full-scale and memory transients
+became one `stage` sequence a corner. `startup` at ss_hot takes 114 CPU seconds here when it
+runs alone, and 182 s in CI beside seven other runs. The `stage` and `model` testbenches take
+up to 29 minutes a corner in CI here, so each has a time-out of 60 minutes in place of the
+default 30. The convergence run (`make convergence`, schematic with the boosters) kept the
+0.1 ns maximum step, because at tt the full-scale settling moved by 18% at 0.2 ns and 14% at
+0.5 ns, while every figure at ss_hot held to 0.5 ns.
 
-| Testbench | CPU time at ss_hot |
-| --- | --- |
-| `model` (block runs and its own stage transient) | 576 s |
-| `stage` | 453 s |
-| `loop` | 82 s |
-| `cmloop` | 78 s |
-| `startup` | 58 s |
-| `offset` (30 samples) | 56 s |
-| `phases` | 31 s |
-| `model_gain` | 23 s |
-| `boost_loop` | 11 s |
-| `noise` | 9 s |
-| `ota_ac` | 8 s |
-| `switch_ron` | 2 s |
-| `currents` | 2 s |
+The CPU time of each testbench in that clean-clone run was read every half second from
+`/proc` for every process in its run folder. The readings add up to 239.1 CPU minutes, against
+the 240.9 that `/usr/bin/time` gave for the whole run.
 
-`clkgen_flow` takes about 2 minutes on 2 cores.
+| Testbench | Corners | CPU time, all corners | CPU time at ss_hot |
+| --- | --- | --- | --- |
+| `stage` | 5 | 7,146 s | 1,428 s |
+| `model` (block runs, and its own stage transient at tt, ss_cold and ss_hot) | 5 | 5,268 s | 1,766 s |
+| `startup` | 5 | 1,062 s | 182 s |
+| `offset` (30 samples) | tt | 128 s | |
+| `clkgen_flow` (OpenROAD, Yosys and KLayout) | none | about 112 s | |
+| `boost_loop` | 5 | 107 s | 18 s |
+| `loop` | 5 | 68 s | 15 s |
+| `antenna` (`signoff/kaofold_core.toml`) | tt | 62 s | |
+| `cmloop` | 5 | 61 s | 9 s |
+| `ota_ac` | 5 | 41 s | 7 s |
+| `ota_ac` (`signoff/kaofold_core.toml`) | 7 | 35 s | 6 s |
+| `model_gain` | tt | 32 s | |
+| `currents` | 5 | 10 s | 1 s |
+| `noise` | tt | 8 s | |
+
+The planted faults took about 80 CPU seconds, DRC, LVS and the extraction of the core about
+32, and `clkgen_sim` under one. `phases` and `switch_ron` are not run in CI, since no row uses
+them.
 
 ## Use
 
@@ -209,9 +218,10 @@ environment (`.venv`, from `requirements.txt`) and the core's GDS that it needs:
 `build/layout/kaofold_core.gds`, `make picture` draws `doc/kaofold_core_layout.png` from it,
 `make sizing` prints the ported sizing table, `make cmfb-range` runs the CMFB over the output
 swing at ss_cold, and `make crossings` runs the short testbenches at the corners outside the
-locked five (`benches/crossings.toml`, outside CI, about 13 minutes on four cores).
+locked five (`benches/crossings.toml`, outside CI, 13 minutes on four cores of the
+faster machine above).
 `bash layout/antenna.sh` runs Magic's antenna check on the core's GDS and prints its violations.
-`make model CORNER=ss_hot` fits and prints the error model at one corner (about 8 CPU minutes
+`make model CORNER=ss_hot` fits and prints the error model at one corner (about 30 CPU minutes
 where it runs the stage transient), and `make model_gain` prints its gain error alone.
 `make boost_loop CORNER=ff_cold` prints the boosters' loops at rest and at the end of the
 range, and `make currents` the sinks' margin over the whole tail. `make convergence` runs the
