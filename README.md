@@ -175,8 +175,8 @@ clean-clone run of the same design on a machine of the same size with faster cor
 and 85.6 minutes, against 38 and 239 there before the stage, full-scale and memory transients
 became one `stage` sequence a corner. `startup` at ss_hot takes 114 CPU seconds here when it
 runs alone, and 182 s in CI beside seven other runs. The `stage` and `model` testbenches take
-up to 29 minutes a corner in CI here, so each has a time-out of 60 minutes in place of the
-default 30. The convergence run (`make convergence`, schematic with the boosters) kept the
+up to 29 minutes a corner in CI here, and the stage at ss_hot took 30.4 minutes in a CI run with
+`make stage` beside it, so each has a time-out of 60 minutes in place of the default 30. The convergence run (`make convergence`, schematic with the boosters) kept the
 0.1 ns maximum step, because at tt the full-scale settling moved by 18% at 0.2 ns and 14% at
 0.5 ns, while every figure at ss_hot held to 0.5 ns.
 
